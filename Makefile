@@ -14,11 +14,24 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 SCHEMATICS := $(wildcard cells/*.sch)
 CELL_NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist logic scan test fit-test clean
+.PHONY: all netlist logic logic-bench scan test fit-test clean
 
 all: netlist logic
 
-netlist: $(CELL_NETLISTS)
+netlist: $(CELL_NETLISTS) $(if $(wildcard cells/tap_bias.sch),build/cells/tap_bias_nostart.spice)
+
+# reference bias without its start-up devices, for the startup bench
+build/cells/tap_bias_nostart.spice: build/cells/tap_bias.spice
+	sed -e '/^XMstart/d' -e 's/^\.subckt tap_bias /.subckt tap_bias_nostart /' -e 's/^\.ends.*/.ends tap_bias_nostart/' $< > $@
+	@! grep -q '^XMstart' $@
+
+logic: build/logic/tap_ctrl.spice
+
+build/logic/tap_ctrl.spice: rtl/tap_ctrl.sv $(wildcard scripts/synth_ctrl*)
+	sh scripts/synth_ctrl.sh build/logic
+
+logic-bench:
+	@sh scripts/logic_bench.sh
 
 build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	@mkdir -p build/cells $(XSCHEM_HOME)/.xschem
