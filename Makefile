@@ -14,9 +14,9 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 SCHEMATICS := $(wildcard cells/*.sch)
 CELL_NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist logic logic-bench scan test fit-test clean
+.PHONY: all netlist logic logic-bench vectors scan test clean
 
-all: netlist logic
+all: netlist logic vectors
 
 netlist: $(CELL_NETLISTS) $(if $(wildcard cells/tap_bias.sch),build/cells/tap_bias_nostart.spice)
 
@@ -38,6 +38,26 @@ build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/cells $<
 	@grep -q '^\.subckt $*\b' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+FRAME_LISTS := $(wildcard benches/frames/*.frames)
+VECTORS := $(patsubst benches/frames/%.frames,build/vectors/%.vec,$(FRAME_LISTS))
+
+vectors: $(VECTORS)
+
+build/vectors/%.vec: benches/frames/%.frames scripts/frames.tcl
+	@mkdir -p build/vectors
+	tclsh scripts/frames.tcl $< $@
+
+# the eight channels at tt, read at the pad
+scan: all
+	@start=$$(date +%s); \
+	signoff sim signoff/woodlark_tap.toml scan --corner tt > build/scan.log 2>&1; status=$$?; \
+	grep -h '^scan_table' build/signoff/woodlark_tap.sim.scan/spec/scan/tt/run.log | cut -d' ' -f2- | column -t; \
+	grep -v '^scan_table' build/scan.log; \
+	echo "scan took $$(( $$(date +%s) - start )) s"; exit $$status
+
+test: all
+	sh tests/run.sh
 
 clean:
 	rm -rf build simulations

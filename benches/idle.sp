@@ -1,0 +1,35 @@
+idle: sleep current from VDD and VDDH, test port apart
+.include $ROOT/spice/woodlark_tap.spice
+.include $ROOT/build/logic/tap_ctrl.spice
+.include $ROOT/benches/tester.inc
+
+adrv [d_sclk d_sdi d_csn d_rstn] frames
+.model frames d_source(input_file="$ROOT/build/vectors/idle.vec")
+
+* hv nodes at VDDH and direct nodes at VDD, the worst leakage
+vch0 s_ch0 0 pwl(0 0 0.5u {vdd})
+vch1 s_ch1 0 pwl(0 0 0.5u {vdd})
+vch2 s_ch2 0 pwl(0 0 0.5u {vdd})
+vch3 s_ch3 0 pwl(0 0 0.5u {vdd})
+vch4 s_ch4 0 pwl(0 0 0.5u {vdd})
+vch5 s_ch5 0 pwl(0 0 0.5u {vdd})
+vhv0 s_hv0 0 pwl(0 0 0.5u {vddh})
+vhv1 s_hv1 0 pwl(0 0 0.5u {vddh})
+
+* tester holds the pad at 0 V
+vpad aout 0 0
+
+.control
+set num_threads=1
+save i(vvdd) i(vvddh) i(vvddd)
+tran 20n 60u
+meas tran ivdd avg i(vvdd) from=40u to=60u
+meas tran ivddh avg i(vvddh) from=40u to=60u
+meas tran ivddd avg i(vvddd) from=40u to=60u
+let off_current_na = -(ivdd + ivddh) * 1e9
+let vdd_current_na = -ivdd * 1e9
+let vddh_current_na = -ivddh * 1e9
+let logic_current_na = -ivddd * 1e9
+print off_current_na vdd_current_na vddh_current_na logic_current_na
+.endc
+.end
