@@ -33,18 +33,19 @@ build/logic/tap_ctrl.spice: rtl/tap_ctrl.sv $(wildcard scripts/synth_ctrl*)
 logic-bench:
 	@sh scripts/logic_bench.sh
 
-build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym)
+# a cell may instantiate another, so every schematic and symbol is a prerequisite
+build/cells/%.spice: cells/%.sch $(SCHEMATICS) $(wildcard cells/*.sym)
 	@mkdir -p build/cells $(XSCHEM_HOME)/.xschem
 	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/cells $<
 	@grep -q '^\.subckt $*\b' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
 FRAME_LISTS := $(wildcard benches/frames/*.frames)
-VECTORS := $(patsubst benches/frames/%.frames,build/vectors/%.vec,$(FRAME_LISTS))
+VECTORS := $(patsubst benches/frames/%.frames,build/vectors/%.inc,$(FRAME_LISTS))
 
 vectors: $(VECTORS)
 
-build/vectors/%.vec: benches/frames/%.frames scripts/frames.tcl
+build/vectors/%.inc: benches/frames/%.frames scripts/frames.tcl
 	@mkdir -p build/vectors
 	tclsh scripts/frames.tcl $< $@
 

@@ -3,8 +3,7 @@ active: test-mode current with channel 6 selected, sclk stopped
 .include $ROOT/build/logic/tap_ctrl.spice
 .include $ROOT/benches/tester.inc
 
-adrv [d_sclk d_sdi d_csn d_rstn] frames
-.model frames d_source(input_file="$ROOT/build/vectors/active.vec")
+.include $ROOT/build/vectors/active.inc
 
 vch0 s_ch0 0 0.6
 vch1 s_ch1 0 0.6
@@ -20,7 +19,7 @@ caout aout 0 50p
 .control
 set num_threads=1
 save i(vvdd) i(vvddh) i(vvddd) i(vhv0)
-tran 20n 55u
+tran 20n 55u 0 200n
 meas tran ivdd avg i(vvdd) from=45u to=55u
 meas tran ivddh avg i(vvddh) from=45u to=55u
 meas tran ivddd avg i(vvddd) from=45u to=55u

@@ -3,8 +3,7 @@ idle: sleep current from VDD and VDDH, test port apart
 .include $ROOT/build/logic/tap_ctrl.spice
 .include $ROOT/benches/tester.inc
 
-adrv [d_sclk d_sdi d_csn d_rstn] frames
-.model frames d_source(input_file="$ROOT/build/vectors/idle.vec")
+.include $ROOT/build/vectors/idle.inc
 
 * hv nodes at VDDH and direct nodes at VDD, the worst leakage
 vch0 s_ch0 0 pwl(0 0 0.5u {vdd})
@@ -22,7 +21,7 @@ vpad aout 0 0
 .control
 set num_threads=1
 save i(vvdd) i(vvddh) i(vvddd)
-tran 20n 60u
+tran 20n 60u 0 200n
 meas tran ivdd avg i(vvdd) from=40u to=60u
 meas tran ivddh avg i(vvddh) from=40u to=60u
 meas tran ivddd avg i(vvddd) from=40u to=60u

@@ -3,8 +3,7 @@ isolation: 100 kHz on an idle direct and an idle hv channel, a direct and an att
 .include $ROOT/build/logic/tap_ctrl.spice
 .include $ROOT/benches/tester.inc
 
-adrv [d_sclk d_sdi d_csn d_rstn] frames
-.model frames d_source(input_file="$ROOT/build/vectors/isolation.vec")
+.include $ROOT/build/vectors/isolation.inc
 
 * each aggressor runs for two whole periods in its own window
 .param fa=100k
@@ -22,7 +21,7 @@ caout aout 0 50p
 .control
 set num_threads=1
 save v(aout) v(s_ch1) v(s_hv1)
-tran 20n 165u
+tran 20n 165u 0 200n
 
 * the 100 kHz parts of aout and of the aggressor by quadrature over each window
 let isolation_db = 1e3

@@ -3,8 +3,7 @@ scan: power-up from sleep, then channels 0 to 7 read at the pad
 .include $ROOT/build/logic/tap_ctrl.spice
 .include $ROOT/benches/tester.inc
 
-adrv [d_sclk d_sdi d_csn d_rstn] frames
-.model frames d_source(input_file="$ROOT/build/vectors/scan.vec")
+.include $ROOT/build/vectors/scan.inc
 
 * hv nodes rise with VDDH
 * expected pad levels differ by at least 100 mV
@@ -24,7 +23,7 @@ caout aout 0 50p
 set num_threads=1
 save v(aout) v(xdut.xpath.att0) v(xdut.xpath.att1) v(xdut.xpath.bus)
 save v(s_ch0) v(s_ch1) v(s_ch2) v(s_ch3) v(s_ch4) v(s_ch5) v(s_hv0) v(s_hv1)
-tran 20n 186u
+tran 20n 186u 0 200n
 
 * readings at the end of each wait: 40 us after waking, 20 us after each change
 * a failed meas keeps its old value, so each reading starts from a value that fails

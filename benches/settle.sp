@@ -3,8 +3,7 @@ settle: 1 V steps on a direct channel and onto channel 6 from park, into 50 pF
 .include $ROOT/build/logic/tap_ctrl.spice
 .include $ROOT/benches/tester.inc
 
-adrv [d_sclk d_sdi d_csn d_rstn] frames
-.model frames d_source(input_file="$ROOT/build/vectors/settle.vec")
+.include $ROOT/build/vectors/settle.inc
 
 * channel 6 gets 3.3 V where VDDH allows it, else VDDH (0.9 V step at VDDH 3.0 V)
 vch0 s_ch0 0 0.1
@@ -21,7 +20,7 @@ caout aout 0 50p
 .control
 set num_threads=1
 save v(aout) v(csn)
-tran 20n 135u
+tran 20n 135u 0 200n
 
 * each step from csn rising to the last exit from 0.1 % of the step about the final value
 let settle_us = 0

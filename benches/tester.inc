@@ -1,15 +1,17 @@
+* The kit's standard-cell flip-flops can stall the step control partway up an
+* sclk edge (timestep too small). A tighter truncation error limit avoids it.
+.option trtol=1
+
 * supplies, ramped from a stated zero state
 vvdd vdd 0 pwl(0 0 0.5u {vdd})
 vvddh vddh 0 pwl(0 0 0.5u {vddh})
 vvddd vddd 0 pwl(0 0 0.5u {vdd})
 
 * tester drivers: 2 ns edges behind 1 kOhm
-adac [d_sclk d_sdi d_csn d_rstn] [t_sclk t_sdi t_csn t_rstn] tester_dac
-.model tester_dac dac_bridge(out_low=0 out_high={vdd} t_rise=2n t_fall=2n)
 rsclk t_sclk sclk 1k
 rsdi t_sdi sdi 1k
 rcsn t_csn csn 1k
-rrstn t_rstn rst_n 1k
+rrstn t_rst_n rst_n 1k
 csdo sdo 0 5p
 
 * internal nodes behind 10 kOhm

@@ -3,8 +3,7 @@ wake: lv peaks waking from sleep straight onto channels 6 and 7 with hv0 and hv1
 .include $ROOT/build/logic/tap_ctrl.spice
 .include $ROOT/benches/tester.inc
 
-adrv [d_sclk d_sdi d_csn d_rstn] frames
-.model frames d_source(input_file="$ROOT/build/vectors/wake.vec")
+.include $ROOT/build/vectors/wake.inc
 
 vch0 s_ch0 0 0.6
 vch1 s_ch1 0 0.6
@@ -20,7 +19,7 @@ caout aout 0 50p
 .control
 set num_threads=1
 save v(xdut.xpath.att0) v(xdut.xpath.att1) v(xdut.xpath.bus) v(aout)
-tran 20n 95u
+tran 20n 95u 0 200n
 meas tran att0_peak_v max v(xdut.xpath.att0)
 meas tran att1_peak_v max v(xdut.xpath.att1)
 meas tran bus_peak_v max v(xdut.xpath.bus)

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Write a d_source vector file (sclk sdi csn rst_n) from a frame list.
+# Write the tester's PWL sources (sclk sdi csn rst_n) from a frame list.
 #
 # Frame list lines:  reset RELEASE_US   |   START_US BITS
 # BITS are shifted MSB first, one sclk rising edge each, so a short or long
@@ -12,7 +12,7 @@ proc fail {message} {
 }
 
 if {[llength $argv] != 2} {
-    fail "usage: frames.tcl FRAMES_FILE VECTOR_FILE"
+    fail "usage: frames.tcl FRAMES_FILE SPICE_FILE"
 }
 lassign $argv source target
 if {![file readable $source]} {
@@ -24,6 +24,7 @@ set period 100
 set data_lead 10
 set clock_rise 60
 set select_hold 50
+set edge_time 2
 
 set events {}
 set release_ns ""
@@ -76,20 +77,27 @@ if {[llength $events] == 0} {
 }
 lappend events [list $release_ns rst_n 1]
 
-# one line per event time, with every output's state
-set state [dict create sclk 0 sdi 0 csn 1 rst_n 0]
-set output [open $target w]
-puts $output "* sclk sdi csn rst_n, written by scripts/frames.tcl from $source"
-puts $output [format "%.4e %ss %ss %ss %ss" 0.0 0 0 1 0]
-set sorted [lsort -real -index 0 $events]
-set count [llength $sorted]
-for {set i 0} {$i < $count} {incr i} {
-    lassign [lindex $sorted $i] time name value
-    dict set state $name $value
-    if {$i + 1 < $count && [lindex $sorted $i+1 0] == $time} {
+# one PWL source per tester pin, each edge 2 ns long, levels at {vdd}
+set level [dict create sclk 0 sdi 0 csn 1 rst_n 0]
+set points [dict create sclk {} sdi {} csn {} rst_n {}]
+foreach event [lsort -real -index 0 $events] {
+    lassign $event time name value
+    if {[dict get $level $name] == $value} {
         continue
     }
-    puts $output [format "%.4e %ss %ss %ss %ss" [expr {$time * 1e-9}] \
-        [dict get $state sclk] [dict get $state sdi] [dict get $state csn] [dict get $state rst_n]]
+    set from [expr {[dict get $level $name] ? "{vdd}" : "0"}]
+    set to [expr {$value ? "{vdd}" : "0"}]
+    dict lappend points $name [format "%.1fn %s %.1fn %s" $time $from [expr {$time + $edge_time}] $to]
+    dict set level $name $value
+}
+set output [open $target w]
+puts $output "* tester pins, written by scripts/frames.tcl from $source"
+foreach name {sclk sdi csn rst_n} {
+    set start [expr {$name eq "csn" ? "{vdd}" : "0"}]
+    puts $output "vtester_$name t_$name 0 pwl(0 $start"
+    foreach point [dict get $points $name] {
+        puts $output "+ $point"
+    }
+    puts $output "+ )"
 }
 close $output

@@ -1,0 +1,91 @@
+offset: path offset referred to the buffer input on direct channel 0
+.include $ROOT/spice/woodlark_tap.spice
+
+* supplies ramp from 0
+vvdd vdd 0 pwl(0 0 10u {vdd})
+vvddh vddh 0 pwl(0 0 10u {vddh})
+
+* channel 0 steps 0.7 V, 0.1 V, VDD after the wake-up wait
+vch0 ch0_source 0 pwl(0 0 10u 0.7 80u 0.7 80.1u 0.1 100u 0.1 100.1u {vdd})
+rch0 ch0_source ch0 10k
+
+* idle channels
+vch1 ch1_source 0 pwl(0 0 10u 0.3)
+rch1 ch1_source ch1 10k
+vch2 ch2_source 0 pwl(0 0 10u 0.5)
+rch2 ch2_source ch2 10k
+vch3 ch3_source 0 pwl(0 0 10u 0.9)
+rch3 ch3_source ch3 10k
+vch4 ch4_source 0 pwl(0 0 10u 1.1)
+rch4 ch4_source ch4 10k
+vch5 ch5_source 0 pwl(0 0 10u 0.2)
+rch5 ch5_source ch5 10k
+vhv0 hv0_source 0 pwl(0 0 10u {vddh / 2})
+rhv0 hv0_source hv0 10k
+vhv1 hv1_source 0 pwl(0 0 10u {vddh / 3})
+rhv1 hv1_source hv1 10k
+
+* enable and select at 20 us
+ven en_source 0 pwl(0 0 20u 0 20.01u {vdd})
+ren en_source en 1k
+vsel0 sel0_source 0 pwl(0 0 20u 0 20.01u {vdd})
+rsel0 sel0_source sel0 1k
+vsel_off sel_off 0 0
+rsel1 sel_off sel1 1k
+rsel2 sel_off sel2 1k
+rsel3 sel_off sel3 1k
+rsel4 sel_off sel4 1k
+rsel5 sel_off sel5 1k
+rsel6 sel_off sel6 1k
+rsel7 sel_off sel7 1k
+
+xpath vdd vddh 0 ch0 ch1 ch2 ch3 ch4 ch5 hv0 hv1
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 en aout tap_path
+caout aout 0 50p
+
+.control
+set num_threads=1
+save v(aout) v(ch0) v(xpath.ibias) v(vddh)
+tran 20n 120u
+
+* levels are read over the last microsecond of each 20 us step
+let aout_mid = -1
+let ch0_mid = -1
+let aout_low = -1
+let ch0_low = -1
+let aout_high = -1
+let ch0_high = -1
+meas tran aout_mid avg v(aout) from=79u to=80u
+meas tran ch0_mid avg v(ch0) from=79u to=80u
+meas tran aout_low avg v(aout) from=99u to=100u
+meas tran ch0_low avg v(ch0) from=99u to=100u
+meas tran aout_high avg v(aout) from=119u to=120u
+meas tran ch0_high avg v(ch0) from=119u to=120u
+
+let levels = vector(6)
+let levels[0] = aout_mid
+let levels[1] = ch0_mid
+let levels[2] = aout_low
+let levels[3] = ch0_low
+let levels[4] = aout_high
+let levels[5] = ch0_high
+if vecmin(levels) < 0
+  echo "error: a level was not measured"
+  quit 1
+end
+
+* the buffer mirror gate sits at VDDH while the bias is off
+let headroom = v(vddh) - v(xpath.ibias)
+let bias_headroom = -1
+meas tran bias_headroom min headroom from=60u to=120u
+if bias_headroom < 0.5
+  echo "error: the bias is not running in test mode"
+  quit 1
+end
+
+let offset_mv = (aout_mid - ch0_mid) * 1e3
+let offset_low_mv = (aout_low - ch0_low) * 1e3
+let offset_high_mv = (aout_high - ch0_high) * 1e3
+print offset_mv offset_low_mv offset_high_mv
+.endc
+.end

@@ -1,0 +1,73 @@
+woodlark-tap attenuator ratio at 3.0 V into the mux
+
+* supplies from zero
+vvdd vdd 0 pwl(0 0 10u {vdd})
+vvddh vddh 0 pwl(0 0 10u {vddh})
+vvss vss 0 0
+
+* hv channel behind its source impedance, never above VDDH
+vchannel channel 0 pwl(0 0 10u 3.0)
+rchannel channel hv 10k
+
+* enable and select from a VDD-domain gate
+venable enable_drive 0 pwl(0 0 10u {vdd} 20u {vdd} 20.01u 0)
+renable enable_drive enable_b 10k
+xenable sel6 enable_b vdd vss sg13g2_inv_1
+
+xatt hv tap sel6 vdd vddh vss tap_atten
+
+* mux load with the other channels idle
+rin0 in0 vss 10k
+rin1 in1 vss 10k
+rin2 in2 vss 10k
+rin3 in3 vss 10k
+rin4 in4 vss 10k
+rin5 in5 vss 10k
+rin7 in7 vss 10k
+rsel0 sel0 vss 10k
+rsel1 sel1 vss 10k
+rsel2 sel2 vss 10k
+rsel3 sel3 vss 10k
+rsel4 sel4 vss 10k
+rsel5 sel5 vss 10k
+rsel7 sel7 vss 10k
+xmux in0 in1 in2 in3 in4 in5 tap in7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 bus vdd vss tap_mux
+
+* wire loads as in tap_path
+ctap tap vss 100f
+cbus bus vss 200f
+csel6 sel6 vss 100f
+
+.control
+set num_threads=1
+save v(tap) v(hv) v(sel6)
+tran 20n 160u 0 100n uic
+
+* settled long after en, tap time constant is near 1 us
+meas tran tap_settled avg v(tap) from=150u to=160u
+meas tran hv_settled avg v(hv) from=150u to=160u
+meas tran tap_early avg v(tap) from=110u to=120u
+meas tran tap_peak max v(tap)
+
+let ratio_error_pct = 100 * (3 * tap_settled / hv_settled - 1)
+let settle_drift_pct = 100 * 3 * (tap_settled - tap_early) / hv_settled
+let tap_peak_v = tap_peak
+print ratio_error_pct settle_drift_pct tap_peak_v
+
+* nominal from the same run, strip mismatch switched off and the switches keeping their draw
+foreach string a b
+  foreach i 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    alter @n.xatt.xarray.xrupper_$string{$i}.nr1[sw_mman]=0
+    alter @n.xatt.xarray.xrlower_$string{$i}.nr1[sw_mman]=0
+  end
+  foreach i 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
+    alter @n.xatt.xarray.xrupper_$string{$i}.nr1[sw_mman]=0
+  end
+end
+tran 20n 160u 0 100n uic
+meas tran tap_nominal avg v(tap) from=150u to=160u
+meas tran hv_nominal avg v(hv) from=150u to=160u
+let ratio_nominal_pct = 100 * (3 * tap_nominal / hv_nominal - 1)
+print ratio_nominal_pct
+.endc
+.end

@@ -1,0 +1,100 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -400 -500 0 0 {name=p1 lab=inp}
+C {ipin.sym} -400 -470 0 0 {name=p2 lab=inn}
+C {opin.sym} -400 -440 0 0 {name=p3 lab=out}
+C {iopin.sym} -400 -410 0 0 {name=p4 lab=ibias}
+C {ipin.sym} -400 -380 0 0 {name=p5 lab=en_h}
+C {ipin.sym} -400 -350 0 0 {name=p6 lab=en_hb}
+C {iopin.sym} -400 -320 0 0 {name=p7 lab=VDDH}
+C {iopin.sym} -400 -290 0 0 {name=p8 lab=VSS}
+T {current mirror from ibias} -20 -620 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -500 0 0 {name=Mbias_diode l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {unit of the tail and source mirrors} 40 -560 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 -530 0 0 {name=l1 lab=VDDH}
+C {lab_pin.sym} -20 -500 0 0 {name=l2 lab=ibias}
+C {lab_pin.sym} 20 -470 0 0 {name=l3 lab=ibias}
+C {lab_pin.sym} 20 -500 0 0 {name=l4 lab=VDDH}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -500 0 0 {name=Mtail l=4u w=4u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+T {two units, 2 uA tail} 440 -560 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 -530 0 0 {name=l5 lab=VDDH}
+C {lab_pin.sym} 380 -500 0 0 {name=l6 lab=ibias}
+C {lab_pin.sym} 420 -470 0 0 {name=l7 lab=tail}
+C {lab_pin.sym} 420 -500 0 0 {name=l8 lab=VDDH}
+T {input pair, bulk on VDDH} 380 -380 0 0 0.3 0.3 {}
+T {the body effect raises Vsg by about 0.6 V, which keeps the pair saturated with inp at 0.1 V.} 380 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -250 0 0 {name=Min_neg l=2.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {20 um2 for 4.3 mV offset at 3 sigma} 440 -310 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 -280 0 0 {name=l9 lab=tail}
+C {lab_pin.sym} 380 -250 0 0 {name=l10 lab=inn}
+C {lab_pin.sym} 420 -220 0 0 {name=l11 lab=mirror}
+C {lab_pin.sym} 420 -250 0 0 {name=l12 lab=VDDH}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -250 0 0 {name=Min_pos l=2.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {matched to Min_neg} 840 -310 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 -280 0 0 {name=l13 lab=tail}
+C {lab_pin.sym} 780 -250 0 0 {name=l14 lab=inp}
+C {lab_pin.sym} 820 -220 0 0 {name=l15 lab=stage1}
+C {lab_pin.sym} 820 -250 0 0 {name=l16 lab=VDDH}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=Mload_diode l=10u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {longest modelled L, cuts its offset share} 440 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 -30 0 0 {name=l17 lab=mirror}
+C {lab_pin.sym} 380 0 0 0 {name=l18 lab=mirror}
+C {lab_pin.sym} 420 30 0 0 {name=l19 lab=VSS}
+C {lab_pin.sym} 420 0 0 0 {name=l20 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=Mload l=10u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {matched to Mload_diode} 840 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 -30 0 0 {name=l21 lab=stage1}
+C {lab_pin.sym} 780 0 0 0 {name=l22 lab=mirror}
+C {lab_pin.sym} 820 30 0 0 {name=l23 lab=VSS}
+C {lab_pin.sym} 820 0 0 0 {name=l24 lab=VSS}
+T {output stage} 1180 -620 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -500 0 0 {name=Msource l=4u w=4u ng=1 m=22 model=sg13_hv_pmos spiceprefix=X}
+T {22 units, 0.26 V/us into 50 pF with the slow-corner bias} 1240 -560 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 -530 0 0 {name=l25 lab=VDDH}
+C {lab_pin.sym} 1180 -500 0 0 {name=l26 lab=ibias}
+C {lab_pin.sym} 1220 -470 0 0 {name=l27 lab=out}
+C {lab_pin.sym} 1220 -500 0 0 {name=l28 lab=VDDH}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=Mdrive l=1u w=44u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {Vgs at 22 uA near Mload_diode at 1 uA, wide for low Vdsat at 0.1 V} 1240 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 -30 0 0 {name=l29 lab=out}
+C {lab_pin.sym} 1180 0 0 0 {name=l30 lab=stage1}
+C {lab_pin.sym} 1220 30 0 0 {name=l31 lab=VSS}
+C {lab_pin.sym} 1220 0 0 0 {name=l32 lab=VSS}
+T {compensation} 1580 -620 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 1600 -300 0 0 {name=Rzero w=1e-6 l=120e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {about 31 kOhm, well above 1/gm of Mdrive, puts the zero in the left half plane} 1640 -320 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1600 -330 0 0 {name=l33 lab=stage1}
+C {lab_pin.sym} 1600 -270 0 0 {name=l34 lab=zero}
+C {sg13g2_pr/cap_cmim.sym} 1600 -100 0 0 {name=Cmiller model=cap_cmim w=52.0e-6 l=52.0e-6 m=1 spiceprefix=X}
+T {4 pF, GBW near 0.4 MHz with the pair gm} 1640 -120 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1600 -130 0 0 {name=l35 lab=zero}
+C {lab_pin.sym} 1600 -70 0 0 {name=l36 lab=out}
+T {power-down} 1980 -620 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -500 0 0 {name=Moff_bias l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {small switch, only holds a gate node} 2040 -560 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2020 -530 0 0 {name=l37 lab=VDDH}
+C {lab_pin.sym} 1980 -500 0 0 {name=l38 lab=en_h}
+C {lab_pin.sym} 2020 -470 0 0 {name=l39 lab=ibias}
+C {lab_pin.sym} 2020 -500 0 0 {name=l40 lab=VDDH}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -250 0 0 {name=Moff_mirror l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {small switch, only holds a gate node} 2040 -310 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2020 -280 0 0 {name=l41 lab=mirror}
+C {lab_pin.sym} 1980 -250 0 0 {name=l42 lab=en_hb}
+C {lab_pin.sym} 2020 -220 0 0 {name=l43 lab=VSS}
+C {lab_pin.sym} 2020 -250 0 0 {name=l44 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 0 0 0 {name=Moff_stage1 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {small switch, only holds a gate node} 2040 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2020 -30 0 0 {name=l45 lab=stage1}
+C {lab_pin.sym} 1980 0 0 0 {name=l46 lab=en_hb}
+C {lab_pin.sym} 2020 30 0 0 {name=l47 lab=VSS}
+C {lab_pin.sym} 2020 0 0 0 {name=l48 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 250 0 0 {name=Moff_out l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {wider than the gate-node switches, it also discharges Cmiller} 2040 190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2020 220 0 0 {name=l49 lab=out}
+C {lab_pin.sym} 1980 250 0 0 {name=l50 lab=en_hb}
+C {lab_pin.sym} 2020 280 0 0 {name=l51 lab=VSS}
+C {lab_pin.sym} 2020 250 0 0 {name=l52 lab=VSS}
