@@ -52,5 +52,59 @@ Tester edges lost after 10 us
 Timestep too small on sclk
    Whole-path transients with a 20 ns or 200 ns largest step stopped with "timestep too
    small" at an sclk edge, with both XSPICE bridges and PWL sources driving the port.
-   The standard-cell flip-flops converge only when the step is held near the edge
-   length, so the whole-path benches run with a 5 ns largest step.
+   The standard-cell flip-flops stall the step control partway up an edge under the
+   default truncation error limit. A 5 ns largest step avoids it but costs about four
+   times the run time. The whole-path benches now keep a 200 ns largest step and set
+   ``.option trtol=1`` in benches/tester.inc; the ctrl bench, which steps at 5 ns, sets
+   ``trtol=3``.
+
+Level shifter
+-------------
+
+Output stuck mid-rail without VDD
+   With VDD removed in test mode, the first tap_ls had only its weak pull-up on outb,
+   and out was left between the rails by the cross-coupled pair. Mweak_down, a long hv
+   NMOS from out to VSS driven by outb, now pulls out down once outb rises.
+
+Weak-pull chain drew current with VDD present
+   The first bias chain for Mweak_up conducted at all times and drew more than the idle
+   budget allows across the four shifters. Msense, an hv PMOS with its gate on VDD, now
+   sits at the foot of the chain, so the chain conducts only once VDD is gone.
+
+Power-up race on a VDDH ramp
+   With VDD at 0 V and VDDH ramping, out and outb rose together and the latch could
+   settle on either side, since outb carries less load than out. Two 150 fF cmim
+   capacitors, outb to VDDH and out to VSS, preset the off state on the ramp.
+
+Input inverter leakage
+   A longer lv inverter was tried first to cut its leakage, but the kit's lv NMOS leaks
+   least at minimum length (the reverse short-channel effect of its halo implant), so the
+   inverter is 0.15/0.13 um.
+
+Mux
+---
+
+Idle-gate leakage above budget at fast_hot
+   The plan lengthens the lv gates to cut leakage. On this kit the opposite holds: with
+   the bus at 1.0 V and an idle input at 0 V at fast_hot (ff, 70 C), two stacked
+   0.5 um NMOS leak 0.85 nA for the eight gates at L = 0.13 um, 4.4 nA at 0.25 um and
+   9.6 nA at 0.5 um (op runs of the netlisted tap_mux, mos_ff). Narrowing the devices to
+   0.3 um gives 0.57 nA and to 0.15 um 0.68 nA, and a third or fourth device in the stack
+   cuts a single gate's leakage only from 106 pA to 62 and 44 pA. The mux keeps two
+   stacked minimum-length NMOS per gate, which is the lowest figure reached with
+   passive sizing, and its 0.79 nA in the ratio bench still pulls the 1.5 MOhm tap
+   about 1.1 mV low at fast_hot, so the ratio row misses there (see signoff/pending).
+   A guard that holds the middle node of each idle gate at the bus level would remove
+   most of the bus-side leakage; it is not built yet.
+
+Simulation
+----------
+
+KLU and .noise
+   With KLU as the matrix solver, .noise runs of the bias returned wrong densities. The
+   noise runs use the sparse solver.
+
+ngspice control-language traps
+   ``vector(n)`` runs from 0 to n-1, and a failed ``meas`` keeps the value of the
+   previous one. The scan bench starts each reading from a value that fails, and the
+   ctrl bench checks that its transient reached the stop time before it measures.

@@ -113,9 +113,10 @@ that covers it. Bench names are those of signoff/woodlark_tap.toml.
        again before the new code is decoded, and a code change such as 3 to 4 can pass
        through other channels.
      - serious
-     - The gates close only from csn delayed through kit delay cells, past the code's
-       clock-to-output and decode at both corners, through a final AND stage that is
-       glitch-free by construction. Undelayed csn falling opens them.
+     - Each select is the AND of its decoded bit and a make signal that rises only once
+       csn, delayed through four kit delay cells, is high. The delay outlasts the code
+       flops' clock-to-output and the decode, so no select rises while the decode
+       settles. Undelayed csn falling opens every gate.
      - ctrl bench on the synthesised netlist at every corner, row break_before_make
    * - S2
      - Offset gated only at 0.7 V leaves the ends of the input range, where the input pair
