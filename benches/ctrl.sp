@@ -45,7 +45,9 @@ cen en 0 100f
 csdo sdo 0 100f
 
 * the mux as load, with wire loads on the selects and the bus
-xmux in0 in1 in2 in3 in4 in5 in6 in7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 bus vdd 0 tap_mux
+xmux in0 in1 in2 in3 in4 in5 in6 in7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 bus guard vdd 0 tap_mux
+* the buffer output, which guards the idle gates, as a follower of bus
+eguard guard 0 bus 0 1
 csel0 sel0 0 100f
 csel1 sel1 0 100f
 csel2 sel2 0 100f

@@ -31,7 +31,11 @@ rsel3 sel3 vss 10k
 rsel4 sel4 vss 10k
 rsel5 sel5 vss 10k
 rsel7 sel7 vss 10k
-xmux in0 in1 in2 in3 in4 in5 tap in7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 bus vdd vss tap_mux
+xmux in0 in1 in2 in3 in4 in5 tap in7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 bus guard vdd vss tap_mux
+
+* the buffer output, which guards the idle gates, as a follower of bus;
+* its offset is the offset bench's and moves the guard by millivolts only
+eguard guard vss bus vss 1
 
 * wire loads as in tap_path
 ctap tap vss 100f

@@ -90,12 +90,20 @@ Idle-gate leakage above budget at fast_hot
    0.5 um NMOS leak 0.85 nA for the eight gates at L = 0.13 um, 4.4 nA at 0.25 um and
    9.6 nA at 0.5 um (op runs of the netlisted tap_mux, mos_ff). Narrowing the devices to
    0.3 um gives 0.57 nA and to 0.15 um 0.68 nA, and a third or fourth device in the stack
-   cuts a single gate's leakage only from 106 pA to 62 and 44 pA. The mux keeps two
-   stacked minimum-length NMOS per gate, which is the lowest figure reached with
-   passive sizing, and its 0.79 nA in the ratio bench still pulls the 1.5 MOhm tap
-   about 1.1 mV low at fast_hot, so the ratio row misses there (see signoff/pending).
-   A guard that holds the middle node of each idle gate at the bus level would remove
-   most of the bus-side leakage; it is not built yet.
+   cuts a single gate's leakage only from 106 pA to 62 and 44 pA. With two stacked
+   minimum-length NMOS the mux drew 0.79 nA from the tap in the ratio bench, which
+   pulled the 1.5 MOhm tap about 1.1 mV low, and the ratio row read 0.554 % at fast_hot
+   (``signoff sim signoff/woodlark_tap.toml ratio --corner fast_hot``, schematic, 30
+   samples; limit 0.5 %).
+
+   Each gate is now a T: two NMOS from the input to a middle node, one NMOS from there
+   to bus, and the PMOS split in two 2 um halves at the same node. While the gate is
+   idle, a small transmission gate holds the middle node at the buffer output, which
+   follows bus, so the bus-side devices see only the buffer offset across them and a
+   negative gate-source voltage. The idle leakage is then drawn from the buffer output
+   and not from the tap. The same run reads 0.425 %, with the nominal ratio error moved
+   from about -0.09 % to -0.015 %. The buffer output now reaches lv devices, so the row
+   lv_peak also holds its peak.
 
 Simulation
 ----------

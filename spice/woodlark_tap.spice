@@ -8,7 +8,8 @@
 xatt0 hv0 att0 sel6 VDD VDDH VSS tap_atten
 xatt1 hv1 att1 sel7 VDD VDDH VSS tap_atten
 
-xmux ch0 ch1 ch2 ch3 ch4 ch5 att0 att1 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 bus VDD VSS tap_mux
+* idle gates hold their middle node at the buffer output, which follows bus
+xmux ch0 ch1 ch2 ch3 ch4 ch5 att0 att1 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 bus bout VDD VSS tap_mux
 
 * power-down for bias, buffer and pad switch
 xls en en_h en_hb VDD VDDH VSS tap_ls
