@@ -77,7 +77,8 @@ that covers it. Bench names are those of signoff/woodlark_tap.toml.
        leaks, which is an error on the attenuated channels.
      - minor
      - Each attenuator is on only while its own channel is selected, so idle taps are
-       parked at 0 V. Mux gate length is set with the crossing in the leakage budget.
+       parked at 0 V. Each idle mux gate holds its middle node at the buffer output, so
+       its leakage is drawn from the buffer and not from the bus.
      - crossing run at ff, 70 C, 1.08 V, 3.6 V, not run yet (listed in signoff/pending)
    * - R10
      - One-hot select flip-flops power up at random and can close two gates before reset.
@@ -129,6 +130,7 @@ that covers it. Bench names are those of signoff/woodlark_tap.toml.
        about 0.12 V below the 1.32 V limit, and the buffer's input can couple more into
        the tap and bus. No row held that peak.
      - serious
-     - A row holds the peak on both taps and on bus at 1.32 V, waking straight onto
-       channels 6 and 7 with hv0 and hv1 at VDDH.
+     - A row holds the peak on both taps, on bus and on the buffer output (which reaches
+       the guard devices of the idle mux gates) at 1.32 V, waking straight onto channels
+       6 and 7 with hv0 and hv1 at VDDH.
      - wake bench, row lv_peak

@@ -23,7 +23,50 @@ sets the channel code and the enable.
 
 ## Results
 
-RESULTS_TABLE
+Worst figure of each row over the four locked corners (tt; slow_vddh_low: ss, 0 C,
+VDD 1.32 V, VDDH 3.0 V; slow_vdd_low: ss, 0 C, 1.08 V, 3.6 V; fast_hot: ff, 70 C,
+1.32 V, 3.6 V), all on the schematics, from
+`signoff sim signoff/woodlark_tap.toml BENCH --corner CORNER` with the kit's corner
+models. Rows with samples use 30 fixed-seed mismatch samples and the 3-sigma statistic.
+
+| row | limit | worst figure | at | bench |
+|---|---|---|---|---|
+| off_current | at most 100 nA | 4.68 nA (test port apart: 429 nA from VDDD) | fast_hot | idle |
+| test_current | at most 40 uA, tt | 28.7 uA | tt | active |
+| offset (0.7 V) | at most 12 mV | 5.06 mV | fast_hot | offset |
+| offset_low (0.1 V) | at most 12 mV | 5.14 mV | fast_hot | offset |
+| offset_high (VDD) | at most 12 mV | 5.01 mV | fast_hot | offset |
+| ratio | at most 0.5 % | 0.431 % | slow_vddh_low | ratio |
+| settling | at most 20 us | 9.88 us | slow_vddh_low | settle |
+| phase_margin | at least 55 deg | 70.4 deg at 100 pF | slow_vddh_low | loop |
+| isolation | at least 60 dB | 65.9 dB | tt | isolation |
+| scan_typical | 8 channels at tt | 8 | tt | scan |
+| scan | 8 channels | 8 at every corner | all | scan |
+| bias_startup | at most 10 us | 0.64 us | slow_vddh_low | startup |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknowns after reset | Icarus, RTL and netlist | logic |
+| lv_peak | at most 1.32 V | 1.226 V (buffer output) | fast_hot | wake |
+| break_before_make | at most 1.1 | 1.006 (make 1.2 ns after the decode settles) | slow_vdd_low | ctrl |
+| shifter_off | at most 0.3 V | 1 uV | fast_hot | shifter |
+| model_settling | at most 15 % | not built yet | | |
+| flow_setup_slack, flow_hold_slack, flow_violations | | not built yet | | |
+
+The scan at tt (`make scan`, schematic) reads at the pad:
+
+| channel | node (V) | expected (V) | pad (V) | error (mV) |
+|---|---|---|---|---|
+| 0 | 0.10 | 0.1000 | 0.100016 | 0.016 |
+| 1 | 0.30 | 0.3000 | 0.299994 | -0.006 |
+| 2 | 0.50 | 0.5000 | 0.499990 | -0.010 |
+| 3 | 0.70 | 0.7000 | 0.699986 | -0.014 |
+| 4 | 0.90 | 0.9000 | 0.899980 | -0.020 |
+| 5 | 1.05 | 1.0500 | 1.049980 | -0.023 |
+| 6 | 1.20 | 0.4000 | 0.399330 | -0.670 |
+| 7 | 2.40 | 0.8000 | 0.798594 | -1.406 |
+
+Channels 6 and 7 read low mostly because the attenuator's current (0.36 uA at 2.4 V)
+drops across the bench's 10 kOhm source resistance ahead of the node.
+
+CI_TIME
 
 ## Use
 
