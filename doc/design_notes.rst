@@ -2,14 +2,17 @@ Design notes
 ============
 
 Each entry is a design failure met while building woodlark-tap, with its cause and the
-fix that was made.
+fix that was made. Unless an entry names another run, its figures come from
+``signoff sim signoff/woodlark_tap.toml BENCH --corner CORNER`` on the schematics, with
+the bench and corner that the entry names.
 
 Bias and buffer
 ---------------
 
 Start-up latched on at slow_vdd_low
    The first start-up sizing (Mstart 0.5/1 um, Mstart_pull 2.5/2 um, Mstart_sense
-   2/8 um) had a second operating point near 30 uA. The injected current lifted nbias
+   2/8 um) had a second operating point near 30 uA (startup bench,
+   slow_vdd_low). The injected current lifted nbias
    until Mstart_pull overpowered Mstart_sense and held sense low, so the injection never
    stopped. Mstart is now narrow and long (0.3/4 um), Mstart_pull is a twentieth of the
    unit device and Mstart_sense is twice the diode, so sense always rises once the core
@@ -18,27 +21,32 @@ Start-up latched on at slow_vdd_low
 Start-up reference collapsed at slow_vddh_low
    The reference bias without start-up devices was set in its working state with .ic
    under uic, but its nbias read 0.09 V at the first time point and the reference
-   current was lost. The bench now starts every case from supplies at 0 V without uic,
+   current was lost (startup bench, slow_vddh_low). The bench now starts every case from supplies at 0 V without uic,
    gives the reference a .nodeset and drives its enables from sources behind 1 kOhm, and
    fails when the reference is dead.
 
 Slew below target at slow_vddh_low
    With 20 source units the output stage slewed at 0.246 V/us into 50 pF, under the
    0.26 V/us that the settling budget assumes. 22 units give 0.267 V/us, and Mdrive was
-   widened to 44 um to keep the second stage balanced.
+   widened to 44 um to keep the second stage balanced. These slew figures come from
+   working transients of tap_buf and tap_pad into 50 pF at slow_vddh_low on the
+   schematic, which are not kept; the settle bench now holds the result (9.88 us at
+   slow_vddh_low against 20 us).
 
 Phase margin 58.6 degrees at 100 pF
-   A nulling resistor of about 8 kOhm placed the zero too high to help. About 31 kOhm
-   of rppd gives at least 70 degrees at every corner and load.
+   A nulling resistor of about 8 kOhm placed the zero too high to help (loop bench,
+   100 pF). About 31 kOhm of rppd gives at least 70.4 degrees at every corner and load
+   (loop bench, worst at slow_vddh_low and 100 pF).
 
 Input pair out of saturation at 0.1 V, fast_hot
    With each input device's bulk on its source, the pair had almost no source-drain
-   voltage at 0.1 V in and 70 C. The bulk is tied to VDDH, and the body effect raises
-   Vsg by about 0.65 V, which keeps the pair saturated at every corner.
+   voltage at 0.1 V in and 70 C (offset bench, fast_hot). The bulk is tied to VDDH,
+   and the body effect raises Vsg enough to keep the pair saturated at every corner
+   (offset bench, row offset_low at all four corners, worst 5.14 mV).
 
 Loop sign check tripped at 0.1 V in
    The loop sweep first started at 100 Hz, where the 0.1 V case already read -31 degrees
-   because its dominant pole is lower. The sweep starts at 10 mHz.
+   because its dominant pole is lower (loop bench). The sweep starts at 10 mHz.
 
 Benches
 -------
@@ -53,8 +61,8 @@ Timestep too small on sclk
    Whole-path transients with a 20 ns or 200 ns largest step stopped with "timestep too
    small" at an sclk edge, with both XSPICE bridges and PWL sources driving the port.
    The standard-cell flip-flops stall the step control partway up an edge under the
-   default truncation error limit. A 5 ns largest step avoids it but costs about four
-   times the run time. The whole-path benches now keep a 200 ns largest step and set
+   default truncation error limit. A 5 ns largest step avoids it but lengthens the
+   runs. The whole-path benches now keep a 200 ns largest step and set
    ``.option trtol=1`` in benches/tester.inc; the ctrl bench, which steps at 5 ns, sets
    ``trtol=3``.
 
