@@ -75,28 +75,46 @@ let final_error_edge = 99
 let final_error_ramp = 99
 meas tran final_error_edge find error_edge at=1.05m
 meas tran final_error_ramp find error_ramp at=1.05m
-if final_error_edge > 0.02 | final_error_ramp > 0.02
-  echo "error: a bias ends outside 2 % of the reference"
-  quit 1
-end
+
+* A bias that ends outside the 2 % band has not started within the run. Its start
+* time is then at least the time from its start event to the end of the run, and
+* that lower bound is printed, which fails the 10 us limit.
+let start_edge_us = (1.05m - 50u) * 1e6
+let start_ramp_us = (1.05m - 1m) * 1e6
+let started_edge = 0
+let started_ramp = 0
 
 * last entry into the 2 % band
-let enter_edge = -1
-let enter_ramp = -1
-meas tran enter_edge when error_edge=0.02 fall=last
-meas tran enter_ramp when error_ramp=0.02 fall=last
-if enter_edge < 50u | enter_ramp < 0
-  echo "error: no entry into the 2 % band"
-  quit 1
+if final_error_edge le 0.02
+  let enter_edge = -1
+  meas tran enter_edge when error_edge=0.02 fall=last
+  if enter_edge < 50u
+    echo "error: no entry into the 2 % band after the enable"
+    quit 1
+  end
+  let start_edge_us = (enter_edge - 50u) * 1e6
+  let started_edge = 1
+else
+  echo "the enable-edge bias ends outside 2 % of the reference; start_edge_us is a lower bound"
+end
+if final_error_ramp le 0.02
+  let enter_ramp = -1
+  meas tran enter_ramp when error_ramp=0.02 fall=last
+  if enter_ramp < 0
+    echo "error: no entry into the 2 % band on the VDDH ramp"
+    quit 1
+  end
+  let start_ramp_us = (enter_ramp - 1m) * 1e6
+  let started_ramp = 1
+else
+  echo "the VDDH-ramp bias ends outside 2 % of the reference; start_ramp_us is a lower bound"
 end
 
-let start_edge_us = (enter_edge - 50u) * 1e6
-let start_ramp_us = (enter_ramp - 1m) * 1e6
 let start_us = start_edge_us
 if start_ramp_us > start_edge_us
   let start_us = start_ramp_us
 end
 let reference_ua = reference * 1e6
-print start_us start_edge_us start_ramp_us reference_ua
+print start_us start_edge_us start_ramp_us started_edge started_ramp reference_ua
 .endc
 .end

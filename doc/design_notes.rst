@@ -51,6 +51,16 @@ Loop sign check tripped at 0.1 V in
 Benches
 -------
 
+Start-up fault gave no figure
+   With the start-up device removed (tests/faults/no_startup_device.patch), the startup
+   bench stopped with an error when a bias ended outside 2 % of the reference, so the
+   fault run of ``signoff run`` printed no start time at any corner and could not show
+   the row bias_startup going from met to missed. A bias that has not started by the end
+   of the run now gets the time from its start event to the end as a lower bound of its
+   start time: 1000 us on the enable edge at tt with the patch applied (``signoff sim
+   signoff/woodlark_tap.toml startup --corner tt`` on a patched copy, schematic), where
+   the VDDH ramp alone still starts the core.
+
 Tester edges lost after 10 us
    The frame generator printed PWL times with four significant digits, so after 10 us
    the start and end of each 2 ns edge printed as the same time and ngspice warned of
