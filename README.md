@@ -66,7 +66,9 @@ The scan at tt (`make scan`, schematic) reads at the pad:
 Channels 6 and 7 read low mostly because the attenuator's current (0.36 uA at 2.4 V)
 drops across the bench's 10 kOhm source resistance ahead of the node.
 
-CI_TIME
+CI time: `.ci/run` on a clean clone with an empty HOME took 1332 s (22 min) on this
+8-core machine, of which the rows of `signoff run` took 1298 s; each bench runs one
+ngspice thread, and signoff spreads the benches and corners over the cores.
 
 ## Use
 
