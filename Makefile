@@ -14,7 +14,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 SCHEMATICS := $(wildcard cells/*.sch)
 CELL_NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist logic logic-bench vectors scan test clean
+.PHONY: all netlist logic logic-bench vectors scan signoff test clean
 
 all: netlist logic vectors
 
@@ -56,6 +56,10 @@ scan: all
 	grep -h '^scan_table' build/signoff/woodlark_tap.sim.scan/spec/scan/tt/run.log | cut -d' ' -f2- | column -t; \
 	grep -v '^scan_table' build/scan.log; \
 	echo "scan took $$(( $$(date +%s) - start )) s"; exit $$status
+
+# the whole sign-off; only SIGNOFF PASS is signed off
+signoff: all
+	signoff run signoff/woodlark_tap.toml
 
 test: all
 	sh tests/run.sh

@@ -23,15 +23,17 @@ for script in tests/*_tests.sh; do
 done
 
 echo
-echo "signoff run signoff/woodlark_tap.toml"
-signoff run signoff/woodlark_tap.toml > build/tests/signoff.log 2>&1
+echo "make signoff: signoff run signoff/woodlark_tap.toml"
+make -s signoff > build/tests/signoff.log 2>&1
 status=$?
 cat build/tests/signoff.log
+verdict=$(grep '^SIGNOFF' build/tests/signoff.log | tail -n 1)
+[ -n "$verdict" ] || verdict="no SIGNOFF line"
 if [ "$status" -eq 0 ]; then
-    echo "PASS signoff: $(tail -n 1 build/tests/signoff.log)"
+    echo "PASS signoff: $verdict"
     passed=$((passed + 1))
 else
-    echo "FAIL signoff: exit $status, $(tail -n 1 build/tests/signoff.log)"
+    echo "FAIL signoff: exit $status, $verdict"
     failed=$((failed + 1))
 fi
 
