@@ -45,7 +45,7 @@ models. Rows with samples use 30 fixed-seed mismatch samples and the 3-sigma sta
 | bias_startup | at most 10 us | 0.64 us | slow_vddh_low | startup |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknowns after reset | Icarus, RTL and netlist | logic |
 | lv_peak | at most 1.32 V | 1.226 V (buffer output) | fast_hot | wake |
-| break_before_make | at most 1.1 | 1.006 (make 1.2 ns after the decode settles) | slow_vdd_low | ctrl |
+| break_before_make | at most 1.1 | 1.006 (the first select rises 1.07 ns or more after the decode settles, least at fast_hot) | slow_vdd_low | ctrl |
 | shifter_off | at most 0.3 V | 1 uV | fast_hot | shifter |
 | model_settling | at most 15 % | not built yet | | |
 | flow_setup_slack, flow_hold_slack, flow_violations | | not built yet | | |
