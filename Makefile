@@ -5,8 +5,6 @@ PDK := ihp-sg13g2
 export PDK_ROOT PDK
 
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-STDCELL_LIB := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-STDCELL_SPICE := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 # xschem needs a writable $(HOME)/.xschem, which a clean CI home lacks
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
@@ -18,7 +16,7 @@ CELL_NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
 all: netlist logic vectors
 
-netlist: $(CELL_NETLISTS) $(if $(wildcard cells/tap_bias.sch),build/cells/tap_bias_nostart.spice)
+netlist: $(CELL_NETLISTS) build/cells/tap_bias_nostart.spice
 
 # reference bias without its start-up devices, for the startup bench
 build/cells/tap_bias_nostart.spice: build/cells/tap_bias.spice

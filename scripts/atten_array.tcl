@@ -44,26 +44,23 @@ foreach net {top tap bottom VSS} {
     line "C {iopin.sym} -200 [expr {-300 + 30 * $port}] 0 0 {name=p$port lab=$net}"
 }
 
-# upper arm, two strings from top to tap
-set x 0
-foreach string $strings {
-    for {set i 1} {$i <= $upper_strips} {incr i} {
-        set plus [expr {$i == 1 ? "top" : "upper_$string[expr {$i - 1}]"}]
-        set minus [expr {$i == $upper_strips ? "tap" : "upper_$string$i"}]
-        strip Rupper_$string$i $x [expr {100 * $i}] $plus $minus "$strip_length_um um, as every strip"
+# one arm: each string is count strips in series from its from node to its to node
+proc arm {name from to count} {
+    global x strings strip_length_um
+    foreach string $strings {
+        for {set i 1} {$i <= $count} {incr i} {
+            set plus [expr {$i == 1 ? $from : "${name}_$string[expr {$i - 1}]"}]
+            set minus [expr {$i == $count ? $to : "${name}_$string$i"}]
+            strip R${name}_$string$i $x [expr {100 * $i}] $plus $minus "$strip_length_um um, as every strip"
+        }
+        incr x 300
     }
-    incr x 300
 }
 
-# lower arm, two strings from tap to bottom
-foreach string $strings {
-    for {set i 1} {$i <= $lower_strips} {incr i} {
-        set plus [expr {$i == 1 ? "tap" : "lower_$string[expr {$i - 1}]"}]
-        set minus [expr {$i == $lower_strips ? "bottom" : "lower_$string$i"}]
-        strip Rlower_$string$i $x [expr {100 * $i}] $plus $minus "$strip_length_um um, as every strip"
-    }
-    incr x 300
-}
+# upper arm from top to tap, lower arm from tap to bottom, two strings each
+set x 0
+arm upper top tap $upper_strips
+arm lower tap bottom $lower_strips
 
 # dummies at both ends of the array
 foreach end {1 2} {

@@ -63,8 +63,10 @@ The scan at tt (`make scan`, schematic) reads at the pad:
 | 6 | 1.20 | 0.4000 | 0.399330 | -0.670 |
 | 7 | 2.40 | 0.8000 | 0.798594 | -1.406 |
 
-Channels 6 and 7 read low mostly because the attenuator's current (0.36 uA at 2.4 V)
-drops across the bench's 10 kOhm source resistance ahead of the node.
+Channels 6 and 7 read low mostly because the attenuator's current drops across the
+bench's 10 kOhm source resistance ahead of the node: 2.4 V over the 6.6 MOhm of its two
+strings at tt (from the rhigh fit, r = 3238 Ohm/um) is about 0.36 uA, 3.6 mV at the
+node and 1.2 mV at the tap.
 
 CI time: `.ci/run` on a clean clone with an empty HOME took 1332 s (22 min) on this
 8-core machine, of which the rows of `signoff run` took 1298 s; each bench runs one
