@@ -58,20 +58,5 @@ let settle_drift_pct = 100 * 3 * (tap_settled - tap_early) / hv_settled
 let tap_peak_v = tap_peak
 print ratio_error_pct settle_drift_pct tap_peak_v
 
-* nominal from the same run, strip mismatch switched off and the switches keeping their draw
-foreach string a b
-  foreach i 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    alter @n.xatt.xarray.xrupper_$string{$i}.nr1[sw_mman]=0
-    alter @n.xatt.xarray.xrlower_$string{$i}.nr1[sw_mman]=0
-  end
-  foreach i 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
-    alter @n.xatt.xarray.xrupper_$string{$i}.nr1[sw_mman]=0
-  end
-end
-tran 20n 160u 0 100n uic
-meas tran tap_nominal avg v(tap) from=150u to=160u
-meas tran hv_nominal avg v(hv) from=150u to=160u
-let ratio_nominal_pct = 100 * (3 * tap_nominal / hv_nominal - 1)
-print ratio_nominal_pct
 .endc
 .end

@@ -6,7 +6,7 @@ set strip_width 0.5e-6
 set strip_length_um 90
 set lower_strips 15
 set upper_strips [expr {2 * $lower_strips}]
-set strings {a b}
+set strings {a b c}
 set output [file join [file dirname [info script]] .. cells tap_atten_array.sch]
 
 set lines {}
@@ -57,7 +57,7 @@ proc arm {name from to count} {
     }
 }
 
-# upper arm from top to tap, lower arm from tap to bottom, two strings each
+# upper arm from top to tap, lower arm from tap to bottom, three strings each
 set x 0
 arm upper top tap $upper_strips
 arm lower tap bottom $lower_strips
