@@ -12,7 +12,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 SCHEMATICS := $(wildcard cells/*.sch)
 CELL_NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist logic logic-bench vectors scan signoff test clean
+.PHONY: all netlist logic logic-bench vectors scan crossings signoff test clean
 
 all: netlist logic vectors
 
@@ -55,9 +55,16 @@ scan: all
 	grep -v '^scan_table' build/scan.log; \
 	echo "scan took $$(( $$(date +%s) - start )) s"; exit $$status
 
+# each block's shortest bench at the crossings, outside CI
+crossings: all
+	sh scripts/crossings.sh
+
 # the whole sign-off; only SIGNOFF PASS is signed off
 signoff: all
-	signoff run signoff/woodlark_tap.toml
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config || exit 1; \
+	done
 
 test: all
 	sh tests/run.sh

@@ -22,20 +22,28 @@ for script in tests/*_tests.sh; do
     fi
 done
 
-echo
-echo "make signoff: signoff run signoff/woodlark_tap.toml"
-make -s signoff > build/tests/signoff.log 2>&1
-status=$?
-cat build/tests/signoff.log
-verdict=$(grep '^SIGNOFF' build/tests/signoff.log | tail -n 1)
-[ -n "$verdict" ] || verdict="no SIGNOFF line"
-if [ "$status" -eq 0 ]; then
-    echo "PASS signoff: $verdict"
-    passed=$((passed + 1))
-else
-    echo "FAIL signoff: exit $status, $verdict"
-    failed=$((failed + 1))
-fi
+# every configuration in signoff/, whole; only SIGNOFF PASS is signed off
+for config in signoff/*.toml; do
+    case "$config" in *.limits.toml) continue ;; esac
+    name=$(basename "$config" .toml)
+    log=build/tests/signoff.$name.log
+    echo
+    echo "signoff run $config"
+    start=$(date +%s)
+    signoff run "$config" > "$log" 2>&1
+    status=$?
+    cat "$log"
+    verdict=$(grep '^SIGNOFF' "$log" | tail -n 1)
+    [ -n "$verdict" ] || verdict="no SIGNOFF line"
+    echo "$config took $(( $(date +%s) - start )) s"
+    if [ "$status" -eq 0 ]; then
+        echo "PASS signoff $name: $verdict"
+        passed=$((passed + 1))
+    else
+        echo "FAIL signoff $name: exit $status, $verdict"
+        failed=$((failed + 1))
+    fi
+done
 
 echo
 echo "signoff/pending, the rows and parts not met yet:"
