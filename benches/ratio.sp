@@ -10,7 +10,9 @@ vchannel channel 0 pwl(0 0 10u 3.0)
 rchannel channel hv 10k
 
 * enable and select from a VDD-domain gate
-venable enable_drive 0 pwl(0 0 10u {vdd} 20u {vdd} 20.01u 0)
+* a 10 ns edge here stalled the step control at node hv in one mismatch draw
+* (timestep too small); the ratio is read 130 us later, so the edge is 0.5 us
+venable enable_drive 0 pwl(0 0 10u {vdd} 20u {vdd} 20.5u 0)
 renable enable_drive enable_b 10k
 xenable sel6 enable_b vdd vss sg13g2_inv_1
 
