@@ -62,5 +62,13 @@ signoff: all
 test: all
 	sh tests/run.sh
 
+PYTHON_EXE ?= python3
+
+.PHONY: rule-check
+
+# LU.b and wide-line spacing on the attenuator
+rule-check:
+	$(PYTHON_EXE) layout/rule_check.py build/gds/tap_atten.gds
+
 clean:
 	rm -rf build simulations
