@@ -153,7 +153,8 @@ layout tm2_size_on_topmetal1 0
 
 # files and kits the check must refuse
 refuse missing_file "$layouts/absent.gds"
-refuse garbled_file "$cases/rule_garbled.gds"
+cp "$cases/rule_garbled.txt" "$scratch/rule_garbled.gds"
+refuse garbled_file "$scratch/rule_garbled.gds"
 refuse no_top_cell "$layouts/no_cell.gds"
 refuse empty_top_cell "$layouts/empty_top.gds"
 refuse two_top_cells "$layouts/two_tops.gds"
