@@ -6,6 +6,36 @@ fix that was made. Unless an entry names another run, its figures come from
 ``signoff sim signoff/woodlark_tap.toml BENCH --corner CORNER`` on the schematics, with
 the bench and corner that the entry names.
 
+Attenuator
+----------
+
+Ratio margin with two strings per arm
+   With two parallel strings per arm, 300 samples at tt gave a ratio sigma of 0.126 % and
+   a 3-sigma band from -0.401 % to +0.356 % about a mean of -0.023 %, and the worst single
+   draw read -0.503 % (``signoff sim signoff/woodlark_tap.toml ratio --corner tt
+   --samples 300``, schematic). The fixed 30-sample set of the ratio row then kept only
+   about 5 % of margin on its lower tail. Each arm is now three parallel strings (135 equal
+   strips), with the hv switches widened by 1.5 to keep their share of each arm. The same
+   300-sample run reads a sigma of 0.104 % and a band from -0.318 % to +0.303 %.
+
+Ratio bench stalled at the enable edge
+   At fs, 0 C, VDD 1.08 V, VDDH 3.6 V, sample 6 of the ratio bench stopped with "timestep
+   too small" at node hv 0.3 ns after the enable edge (``signoff sim
+   crossings/crossings.toml ratio --corner fs_cold``, two strings per arm). The same
+   deck, run alone in ngspice with that draw, stalled at the same point with 100 fF on
+   hv and without uic, and ran through with a 0.5 us enable edge or with a 20 ns largest
+   step. The enable edge at the bench's kit inverter is now 0.5 us, since the ratio is
+   read 130 us later. Every sample at every locked corner and crossing runs through (see
+   doc/crossings.rst).
+
+Nominal ratio through instance paths
+   The ratio bench took its nominal figure from a second run with the mismatch of each
+   strip switched off by instance path. With three strings that left one string drawn,
+   and the extracted netlist is flat, so the paths do not exist there. The bench now
+   makes one run per sample and reaches nothing inside the attenuator. The nominal ratio
+   comes from ``--samples 0`` runs of the same bench and is recorded in
+   doc/crossings.rst.
+
 Bias and buffer
 ---------------
 

@@ -1,13 +1,14 @@
 #!/bin/sh
 # Runs each block's shortest bench at the crossings of the ranges, outside CI.
 # Every run is kept, failed or not, and the summary lists both.
+# Arguments, if any, name the benches to run again; the others keep their records.
 set -u
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 cd "$root"
 config=crossings/crossings.toml
 out=build/crossings
-jobs=${JOBS:-2}
+jobs=${JOBS:-4}
 
 process_crossings="ss_hot ff_cold ff_hot_rwcs ss_cold_rbcs"
 skew_crossings="sf_cold sf_hot fs_cold fs_hot"
@@ -25,37 +26,40 @@ settle:$process_crossings
 overshoot:$process_crossings
 "
 
+selected=" $* "
 mkdir -p "$out"
-summary=$out/summary.txt
-: > "$summary"
-rm -f "$out/failed"
-failures=0
 
 echo "$runs" | while IFS=: read -r bench corners; do
     [ -n "$bench" ] || continue
+    if [ "$selected" != "  " ]; then
+        case "$selected" in *" $bench "*) ;; *) continue ;; esac
+    fi
+    record=$out/$bench.summary
+    : > "$record"
     if ! grep -q "^name = \"$bench\"" signoff/woodlark_tap.toml "$config"; then
-        echo "$bench: no such bench" | tee -a "$summary"
-        echo fail >> "$out/failed"
+        echo "$bench: FAILED, no such bench" | tee -a "$record"
         continue
     fi
+    list=$(echo $corners | tr ' ' ',')
+    log=$out/$bench.log
+    signoff sim "$config" "$bench" --corner "$list" -j "$jobs" \
+        --out "$out/$bench" > "$log" 2>&1
+    status=$?
+    grep -E "^($bench [a-z_]+( mismatch)?:|row )" "$log" >> "$record"
     for corner in $corners; do
-        log=$out/$bench.$corner.log
-        signoff sim "$config" "$bench" --corner "$corner" -j "$jobs" \
-            --out "$out/$bench.$corner" > "$log" 2>&1
-        status=$?
-        grep -E "^($bench $corner|row )" "$log" >> "$summary"
-        if [ "$status" -ne 0 ] || grep "^row " "$log" | grep -qv ", met "; then
-            echo "$bench $corner: FAILED (exit $status), see $log" | tee -a "$summary"
-            echo fail >> "$out/failed"
-        else
-            echo "$bench $corner: ran"
+        if ! grep -q "^$bench $corner" "$log"; then
+            echo "$bench $corner: FAILED, no figures, see $log" | tee -a "$record"
         fi
     done
+    if [ "$status" -ne 0 ] || grep "^row " "$log" | grep -qv ", met "; then
+        echo "$bench: FAILED (exit $status), see $log" | tee -a "$record"
+    else
+        echo "$bench: ran at $list"
+    fi
 done
 
-if [ -f "$out/failed" ]; then
-    failures=$(wc -l < "$out/failed")
-    rm -f "$out/failed"
-fi
+summary=$out/summary.txt
+cat "$out"/*.summary > "$summary" 2>/dev/null
+failures=$(grep -c "FAILED" "$summary")
 echo "crossings: $failures failed runs, summary in $summary"
 [ "$failures" -eq 0 ]
