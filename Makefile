@@ -12,7 +12,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 SCHEMATICS := $(wildcard cells/*.sch)
 CELL_NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist logic logic-bench vectors scan signoff test clean
+.PHONY: all netlist logic logic-bench vectors layout scan signoff test clean
 
 all: netlist logic vectors
 
@@ -37,6 +37,14 @@ build/cells/%.spice: cells/%.sch $(SCHEMATICS) $(wildcard cells/*.sym)
 	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/cells $<
 	@grep -q '^\.subckt $*\b' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# the drawn attenuator; the kit's PCells compile their Python into build/, not into the kit
+layout: build/gds/tap_atten.gds
+
+build/gds/tap_atten.gds: layout/tap_atten.py
+	@mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache \
+	  klayout -zz -rd output=$@ -r layout/tap_atten.py
 
 FRAME_LISTS := $(wildcard benches/frames/*.frames)
 VECTORS := $(patsubst benches/frames/%.frames,build/vectors/%.inc,$(FRAME_LISTS))
