@@ -9,8 +9,10 @@ LAYERS = {
     "Metal1.pin": (8, 2), "Metal1.text": (8, 25), "Metal2": (10, 0),
     "Metal2.pin": (10, 2), "Metal2.text": (10, 25), "pSD": (14, 0),
     "Metal3": (30, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
-    "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "Metal4": (50, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "Via1": (19, 0), "Via2": (29, 0), "Via3": (49, 0), "Via4": (66, 0),
 }
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 
 STRIP_PITCH = 1.32
 STRIP_LENGTH = 90.0
@@ -54,7 +56,18 @@ def shapes_of(cell, name):
 
 
 def via(bottom, upper, x, y):
-    place(pcell("via_stack", b_layer=bottom, t_layer=upper, vn_columns=1, vn_rows=1), x, y)
+    """Stack cuts from bottom to upper metal. Metal1 gets a pad for a vertical stub and
+    the metals between get pads large enough for the minimum area rule."""
+    first, last = METALS.index(bottom), METALS.index(upper)
+    for level in range(first, last):
+        box("Via%d" % (level + 1), x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    for level in range(first, last + 1):
+        if level == 0:
+            box("Metal1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+        elif level in (first, last):
+            box(METALS[level], x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+        else:
+            box(METALS[level], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
 
 def track(x0, x1, y, metal="Metal2"):
