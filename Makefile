@@ -12,7 +12,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 SCHEMATICS := $(wildcard cells/*.sch)
 CELL_NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist logic logic-bench vectors layout scan signoff test clean
+.PHONY: all netlist logic logic-bench vectors layout layout-png scan signoff test clean
 
 all: netlist logic vectors
 
@@ -45,6 +45,12 @@ build/gds/tap_atten.gds: layout/tap_atten.py
 	@mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache \
 	  klayout -zz -rd output=$@ -r layout/tap_atten.py
+
+# the committed picture of the layout
+layout-png:
+	@mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache \
+	  klayout -zz -rd output=build/gds/tap_atten.gds -rd picture=doc/tap_atten.png -r layout/tap_atten.py
 
 FRAME_LISTS := $(wildcard benches/frames/*.frames)
 VECTORS := $(patsubst benches/frames/%.frames,build/vectors/%.inc,$(FRAME_LISTS))

@@ -425,3 +425,12 @@ for net in ("in", "out", "en", "VDD", "VDDH"):
     label(net, "Metal2", min(net_points[net]), device_track[net])
 
 layout.write(output)
+
+# doc/tap_atten.png comes from here, through make layout-png
+if picture:
+    view = pya.LayoutView()
+    view.load_layout(output, True)
+    view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(picture, 1200, 760)
