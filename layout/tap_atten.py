@@ -42,8 +42,8 @@ def pcell(name, **params):
     return variants[key]
 
 
-def place(cell, x, y, rotation=0):
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DCplxTrans(1.0, rotation, False, x, y)))
+def place(cell, x, y):
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
 
 
 def box(name, x0, y0, x1, y1):
@@ -55,9 +55,9 @@ def shapes_of(cell, name):
     return [polygon.bbox().to_dtype(layout.dbu) for polygon in region.merged().each()]
 
 
+# metals between the ends of a stack get pads of 0.16 um2, since the single cut
+# pads would break the minimum area of 0.144 um2
 def via(bottom, upper, x, y):
-    """Stack cuts from bottom to upper metal. Metal1 gets a pad for a vertical stub and
-    the metals between get pads large enough for the minimum area rule."""
     first, last = METALS.index(bottom), METALS.index(upper)
     for level in range(first, last):
         box("Via%d" % (level + 1), x - 0.095, y - 0.095, x + 0.095, y + 0.095)
@@ -70,12 +70,12 @@ def via(bottom, upper, x, y):
             box(METALS[level], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
 
-def track(x0, x1, y, metal="Metal2"):
-    box(metal, min(x0, x1) - 0.145, y - TRACK_WIDTH / 2, max(x0, x1) + 0.145, y + TRACK_WIDTH / 2)
+def track(x0, x1, y):
+    box("Metal2", min(x0, x1) - 0.145, y - TRACK_WIDTH / 2, max(x0, x1) + 0.145, y + TRACK_WIDTH / 2)
 
 
-def stub(x, y0, y1, metal="Metal1"):
-    box(metal, x - STUB_WIDTH / 2, min(y0, y1), x + STUB_WIDTH / 2, max(y0, y1))
+def stub(x, y0, y1):
+    box("Metal1", x - STUB_WIDTH / 2, min(y0, y1), x + STUB_WIDTH / 2, max(y0, y1))
 
 
 def label(net, metal, x, y):
@@ -83,8 +83,8 @@ def label(net, metal, x, y):
     top.shapes(layer[metal + ".text"]).insert(pya.DText(net, pya.DTrans(pya.DVector(x, y))))
 
 
+# each link takes the lowest track that is free over its span
 def left_edge(intervals):
-    """Give each interval (x0, x1, key) the lowest track whose last interval ends before it."""
     ends = []
     tracks = {}
     for x0, x1, key in sorted(intervals):
@@ -137,7 +137,7 @@ def strip_x(position):
     return (position + DUMMIES) * STRIP_PITCH + 0.25
 
 
-# links and trunks: every string starts at its strip's lower end
+# links and trunks, every string entering its first strip at the lower end
 ends = {"upper": ("top", "tap"), "lower": ("tap", "bottom")}
 channel_items = {"top": [], "bottom": []}
 trunk_members = {"top": [], "tap": [], "bottom": []}
@@ -171,11 +171,11 @@ DEVICE_TRACKS = ["in", "top", "enable_hb", "enable_h", "VDDH", "bottom", "out", 
 device_bar_y = -3.28
 device_track_y = 5.8
 middle_bar_y = device_track_y + TRACK_PITCH * len(DEVICE_TRACKS) + 0.9
-strip_y = middle_bar_y + BAR_WIDTH + 1.5 + TRACK_PITCH * channel_tracks["bottom"] + 0.41
-top_bar_y = strip_y + STRIP_LENGTH + 0.41 + TRACK_PITCH * channel_tracks["top"] + 1.5
-ring_left = -6.0
+strip_y = middle_bar_y + BAR_WIDTH + 1.0 + TRACK_PITCH * channel_tracks["bottom"] + 0.41
+top_bar_y = strip_y + STRIP_LENGTH + 0.41 + TRACK_PITCH * channel_tracks["top"] + 1.0
+ring_left = -3.5
 array_right = strip_x(active + DUMMIES - 1) + 0.25
-ring_right = array_right + 5.0
+ring_right = array_right + 2.5
 
 
 def channel_y(side, index):
@@ -282,7 +282,6 @@ def group_of(name):
     return name if name in WELLS else well_of.get(name, "substrate")
 
 
-
 def rise(net, x, y):
     stub(x, y, device_track[net] + 0.145)
     via("Metal1", "Metal2", x, device_track[net])
@@ -339,7 +338,7 @@ for name, cell_name, width, length, nets in DEVICES:
             fall(terminal_x, low + 0.1)
         elif net == "VDD" and not hv:
             box("Metal1", terminal_x - 0.08, -0.9, terminal_x + 0.08, low + 0.1)
-            net_points.setdefault("VDD_bar", []).append(terminal_x)
+            inverter_source_x = terminal_x
         else:
             rise(net, terminal_x, high - 0.1)
     rise(nets[1], gate_x, contact_y)
@@ -347,7 +346,7 @@ for name, cell_name, width, length, nets in DEVICES:
 
 # the thin-oxide PMOS source reaches its well tie below the device
 vdd_tie = extent["well_inverter"]
-box("Metal1", net_points["VDD_bar"][0] - 0.08, -0.9, vdd_tie[0] + 0.5, -0.6)
+box("Metal1", inverter_source_x - 0.08, -0.9, vdd_tie[0] + 0.5, -0.6)
 box("Metal1", vdd_tie[0] + 0.35, -0.9, vdd_tie[0] + 0.65, 0.2)
 
 # wells and thick oxide
@@ -388,7 +387,6 @@ for index, (top_net, bottom_net) in enumerate((("enable_hb", "VDDH"), ("enable_h
         net_points[bottom_net].append(cap_x - 1.6)
 
 # drops from the array trunks to the device channel
-drop_x = {"top": 0.0, "out": 0.0, "bottom": 0.0}
 used = sorted(set(p for points in net_points.values() for p in points))
 
 
@@ -407,7 +405,7 @@ for net, array_net in (("top", "top"), ("out", "tap"), ("bottom", "bottom")):
     if side == "bottom":
         drop = free_x(max(net_points[net]) + 1.0) if net_points[net] else free_x(x0)
     else:
-        drop = -3.0
+        drop = -1.6
     via("Metal2", "Metal3", drop, y)
     via("Metal2", "Metal3", drop, device_track[net])
     box("Metal3", drop - 0.145, device_track[net] - 0.1, drop + 0.145, y + 0.1)
@@ -420,7 +418,6 @@ for net, points in net_points.items():
         track(min(points), max(points), device_track[net])
 
 # ports
-port_x = {}
 for net in ("in", "out", "en", "VDD", "VDDH"):
     label(net, "Metal2", min(net_points[net]), device_track[net])
 
