@@ -165,79 +165,12 @@ for side, nets in trunks.items():
         trunk_track[net] = link_count[side] + offset
 channel_tracks = {side: link_count[side] + len(trunks[side]) for side in trunks}
 
-# vertical plan
-DEVICE_TRACKS = ["in", "top", "enable_hb", "enable_h", "VDDH", "bottom", "out", "inb",
-                 "bias", "chain_1", "chain_2", "en", "VDD"]
+# device row constants
 device_bar_y = -3.28
 device_track_y = 5.8
-middle_bar_y = device_track_y + TRACK_PITCH * len(DEVICE_TRACKS) + 0.9
-strip_y = middle_bar_y + BAR_WIDTH + 1.0 + TRACK_PITCH * channel_tracks["bottom"] + 0.41
-top_bar_y = strip_y + STRIP_LENGTH + 0.41 + TRACK_PITCH * channel_tracks["top"] + 1.0
 ring_left = -3.5
 array_right = strip_x(active + DUMMIES - 1) + 0.25
 ring_right = array_right + 2.5
-
-
-def channel_y(side, index):
-    if side == "top":
-        return strip_y + STRIP_LENGTH + 0.41 + TRACK_PITCH * (index + 1) - 0.15
-    return strip_y - 0.41 - TRACK_PITCH * (index + 1) + 0.15
-
-
-def pad_y(side):
-    return strip_y + STRIP_LENGTH + 0.28 if side == "top" else strip_y - 0.28
-
-
-def strip_to_track(x, side, track_y):
-    stub(x, pad_y(side), track_y + 0.145 * (1 if side == "top" else -1))
-    via("Metal1", "Metal2", x, track_y)
-
-
-# strips
-rhigh = pcell("rhigh", w="0.5u", l="90u", b=0)
-for position in range(-DUMMIES, active + DUMMIES):
-    place(rhigh, strip_x(position) - 0.25, strip_y)
-
-# series links
-for side in ("top", "bottom"):
-    tracks = top_tracks if side == "top" else bottom_tracks
-    for x0, x1, key in channel_items[side]:
-        y = channel_y(side, tracks[key])
-        strip_to_track(x0, side, y)
-        strip_to_track(x1, side, y)
-        track(x0, x1, y)
-
-# trunks joining the three strings of each arm
-trunk_y = {}
-for net, members in trunk_members.items():
-    side = trunk_side[net]
-    y = channel_y(side, trunk_track[net])
-    trunk_y[net] = y
-    xs = [x for _, x in members]
-    for x in xs:
-        strip_to_track(x, side, y)
-    trunk_members[net] = (min(xs), max(xs))
-
-# dummies tied to the ring on both ends
-for side in ("top", "bottom"):
-    y = pad_y(side)
-    left = [strip_x(p) for p in range(-DUMMIES, 0)]
-    right = [strip_x(p) for p in range(active, active + DUMMIES)]
-    box("Metal1", ring_left + 0.5, y - 0.13, max(left) + 0.23, y + 0.13)
-    box("Metal1", min(right) - 0.23, y - 0.13, ring_right - 0.5, y + 0.13)
-
-# guard ring around the array and the devices
-ring_height = top_bar_y + BAR_WIDTH - device_bar_y
-for y in (device_bar_y, middle_bar_y, top_bar_y):
-    place(pcell("ptap1", w="%.3fu" % (ring_right - ring_left - 2 * BAR_WIDTH), l="0.78u"),
-          ring_left + BAR_WIDTH, y)
-for x in (ring_left, ring_right - BAR_WIDTH):
-    place(pcell("ptap1", w="0.78u", l="%.3fu" % ring_height), x, device_bar_y)
-for y in (device_bar_y, middle_bar_y, top_bar_y):
-    box("Metal1", ring_left + 0.14, y + 0.14, ring_right - 0.14, y + 0.64)
-for x in (ring_left, ring_right - BAR_WIDTH):
-    box("Metal1", x + 0.14, device_bar_y + 0.14, x + 0.64, top_bar_y + 0.64)
-label("VSS", "Metal1", ring_left + 0.39, middle_bar_y + 0.39)
 
 # switches and level shifter
 DEVICES = [
@@ -271,8 +204,8 @@ WELLS = {"well_pass": ["Mpass_p"], "well_sense": ["Msense"],
          "well_inverter": ["Minv_p"]}
 well_of = {device: well for well, devices in WELLS.items() for device in devices}
 
-device_track = {net: device_track_y + TRACK_PITCH * index for index, net in enumerate(DEVICE_TRACKS)}
-net_points = {net: [] for net in DEVICE_TRACKS}
+net_points = {}
+risers = []
 extent = {}
 x = 0.0
 previous_group = None
@@ -283,9 +216,8 @@ def group_of(name):
 
 
 def rise(net, x, y):
-    stub(x, y, device_track[net] + 0.145)
-    via("Metal1", "Metal2", x, device_track[net])
-    net_points[net].append(x)
+    risers.append((net, x, y))
+    net_points.setdefault(net, []).append(x)
 
 
 def fall(x, y):
@@ -366,27 +298,21 @@ box("ThickGateOx", min(b[0] for b in hv_boxes) - 0.7, -0.9,
     max(b[2] for b in hv_boxes) + 0.7, max(b[3] for b in hv_boxes) + 0.9)
 row_right = x
 
-# preset and hold capacitors beside the row, top plates reached through TopVia1 islands
+# preset and hold capacitors beside the row
 cap_y = -1.0
+capacitors = []
 for index, (top_net, bottom_net) in enumerate((("enable_hb", "VDDH"), ("enable_h", "VSS"))):
     cap_x = row_right + 4.0 + 18.0 * index
     place(pcell("cmim", w="10u", l="10u"), cap_x, cap_y)
-    y = device_track[top_net]
-    box("TopMetal1", cap_x + 9.0, y - 0.82, cap_x + 13.0, y + 0.82)
-    box("TopVia1", cap_x + 11.79, y - 0.21, cap_x + 12.21, y + 0.21)
-    box("Metal5", cap_x + 11.5, y - 0.5, cap_x + 13.9, y + 0.5)
-    via("Metal2", "Metal5", cap_x + 13.5, y)
+    capacitors.append((cap_x, top_net, bottom_net))
     net_points[top_net].append(cap_x + 13.5)
     if bottom_net == "VSS":
         box("Metal5", cap_x + 1.8, device_bar_y + 0.2, cap_x + 2.4, cap_y - 0.5)
         via("Metal1", "Metal5", cap_x + 2.1, device_bar_y + 0.39)
     else:
-        y = device_track[bottom_net]
-        box("Metal5", cap_x - 1.9, y - 0.15, cap_x - 0.5, y + 0.15)
-        via("Metal2", "Metal5", cap_x - 1.6, y)
         net_points[bottom_net].append(cap_x - 1.6)
 
-# drops from the array trunks to the device channel
+# drops from the array trunks, clear of every stub
 used = sorted(set(p for points in net_points.values() for p in points))
 
 
@@ -398,24 +324,116 @@ def free_x(near):
     return candidate
 
 
+drops = {"top": free_x(max(net_points["top"]) + 1.0),
+         "out": free_x(max(net_points["out"]) + 1.0),
+         "bottom": -1.6}
+for net, drop in drops.items():
+    net_points[net].append(drop)
+
+# device channel, nets that do not overlap sharing a track
+spans = [(min(points), max(points) + 0.8, net) for net, points in net_points.items()]
+device_index, device_track_count = left_edge(spans)
+device_track = {net: device_track_y + TRACK_PITCH * index for net, index in device_index.items()}
+
+middle_bar_y = device_track_y + TRACK_PITCH * device_track_count + 0.9
+strip_y = middle_bar_y + BAR_WIDTH + 1.0 + TRACK_PITCH * channel_tracks["bottom"] + 0.41
+top_bar_y = strip_y + STRIP_LENGTH + 0.41 + TRACK_PITCH * channel_tracks["top"] + 1.0
+
+
+def channel_y(side, index):
+    if side == "top":
+        return strip_y + STRIP_LENGTH + 0.41 + TRACK_PITCH * (index + 1) - 0.15
+    return strip_y - 0.41 - TRACK_PITCH * (index + 1) + 0.15
+
+
+def pad_y(side):
+    return strip_y + STRIP_LENGTH + 0.28 if side == "top" else strip_y - 0.28
+
+
+def strip_to_track(x, side, track_y):
+    stub(x, pad_y(side), track_y + 0.145 * (1 if side == "top" else -1))
+    via("Metal1", "Metal2", x, track_y)
+
+
+# strips
+rhigh = pcell("rhigh", w="0.5u", l="90u", b=0)
+for position in range(-DUMMIES, active + DUMMIES):
+    place(rhigh, strip_x(position) - 0.25, strip_y)
+
+# series links
+for side in ("top", "bottom"):
+    tracks = top_tracks if side == "top" else bottom_tracks
+    for x0, x1, key in channel_items[side]:
+        y = channel_y(side, tracks[key])
+        strip_to_track(x0, side, y)
+        strip_to_track(x1, side, y)
+        track(x0, x1, y)
+
+# trunks joining the three strings of each arm
+trunk_y = {}
+for net, members in trunk_members.items():
+    side = trunk_side[net]
+    y = channel_y(side, trunk_track[net])
+    trunk_y[net] = y
+    xs = [x for _, x in members]
+    for x in xs:
+        strip_to_track(x, side, y)
+    trunk_members[net] = (min(xs), max(xs))
+
+# dummies tied to the ring on both ends
+for side in ("top", "bottom"):
+    y = pad_y(side)
+    left = [strip_x(p) for p in range(-DUMMIES, 0)]
+    right = [strip_x(p) for p in range(active, active + DUMMIES)]
+    box("Metal1", ring_left + 0.5, y - 0.13, max(left) + 0.23, y + 0.13)
+    box("Metal1", min(right) - 0.23, y - 0.13, ring_right - 0.5, y + 0.13)
+
+# guard ring around the array and the devices
+ring_height = top_bar_y + BAR_WIDTH - device_bar_y
+for y in (device_bar_y, middle_bar_y, top_bar_y):
+    place(pcell("ptap1", w="%.3fu" % (ring_right - ring_left - 2 * BAR_WIDTH), l="0.78u"),
+          ring_left + BAR_WIDTH, y)
+for x in (ring_left, ring_right - BAR_WIDTH):
+    place(pcell("ptap1", w="0.78u", l="%.3fu" % ring_height), x, device_bar_y)
+for y in (device_bar_y, middle_bar_y, top_bar_y):
+    box("Metal1", ring_left + 0.14, y + 0.14, ring_right - 0.14, y + 0.64)
+for x in (ring_left, ring_right - BAR_WIDTH):
+    box("Metal1", x + 0.14, device_bar_y + 0.14, x + 0.64, top_bar_y + 0.64)
+label("VSS", "Metal1", ring_left + 0.39, middle_bar_y + 0.39)
+
+
+# device stubs
+for net, x, y in risers:
+    stub(x, y, device_track[net] + 0.145)
+    via("Metal1", "Metal2", x, device_track[net])
+
+# capacitor plates, the top plates reached through TopVia1 islands
+for cap_x, top_net, bottom_net in capacitors:
+    island_y = cap_y + 5.0
+    y = device_track[top_net]
+    box("TopMetal1", cap_x + 9.0, island_y - 0.82, cap_x + 13.0, island_y + 0.82)
+    box("TopVia1", cap_x + 11.79, island_y - 0.21, cap_x + 12.21, island_y + 0.21)
+    box("Metal5", cap_x + 11.5, island_y - 0.5, cap_x + 13.9, island_y + 0.5)
+    box("Metal5", cap_x + 13.2, island_y, cap_x + 13.8, y)
+    via("Metal2", "Metal5", cap_x + 13.5, y)
+    if bottom_net != "VSS":
+        y = device_track[bottom_net]
+        box("Metal5", cap_x - 1.9, y - 0.15, cap_x - 0.5, y + 0.15)
+        via("Metal2", "Metal5", cap_x - 1.6, y)
+
+# drops
 for net, array_net in (("top", "top"), ("out", "tap"), ("bottom", "bottom")):
-    side = trunk_side[array_net]
+    drop = drops[net]
     y = trunk_y[array_net]
     x0, x1 = trunk_members[array_net]
-    if side == "bottom":
-        drop = free_x(max(net_points[net]) + 1.0) if net_points[net] else free_x(x0)
-    else:
-        drop = -1.6
     via("Metal2", "Metal3", drop, y)
     via("Metal2", "Metal3", drop, device_track[net])
     box("Metal3", drop - 0.145, device_track[net] - 0.1, drop + 0.145, y + 0.1)
     track(min(x0, drop), max(x1, drop), y)
-    net_points[net].append(drop)
 
-# device channel
+# device tracks
 for net, points in net_points.items():
-    if net in device_track and points:
-        track(min(points), max(points), device_track[net])
+    track(min(points), max(points), device_track[net])
 
 # ports
 for net in ("in", "out", "en", "VDD", "VDDH"):
