@@ -38,7 +38,7 @@ build/cells/%.spice: cells/%.sch $(SCHEMATICS) $(wildcard cells/*.sym)
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/cells $<
 	@grep -q '^\.subckt $*\b' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
-# the drawn attenuator; the kit's PCells compile their Python into build/, not into the kit
+# the drawn attenuator, whose PCells compile their Python into build/ rather than into the kit
 layout: build/gds/tap_atten.gds
 
 build/gds/tap_atten.gds: layout/tap_atten.py
