@@ -335,6 +335,7 @@ spans = [(min(points), max(points) + 0.8, net) for net, points in net_points.ite
 device_index, device_track_count = left_edge(spans)
 device_track = {net: device_track_y + TRACK_PITCH * index for net, index in device_index.items()}
 
+# vertical plan
 middle_bar_y = device_track_y + TRACK_PITCH * device_track_count + 0.9
 strip_y = middle_bar_y + BAR_WIDTH + 1.0 + TRACK_PITCH * channel_tracks["bottom"] + 0.41
 top_bar_y = strip_y + STRIP_LENGTH + 0.41 + TRACK_PITCH * channel_tracks["top"] + 1.0
