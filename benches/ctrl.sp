@@ -5,10 +5,7 @@ ctrl: break before make of the synthesised test port driving the mux selects
 vvddd vddd 0 pwl(0 0 100n {vdd})
 vvdd vdd 0 pwl(0 0 100n {vdd})
 
-* The port and the mux have no VDDH. It is set only so that the deck follows
-* the corner, which signoff requires of every deck.
-vvddh vddh 0 {vddh}
-rvddh vddh 0 1meg
+vvddh vddh 0 pwl(0 0 100n {vddh})
 
 * reset, released once the supply is up
 vrst rst_source 0 pwl(0 0 500n 0 502n {vdd})
@@ -46,8 +43,13 @@ csdo sdo 0 100f
 
 * the mux as load, with wire loads on the selects and the bus
 xmux in0 in1 in2 in3 in4 in5 in6 in7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 bus guard vdd 0 tap_mux
-* the buffer output, which guards the idle gates, as a follower of bus
-eguard guard 0 bus 0 1
+
+* the buffer, whose output guards the idle gates, on its own shifter and bias
+xls en en_h en_hb vdd vddh 0 tap_ls
+xbias en_h en_hb ibias vddh 0 tap_bias
+xbuf bus guard guard ibias en_h en_hb vddh 0 tap_buf
+xpad guard aout en_h en_hb vddh 0 tap_pad
+caout aout 0 50p
 csel0 sel0 0 100f
 csel1 sel1 0 100f
 csel2 sel2 0 100f

@@ -62,9 +62,9 @@ set x 0
 arm upper top tap $upper_strips
 arm lower tap bottom $lower_strips
 
-# dummies at both ends of the array
-foreach end {1 2} {
-    strip Rdummy_$end $x [expr {100 * $end}] VSS VSS "$strip_length_um um, edge dummy tied off"
+# two dummies at each end of the array
+foreach dummy {1 2 3 4} {
+    strip Rdummy_$dummy $x [expr {100 * $dummy}] VSS VSS "$strip_length_um um, edge dummy tied off"
 }
 
 set channel [open $output w]

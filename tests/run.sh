@@ -22,6 +22,20 @@ for script in tests/*_tests.sh; do
     fi
 done
 
+# the own rule script on the drawn attenuator
+echo
+echo "make rule-check: LU.b and wide-line spacing on build/gds/tap_atten.gds"
+make -s rule-check > build/tests/rule_check.log 2>&1
+status=$?
+cat build/tests/rule_check.log
+if [ "$status" -eq 0 ] && grep -q '^violations = 0$' build/tests/rule_check.log; then
+    echo "PASS rule_check tap_atten"
+    passed=$((passed + 1))
+else
+    echo "FAIL rule_check tap_atten: exit $status"
+    failed=$((failed + 1))
+fi
+
 # every configuration in signoff/, whole; only SIGNOFF PASS is signed off
 for config in signoff/*.toml; do
     case "$config" in *.limits.toml) continue ;; esac
