@@ -11,14 +11,15 @@ vchannel channel 0 pwl(0 0 10u 3.0)
 rchannel channel hv 10k
 
 * enable and select from a VDD-domain gate
-venable enable_drive 0 pwl(0 0 10u {vdd} 20u {vdd} 20.01u 0)
+venable enable_drive 0 pwl(0 0 10u {vdd} 20u {vdd} 20.5u 0)
 renable enable_drive enable_b 10k
 xenable sel6 enable_b vdd vss sg13g2_inv_1
 
 xatt hv tap sel6 vdd vddh vss tap_atten
 
-* one selected mux input; the guard of the idle gates is tied to bus, which the
-* buffer output follows within its offset
+* one selected mux input with the guard of the idle gates tied to bus, which the
+* buffer output follows within its offset. The idle gates' leakage is then drawn
+* from the tap, not from the buffer, so this reads lower than the path at fast_hot.
 rin0 in0 vss 10k
 rin1 in1 vss 10k
 rin2 in2 vss 10k

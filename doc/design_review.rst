@@ -134,3 +134,80 @@ that covers it. Bench names are those of signoff/woodlark_tap.toml.
        the guard devices of the idle mux gates) at 1.32 V, waking straight onto channels
        6 and 7 with hv0 and hv1 at VDDH.
      - wake bench, row lv_peak
+
+Review of the first cut
+-----------------------
+
+The first cut, with every leaf as transistors and the synthesised port, was read netlist
+by netlist and bench by bench, its benches were run again at the locked corners and at
+crossings, and the attenuator's layout plan was read before it was drawn. Cases L1 to L8
+came from that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - The ratio and offset figures are signed, but a 3-sigma row with a lone maximum
+       judges only the mean plus 3 sigma. A divider with its lower tail at -0.48 % passed
+       unjudged.
+     - serious
+     - The rows ratio and offset carry a lower limit of minus their limit, and the project
+       rows offset_low and offset_high are judged within -12 mV to +12 mV.
+     - rows ratio, offset, offset_low and offset_high, both limits printed by signoff run
+   * - L2
+     - With two strings per arm the fixed 30-sample set kept about 5 % of margin on its
+       lower tail, and a drawn array can take its mismatch draws in another order.
+     - serious
+     - Three parallel strings per arm, 135 equal strips, with the hv switches widened by
+       1.5. The aim is 0.40 % on either side.
+     - row ratio at the four corners on the extracted attenuator; 300-sample runs at tt
+       before and after, in doc/crossings.rst
+   * - L3
+     - The ratio bench stopped with "timestep too small" at node hv at the enable edge in
+       one mismatch draw at fs, 0 C, 1.08 V, 3.6 V, which fails the row.
+     - minor
+     - The second, nominal transient of each sample is gone, and the enable edge at the
+       bench's gate is 0.5 us.
+     - row ratio at the four corners; make crossings, ratio at every crossing
+   * - L4
+     - The bench took its nominal ratio by switching strip mismatch off through instance
+       paths, which miss the third string and do not exist in the flat extracted netlist.
+     - serious
+     - No bench reaches into the attenuator. The nominal ratio comes from --samples 0
+       runs and is recorded.
+     - row ratio on the extracted attenuator; nominal figures in doc/crossings.rst
+   * - L5
+     - Msense in tap_ls has its bulk on chain_2, so a layout with every hv PMOS in the
+       VDDH well fails LVS on it.
+     - minor
+     - Msense is drawn in an NWell of its own, tied to chain_2.
+     - LVS of tap_atten in signoff/tap_atten.toml
+   * - L6
+     - At a 1.30 um strip pitch the PCells' SalBlock leaves 0.40 um where Sal.b asks
+       0.42 um.
+     - minor
+     - The strips are drawn at a 1.32 um pitch.
+     - DRC of tap_atten in signoff/tap_atten.toml
+   * - L7
+     - nSD is drawn only on rhigh, so an LU.b check that takes nSD as the N+ area measures
+       the strips and misses every NMOS.
+     - minor
+     - The rule script takes N+ as Activ outside pSD and NWell, and a tie as contacted
+       Activ under pSD outside NWell. Its tests place kit NMOS devices on both sides of
+       20 um and an rhigh strip far from any tie.
+     - tests/rule_check_tests.sh; make rule-check on the drawn attenuator
+   * - L8
+     - A rising step from 0.1 V to VDD on a direct channel drove the buffer output, which
+       guards the idle mux gates, above 1.32 V. The first stage swings to VSS and cuts
+       Mdrive off while the output slews up, and recovers slowly through the Miller
+       capacitor.
+     - serious
+     - L8FIX
+     - project row bout_peak (overshoot bench at 10 and 100 pF, every corner); the settle
+       bench prints the overshoot of each step
