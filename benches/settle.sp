@@ -19,11 +19,13 @@ caout aout 0 50p
 
 .control
 set num_threads=1
-save v(aout) v(csn)
+save v(aout) v(csn) v(xdut.xpath.bout)
 tran 20n 135u 0 200n
 
 * each step from csn rising to the last exit from 0.1 % of the step about the final value
 let settle_us = 0
+let overshoot_mv = -1e9
+let guard_overshoot_mv = -1e9
 let step = 1
 while step le 3
   let rise = step + 1
@@ -41,12 +43,37 @@ while step le 3
   meas tran tlast when band=0 cross=LAST
   let step_us = (tlast - tcs) * 1e6
   let step_v = final - initial
-  echo "settle_step $&step from_V $&initial to_V $&final us $&step_us"
+
+  * overshoot past the final value in the direction of the step, at the pad and at the guard
+  let guard_final = 1e9
+  meas tran guard_final find v(xdut.xpath.bout) at=$&tend
+  if step_v gt 0
+    let peak = 1e9
+    let guard_peak = 1e9
+    meas tran peak max v(aout) from=$&tcs to=$&tend
+    meas tran guard_peak max v(xdut.xpath.bout) from=$&tcs to=$&tend
+    let step_overshoot_mv = (peak - final) * 1e3
+    let step_guard_mv = (guard_peak - guard_final) * 1e3
+  else
+    let peak = -1e9
+    let guard_peak = -1e9
+    meas tran peak min v(aout) from=$&tcs to=$&tend
+    meas tran guard_peak min v(xdut.xpath.bout) from=$&tcs to=$&tend
+    let step_overshoot_mv = (final - peak) * 1e3
+    let step_guard_mv = (guard_final - guard_peak) * 1e3
+  end
+  echo "settle_step $&step from_V $&initial to_V $&final us $&step_us overshoot_mv $&step_overshoot_mv guard_overshoot_mv $&step_guard_mv"
   if step_us gt settle_us
     let settle_us = step_us
   end
+  if step_v gt 0 & step_overshoot_mv gt overshoot_mv
+    let overshoot_mv = step_overshoot_mv
+  end
+  if step_v gt 0 & step_guard_mv gt guard_overshoot_mv
+    let guard_overshoot_mv = step_guard_mv
+  end
   let step = step + 1
 end
-print settle_us
+print settle_us overshoot_mv guard_overshoot_mv
 .endc
 .end

@@ -53,7 +53,7 @@ C {lab_pin.sym} 820 30 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 820 0 0 0 {name=l24 lab=VSS}
 T {output stage} 1180 -620 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -500 0 0 {name=Msource l=4u w=4u ng=1 m=22 model=sg13_hv_pmos spiceprefix=X}
-T {22 units, 0.26 V/us into 50 pF with the slow-corner bias} 1240 -560 0 0 0.2 0.2 {}
+T {22 units, the quiescent current that sets the output pole with 100 pF} 1240 -560 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 -530 0 0 {name=l25 lab=VDDH}
 C {lab_pin.sym} 1180 -500 0 0 {name=l26 lab=ibias}
 C {lab_pin.sym} 1220 -470 0 0 {name=l27 lab=out}
@@ -65,12 +65,12 @@ C {lab_pin.sym} 1180 0 0 0 {name=l30 lab=stage1}
 C {lab_pin.sym} 1220 30 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 1220 0 0 0 {name=l32 lab=VSS}
 T {compensation} 1580 -620 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 1600 -300 0 0 {name=Rzero w=1e-6 l=120e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {about 31 kOhm, well above 1/gm of Mdrive, puts the zero in the left half plane} 1640 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 -300 0 0 {name=Rzero w=1e-6 l=340e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {about 87 kOhm, puts the zero below the loop crossover so the step into 100 pF lands without overshoot} 1640 -320 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1600 -330 0 0 {name=l33 lab=stage1}
 C {lab_pin.sym} 1600 -270 0 0 {name=l34 lab=zero}
-C {sg13g2_pr/cap_cmim.sym} 1600 -100 0 0 {name=Cmiller model=cap_cmim w=52.0e-6 l=52.0e-6 m=1 spiceprefix=X}
-T {4 pF, GBW near 0.4 MHz with the pair gm} 1640 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 -100 0 0 {name=Cmiller model=cap_cmim w=42.0e-6 l=42.0e-6 m=1 spiceprefix=X}
+T {2.6 pF, a falling step slews at the tail current over it and settles no slower than with 4 pF} 1640 -120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1600 -130 0 0 {name=l35 lab=zero}
 C {lab_pin.sym} 1600 -70 0 0 {name=l36 lab=out}
 T {power-down} 1980 -620 0 0 0.3 0.3 {}
@@ -98,3 +98,47 @@ C {lab_pin.sym} 2020 220 0 0 {name=l49 lab=out}
 C {lab_pin.sym} 1980 250 0 0 {name=l50 lab=en_hb}
 C {lab_pin.sym} 2020 280 0 0 {name=l51 lab=VSS}
 C {lab_pin.sym} 2020 250 0 0 {name=l52 lab=VSS}
+T {output floor and rising-slew boost} 1180 220 0 0 0.3 0.3 {}
+T {Mdrive would cut off while the output slews up and let it run on. Stage1 is held where Mdrive keeps about half its quiescent current, and the current that holds it is mirrored into out.} 1180 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 400 0 0 {name=Mfloor_source l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {one unit, the current Mfloor_sense must sink} 1240 340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 370 0 0 {name=l53 lab=VDDH}
+C {lab_pin.sym} 1180 400 0 0 {name=l54 lab=ibias}
+C {lab_pin.sym} 1220 430 0 0 {name=l55 lab=floor}
+C {lab_pin.sym} 1220 400 0 0 {name=l56 lab=VDDH}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 600 0 0 {name=Mfloor_sense l=1u w=3.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {Mdrive over 12.6, trips at 57 % of the quiescent Mdrive current, 1.75 times the unit once settled} 1240 540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 570 0 0 {name=l57 lab=floor}
+C {lab_pin.sym} 1180 600 0 0 {name=l58 lab=stage1}
+C {lab_pin.sym} 1220 630 0 0 {name=l59 lab=VSS}
+C {lab_pin.sym} 1220 600 0 0 {name=l60 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 600 0 0 {name=Mfloor_inject l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {follower into stage1, off by 0.6 V of Vgs once settled} 1640 540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 570 0 0 {name=l61 lab=push}
+C {lab_pin.sym} 1580 600 0 0 {name=l62 lab=floor}
+C {lab_pin.sym} 1620 630 0 0 {name=l63 lab=stage1}
+C {lab_pin.sym} 1620 600 0 0 {name=l64 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 400 0 0 {name=Mpush_diode l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {small, so the push node recovers soon after a slew} 1640 340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 370 0 0 {name=l65 lab=VDDH}
+C {lab_pin.sym} 1580 400 0 0 {name=l66 lab=push}
+C {lab_pin.sym} 1620 430 0 0 {name=l67 lab=push}
+C {lab_pin.sym} 1620 400 0 0 {name=l68 lab=VDDH}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 400 0 0 {name=Mpush l=1u w=0.5u ng=1 m=300 model=sg13_hv_pmos spiceprefix=X}
+T {300 times the injected current, a 100 pF load then slews at the tail current over Cmiller} 2040 340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2020 370 0 0 {name=l69 lab=VDDH}
+C {lab_pin.sym} 1980 400 0 0 {name=l70 lab=push}
+C {lab_pin.sym} 2020 430 0 0 {name=l71 lab=out}
+C {lab_pin.sym} 2020 400 0 0 {name=l72 lab=VDDH}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 800 0 0 {name=Moff_floor l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {small switch, only holds a gate node} 2040 740 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2020 770 0 0 {name=l73 lab=floor}
+C {lab_pin.sym} 1980 800 0 0 {name=l74 lab=en_hb}
+C {lab_pin.sym} 2020 830 0 0 {name=l75 lab=VSS}
+C {lab_pin.sym} 2020 800 0 0 {name=l76 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 600 0 0 {name=Moff_push l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {small switch, only holds a gate node} 2040 540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2020 570 0 0 {name=l77 lab=VDDH}
+C {lab_pin.sym} 1980 600 0 0 {name=l78 lab=en_h}
+C {lab_pin.sym} 2020 630 0 0 {name=l79 lab=push}
+C {lab_pin.sym} 2020 600 0 0 {name=l80 lab=VDDH}
