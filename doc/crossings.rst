@@ -135,4 +135,152 @@ The nominal ratio, without mismatch, comes from ``--samples 0`` runs of the same
 The extraction holds capacitance only, so it leaves the DC ratio as drawn. The
 systematic error is about a tenth of the limit, and the mismatch spread takes the rest.
 
-FIGURES
+Figures at the crossings
+------------------------
+
+Every bench ran through at every crossing it was given, and every row held. The ratio
+bench ran every one of its 30 samples at all eight crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - ratio, 3 sigma about the mean
+     - off current
+     - tap above VDD
+     - pad error on channel 7
+   * - ss_hot
+     - -0.307 % to +0.268 %
+     - 0.11 nA
+     - -82 mV
+     - -0.12 mV
+   * - ff_cold
+     - -0.309 % to +0.266 %
+     - 1.07 nA
+     - -124 mV
+     - -0.13 mV
+   * - ff_hot_rwcs
+     - -0.310 % to +0.265 %
+     - 5.81 nA
+     - +117 mV
+     - -0.20 mV
+   * - ss_cold_rbcs
+     - -0.313 % to +0.262 %
+     - 0.02 nA
+     - -323 mV
+     - -0.19 mV
+   * - sf_cold
+     - -0.307 % to +0.268 %
+     - 0.24 nA
+     - +117 mV
+     - -0.10 mV
+   * - sf_hot
+     - -0.307 % to +0.267 %
+     - 1.19 nA
+     - +117 mV
+     - -0.11 mV
+   * - fs_cold
+     - -0.312 % to +0.263 %
+     - 0.06 nA
+     - +117 mV
+     - -0.15 mV
+   * - fs_hot
+     - -0.315 % to +0.260 %
+     - 1.29 nA
+     - +117 mV
+     - -0.18 mV
+
+The last two columns are from tap_high, with hv1 at VDDH (3.6 V, or 3.0 V at ss_hot and
+ss_cold_rbcs). Where the tap sits 117 mV above VDD, the mux drops at most 0.023 mV and
+the pad reads at most 0.20 mV below hv1/3, and the parked tap of channel 6 stays under
+5 uV. The off current is from VDD and VDDH in sleep, with the test port apart.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - phase margin (worst of 10 to 100 pF)
+     - settling
+     - bout peak, step to VDD
+   * - ss_hot
+     - 86.7 deg
+     - 7.92 us
+     - 1.07998 V (VDD 1.08 V)
+   * - ff_cold
+     - 86.2 deg
+     - 5.40 us
+     - 1.31995 V (VDD 1.32 V)
+   * - ff_hot_rwcs
+     - 88.7 deg
+     - 7.78 us
+     - 1.07997 V (VDD 1.08 V)
+   * - ss_cold_rbcs
+     - 84.2 deg
+     - 5.53 us
+     - 1.31997 V (VDD 1.32 V)
+
+No step of the settle bench overshot its final value by more than 0.08 mV at the pad or
+at the buffer output, and those were falling steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - break before make (summed selects over VDD)
+     - least make margin
+     - shifter, furthest from off without VDD
+     - highest tap in the shifter bench
+     - bias start-up
+   * - ss_hot
+     - 1.0054
+     - 1.69 ns
+     - 1 uV
+     - 1.001 V
+     - 0.82 us
+   * - ff_cold
+     - 1.0038
+     - 0.93 ns
+     - 0.08 uV
+     - 1.204 V
+     - 0.43 us
+   * - ff_hot_rwcs
+     - 1.0042
+     - 1.36 ns
+     - 1 uV
+     - 1.206 V
+     - 0.58 us
+   * - ss_cold_rbcs
+     - 1.0049
+     - 1.10 ns
+     - 0.001 uV
+     - 1.001 V
+     - 0.66 us
+   * - sf_cold
+     - 1.0061
+     - 1.36 ns
+     - 0.02 uV
+     - 1.205 V
+     -
+   * - sf_hot
+     - 1.0052
+     - 1.55 ns
+     - 0.18 uV
+     - 1.205 V
+     -
+   * - fs_cold
+     - 1.0055
+     - 1.33 ns
+     - 0.0005 uV
+     - 1.203 V
+     -
+   * - fs_hot
+     - 1.0046
+     - 1.52 ns
+     - 1 uV
+     - 1.203 V
+     -
+
+The ctrl bench runs the synthesised port as kit transistors with the mux, shifter, bias,
+buffer and pad behind it, and the make margin is the time from the decode's last change
+to the first select rising. The start-up bench was run at the four crossings that move
+the bias, and the sf and fs crossings leave it at its typical resistors.

@@ -36,6 +36,51 @@ Nominal ratio through instance paths
    comes from ``--samples 0`` runs of the same bench and is recorded in
    doc/crossings.rst.
 
+Attenuator layout
+-----------------
+
+These failures were met while drawing tap_atten, with ``signoff run
+signoff/tap_atten.toml`` (DRC and LVS) and ``signoff sim`` on the extracted netlist.
+
+Metal2 to Metal4 under the minimum area
+   The first DRC found one error on Metal2 and four each on Metal3 and Metal4 at the
+   capacitor stacks. The kit's via_stack PCell leaves pads of 0.29 um by 0.20 um
+   (0.058 um²) on the metals where only a cut passes, under the 0.144 um² minimum. The
+   layout script draws its own stacks, with 0.4 um by 0.4 um pads on the metals between
+   the ends.
+
+Metal1 spacing at the hv gate stubs
+   The PCell's Metal1 via pad is 0.29 um wide across a vertical stub, so on the hv
+   devices the gate stub's pad came within 0.165 um of the source and drain stubs
+   (ten M1.b errors). The pads are now 0.21 um wide, with their 0.05 um end cap along
+   the stub.
+
+TopMetal1 width at the capacitors
+   With the device nets sharing tracks, the capacitor's TopMetal1 tab stood 0.58 um above
+   the top plate and left a strip narrower than 1.64 um (two TM1.a errors). The TopVia1
+   island now sits at mid-plate and Metal5 runs from it to the track.
+
+Extraction stopped on tap_ls
+   ``signoff extract signoff/tap_atten.toml tap_atten`` reported that the schematic of
+   tap_atten has no .subckt tap_ls. cells/tap_ls.sym is a primitive symbol, so xschem
+   leaves tap_ls out of build/cells/tap_atten.spice. signoff/tap_atten.toml lists tap_ls
+   as a cell with no layout, so its subcircuit comes from its own netlist.
+
+Settle bench timed out on the extracted attenuators
+   With both attenuators extracted the settle bench at tt stopped after 30 minutes. Each
+   extracted attenuator carries 1251 signal-to-signal coupling capacitors, 1220 of them
+   between array nets, and they fill the factors of ngspice's default sparse solver. A
+   10 us copy of the deck took 111 s on the schematic, more than 13 minutes extracted with
+   the default solver, and 123 s extracted with KLU. Every bench now runs with KLU
+   (``[spice] options`` in signoff/woodlark_tap.toml). No bench runs .noise, which KLU
+   breaks.
+
+Rule script found no wide-line space
+   The first wide-line check compared the wide parts of a layer with the whole layer and
+   found no pair even across a 0.21 um space, because the wide parts' edges lie on the
+   metal's own edges and shield the check. The script now takes every short space on the
+   layer and keeps those with one side along a wide line (tests/rule_check_tests.sh).
+
 Bias and buffer
 ---------------
 
@@ -61,12 +106,48 @@ Slew below target at slow_vddh_low
    widened to 44 um to keep the second stage balanced. These slew figures come from
    working transients of tap_buf and tap_pad into 50 pF at slow_vddh_low on the
    schematic, which are not kept; the settle bench now holds the result (9.88 us at
-   slow_vddh_low against 20 us).
+   slow_vddh_low against 20 us). A heavy load now also slews at the tail current over
+   Cmiller through the boost mirror of the output floor (below).
 
 Phase margin 58.6 degrees at 100 pF
    A nulling resistor of about 8 kOhm placed the zero too high to help (loop bench,
    100 pF). About 31 kOhm of rppd gives at least 70.4 degrees at every corner and load
-   (loop bench, worst at slow_vddh_low and 100 pF).
+   (loop bench, worst at slow_vddh_low and 100 pF). The compensation was retuned once
+   more against the rising-step overshoot (Rzero about 87 kOhm, Cmiller about 2.6 pF),
+   see "Buffer overshoot on a rising step".
+
+Buffer overshoot on a rising step
+   A step of a direct channel from 0.1 V to VDD overshot at bout by 211 mV at tt,
+   237 mV at slow_vddh_low, 238 mV at slow_vdd_low and 181 mV at fast_hot, all into
+   100 pF (overshoot bench, row bout_peak, schematic), and the settle bench's 1 V rising
+   step overshot by 63 mV at tt and 76 mV at fast_hot. bout guards the idle mux gates,
+   so their lv devices saw up to 1.56 V. While the output slewed up, stage1 fell to
+   about 0.05 V and cut Mdrive off, and the output then slewed only at Msource's current
+   over the load. Stage1 had to climb its whole Vgs through Cmiller before Mdrive could
+   brake, so bout ran on. An output floor now holds stage1 where Mdrive keeps about 57 %
+   of its quiescent current (Mfloor_source, Mfloor_sense, Mfloor_inject), and the current
+   that holds it is mirrored into the output (Mpush_diode, Mpush), so a heavy load slews
+   at the tail current over Cmiller. Once settled, Mfloor_inject is off by about 0.6 V of
+   Vgs. The same benches read no overshoot at any corner at 10 or 100 pF.
+
+Floor alone still overshot at 100 pF
+   With the floor holding Mdrive at a sixteenth to a quarter of its quiescent current, the
+   overshoot at fast_hot and 100 pF fell only to 21 to 32 mV, because the step landed
+   while the output still slewed at Msource's rate. A floor near half the quiescent
+   current, with the boost mirror restoring the slew, brought it to 5 to 9 mV. These
+   figures come from working transients of tap_path with the kit's corner models, which
+   are not kept.
+
+Landing overshoot at 100 pF
+   With the floor and the boost but the 4 pF and 31 kOhm compensation, a full step into
+   100 pF still overshot by 5 to 9 mV (working runs, not kept). Cmiller is now about
+   2.6 pF and Rzero about 87 kOhm, which puts the zero below the loop crossover. Phase
+   margin is at least 82 degrees (loop bench, slow_vddh_low, 100 pF), a full step lands
+   without overshoot, and the falling steps settle faster than before (settle bench, four
+   corners). The unity-gain frequency at 10 pF rose to 0.58 to 2.9 MHz. A step from
+   1.22 V to VDD into 100 pF still overshoots by about 3 mV at slow_vddh_low and
+   fast_hot (working runs), so bout briefly exceeds 1.32 V by that much there, which no
+   row holds.
 
 Input pair out of saturation at 0.1 V, fast_hot
    With each input device's bulk on its source, the pair had almost no source-drain

@@ -27,8 +27,8 @@ that covers it. Bench names are those of signoff/woodlark_tap.toml.
        settling onto an attenuated channel then takes 17 to 22 us. Only a direct step was
        simulated.
      - serious
-     - Each arm is two parallel strings of equal strips (same area and sigma, a quarter of
-       the resistance), with the hv switches widened to match. The settling figure is the
+     - Each arm is parallel strings of equal strips (two at first, three since L2), with
+       the hv switches widened to match. The settling figure is the
        worse of a direct step and a step onto channel 6 from park.
      - settle bench, row settling
    * - R3
@@ -79,7 +79,8 @@ that covers it. Bench names are those of signoff/woodlark_tap.toml.
      - Each attenuator is on only while its own channel is selected, so idle taps are
        parked at 0 V. Each idle mux gate holds its middle node at the buffer output, so
        its leakage is drawn from the buffer and not from the bus.
-     - crossing run at ff, 70 C, 1.08 V, 3.6 V, not run yet (listed in signoff/pending)
+     - tap_high bench at the crossing ff, 70 C, 1.08 V, 3.6 V (make crossings,
+       doc/crossings.rst)
    * - R10
      - One-hot select flip-flops power up at random and can close two gates before reset.
      - minor
@@ -108,7 +109,8 @@ that covers it. Bench names are those of signoff/woodlark_tap.toml.
        so strips of unequal length give a systematic ratio error.
      - minor
      - Every strip of the divider has the same length and width.
-     - ratio bench, nominal against mismatch mean
+     - ratio bench, nominal from --samples 0 against the mean of 300 samples
+       (doc/crossings.rst)
    * - S1
      - csn rising both clocks the held code and ends the break, so the old gate can close
        again before the new code is decoded, and a code change such as 3 to 4 can pass
@@ -208,6 +210,9 @@ came from that reading.
        Mdrive off while the output slews up, and recovers slowly through the Miller
        capacitor.
      - serious
-     - L8FIX
+     - An output floor holds stage1 where Mdrive keeps about half its quiescent current,
+       and the current that holds it is mirrored into the output, so a rising step slews
+       at the tail current and lands without overshoot. The compensation was retuned to
+       about 2.6 pF and 87 kOhm.
      - project row bout_peak (overshoot bench at 10 and 100 pF, every corner); the settle
        bench prints the overshoot of each step

@@ -25,81 +25,139 @@ sets the channel code and the enable.
 
 Worst figure of each row over the four locked corners (tt; slow_vddh_low: ss, 0 C,
 VDD 1.32 V, VDDH 3.0 V; slow_vdd_low: ss, 0 C, 1.08 V, 3.6 V; fast_hot: ff, 70 C,
-1.32 V, 3.6 V), all on the schematics, from
-`signoff sim signoff/woodlark_tap.toml BENCH --corner CORNER` with the kit's corner
-models. Rows with samples use 30 fixed-seed mismatch samples and the 3-sigma statistic.
+1.32 V, 3.6 V), from `signoff run signoff/woodlark_tap.toml` in a CI run of `.ci/run`
+on a clean clone, with the kit's corner models. The attenuators are their extracted
+layout (capacitance only) and every other block is its schematic, in every bench. In
+that run the rows with samples use 30 fixed-seed mismatch samples at tt and the
+3-sigma statistic about the mean, judged on both sides. Their figures at the other
+corners come from `signoff sim signoff/woodlark_tap.toml BENCH --corner CORNER` with the
+same 30 samples, as the last column says.
 
 | row | limit | worst figure | at | bench |
 |---|---|---|---|---|
-| off_current | at most 100 nA | 4.68 nA (test port apart: 429 nA from VDDD) | fast_hot | idle |
-| test_current | at most 40 uA, tt | 28.7 uA | tt | active |
-| offset (0.7 V) | at most 12 mV | 5.06 mV | fast_hot | offset |
-| offset_low (0.1 V) | at most 12 mV | 5.14 mV | fast_hot | offset |
-| offset_high (VDD) | at most 12 mV | 5.01 mV | fast_hot | offset |
-| ratio | at most 0.5 % | 0.431 % | slow_vddh_low | ratio |
-| settling | at most 20 us | 9.88 us | slow_vddh_low | settle |
-| phase_margin | at least 55 deg | 70.4 deg at 100 pF | slow_vddh_low | loop |
-| isolation | at least 60 dB | 65.9 dB | tt | isolation |
+| off_current | at most 100 nA | 6.20 nA (test port apart) | fast_hot | idle |
+| test_current | at most 40 uA, tt | 29.9 uA | tt | active |
+| offset (0.7 V) | within ±12 mV | -5.42 mV to +5.07 mV; other corners -4.99 to +5.06 mV (1) | tt | offset |
+| offset_low (0.1 V) | within ±12 mV | -5.42 mV to +5.12 mV; other corners -4.94 to +5.14 mV (1) | tt | offset |
+| offset_high (VDD) | within ±12 mV | -5.43 mV to +5.04 mV; other corners -5.02 to +5.01 mV (1) | tt | offset |
+| ratio | within ±0.5 % | -0.307 % to +0.268 %; fast_hot -0.311 % to +0.264 % (2) | tt | ratio |
+| settling | at most 20 us | 9.09 us (onto channel 6 from park) | slow_vddh_low | settle |
+| phase_margin | at least 55 deg | 82.0 deg at 100 pF | slow_vddh_low | loop |
+| isolation (stretch) | at least 60 dB | 65.7 dB | slow_vdd_low | isolation |
 | scan_typical | 8 channels at tt | 8 | tt | scan |
 | scan | 8 channels | 8 at every corner | all | scan |
 | bias_startup | at most 10 us | 0.64 us | slow_vddh_low | startup |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknowns after reset | Icarus, RTL and netlist | logic |
-| lv_peak | at most 1.32 V | 1.226 V (buffer output) | fast_hot | wake |
-| break_before_make | at most 1.1 | 1.006 (the first select rises 1.07 ns or more after the decode settles, least at fast_hot) | slow_vdd_low | ctrl |
+| lv_peak | at most 1.32 V | 1.212 V (buffer output) | fast_hot | wake |
+| bout_peak | at most 1.32 V | 1.31999 V, the settled level of a step to VDD 1.32 V (3) | slow_vddh_low | overshoot |
+| break_before_make | at most 1.1 | 1.006 | slow_vdd_low | ctrl |
 | shifter_off | at most 0.3 V | 1 uV | fast_hot | shifter |
 | model_settling | at most 15 % | not built yet | | |
 | flow_setup_slack, flow_hold_slack, flow_violations | | not built yet | | |
 
-The scan at tt (`make scan`, schematic) reads at the pad:
+(1) `signoff sim ... offset --corner CORNER` at slow_vddh_low, slow_vdd_low and
+fast_hot, with the attenuators as schematics. The extracted netlist is numbered
+otherwise, so the fixed seeds reach the devices in another order.
+(2) `signoff sim ... ratio --corner fast_hot`, extracted. The eight crossings read
+-0.315 % to +0.268 % (doc/crossings.rst).
+(3) The step ends at VDD, so at VDD 1.32 V the settled buffer output is itself at the
+limit, and the row holds because the step lands with no overshoot. The settle bench's
+rising steps also read no overshoot at the pad or at the buffer output.
+
+signoff labels the rows of this configuration "on the schematic" because the mux,
+buffer and other blocks are schematics, although its runs take the attenuator from the
+extracted netlist (build/signoff/woodlark_tap/netlists/tap_atten.spice).
+
+The scan at tt (`make scan`; the same bench in the CI run above) reads at the pad:
 
 | channel | node (V) | expected (V) | pad (V) | error (mV) |
 |---|---|---|---|---|
-| 0 | 0.10 | 0.1000 | 0.100016 | 0.016 |
-| 1 | 0.30 | 0.3000 | 0.299994 | -0.006 |
-| 2 | 0.50 | 0.5000 | 0.499990 | -0.010 |
-| 3 | 0.70 | 0.7000 | 0.699986 | -0.014 |
-| 4 | 0.90 | 0.9000 | 0.899980 | -0.020 |
-| 5 | 1.05 | 1.0500 | 1.049980 | -0.023 |
-| 6 | 1.20 | 0.4000 | 0.399330 | -0.670 |
-| 7 | 2.40 | 0.8000 | 0.798594 | -1.406 |
+| 0 | 0.10 | 0.1000 | 0.100014 | 0.014 |
+| 1 | 0.30 | 0.3000 | 0.299986 | -0.014 |
+| 2 | 0.50 | 0.5000 | 0.499982 | -0.019 |
+| 3 | 0.70 | 0.7000 | 0.699977 | -0.023 |
+| 4 | 0.90 | 0.9000 | 0.899973 | -0.028 |
+| 5 | 1.05 | 1.0500 | 1.049970 | -0.029 |
+| 6 | 1.20 | 0.4000 | 0.399024 | -0.976 |
+| 7 | 2.40 | 0.8000 | 0.797975 | -2.025 |
 
 Channels 6 and 7 read low mostly because the attenuator's current drops across the
-bench's 10 kOhm source resistance ahead of the node: 2.4 V over the 6.6 MOhm of its two
-strings at tt (from the rhigh fit, r = 3238 Ohm/um) is about 0.36 uA, 3.6 mV at the
-node and 1.2 mV at the tap.
+bench's 10 kOhm source resistance ahead of the node: 2.4 V over the 4.37 MOhm of its
+three strings at tt (from the rhigh fit, r = 3238 Ohm/um) is about 0.55 uA, 5.5 mV at
+the node and 1.8 mV at the tap.
 
-CI time: `.ci/run` on a clean clone with an empty HOME took 1332 s (22 min) on this
-8-core machine, of which the rows of `signoff run` took 1298 s; each bench runs one
-ngspice thread, and signoff spreads the benches and corners over the cores.
+CI time: `.ci/run` on a clean clone with an empty HOME took 1884 s (31 min) on this
+8-core machine, while crossing runs on two more cores went on beside it. Of that,
+`signoff run signoff/woodlark_tap.toml` took 1856 s (its rows 1797 s, the fault
+no_startup_device 59 s), `signoff run signoff/tap_atten.toml` 10 s (its fault
+tap_via_missing 4 s), and the project tests the rest. Each bench runs one ngspice
+thread, and signoff spreads the benches and corners over the cores. The longest runs
+were the scan bench (about 930 s a corner), settle (560 s) and ctrl (475 s), read from
+the run folders' file times.
 
 ## Use
 
 ```
-make scan    # the eight channels at tt, read at the pad
-make test    # build from source, project tests, signoff run, pending list
+make scan        # the eight channels at tt, read at the pad
+make layout      # the drawn attenuator, build/gds/tap_atten.gds
+make rule-check  # LU.b and wide-line spacing on the drawn attenuator
+make crossings   # each block's shortest bench at the crossings, outside CI
+make test        # build from source, project tests, signoff run, pending list
 ```
 
 `make scan` netlists the cells, synthesises the serial port and prints one line per
-channel (node level, expected pad level, pad level, error). `make test` ends with a line
+channel (node level, expected pad level, pad level, error). `make layout` runs
+layout/tap_atten.py in KLayout with the kit's PCells, and `make layout-png` writes
+doc/tap_atten.png from the same script. `make crossings` writes its records to
+build/crossings/, and doc/crossings.rst keeps them. `make test` ends with a line
 `N passed, N failed`; `.ci/run` checks the tools, runs it and prints the CI time.
+
+## Layout
+
+tap_atten is drawn by layout/tap_atten.py with no general router. The 135 strips and
+four edge dummies form one row at a 1.32 um pitch, the upper and lower strips interleaved
+so that each of the six strings has its centroid at the centre of the row. The series
+links run in Metal2 tracks above and below the strips, and the three strings of an arm
+meet only on the top, tap and bottom trunks. A ptap ring surrounds the array. The
+switches and the level shifter sit in one row beneath it, each within 20 um of a
+substrate tie, with the lv inverter in its own NWell on VDD and Msense in an NWell of its
+own on chain_2.
+
+![tap_atten layout](doc/tap_atten.png)
+
+doc/tap_atten.png is written by `make layout-png`. The figures below are from
+`signoff run signoff/tap_atten.toml`, on the extracted layout (capacitance only).
+
+| figure | value |
+|---|---|
+| DRC (kit KLayout deck), LVS (Magic and Netgen) | clean, match |
+| area | 22197 um² (188.7 um by 117.6 um); about 19000 um² was budgeted for each attenuator |
+| wiring capacitance | 1824 fF over all nets |
+| nominal ratio error, alone into one mux input, 3.0 V in | -0.0128 % (tt) to -0.0651 % (fast_hot), limit of the row ±0.1 % |
+| own rule script (`make rule-check`) | 0 violations |
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool installed on the machine, and the IHP
 SG13G2 kit under `$PDK_ROOT`. The specification's limits are locked in
 signoff/woodlark_tap.limits.toml, which signoff/woodlark_tap.toml includes together with
-the project's own rows. Only a `signoff run` that ends in SIGNOFF PASS is signed off.
-Every row, cell or fault that is not met or not built yet is listed in signoff/pending,
-which CI prints.
+the project's own rows. signoff/tap_atten.toml signs off the drawn attenuator alone
+(DRC, LVS, extraction, area and its nominal ratio), and in signoff/woodlark_tap.toml the
+attenuator's layout key makes every whole-path bench simulate its extracted netlist.
+crossings/crossings.toml adds the crossing corners and is run only by `make crossings`.
+Only a `signoff run` that ends in SIGNOFF PASS is signed off. Every row, cell or fault
+that is not met or not built yet is listed in signoff/pending, which CI prints.
 
 ## Contents
 
 | path | contents |
 |---|---|
 | cells/ | xschem schematics of the analog leaf cells |
+| layout/ | attenuator layout script and the own rule script |
 | spice/woodlark_tap.spice | hand-written top level with estimated wire loads |
 | rtl/tap_ctrl.sv | serial test port |
 | benches/ | ngspice benches, tester frame lists and the Icarus bench |
-| scripts/ | rhigh fit, attenuator array, frame and synthesis scripts |
+| scripts/ | rhigh fit, attenuator array, frame, synthesis and crossing scripts |
+| crossings/ | configuration of the crossing corners |
 | tests/ | project tests, their cases and the planted faults |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes, crossing records and the layout picture |
