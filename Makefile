@@ -3,6 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 PDK := ihp-sg13g2
 export PDK_ROOT PDK
+PYTHON_EXE ?= python3
 
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
@@ -12,7 +13,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 SCHEMATICS := $(wildcard cells/*.sch)
 CELL_NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist logic logic-bench vectors layout layout-png scan crossings signoff test clean
+.PHONY: all netlist logic logic-bench vectors layout layout-png scan crossings rule-check signoff test clean
 
 all: netlist logic vectors layout
 
@@ -82,10 +83,6 @@ signoff: all
 
 test: all
 	sh tests/run.sh
-
-PYTHON_EXE ?= python3
-
-.PHONY: rule-check
 
 # LU.b and wide-line spacing on the attenuator
 rule-check:
