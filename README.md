@@ -25,7 +25,7 @@ sets the channel code and the enable.
 
 Worst figure of each row over the four locked corners (tt; slow_vddh_low: ss, 0 C,
 VDD 1.32 V, VDDH 3.0 V; slow_vdd_low: ss, 0 C, 1.08 V, 3.6 V; fast_hot: ff, 70 C,
-1.32 V, 3.6 V), from `signoff run signoff/woodlark_tap.toml` in a CI run of `.ci/run`
+1.32 V, 3.6 V), from `signoff run signoff/woodlark_tap.toml` in a run of `.ci/run`
 on a clean clone, with the kit's corner models. The attenuators are their extracted
 layout (capacitance only) and every other block is its schematic, in every bench. In
 that run the rows with samples use 30 fixed-seed mismatch samples at tt and the
@@ -86,14 +86,15 @@ bench's 10 kOhm source resistance ahead of the node: 2.4 V over the 4.37 MOhm of
 three strings at tt (from the rhigh fit, r = 3238 Ohm/um) is about 0.55 uA, 5.5 mV at
 the node and 1.8 mV at the tap.
 
-CI time: `.ci/run` on a clean clone with an empty HOME took 1884 s (31 min) on this
-8-core machine, while crossing runs on two more cores went on beside it. Of that,
-`signoff run signoff/woodlark_tap.toml` took 1856 s (its rows 1797 s, the fault
-no_startup_device 59 s), `signoff run signoff/tap_atten.toml` 10 s (its fault
-tap_via_missing 4 s), and the project tests the rest. Each bench runs one ngspice
-thread, and signoff spreads the benches and corners over the cores. The longest runs
-were the scan bench (about 930 s a corner), settle (560 s) and ctrl (475 s), read from
-the run folders' file times.
+CI time: `.ci/run` on a clean clone with an empty HOME took 1366 s (23 min) on this
+8-core machine with nothing else running. Of that, `signoff run
+signoff/woodlark_tap.toml` took 1331 s (its rows 1276 s, the fault no_startup_device
+55 s), `signoff run signoff/tap_atten.toml` 12 s (its fault tap_via_missing 5 s), and
+the build and project tests the rest. Each bench runs one ngspice thread, and signoff
+spreads the benches and corners over the cores. The longest runs at tt were the scan
+bench (675 s), ctrl (409 s) and settle (352 s), read from the run folders' file times.
+An earlier run of the same tree with crossing runs on two more cores beside it took
+1884 s and gave the same figures.
 
 ## Use
 
