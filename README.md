@@ -31,7 +31,7 @@ layout (capacitance only) and every other block is its schematic, in every bench
 that run the rows with samples use 30 fixed-seed mismatch samples at tt and the
 3-sigma statistic about the mean, judged on both sides. Their figures at the other
 corners come from `signoff sim signoff/woodlark_tap.toml BENCH --corner CORNER` with the
-same 30 samples, as the last column says.
+same 30 samples, as the notes under the table say.
 
 | row | limit | worst figure | at | bench |
 |---|---|---|---|---|
