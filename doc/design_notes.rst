@@ -36,6 +36,14 @@ Nominal ratio through instance paths
    comes from ``--samples 0`` runs of the same bench and is recorded in
    doc/crossings.rst.
 
+Mux guard driven by an ideal follower
+   The ratio and ctrl benches held the guard of the idle mux gates with a voltage-
+   controlled source following bus, an ideal amplifier in place of tap_buf. Both benches
+   now carry the real tap_ls, tap_bias, tap_buf and tap_pad with 50 pF on the pad. The
+   ratio figures did not move: 30 samples at fast_hot read -0.311 % to +0.264 % either
+   way, and ctrl at tt reads 1.005 (``signoff sim signoff/woodlark_tap.toml ratio
+   --corner fast_hot`` and ``ctrl --corner tt``, extracted attenuator).
+
 Attenuator layout
 -----------------
 
