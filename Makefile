@@ -13,9 +13,9 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 SCHEMATICS := $(wildcard cells/*.sch)
 CELL_NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist logic logic-bench vectors layout layout-png scan crossings rule-check signoff test clean
+.PHONY: all netlist logic logic-bench model vectors layout layout-png scan crossings rule-check signoff test clean
 
-all: netlist logic vectors layout
+all: netlist logic model vectors layout
 
 netlist: $(CELL_NETLISTS) build/cells/tap_bias_nostart.spice
 
@@ -52,6 +52,13 @@ layout-png:
 	@mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache \
 	  klayout -zz -rd output=build/gds/tap_atten.gds -rd picture=doc/tap_atten.png -r layout/tap_atten.py
+
+# the Verilog-A path model
+model: build/model/tap_path.osdi
+
+build/model/tap_path.osdi: model/tap_path.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 FRAME_LISTS := $(wildcard benches/frames/*.frames)
 VECTORS := $(patsubst benches/frames/%.frames,build/vectors/%.inc,$(FRAME_LISTS))
