@@ -13,7 +13,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 SCHEMATICS := $(wildcard cells/*.sch)
 CELL_NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist logic logic-bench model vectors layout layout-png scan crossings rule-check signoff test clean
+.PHONY: all netlist logic logic-bench flow model vectors layout layout-png scan crossings rule-check signoff test clean
 
 all: netlist logic model vectors layout
 
@@ -31,6 +31,10 @@ build/logic/tap_ctrl.spice: rtl/tap_ctrl.sv $(wildcard scripts/synth_ctrl*)
 
 logic-bench:
 	@sh scripts/logic_bench.sh
+
+# tap_ctrl through the stock OpenROAD flow, into build/flow
+flow:
+	@sh flow/run.sh build/flow
 
 # a cell may instantiate another, so every schematic and symbol is a prerequisite
 build/cells/%.spice: cells/%.sch $(SCHEMATICS) $(wildcard cells/*.sym)
