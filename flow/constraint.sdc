@@ -6,8 +6,8 @@ set sclk_period 100.0
 create_clock -name sclk -period $sclk_period [get_ports sclk]
 
 # csn is modelled as a clock of the sclk period. It rises 15 ns after the last
-# sclk rise of a frame, the tester's shortest gap, and falls 35 ns ahead of the
-# first rise, where the tester leaves at least 50 ns.
+# sclk rise of a frame, the shortest gap in the logic bench, and falls 35 ns
+# ahead of the next rise, where the tester leaves at least 50 ns.
 create_clock -name csn -period $sclk_period -waveform {15 65} [get_ports csn]
 
 if { [info exists ::clock_tree_built] && $::clock_tree_built } {
@@ -29,16 +29,16 @@ set_output_delay -clock sclk -max 10.0 [get_ports sdo]
 set_output_delay -clock sclk -min -10.0 [get_ports sdo]
 
 # asynchronous reset
-# rst_n is released with csn high and sclk idle, so its recovery against either
-# clock is replaced by a bound on the reset tree and its removal is not timed.
+# rst_n is released 50 ns or more away from any sclk or csn edge, so its
+# recovery is replaced by a bound on the reset tree and its removal is not timed.
 set_input_delay -clock sclk 0.0 [get_ports rst_n]
 set_max_delay 10.0 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
 # frame clear
-# frame_clear_n is csn through the delay cells. It is released about 2 ns after
-# csn falls, long before the first sclk rise, so the frame counters' recovery
-# is replaced by a bound from csn and their removal is not timed.
+# frame_clear_n is csn through the delay cells. It is released a few ns after
+# csn falls and well before the first sclk rise, so the recovery of the frame
+# counters is replaced by a bound from csn and their removal is not timed.
 set_max_delay 10.0 -ignore_clock_latency -from [get_ports csn] \
   -through [get_pins {delay[3].stage/X}] -to [all_registers -async_pins]
 set_false_path -hold -from [get_ports csn] \
@@ -46,6 +46,6 @@ set_false_path -hold -from [get_ports csn] \
 
 # make delay chain
 # en and sel drive the level shifter and the mux gates, not registers. The make
-# lags the decode through the delay cells on purpose, which the ctrl bench
-# measures on transistors, so these outputs only get a bound from csn.
+# lags the decode through the delay cells on purpose, and the ctrl bench
+# measures that race on transistors, so these outputs only get a bound.
 set_max_delay 10.0 -to [get_ports {en sel[*]}]

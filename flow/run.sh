@@ -33,6 +33,8 @@ esac
 # a fresh run each time
 rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results"
 
+# the flow's scratch files land in the work folder too
+cd "$work"
 start=$(date +%s)
 make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
   NUM_CORES="${NUM_CORES:-1}" finish > "$work/flow.log" 2>&1 \
