@@ -1,0 +1,41 @@
+.param sel_step=0.1
+
+* the tester's frames, decoded as tap_ctrl decodes them
+.include $ROOT/build/vectors/settle.inc
+.include $SELECT
+rcsn t_csn csn 1k
+ccsn csn 0 100f
+
+* channels as in the settle bench, behind 10 kOhm
+vch0 s_ch0 0 0.1
+vch1 s_ch1 0 1.1
+vch2 s_ch2 0 0.6
+vch3 s_ch3 0 0.6
+vch4 s_ch4 0 0.6
+vch5 s_ch5 0 0.6
+vhv0 s_hv0 0 pwl(0 0 0.5u {min(3.3, vddh)})
+vhv1 s_hv1 0 pwl(0 0 0.5u 1.5)
+rch0 s_ch0 ch0 10k
+rch1 s_ch1 ch1 10k
+rch2 s_ch2 ch2 10k
+rch3 s_ch3 ch3 10k
+rch4 s_ch4 ch4 10k
+rch5 s_ch5 ch5 10k
+rhv0 s_hv0 hv0 10k
+rhv1 s_hv1 hv1 10k
+
+npath ch0 ch1 ch2 ch3 ch4 ch5 hv0 hv1 sel en aout tap_path_model
++ sel_step={sel_step} en_threshold={vdd / 2} $PARAMETERS
+.model tap_path_model tap_path
+caout aout 0 50p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(aout) v(csn)
+tran 5n 135u 0 20n
+wrdata settle_model.txt v(aout)
+wrdata settle_model_csn.txt v(csn)
+echo "model run finished"
+.endc
