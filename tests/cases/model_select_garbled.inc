@@ -1,4 +1,4 @@
-* tester pins, written by scripts/frames.tcl from model_select.frames
+* model_select.inc with its {vdd} levels cut open, a garbled input
 vtester_sclk t_sclk 0 pwl(0 0
 + 5060.0n 0 5062.0n {vdd
 + 5110.0n {vdd 5112.0n 0
