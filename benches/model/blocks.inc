@@ -1,3 +1,4 @@
+* time plan and resistances, which params.sh passes on to measure.py
 .param t_rise=10u t_fall=20u t_tap6=30u t_tap7=44u t_end=58u
 .param r_source=10k r_load=60k
 
@@ -53,8 +54,8 @@ rload_aout load_aout 0 {r_load}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ch0) v(xs.bout) v(aout) v(xl.bout) v(load_aout) v(hv0) v(hv0_source) v(hv1) v(hv1_source) v(xs.bus)
+save v(ch0) v(xs.bout) v(aout) v(xl.bout) v(load_aout) v(hv0) v(hv0_source) v(hv1) v(hv1_source) v(xs.att0) v(xs.att1)
 tran 10n 58u 0 50n
-wrdata blocks.txt v(ch0) v(xs.bout) v(aout) v(xl.bout) v(load_aout) v(hv0) v(hv0_source) v(hv1) v(hv1_source) v(xs.bus)
+wrdata blocks.txt v(ch0) v(xs.bout) v(aout) v(xl.bout) v(load_aout) v(hv0) v(hv0_source) v(hv1) v(hv1_source) v(xs.att0) v(xs.att1)
 echo "block runs finished"
 .endc

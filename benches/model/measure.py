@@ -10,15 +10,16 @@ FINAL_AFTER = 29e-6
 INITIAL_BEFORE = 0.9e-6
 BAND = 1e-3
 
-SLOPE_WINDOW = 100e-9
-
 # the block runs' waveforms, as blocks.inc names them
 BLOCK_COLUMNS = {"input": "v(ch0)", "bout": "v(xs.bout)", "aout": "v(aout)", "load_bout": "v(xl.bout)",
                  "load_aout": "v(load_aout)", "hv0": "v(hv0)", "hv0_source": "v(hv0_source)",
-                 "hv1": "v(hv1)", "hv1_source": "v(hv1_source)", "bus": "v(xs.bus)"}
+                 "hv1": "v(hv1)", "hv1_source": "v(hv1_source)", "att0": "v(xs.att0)", "att1": "v(xs.att1)"}
 
 # blocks.inc opens every select 0.5 us after the one before closes
 BREAK = 0.5e-6
+
+# levels are read this long before the next event
+AHEAD = 0.1e-6
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
@@ -128,19 +129,6 @@ class Wave:
                         last = time + share * (self.times[following] - time)
         return min(last, end)
 
-    def peak_slope(self, start, end, sign):
-        """Largest slope in the given direction over SLOPE_WINDOW, in V/s."""
-        best = 0.0
-        time = start
-        step = SLOPE_WINDOW / 10
-        while time + SLOPE_WINDOW <= end:
-            slope = sign * (self.at(time + SLOPE_WINDOW) - self.at(time)) / SLOPE_WINDOW
-            best = max(best, slope)
-            time += step
-        if best <= 0:
-            raise MeasureError(f"{self.label}: no {'rising' if sign > 0 else 'falling'} edge between {start * 1e6:g} and {end * 1e6:g} us")
-        return best
-
 
 def load(path, name):
     columns = read_wrdata(path, [name])
@@ -191,6 +179,52 @@ def settling(arguments):
     print(f"settle_worst_step = {worst[3]}")
 
 
+class Pole:
+    """The model's slew-limited pole, dV/dt = S tanh(error / (S tau)), with tau moving with the level."""
+
+    def __init__(self, tau, slope, level):
+        self.tau, self.slope, self.level = tau, slope, level
+
+    def at(self, volts):
+        return max(self.tau + self.slope * (volts - self.level), 0.1 * self.tau)
+
+    def time_to_band(self, slew, initial, final, band):
+        """Time from initial until the error first falls to band, by the midpoint rule."""
+        step = self.tau / 200
+        volts, time = initial, 0.0
+
+        def rate(level):
+            error = final - level
+            return slew * math.tanh(error / (slew * self.at(level)))
+
+        while abs(final - volts) > band:
+            middle = volts + 0.5 * step * rate(volts)
+            following = volts + step * rate(middle)
+            if abs(final - following) <= band:
+                share = (abs(final - volts) - band) / (abs(final - volts) - abs(final - following))
+                return time + share * step
+            volts, time = following, time + step
+            if time > 1e3 * self.tau + 1.0 / slew * 1e3:
+                raise MeasureError("the pole never reaches the band")
+        return time
+
+    def slew_for(self, initial, final, target, label):
+        """The slew at which the model takes target seconds to come within 10 % of the step."""
+        band = 0.1 * abs(final - initial)
+        if target <= self.time_to_band(1e12, initial, final, band):
+            raise MeasureError(f"{label}: reaches the 10 % band in {target * 1e6:.4f} us, faster than the pole alone")
+        low, high = 1e4, 1e12
+        for _ in range(100):
+            middle = math.sqrt(low * high)
+            if self.time_to_band(middle, initial, final, band) > target:
+                low = middle
+            else:
+                high = middle
+            if high / low < 1 + 1e-6:
+                break
+        return math.sqrt(low * high)
+
+
 def tail_constant(wave, start, end, label):
     """Time constant of the approach to the final value, from the last exits of the 10 % and 0.1 % bands."""
     initial = wave.at(start)
@@ -202,7 +236,7 @@ def tail_constant(wave, start, end, label):
     fine = wave.last_exit(start, end, final, 1e-3 * abs(step))
     if fine <= coarse or fine >= end:
         raise MeasureError(f"{label}: does not settle between {start * 1e6:g} and {end * 1e6:g} us")
-    return (fine - coarse) / math.log(100), final
+    return (fine - coarse) / math.log(100), final, coarse - start
 
 
 def parameters(arguments):
@@ -211,22 +245,23 @@ def parameters(arguments):
     plan = arguments
     bout = waves["bout"]
 
-    # slew either way over the whole step
-    slew_rise = bout.peak_slope(plan.t_rise, plan.t_fall, 1)
-    slew_fall = bout.peak_slope(plan.t_fall, plan.t_tap6 - BREAK, -1)
-
     # closed-loop pole from the tail of each step, near either end of the direct range
-    tau_high, high = tail_constant(bout, plan.t_rise, plan.t_fall, "rising step")
-    tau_low, low = tail_constant(bout, plan.t_fall, plan.t_tap6 - BREAK, "falling step")
+    tau_high, high, rise_time = tail_constant(bout, plan.t_rise, plan.t_fall - AHEAD, "rising step")
+    tau_low, low, fall_time = tail_constant(bout, plan.t_fall, plan.t_tap6 - BREAK - AHEAD, "falling step")
     if high - low < 0.5:
         raise MeasureError(f"{arguments.blocks}: the buffer steps from {low:.4f} to {high:.4f} V only")
     tau = 0.5 * (tau_low + tau_high)
     tau_slope = (tau_high - tau_low) / (high - low)
     tau_level = 0.5 * (low + high)
 
+    # slew either way, such that the model reaches the 10 % band when the buffer does
+    pole = Pole(tau, tau_slope, tau_level)
+    slew_rise = pole.slew_for(low, high, rise_time, "rising step")
+    slew_fall = pole.slew_for(high, low, fall_time, "falling step")
+
     # offset at both ends, each read at the end of its step
-    ahead = plan.t_fall - 0.1e-6
-    behind = plan.t_tap6 - BREAK - 0.1e-6
+    ahead = plan.t_fall - AHEAD
+    behind = plan.t_tap6 - BREAK - AHEAD
     offset = 0.5 * (bout.at(ahead) - waves["input"].at(ahead) + bout.at(behind) - waves["input"].at(behind))
 
     # pad series resistance under the DC load
@@ -239,11 +274,10 @@ def parameters(arguments):
         raise MeasureError(f"{arguments.blocks}: pad resistance {rout:g} Ohm is not positive")
 
     # attenuators from park, each at the end of its own window
-    tap = waves["bus"]
-    tau_tap6, tap6 = tail_constant(tap, plan.t_tap6, plan.t_tap7 - BREAK, "channel 6 tap")
-    tau_tap7, tap7 = tail_constant(tap, plan.t_tap7, plan.t_end, "channel 7 tap")
+    tau_tap6, tap6, _ = tail_constant(waves["att0"], plan.t_tap6, plan.t_tap7 - BREAK - AHEAD, "channel 6 tap")
+    tau_tap7, tap7, _ = tail_constant(waves["att1"], plan.t_tap7, plan.t_end, "channel 7 tap")
     ratios = []
-    for tap_level, channel, end in ((tap6, "hv0", plan.t_tap7 - BREAK), (tap7, "hv1", plan.t_end)):
+    for tap_level, channel, end in ((tap6, "hv0", plan.t_tap7 - BREAK - AHEAD), (tap7, "hv1", plan.t_end)):
         pin = waves[channel].at(end)
         source = waves[f"{channel}_source"].at(end)
         if pin <= 0.1 or source - pin <= 0:

@@ -64,30 +64,24 @@ def slewed(time, start, initial, final, slew, tau):
     return final - sign * corner * math.exp(-(elapsed - ramp / slew) / tau)
 
 
-def blocks_case(folder, name):
+def blocks_case(folder, name, rise_tau, fall_tau):
     """Block waveforms on blocks.inc's time plan: 10, 20, 30, 44 and 58 us."""
     times = grid(58e-6)
     offset = 2e-3
-    columns = {name: [] for name in ("v(ch0)", "v(xs.bout)", "v(aout)", "v(xl.bout)", "v(load_aout)",
-                                     "v(hv0)", "v(hv0_source)", "v(hv1)", "v(hv1_source)", "v(xs.bus)")}
+    columns = {name: [] for name in ("v(ch0)", "v(xs.bout)", "v(aout)", "v(xl.bout)", "v(load_aout)", "v(hv0)",
+                                     "v(hv0_source)", "v(hv1)", "v(hv1_source)", "v(xs.att0)", "v(xs.att1)")}
     for time in times:
         channel = 0.1 if time < 10e-6 or time >= 20e-6 else 1.1
         if time < 20e-6:
-            bout = slewed(time, 10e-6, 0.1, 1.1, 0.5e6, 0.4e-6) + offset
+            bout = slewed(time, 10e-6, 0.1, 1.1, 0.5e6, rise_tau) + offset
         else:
-            bout = slewed(time, 20e-6, 1.1, 0.1, 0.8e6, 0.25e-6) + offset
-        if time < 30e-6:
-            bus = channel
-        elif time < 43.5e-6:
-            bus = 1.1 * (1 - math.exp(-(time - 30e-6) / 1.0e-6))
-        elif time < 44e-6:
-            bus = 1.1
-        else:
-            bus = 1.122 * (1 - math.exp(-(time - 44e-6) / 1.2e-6))
+            bout = slewed(time, 20e-6, 1.1, 0.1, 0.8e6, fall_tau) + offset
+        tap6 = 1.1 * (1 - math.exp(-(time - 30e-6) / 1.0e-6)) if 30e-6 <= time < 43.5e-6 else 0.0
+        tap7 = 1.122 * (1 - math.exp(-(time - 44e-6) / 1.2e-6)) if time >= 44e-6 else 0.0
         load_bout = 0.6 + offset
         for key, value in (("v(ch0)", channel), ("v(xs.bout)", bout), ("v(aout)", bout), ("v(xl.bout)", load_bout),
                            ("v(load_aout)", load_bout * 60e3 / 61.1e3), ("v(hv0)", 3.2925), ("v(hv0_source)", 3.3),
-                           ("v(hv1)", 3.2925), ("v(hv1_source)", 3.3), ("v(xs.bus)", bus)):
+                           ("v(hv1)", 3.2925), ("v(hv1_source)", 3.3), ("v(xs.att0)", tap6), ("v(xs.att1)", tap7)):
             columns[key].append(value)
     write(f"{folder}/{name}.txt", list(columns), times, list(columns.values()))
 
@@ -97,7 +91,8 @@ def main():
     settle_case(folder, "settle_a", 1.0e-6, 0.5e-6)
     settle_case(folder, "settle_b", 1.25e-6, 0.5e-6)
     settle_case(folder, "settle_c", 1.0e-6, 0.4e-6)
-    blocks_case(folder, "blocks")
+    blocks_case(folder, "blocks", 0.4e-6, 0.4e-6)
+    blocks_case(folder, "blocks_poles", 0.4e-6, 0.25e-6)
 
 
 if __name__ == "__main__":
