@@ -95,18 +95,21 @@ expect_error settle_wrong_column $measure settling "$waves/settle_a_csn.txt" "$w
 head -n 3000 "$waves/settle_a.txt" > "$scratch/settle_cut.txt"
 expect_error settle_cut_short $measure settling "$scratch/settle_cut.txt" "$waves/settle_a_csn.txt" "$waves/settle_a.txt" "$waves/settle_a_csn.txt"
 
-# Block waveforms with ramps of 0.5 and 0.8 V/us into exponential tails of 0.4 us, a
-# 2 mV offset, a 1.1 kOhm pad and taps of 1.0 and 1.2 us. The slews are those at which
-# the model's closed form, tau ln(sinh(1 V / (S tau)) / sinh(0.1 V / (S tau))), reaches
-# the 10 % band at the ramps' own times of 1.8773 and 1.3153 us.
+# block waveforms as the model's own steps, 0.5 V/us up and 0.8 V/us down with poles of
+# 0.4 us, a 2 mV offset, a 1.1 kOhm pad and taps of 1.0 and 1.2 us
 plan="--t_rise 10u --t_fall 20u --t_tap6 30u --t_tap7 44u --t_end 58u --r_source 10k --r_load 60k"
 run $measure params "$waves/blocks.txt" $plan
-expect_values params_known 2e-3 slew_rise=5.36668e5 slew_fall=9.32180e5 tau=4e-7 tau_level=0.602 \
+expect_values params_known 2e-3 slew_rise=5e5 slew_fall=8e5 tau=4e-7 tau_level=0.602 \
     offset=2e-3 rout=1100 ratio6=0.334093 ratio7=0.340771 tau_tap=1.1e-6 rin_att=4.39e6
 
-# tails of 0.4 us at 1.1 V and 0.25 us at 0.1 V
+# poles of 0.4 us at 1.1 V and 0.25 us at 0.1 V
 run $measure params "$waves/blocks_poles.txt" $plan
-expect_values params_pole_slope 2e-3 tau=3.25e-7 tau_slope=1.5e-7 tau_level=0.602
+expect_values params_pole_slope 0.1 tau=3.25e-7 tau_slope=1.5e-7 tau_level=0.602
+
+# a rise into the 10 % band sooner than a pole allows takes its peak slope over 100 ns
+run $measure params "$waves/blocks_fast.txt" $plan
+expect_values params_fast_rise 1e-3 slew_rise=3.93469e6
+
 expect_error params_garbled $measure params "$cases/model_garbled.txt" $plan
 expect_error params_missing_file $measure params "$scratch/none.txt" $plan
 sed '1s/v(xs.att1)/v(att1)/' "$waves/blocks.txt" > "$scratch/blocks_renamed.txt"

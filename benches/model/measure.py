@@ -130,6 +130,19 @@ class Wave:
         return min(last, end)
 
 
+    def peak_slope(self, start, end, sign):
+        """Largest slope in the given direction over 100 ns, in V/s."""
+        window = 100e-9
+        best = 0.0
+        time = start
+        while time + window <= end:
+            best = max(best, sign * (self.at(time + window) - self.at(time)) / window)
+            time += window / 10
+        if best <= 0:
+            raise MeasureError(f"{self.label}: no edge between {start * 1e6:g} and {end * 1e6:g} us")
+        return best
+
+
 def load(path, name):
     columns = read_wrdata(path, [name])
     return Wave(columns["time"], columns[name], f"{path} {name}")
@@ -180,49 +193,93 @@ def settling(arguments):
 
 
 class Pole:
-    """The model's slew-limited pole, dV/dt = S tanh(error / (S tau)), with tau moving with the level."""
+    """The model's slew-limited pole, dV/dt = S tanh(error / (S tau)), with tau linear in the level."""
 
-    def __init__(self, tau, slope, level):
-        self.tau, self.slope, self.level = tau, slope, level
+    def __init__(self, low, high, tau_low, tau_high):
+        self.low, self.high, self.tau_low, self.tau_high = low, high, tau_low, tau_high
+        self.tau = 0.5 * (tau_low + tau_high)
+        self.slope = (tau_high - tau_low) / (high - low)
+        self.level = 0.5 * (low + high)
 
     def at(self, volts):
         return max(self.tau + self.slope * (volts - self.level), 0.1 * self.tau)
 
     def time_to_band(self, slew, initial, final, band):
         """Time from initial until the error first falls to band, by the midpoint rule."""
-        step = self.tau / 200
+        step = min(self.tau_low, self.tau_high) / 100
         volts, time = initial, 0.0
 
         def rate(level):
             error = final - level
             return slew * math.tanh(error / (slew * self.at(level)))
 
-        while abs(final - volts) > band:
+        while True:
             middle = volts + 0.5 * step * rate(volts)
             following = volts + step * rate(middle)
             if abs(final - following) <= band:
                 share = (abs(final - volts) - band) / (abs(final - volts) - abs(final - following))
                 return time + share * step
             volts, time = following, time + step
-            if time > 1e3 * self.tau + 1.0 / slew * 1e3:
-                raise MeasureError("the pole never reaches the band")
-        return time
+            if time > 1e-3:
+                raise MeasureError("the model never reaches the band")
 
-    def slew_for(self, initial, final, target, label):
-        """The slew at which the model takes target seconds to come within 10 % of the step."""
+    def slew_for(self, initial, final, target):
+        """The slew at which the model takes target seconds into the 10 % band, or None if no slew is fast enough."""
         band = 0.1 * abs(final - initial)
         if target <= self.time_to_band(1e12, initial, final, band):
-            raise MeasureError(f"{label}: reaches the 10 % band in {target * 1e6:.4f} us, faster than the pole alone")
-        low, high = 1e4, 1e12
-        for _ in range(100):
-            middle = math.sqrt(low * high)
-            if self.time_to_band(middle, initial, final, band) > target:
-                low = middle
-            else:
-                high = middle
-            if high / low < 1 + 1e-6:
-                break
-        return math.sqrt(low * high)
+            return None
+        return solve(lambda slew: self.time_to_band(slew, initial, final, band) - target, 1e4, 1e12)
+
+
+def solve(function, low, high):
+    """The root of a function that falls from positive to negative between low and high, on a log scale."""
+    if function(low) <= 0 or function(high) >= 0:
+        raise MeasureError(f"no fit between {low:g} and {high:g}")
+    while high / low > 1 + 1e-6:
+        middle = math.sqrt(low * high)
+        if function(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def fit_pole(bout, plan):
+    """Slews and end-of-range poles at which the model meets the buffer's 10 % and 0.1 % times either way.
+
+    Where the buffer enters the 10 % band sooner than a single pole can, the slew is its
+    peak slope and only the 0.1 % time is met.
+    """
+    steps = []
+    for start, end, label in ((plan.t_rise, plan.t_fall - AHEAD, "rising step"),
+                              (plan.t_fall, plan.t_tap6 - BREAK - AHEAD, "falling step")):
+        tau, final, coarse = tail_constant(bout, start, end, label)
+        initial = bout.at(start)
+        fine = bout.last_exit(start, end, final, 1e-3 * abs(final - initial)) - start
+        sign = 1 if final > initial else -1
+        steps.append({"initial": initial, "final": final, "coarse": coarse, "fine": fine, "tau": tau,
+                      "peak": bout.peak_slope(start, end, sign), "label": label})
+    rise, fall = steps
+    low, high = fall["final"], rise["final"]
+    if high - low < 0.5:
+        raise MeasureError(f"the buffer steps from {low:.4f} to {high:.4f} V only")
+    for _ in range(50):
+        pole = Pole(low, high, fall["tau"], rise["tau"])
+        for step in steps:
+            step["slew"] = pole.slew_for(step["initial"], step["final"], step["coarse"]) or step["peak"]
+        previous = (rise["tau"], fall["tau"])
+        rise["tau"] = solve(lambda tau: rise["fine"] - settle_time(Pole(low, high, fall["tau"], tau), rise),
+                            0.05 * rise["tau"], 20 * rise["tau"])
+        fall["tau"] = solve(lambda tau: fall["fine"] - settle_time(Pole(low, high, tau, rise["tau"]), fall),
+                            0.05 * fall["tau"], 20 * fall["tau"])
+        if abs(rise["tau"] / previous[0] - 1) < 1e-5 and abs(fall["tau"] / previous[1] - 1) < 1e-5:
+            return Pole(low, high, fall["tau"], rise["tau"]), rise["slew"], fall["slew"]
+    raise MeasureError("the slews and poles do not converge")
+
+
+def settle_time(pole, step):
+    """The model's time from the start of the step into its 0.1 % band."""
+    return pole.time_to_band(step["slew"], step["initial"], step["final"], 1e-3 * abs(step["final"] - step["initial"]))
 
 
 def tail_constant(wave, start, end, label):
@@ -245,19 +302,9 @@ def parameters(arguments):
     plan = arguments
     bout = waves["bout"]
 
-    # closed-loop pole from the tail of each step, near either end of the direct range
-    tau_high, high, rise_time = tail_constant(bout, plan.t_rise, plan.t_fall - AHEAD, "rising step")
-    tau_low, low, fall_time = tail_constant(bout, plan.t_fall, plan.t_tap6 - BREAK - AHEAD, "falling step")
-    if high - low < 0.5:
-        raise MeasureError(f"{arguments.blocks}: the buffer steps from {low:.4f} to {high:.4f} V only")
-    tau = 0.5 * (tau_low + tau_high)
-    tau_slope = (tau_high - tau_low) / (high - low)
-    tau_level = 0.5 * (low + high)
-
-    # slew either way, such that the model reaches the 10 % band when the buffer does
-    pole = Pole(tau, tau_slope, tau_level)
-    slew_rise = pole.slew_for(low, high, rise_time, "rising step")
-    slew_fall = pole.slew_for(high, low, fall_time, "falling step")
+    # slews and the closed-loop pole near either end of the direct range
+    pole, slew_rise, slew_fall = fit_pole(bout, plan)
+    tau, tau_slope, tau_level = pole.tau, pole.slope, pole.level
 
     # offset at both ends, each read at the end of its step
     ahead = plan.t_fall - AHEAD

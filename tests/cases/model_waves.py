@@ -52,19 +52,28 @@ def settle_case(folder, name, first, second):
 
 
 def slewed(time, start, initial, final, slew, tau):
-    """A ramp at slew that joins an exponential of time constant tau where the error is slew * tau."""
+    """The model's own step, error = S tau asinh(sinh(step / (S tau)) exp(-t / tau)) for a fixed tau."""
     if time < start:
         return initial
-    sign = 1 if final > initial else -1
     corner = slew * tau
-    ramp = abs(final - initial) - corner
+    error = corner * math.asinh(math.sinh(abs(final - initial) / corner) * math.exp(-(time - start) / tau))
+    return final - math.copysign(error, final - initial)
+
+
+def sudden(time, start, initial, final, tau):
+    """A step faster than any single pole: 0.2 us into the 10 % band, then a tail of tau."""
+    if time < start:
+        return initial
     elapsed = time - start
-    if elapsed < ramp / slew:
-        return initial + sign * slew * elapsed
-    return final - sign * corner * math.exp(-(elapsed - ramp / slew) / tau)
+    knee = 0.2e-6 * math.log(10)
+    if elapsed < knee:
+        error = math.exp(-elapsed / 0.2e-6)
+    else:
+        error = 0.1 * math.exp(-(elapsed - knee) / tau)
+    return final - (final - initial) * error
 
 
-def blocks_case(folder, name, rise_tau, fall_tau):
+def blocks_case(folder, name, rise_tau, fall_tau, fast=False):
     """Block waveforms on blocks.inc's time plan: 10, 20, 30, 44 and 58 us."""
     times = grid(58e-6)
     offset = 2e-3
@@ -72,7 +81,9 @@ def blocks_case(folder, name, rise_tau, fall_tau):
                                      "v(hv0_source)", "v(hv1)", "v(hv1_source)", "v(xs.att0)", "v(xs.att1)")}
     for time in times:
         channel = 0.1 if time < 10e-6 or time >= 20e-6 else 1.1
-        if time < 20e-6:
+        if time < 20e-6 and fast:
+            bout = sudden(time, 10e-6, 0.1, 1.1, rise_tau) + offset
+        elif time < 20e-6:
             bout = slewed(time, 10e-6, 0.1, 1.1, 0.5e6, rise_tau) + offset
         else:
             bout = slewed(time, 20e-6, 1.1, 0.1, 0.8e6, fall_tau) + offset
@@ -93,6 +104,7 @@ def main():
     settle_case(folder, "settle_c", 1.0e-6, 0.4e-6)
     blocks_case(folder, "blocks", 0.4e-6, 0.4e-6)
     blocks_case(folder, "blocks_poles", 0.4e-6, 0.25e-6)
+    blocks_case(folder, "blocks_fast", 0.4e-6, 0.4e-6, fast=True)
 
 
 if __name__ == "__main__":
