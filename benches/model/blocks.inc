@@ -54,8 +54,8 @@ rload_aout load_aout 0 {r_load}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ch0) v(xs.bout) v(aout) v(xl.bout) v(load_aout) v(hv0) v(hv0_source) v(hv1) v(hv1_source) v(xs.att0) v(xs.att1)
+save v(ch0) v(xs.bout) v(xl.bout) v(load_aout) v(hv0) v(hv0_source) v(hv1) v(hv1_source) v(xs.att0) v(xs.att1)
 tran 10n 58u 0 50n
-wrdata blocks.txt v(ch0) v(xs.bout) v(aout) v(xl.bout) v(load_aout) v(hv0) v(hv0_source) v(hv1) v(hv1_source) v(xs.att0) v(xs.att1)
+wrdata blocks.txt v(ch0) v(xs.bout) v(xl.bout) v(load_aout) v(hv0) v(hv0_source) v(hv1) v(hv1_source) v(xs.att0) v(xs.att1)
 echo "block runs finished"
 .endc

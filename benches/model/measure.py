@@ -11,7 +11,7 @@ INITIAL_BEFORE = 0.9e-6
 BAND = 1e-3
 
 # the block runs' waveforms, as blocks.inc names them
-BLOCK_COLUMNS = {"input": "v(ch0)", "bout": "v(xs.bout)", "aout": "v(aout)", "load_bout": "v(xl.bout)",
+BLOCK_COLUMNS = {"input": "v(ch0)", "bout": "v(xs.bout)", "load_bout": "v(xl.bout)",
                  "load_aout": "v(load_aout)", "hv0": "v(hv0)", "hv0_source": "v(hv0_source)",
                  "hv1": "v(hv1)", "hv1_source": "v(hv1_source)", "att0": "v(xs.att0)", "att1": "v(xs.att1)"}
 
