@@ -13,7 +13,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 SCHEMATICS := $(wildcard cells/*.sch)
 CELL_NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist logic logic-bench model vectors layout layout-png scan crossings rule-check signoff test clean
+.PHONY: all netlist logic logic-bench model vectors layout layout-png scan production linearity plots crossings rule-check signoff test clean
 
 all: netlist logic model vectors layout
 
@@ -76,6 +76,31 @@ scan: all
 	grep -h '^scan_table' build/signoff/woodlark_tap.sim.scan/spec/scan/tt/run.log | cut -d' ' -f2- | column -t; \
 	grep -v '^scan_table' build/scan.log; \
 	echo "scan took $$(( $$(date +%s) - start )) s"; exit $$status
+
+# the tester's production sequence on the path model at tt, outside CI
+PRODUCTION_RUN := build/signoff/production.sim.production/spec/production/tt
+
+production: all
+	@start=$$(date +%s); \
+	signoff sim production/production.toml production --corner tt > build/production.log 2>&1; status=$$?; \
+	grep -h '^production_table' $(PRODUCTION_RUN)/command.log | cut -d' ' -f2- | column -t; \
+	cat build/production.log; \
+	grep -q '^channels_ok = [0-9]' $(PRODUCTION_RUN)/command.log || { echo "production: no channels_ok figure"; status=1; }; \
+	echo "production took $$(( $$(date +%s) - start )) s"; exit $$status
+
+# pad error over each channel's input range on the path model at tt, outside CI
+LINEARITY_RUN := build/signoff/production.sim.linearity/spec/linearity/tt
+
+linearity: all
+	@start=$$(date +%s); \
+	signoff sim production/production.toml linearity --corner tt > build/linearity.log 2>&1; status=$$?; \
+	cat build/linearity.log; \
+	{ echo "channel max_error_mV at_V"; \
+	  for k in 0 1 2 3 4 5 6 7; do \
+	    echo "$$k $$(sed -n "s/^max_error_mv_ch$$k = //p" $(LINEARITY_RUN)/command.log) $$(sed -n "s/^max_error_at_v_ch$$k = //p" $(LINEARITY_RUN)/command.log)"; \
+	  done; } | column -t; \
+	[ "$$(grep -c '^max_error_mv_ch[0-7] = ' $(LINEARITY_RUN)/command.log)" -eq 8 ] || { echo "linearity: a channel has no figure"; status=1; }; \
+	echo "linearity took $$(( $$(date +%s) - start )) s"; exit $$status
 
 # each block's shortest bench at the crossings, outside CI
 crossings: all

@@ -1,0 +1,47 @@
+* internal nodes behind 10 kOhm, the direct channels on one sweep and the hv channels on another
+vdirect s_direct 0 0.1
+vhigh s_high 0 0
+rch0 s_direct ch0 10k
+rch1 s_direct ch1 10k
+rch2 s_direct ch2 10k
+rch3 s_direct ch3 10k
+rch4 s_direct ch4 10k
+rch5 s_direct ch5 10k
+rhv0 s_high hv0 10k
+rhv1 s_high hv1 10k
+
+* channel index in volts, select level (index + 1) sel_step, enable held
+vindex index 0 0
+bsel sel 0 v = 0.1 * (v(index) + 1)
+ven en 0 {vdd}
+vvddh vddh 0 {vddh}
+
+npath ch0 ch1 ch2 ch3 ch4 ch5 hv0 hv1 sel en aout path
+caout aout 0 50p
+
+* ngspice loads every node with gmin in a DC sweep, which takes 0.1 % off the
+* model's follow node (1 nS), so gmin is lowered here. Its transient runs are
+* not affected.
+.option gmin=1e-18
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let top = v(vddh)
+set top = "$&top"
+
+foreach index 0 1 2 3 4 5
+  alter vindex dc = $index
+  dc vdirect 0.1 1.32 0.005
+  wrdata linearity_ch{$index}.txt v(s_direct) v(aout)
+end
+
+foreach index 6 7
+  alter vindex dc = $index
+  dc vhigh 0 $top 0.0125
+  wrdata linearity_ch{$index}.txt v(s_high) v(aout)
+end
+.endc
+.end
