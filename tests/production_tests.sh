@@ -1,0 +1,89 @@
+#!/bin/sh
+# production/path_card.py, readings.py and linearity.py: known answers, and inputs that must be refused
+set -u
+out=$(mktemp -d)
+trap 'rm -rf "$out"' EXIT
+
+refused() {
+  name=$1
+  shift
+  if "$@" > "$out/$name.out" 2> "$out/$name.err"; then
+    echo "FAIL $name: accepted"
+  elif [ -s "$out/$name.err" ]; then
+    echo "PASS $name: $(cat "$out/$name.err")"
+  else
+    echo "FAIL $name: refused without a message"
+  fi
+}
+
+# model card
+if python3 production/path_card.py tests/cases/path_params_kat.txt path > "$out/card.inc" \
+    && grep -qx '.model path tap_path' "$out/card.inc" \
+    && grep -qx '+ offset=-2.500000000e-03' "$out/card.inc" \
+    && grep -qx '+ ratio6=3.329000000e-01' "$out/card.inc" \
+    && grep -qx '+ ratio7=3.337000000e-01' "$out/card.inc" \
+    && grep -qx '+ slew_rise=1.400000000e+06' "$out/card.inc" \
+    && grep -qx '+ slew_fall=9.000000000e+05' "$out/card.inc" \
+    && grep -qx '+ tau=7.500000000e-07' "$out/card.inc" \
+    && grep -qx '+ rout=1.100000000e+03' "$out/card.inc" \
+    && grep -qx '+ rin_att=4.350000000e+06' "$out/card.inc" \
+    && [ "$(wc -l < "$out/card.inc")" -eq 9 ]; then
+  echo "PASS path_card_kat"
+else
+  echo "FAIL path_card_kat: card differs"
+fi
+for case in missing garbled twice unknown negative text; do
+  refused "path_card_$case" python3 production/path_card.py "tests/cases/path_params_$case.txt" path
+done
+refused path_card_no_file python3 production/path_card.py tests/cases/path_params_absent.txt path
+
+# production readings
+wave_figures() {
+  python3 production/readings.py "tests/cases/production_wave_$1.txt" > "$out/$1.out" 2> "$out/$1.err" \
+    && grep -qx "channels_ok = $2" "$out/$1.out" && grep -qx "worst_error_mv = $3" "$out/$1.out"
+}
+if wave_figures kat 7 16.000 \
+    && grep -qx 'production_table 2 0.300 0.5000 0.5000 0.5160 16.00' "$out/kat.out" \
+    && grep -qx 'production_table 6 0.700 1.2000 0.4000 0.4030 3.00' "$out/kat.out" \
+    && grep -qx 'production_table 7 0.800 2.4000 0.8000 0.7880 -12.00' "$out/kat.out"; then
+  echo "PASS readings_kat"
+else
+  echo "FAIL readings_kat: $(cat "$out/kat.out" "$out/kat.err" | tr '\n' ' ')"
+fi
+if wave_figures late_worst 7 15.500; then
+  echo "PASS readings_late_worst"
+else
+  echo "FAIL readings_late_worst: $(cat "$out/late_worst.out" "$out/late_worst.err" | tr '\n' ' ')"
+fi
+if wave_figures wrong_channel 6 16.000; then
+  echo "PASS readings_wrong_channel"
+else
+  echo "FAIL readings_wrong_channel: a reading on the wrong channel was counted"
+fi
+for case in short garbled no_hv1 absent; do
+  refused "readings_$case" python3 production/readings.py "tests/cases/production_wave_$case.txt"
+done
+
+# linearity: each case is split into the per-channel files that the sweep writes
+split_case() {
+  mkdir -p "$out/$1"
+  awk -v dir="$out/$1" '
+    { file = dir "/linearity_ch" $1 ".txt"
+      if (!(file in seen)) { print " v-sweep v(s_direct) v(aout)" > file; seen[file] = 1 }
+      print " " $2 " " $2 " " $3 > file }
+  ' "tests/cases/linearity_$1.txt"
+}
+split_case kat
+if python3 production/linearity.py 3.3 "$out/kat" > "$out/linearity.out" 2> "$out/linearity.err" \
+    && awk '{ got = got $0 ";" } END { exit got != want }' want="max_error_mv_ch0 = 1.000;max_error_at_v_ch0 = 0.1000;max_error_mv_ch1 = -3.000;max_error_at_v_ch1 = 0.7000;max_error_mv_ch2 = 4.000;max_error_at_v_ch2 = 0.1000;max_error_mv_ch3 = -20.000;max_error_at_v_ch3 = 1.3200;max_error_mv_ch4 = 0.000;max_error_at_v_ch4 = 0.1000;max_error_mv_ch5 = 5.000;max_error_at_v_ch5 = 1.3200;max_error_mv_ch6 = -2.000;max_error_at_v_ch6 = 3.3000;max_error_mv_ch7 = 3.000;max_error_at_v_ch7 = 1.6500;linearity_ok = 7;" "$out/linearity.out" \
+    && [ "$(grep -c '^[0-9]' "$out/kat/linearity_error.txt")" -eq 40 ]; then
+  echo "PASS linearity_kat"
+else
+  echo "FAIL linearity_kat: $(cat "$out/linearity.out" "$out/linearity.err" | tr '\n' ' ')"
+fi
+for case in short garbled no_ch5; do
+  split_case "$case"
+  refused "linearity_$case" python3 production/linearity.py 3.3 "$out/$case"
+done
+refused linearity_bad_vddh python3 production/linearity.py 3.3V "$out/kat"
+refused linearity_no_directory python3 production/linearity.py 3.3 "$out/absent"
