@@ -97,6 +97,11 @@ let phase_low = 180 / pi * cph(gain_low)
 let phase_mid = 180 / pi * cph(gain_mid)
 let phase_high = 180 / pi * cph(gain_high)
 
+* loop gain for the datasheet plots, into the run folder
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.txt db_low phase_low db_mid phase_mid db_high phase_high
+
 * negative feedback starts near 0 degrees
 let start_phase = vector(3)
 let start_phase[0] = abs(phase_low[0])
