@@ -102,6 +102,10 @@ linearity: all
 	[ "$$(grep -c '^max_error_mv_ch[0-7] = ' $(LINEARITY_RUN)/command.log)" -eq 8 ] || { echo "linearity: a channel has no figure"; status=1; }; \
 	echo "linearity took $$(( $$(date +%s) - start )) s"; exit $$status
 
+# datasheet plots from the recorded runs, into doc/plots
+plots:
+	@sh plots/make_plots.sh
+
 # each block's shortest bench at the crossings, outside CI
 crossings: all
 	sh scripts/crossings.sh
