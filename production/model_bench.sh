@@ -48,6 +48,10 @@ rm -f production_wave.txt linearity_ch*.txt linearity_error.txt
 ngspice -b "$bench.sp" > "$bench.log" 2>&1 || { tail -n 20 "$bench.log" >&2; die "ngspice failed"; }
 ! grep -qi '^error' "$bench.log" || { grep -i '^error' "$bench.log" >&2; die "ngspice reported an error"; }
 
+# ngspice drops a model parameter that the compiled model lacks with no more than a warning
+! grep -q 'unrecognized parameter' "$bench.log" \
+  || { grep 'unrecognized parameter' "$bench.log" >&2; die "build/model/tap_path.osdi lacks a parameter of $dir/params.txt"; }
+
 if [ "$bench" = production ]; then
   python3 "$root/production/readings.py" production_wave.txt
 else

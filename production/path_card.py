@@ -4,8 +4,8 @@ import re
 import sys
 
 REQUIRED = ("offset", "ratio6", "ratio7", "slew_rise", "slew_fall", "tau", "rout", "rin_att")
-OPTIONAL = ("roff", "sel_step", "en_threshold")
-POSITIVE = ("ratio6", "ratio7", "slew_rise", "slew_fall", "tau", "rout", "rin_att", "roff", "sel_step")
+OPTIONAL = ("tau_tap", "roff", "sel_step", "en_threshold")
+POSITIVE = ("ratio6", "ratio7", "slew_rise", "slew_fall", "tau", "tau_tap", "rout", "rin_att", "roff", "sel_step")
 LINE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*(\S+)\s*$")
 
 
