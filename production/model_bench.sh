@@ -40,7 +40,7 @@ fi
   echo "$bench: tap_path model with parameters from the block runs at $SIGNOFF_CORNER"
   echo ".include $header"
   echo ".include $dir/path_model.inc"
-  sed "s|\$ROOT|$root|g" "production/$bench.sp"
+  sed "s|\$ROOT|$root|g" "production/$bench.inc"
 } > "$dir/$bench.sp"
 
 cd "$dir"

@@ -19,9 +19,9 @@ vvddh vddh 0 {vddh}
 npath ch0 ch1 ch2 ch3 ch4 ch5 hv0 hv1 sel en aout path
 caout aout 0 50p
 
-* ngspice loads every node with gmin in a DC sweep, which takes 0.1 % off the
-* model's follow node (1 nS), so gmin is lowered here. Its transient runs are
-* not affected.
+* A DC sweep loads every node with gmin, and an internal node of the path model
+* that carries its equation as a small current would read low by the ratio of
+* gmin to that current's scale. gmin is lowered to keep this out of the error.
 .option gmin=1e-18
 
 .control
