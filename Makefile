@@ -85,7 +85,7 @@ production: all
 	signoff sim production/production.toml production --corner tt > build/production.log 2>&1; status=$$?; \
 	grep -h '^production_table' $(PRODUCTION_RUN)/command.log | cut -d' ' -f2- | column -t; \
 	cat build/production.log; \
-	grep -q '^channels_ok = [0-9]' $(PRODUCTION_RUN)/command.log || { echo "production: no channels_ok figure"; status=1; }; \
+	grep -q '^channels_ok = 8$$' $(PRODUCTION_RUN)/command.log || { echo "production: channels_ok is missing or below 8"; status=1; }; \
 	echo "production took $$(( $$(date +%s) - start )) s"; exit $$status
 
 # pad error over each channel's input range on the path model at tt, outside CI
@@ -100,6 +100,7 @@ linearity: all
 	    echo "$$k $$(sed -n "s/^max_error_mv_ch$$k = //p" $(LINEARITY_RUN)/command.log) $$(sed -n "s/^max_error_at_v_ch$$k = //p" $(LINEARITY_RUN)/command.log)"; \
 	  done; } | column -t; \
 	[ "$$(grep -c '^max_error_mv_ch[0-7] = ' $(LINEARITY_RUN)/command.log)" -eq 8 ] || { echo "linearity: a channel has no figure"; status=1; }; \
+	grep -q '^linearity_ok = 8$$' $(LINEARITY_RUN)/command.log || { echo "linearity: a channel is off by more than 15 mV somewhere in its range"; status=1; }; \
 	echo "linearity took $$(( $$(date +%s) - start )) s"; exit $$status
 
 # datasheet plots from the recorded runs, into doc/plots
