@@ -4,9 +4,8 @@ import re
 import sys
 
 REQUIRED = ("offset", "ratio6", "ratio7", "slew_rise", "slew_fall", "tau", "rout", "rin_att")
-OPTIONAL = ("tau_tap", "roff", "sel_step", "en_threshold")
-POSITIVE = ("ratio6", "ratio7", "slew_rise", "slew_fall", "tau", "tau_tap", "rout", "rin_att", "roff", "sel_step")
-LINE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*(\S+)\s*$")
+POSITIVE = ("ratio6", "ratio7", "slew_rise", "slew_fall", "tau", "rout", "rin_att")
+LINE = re.compile(r"^\s*([a-z][a-z_0-9]*)\s*=\s*(\S+)\s*$")
 
 
 def fail(message):
@@ -28,8 +27,6 @@ def read(path):
         if not match:
             fail(f"{path}:{number}: expected 'name = value'")
         name, text = match.groups()
-        if name not in REQUIRED + OPTIONAL:
-            fail(f"{path}:{number}: {name} is no parameter of tap_path")
         if name in values:
             fail(f"{path}:{number}: {name} is given twice")
         try:
@@ -49,10 +46,11 @@ def main():
     if len(sys.argv) != 3:
         fail("usage: path_card.py PARAMETER_FILE MODEL_NAME")
     values = read(sys.argv[1])
+
+    # a name that the compiled model lacks is left for ngspice's warning, which the bench treats as a failure
     print(f".model {sys.argv[2]} tap_path")
-    for name in REQUIRED + OPTIONAL:
-        if name in values:
-            print(f"+ {name}={values[name]:.9e}")
+    for name, value in values.items():
+        print(f"+ {name}={value:.9e}")
 
 
 main()

@@ -32,9 +32,15 @@ if python3 production/path_card.py tests/cases/path_params_kat.txt path > "$out/
 else
   echo "FAIL path_card_kat: card differs"
 fi
-for case in missing garbled twice unknown negative text; do
+for case in missing garbled twice negative text; do
   refused "path_card_$case" python3 production/path_card.py "tests/cases/path_params_$case.txt" path
 done
+if python3 production/path_card.py tests/cases/path_params_extra.txt path > "$out/extra.inc" \
+    && grep -qx '+ tau_tap=9.100000000e-07' "$out/extra.inc" && [ "$(wc -l < "$out/extra.inc")" -eq 10 ]; then
+  echo "PASS path_card_extra"
+else
+  echo "FAIL path_card_extra: a parameter beyond the eight was not passed on"
+fi
 refused path_card_no_file python3 production/path_card.py tests/cases/path_params_absent.txt path
 
 # production readings
