@@ -70,8 +70,8 @@ spread() {
     return
   fi
   echo "$figure, tt, 300 samples:" $(cat "$work/$bench.stats")
-  mean=$(sed -n 's/^mean = //p' "$work/$bench.stats")
-  sigma=$(sed -n 's/^sigma = //p' "$work/$bench.stats")
+  mean=$(printf '%.3g' "$(sed -n 's/^mean = //p' "$work/$bench.stats")")
+  sigma=$(printf '%.3g' "$(sed -n 's/^sigma = //p' "$work/$bench.stats")")
   draw "${bench}_spread" -e "data='$work/$bench.txt'; output='$target/${bench}_spread.png'; quantity='$quantity ($unit)'; heading='$heading, tt, 300 samples: mean $mean $unit, sigma $sigma $unit'" plots/spread.gp
 }
 spread ratio ratio_error_pct "ratio error" "%" "attenuator ratio error against 1/3"
