@@ -242,6 +242,48 @@ Idle-gate leakage above budget at fast_hot
    from about -0.09 % to -0.015 %. The buffer output now reaches lv devices, so the row
    lv_peak also holds its peak.
 
+Path model
+----------
+
+Slew read as the peak slope
+   The first model bench took the slew as the steepest 100 ns slope of a 1 V step at
+   the pad and the tap time constant from one window over both attenuators. The peak
+   slope caught the kick at the start of each step, and the channel 7 window began at
+   the channel 6 level. The model then settled early onto channel 6, and
+   settle_error_pct read 17.77 % at slow_vddh_low and 15.21 % at slow_vdd_low (limit
+   15 %; 0.95 % at tt, 10.44 % at fast_hot), from ``signoff sim
+   signoff/woodlark_tap.toml model`` at the four corners.
+
+   The slew and the pole at each end of the range are now fitted together, so that the
+   model meets the buffer's own times into the 10 % and 0.1 % bands of the 1 V step in
+   each direction, and each attenuator's tap time constant is read on its own output
+   from park. The pole moves linearly with the output level between the two ends,
+   because the output stage's transconductance does (0.35 us near 0.1 V and 0.47 us
+   near 1.1 V at tt). At fast_hot the buffer reaches the 10 % band sooner than a single
+   pole can at any slew, and the fit falls back to the peak slope there. The same runs
+   then read 1.26 %, 2.19 %, 2.44 % and 2.04 %.
+
+Model driven from the synthesised port
+   Driving the model's select and enable from tap_ctrl's synthesised transistors made
+   a four-minute run of what is otherwise a one-second one. The model bench decodes the
+   tester's frames as tap_ctrl does (benches/model/select.py), and the production
+   sequence runs the RTL in Icarus through d_cosim.
+
+Logic flow
+----------
+
+Kept cells and the resizer
+   With dont_touch on make_gate, the resizer stopped with RSZ-3006 because rst_n, which
+   also reaches make_gate, needs buffering for its fanout. flow/preserve.tcl first puts
+   a buffer of its own between rst_n and make_gate, and then sets dont_touch on the
+   thirteen break-before-make instances and the five chain nets.
+
+Clock tree on the make chain
+   The tree builder took the csn delay chain for a gated clock and tried to rewire
+   make_gate (ODB-0370), and ``set_sense -stop_propagation`` did not stop it. Only sclk
+   gets a tree (``-clk_nets sclk`` in CTS_ARGS), and csn drives its four flip-flops and
+   the chain directly.
+
 Simulation
 ----------
 

@@ -102,8 +102,10 @@ that covers it. Bench names are those of signoff/woodlark_tap.toml.
    * - R13
      - The CI time counted only the scan and the mismatch runs.
      - minor
-     - Every run is counted, and the CI time is printed and recorded.
-     - .ci/run prints the CI time; README records it
+     - Every run is counted, including the model bench, the flow and the fault reruns,
+       and the CI time is printed and recorded.
+     - .ci/run prints the CI time; README records it with the time of each
+       configuration and fault
    * - R14
      - The kit's rhigh mismatch draw moves each strip's mean by one sigma of its own area,
        so strips of unequal length give a systematic ratio error.

@@ -1,0 +1,782 @@
+woodlark-tap analog test-access macro
+=====================================
+
+woodlark-tap connects one of eight internal nodes of an IHP SG13G2 image-sensor chip to
+the analog pad AOUT, where a production tester measures it. Channels 0 to 5 are nodes of
+the 1.2 V domain and enter an 8:1 transmission-gate mux directly. Channels 6 and 7 are
+nodes of the 3.3 V domain, and each is divided by three in its own rhigh attenuator
+first. The selected node passes a unity-gain two-stage Miller buffer on VDDH and reaches
+the pad through an hv switch and a series rppd resistor. A serial test port on its own
+supply VDDD holds the channel code and the enable. With the enable low every block is
+powered down, both attenuators are cut off and parked at VSS, and the macro draws only
+leakage. There is no trim, so every error in this document is untrimmed.
+
+Block diagram
+-------------
+
+::
+
+    ch0..ch5 (VDD) ----------------------------------------+ in0..in5
+    hv0 (VDDH) -- tap_atten (on while ch6) -- att0 --------+ in6
+    hv1 (VDDH) -- tap_atten (on while ch7) -- att1 --------+ in7
+                                                      tap_mux -- bus --+ inp
+                                                                       tap_buf -- bout --+-- tap_pad -- AOUT
+                                                                       + inn ------------+
+    sclk sdi csn rst_n -- tap_ctrl (VDDD) -- sel[7:0] -----+
+                             |
+                             +-- en -- tap_ls -- en_h, en_hb -- tap_bias -- ibias -- tap_buf
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - block
+     - contents
+   * - tap_atten
+     - rhigh divider of 135 equal strips (three parallel strings per arm), hv input
+       transmission gate, hv ground switch, hv park switch and its own level shifter
+   * - tap_mux
+     - eight guarded lv T gates with their select inverters; an idle gate holds its middle
+       node at the buffer output
+   * - tap_ls
+     - lv input inverter and hv cross-coupled level shifter, off state set without VDD
+   * - tap_bias
+     - hv beta multiplier with rhigh degeneration, start-up and power-down
+   * - tap_buf
+     - hv two-stage Miller amplifier with a PMOS input pair, output floor and rising-slew
+       boost, closed to unity gain at the top level (bout to inn)
+   * - tap_pad
+     - hv output switch, rppd series resistor and gate-grounded hv clamps on AOUT
+   * - tap_ctrl
+     - serial test port and break-before-make decode (SystemVerilog, kit standard cells)
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 12 12 61
+
+   * - pin
+     - domain
+     - direction
+     - function
+   * - VDD
+     -
+     - supply
+     - core supply, 1.08 to 1.32 V (mux, level-shifter inputs)
+   * - VDDH
+     -
+     - supply
+     - 3.3 V domain, 3.0 to 3.6 V (bias, buffer, pad stage, hv switches)
+   * - VDDD
+     -
+     - supply
+     - serial test port, equal to VDD
+   * - VSS
+     -
+     - ground
+     -
+   * - ch0 .. ch5
+     - VDD
+     - analog in
+     - direct channels, codes 0 to 5, 0.1 to 1.32 V and at most 50 mV above VDD
+   * - hv0, hv1
+     - VDDH
+     - analog in
+     - attenuated channels, codes 6 and 7, 0 V to VDDH
+   * - sclk
+     - VDDD
+     - in
+     - serial clock, at most 10 MHz
+   * - sdi
+     - VDDD
+     - in
+     - serial data, taken on sclk rising
+   * - csn
+     - VDDD
+     - in
+     - frame select, active low
+   * - rst_n
+     - VDDD
+     - in
+     - asynchronous reset, active low, clears every output
+   * - sdo
+     - VDDD
+     - out
+     - readback of the frame held, during the next frame
+   * - aout
+     - pad
+     - analog out
+     - test output into a tester load of 10 to 100 pF
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - quantity
+     - range
+     - note
+   * - VDD, VDDD
+     - 1.08 to 1.32 V
+     -
+   * - VDDH
+     - 3.0 to 3.6 V
+     -
+   * - temperature
+     - 0 to 70 C
+     -
+   * - tester load on AOUT
+     - 10 to 100 pF
+     - 50 pF for settling
+   * - channel source impedance
+     - 10 kOhm
+     - as simulated
+
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 80
+
+   * - mode
+     - en
+     - state
+   * - sleep
+     - 0
+     - bias, buffer and pad switch off, both attenuators cut off and parked at VSS, every
+       mux gate open
+   * - test
+     - 1
+     - bias on, one channel selected, its attenuator on for codes 6 and 7
+
+After reset the port holds en = 0, so the macro sleeps. Entering test mode, the bias
+starts within 10 us and the buffer follows. A tester waits 40 us before the first
+reading and 20 us after each channel change.
+
+Serial test port
+----------------
+
+A frame is eight bits, shifted MSB first on sclk rising while csn is low.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 15 73
+
+   * - bit
+     - name
+     - meaning
+   * - 7
+     - en
+     - 1 enters test mode, 0 sleeps
+   * - 6 .. 4
+     - code[2:0]
+     - channel, 0 to 7
+   * - 3 .. 0
+     - reserved
+     - must be 0
+
+csn falling opens every mux gate (break). csn rising takes the frame if exactly eight
+sclk rising edges came and the reserved bits are zero, and then closes the selected
+gate (make). Any other frame is dropped and the held channel is made again, so a short,
+long or corrupted frame never selects a wrong node. The make follows csn rising through
+four kit delay cells (1.3 to 2.2 ns over the corners), and each select is the AND of the
+make and its decoded bit, so only the new gate closes, once the code has settled. The
+break therefore lasts the whole frame, 0.85 us at 10 MHz, and needs no trailing clock.
+The port holds a 3-bit code and an enable, so no state can close two gates.
+
+During a frame, sdo shifts out the frame held before it: en while csn is low ahead of
+the first sclk edge, then code[2], code[1] and code[0] after the first three sclk falling
+edges, and 0 after the fourth. A tester reads sdo on sclk rising.
+
+The tester timing used in every bench (scripts/frames.tcl) is shown below for one frame
+at 10 MHz, in ns from csn falling.
+
+::
+
+               0   10  60  110 160 210        760 810 850
+    csn   ‾‾‾‾‾\__________________________ ... ___________/‾‾‾‾‾‾‾‾‾‾‾‾
+    sclk  _____________/‾‾‾\____/‾‾‾\____ ... ___/‾‾‾\________________
+    sdi   ---------X b7          X b6     ...     X b0     X------------
+    sdo   ---------X en             X c2  ...  0           X------------
+    sel   =====\_______________________________ ... ________/‾‾ new channel
+                 break                                        make (+2 ns)
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - timing
+     - value
+     - note
+   * - sclk period
+     - 100 ns (10 MHz)
+     - at most
+   * - sdi change after the start of its bit slot
+     - 10 ns
+     - 50 ns ahead of sclk rising
+   * - csn falling to the first sclk rising
+     - 60 ns
+     -
+   * - last sclk falling to csn rising
+     - 40 ns
+     - the port is timed for csn rising 15 ns or more after the last sclk rising
+   * - csn high between frames
+     - 100 ns
+     - at least
+   * - csn rising to make
+     - 1.3 to 2.2 ns
+     - four dlygate4sd3 stages, then and3 and and2
+
+Electrical characteristics
+--------------------------
+
+Each figure is the least, typical and greatest value over the four locked corners, or,
+where mismatch matters, the mean and the mean less and plus 3-sigma of 30 fixed-seed
+mismatch samples at tt. The corners are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 12 12 12 30
+
+   * - corner
+     - process
+     - VDD
+     - VDDH
+     - temp
+     - rhigh, rppd, MIM
+   * - tt
+     - tt
+     - 1.2 V
+     - 3.3 V
+     - 27 C
+     - typical
+   * - slow_vddh_low
+     - ss
+     - 1.32 V
+     - 3.0 V
+     - 0 C
+     - wcs (high R)
+   * - slow_vdd_low
+     - ss
+     - 1.08 V
+     - 3.6 V
+     - 0 C
+     - wcs (high R)
+   * - fast_hot
+     - ff
+     - 1.32 V
+     - 3.6 V
+     - 70 C
+     - bcs (low R)
+
+The source column says what was simulated: extracted means the whole path with both
+attenuators from their extracted layout (capacitance only) and every other block from
+its schematic, with estimated wire loads. Runs are listed under the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 20 9 9 9 11 10 8
+
+   * - parameter
+     - conditions
+     - min
+     - typ
+     - max
+     - limit
+     - source
+     - run
+   * - sleep current, VDD and VDDH
+     - en = 0, pad at 0 V, test port apart
+     - 0.016 nA
+     - 0.134 nA
+     - 6.20 nA
+     - at most 100 nA
+     - extracted
+     - A, idle
+   * - test-mode current, VDD and VDDH
+     - channel 6 selected, sclk stopped
+     -
+     - 29.9 uA
+     -
+     - at most 40 uA at tt
+     - extracted
+     - A, active
+   * - offset, referred to the buffer input
+     - direct channel at 0.7 V
+     - -5.42 mV
+     - -0.18 mV
+     - +5.07 mV
+     - within ±12 mV
+     - extracted
+     - A, offset
+   * - offset at the low end
+     - direct channel at 0.1 V
+     - -5.42 mV
+     - -0.15 mV
+     - +5.12 mV
+     - within ±12 mV
+     - extracted
+     - A, offset
+   * - offset at the high end
+     - direct channel at VDD
+     - -5.43 mV
+     - -0.20 mV
+     - +5.04 mV
+     - within ±12 mV
+     - extracted
+     - A, offset
+   * - attenuator ratio error against 1/3
+     - hv channel at 3.0 V, into the mux
+     - -0.307 %
+     - -0.020 %
+     - +0.268 %
+     - within ±0.5 %
+     - extracted
+     - A, ratio
+   * - settling to 0.1 % of a 1 V step
+     - 50 pF, from csn rising, worst of a direct step and a step onto channel 6 from park
+     - 4.68 us
+     - 6.83 us
+     - 9.09 us
+     - at most 20 us
+     - extracted
+     - A, settle
+   * - buffer phase margin
+     - 10 to 100 pF, inputs 0.1 V, 0.7 V and VDD
+     - 82.0 deg
+     - 85.1 deg (100 pF)
+     -
+     - at least 55 deg
+     - extracted
+     - A, loop
+   * - off-channel isolation
+     - 100 kHz, idle direct and hv channels
+     - 65.7 dB
+     - 67.6 dB
+     - 73.3 dB
+     - at least 60 dB (stretch)
+     - extracted
+     - A, isolation
+   * - bias start-up
+     - from en and from a 1 ms VDDH ramp, to 2 % of final
+     - 0.36 us
+     - 0.60 us
+     - 0.64 us
+     - at most 10 us
+     - extracted
+     - A, startup
+   * - highest tap, bus or guard voltage
+     - waking onto channels 6 and 7 with hv0 and hv1 at VDDH
+     - 1.025 V
+     - 1.117 V
+     - 1.212 V
+     - at most 1.32 V
+     - extracted
+     - A, wake
+   * - buffer output peak
+     - direct channel from 0.1 V to VDD, 10 and 100 pF
+     - 1.080 V
+     - 1.200 V
+     - 1.31999 V
+     - at most 1.32 V
+     - extracted
+     - A, overshoot
+   * - summed mux select levels over VDD
+     - channel changes on the synthesised port
+     - 1.0035
+     - 1.0050
+     - 1.0059
+     - at most 1.1
+     - extracted
+     - A, ctrl
+   * - level-shifter outputs from the off state
+     - VDD absent, VDDH present
+     -
+     -
+     - 1 uV
+     - at most 0.3 V
+     - extracted
+     - A, shifter
+   * - channels read within 15 mV at the pad
+     - power-up from sleep, then eight frames
+     - 8
+     - 8
+     - 8
+     - 8
+     - extracted
+     - A, scan
+   * - model against transistors, settling time
+     - settle steps and frames, 50 pF, worst step
+     - 1.26 %
+     - 1.26 %
+     - 2.44 %
+     - at most 15 %
+     - model, extracted
+     - A, model
+   * - serial port setup slack
+     - 10 MHz, slow and fast corners, 5 % derate, routed
+     - 6.49 ns
+     -
+     -
+     - at least 0 ns
+     - routed layout
+     - A, flow
+   * - serial port hold slack
+     - as above
+     - 0.115 ns
+     -
+     -
+     - at least 0 ns
+     - routed layout
+     - A, flow
+   * - detailed-routing violations
+     - routed tap_ctrl
+     -
+     -
+     - 0
+     - 0
+     - routed layout
+     - A, flow
+   * - logic bench failures, outputs unknown after reset
+     - RTL and synthesised netlist in Icarus
+     -
+     -
+     - 0, 0
+     - 0, 0
+     - RTL, netlist
+     - A, logic
+
+The bout_peak figure sits at the limit by construction, because the step ends at VDD and
+at VDD 1.32 V the settled buffer output is itself 1.31999 V. The row holds because the
+step lands with no overshoot.
+
+Runs:
+
+A. `.ci/run` on a clean clone of commit 4431846: `signoff run
+   signoff/woodlark_tap.toml` and `signoff run signoff/tap_atten.toml`, with the kit's
+   corner models. The rows with samples ran at tt only (30 samples). The offset and
+   ratio rows at the other corners, from `signoff sim signoff/woodlark_tap.toml BENCH
+   --corner CORNER`, are in the README. The flow bench runs the stock OpenROAD flow on
+   tap_ctrl (flow/run.sh) and times it with OpenSTA at the kit's slow (1.08 V, 125 C) and
+   fast (1.32 V, -40 C) standard-cell corners.
+B. `signoff sim signoff/woodlark_tap.toml ratio --corner tt --samples 300` and the
+   same for offset, on the extracted attenuator, for the histograms below.
+C. `make production` and `make linearity` at tt.
+
+The 300-sample runs (B) read a ratio error of mean -0.011 % and sigma 0.094 % (-0.293 %
+to +0.275 % over the samples) and an offset of mean -0.042 mV and sigma 1.751 mV
+(-5.81 mV to +4.49 mV). The buffer loop gain at 0.1 V in, the input of lowest margin,
+is from the loop bench at tt.
+
+.. image:: plots/ratio_spread.png
+   :alt: ratio error over 300 samples
+
+.. image:: plots/offset_spread.png
+   :alt: offset over 300 samples
+
+.. image:: plots/loop_gain.png
+   :alt: buffer loop gain at 10 pF and 100 pF
+
+Path model
+----------
+
+model/tap_path.va is a Verilog-A model of the whole path from the channel inputs to
+AOUT, compiled by OpenVAF (`make model`) and simulated in ngspice. Its ports are ch0 to
+ch7, sel, en and aout. The channel select is one voltage: channel k is selected while
+sel sits near (k + 1) times sel_step (0.1 V), and near 0 V no channel is selected, as
+during a break, so the output holds. Every parameter is an instance parameter, which the
+model bench measures on transistors at each corner.
+
+With s = sel_step, the channel windows and the enable are
+
+::
+
+    w_k = 1/2 [tanh((V(sel) - (k + 1/2) s) / (s/50)) - tanh((V(sel) - (k + 3/2) s) / (s/50))]
+    e   = 1/2 [1 + tanh((V(en) - en_threshold) / 20 mV)]
+
+Each attenuator tap follows its divided input with the tap time constant while selected
+and falls to 0 V otherwise, and the selected level u is
+
+::
+
+    tau_tap dV(tap6)/dt = w_6 ratio6 V(ch6) - V(tap6)        (channel 7 alike)
+    u = w_0 V(ch0) + ... + w_5 V(ch5) + w_6 V(tap6) + w_7 V(tap7)
+
+The buffer is a single pole behind a tanh slew limit. Its time constant moves linearly
+with the output level y, because the output stage's transconductance does:
+
+::
+
+    W   = w_0 + ... + w_7
+    err = e (u + W offset - W y) - (1 - e) y
+    tau_p = max(tau + tau_slope (y - tau_level), tau / 10)
+    SR  = slew_rise where err > 0, slew_fall where err < 0 (blended over 0.1 mV)
+    dy/dt = SR tanh(err / (SR tau_p))
+
+For a small error the last line is the pole dy/dt = err / tau_p, and for a large one it
+is the slew rate SR. AOUT is y behind rout while enabled and behind roff otherwise, and
+channels 6 and 7 draw V / rin_att while selected.
+
+The model bench (`model`, benches/model/) measures the parameters at each corner from
+one short run of the transistor path (tap_path with both attenuators extracted, 10 kOhm
+sources, 50 pF on AOUT): a 1 V step up and down on channel 0, each attenuator switched
+on from park, and a second path under a 60 kOhm DC load for rout. The slews and the poles
+at both ends of the range are those at which the model meets the buffer's own times into
+the 10 % and the 0.1 % band of the 1 V step in each direction. The ratios, the offset and
+rin_att are read at DC. The bench then runs the model and the transistor path on the
+settle bench's frames and steps, and compares their settling times to 0.1 % of each step
+from csn rising. Note that the block run's steps are the same 0.1 V to 1.1 V steps as
+the first two settle steps, so those two largely repeat the fit. The third step, onto
+channel 6 from park, is not fitted, and it is the worst step at three corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - parameter
+     - tt
+     - slow_vddh_low
+     - slow_vdd_low
+     - fast_hot
+   * - slew_rise (V/us)
+     - 1.181
+     - 0.525
+     - 0.578
+     - 2.637
+   * - slew_fall (V/us)
+     - 1.197
+     - 0.541
+     - 0.594
+     - 2.446
+   * - tau (us)
+     - 0.411
+     - 0.488
+     - 0.490
+     - 0.311
+   * - tau_slope (us/V)
+     - 0.127
+     - 0.140
+     - 0.134
+     - 0.088
+   * - tau_level (V)
+     - 0.600
+     - 0.600
+     - 0.600
+     - 0.600
+   * - tau_tap (us)
+     - 0.870
+     - 1.154
+     - 1.144
+     - 0.598
+   * - offset (mV)
+     - -0.046
+     - -0.071
+     - -0.067
+     - -0.053
+   * - ratio6, ratio7 error against 1/3 (%)
+     - -0.008, -0.008
+     - -0.012, -0.011
+     - -0.014, -0.013
+     - -0.010, -0.010
+   * - rout (Ohm)
+     - 1136
+     - 1235
+     - 1206
+     - 1049
+   * - rin_att (MOhm)
+     - 4.378
+     - 5.819
+     - 5.819
+     - 2.973
+   * - settling, model / transistors, worst step (us)
+     - 3.478 / 3.435
+     - 8.892 / 9.091
+     - 8.839 / 9.060
+     - 4.775 / 4.679
+   * - settle_error_pct, worst step (%)
+     - 1.26
+     - 2.19
+     - 2.44
+     - 2.04
+
+The table is from the model bench in run A, on the schematic with the attenuators
+extracted. The plot shows the first settle step at slow_vddh_low, from `signoff sim
+signoff/woodlark_tap.toml model --corner slow_vddh_low`.
+
+.. image:: plots/settling.png
+   :alt: settling of transistors against the model
+
+The model is linear by construction, so the linearity record below shows only its
+offset, ratio and source loading. Nonlinearity of the buffer and of the mux switches is
+not modelled.
+
+Production sequence
+-------------------
+
+A tester measures every channel in one sequence from sleep. It releases rst_n, sends a
+frame with en set and code 0, and waits 40 us for the bias and the buffer. It then reads
+AOUT, and for each further channel it sends one frame and reads AOUT 20 us after csn
+rises. The frames are those of benches/frames/scan.frames.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 20 65
+
+   * - time (us)
+     - frame (bits 7 to 0)
+     - action
+   * - 1
+     -
+     - rst_n released
+   * - 5
+     - 1000 0000
+     - test mode, channel 0
+   * - 44.9
+     -
+     - read channel 0
+   * - 45, 65, ... 165
+     - 1001 0000 to 1111 0000
+     - channels 1 to 7, one frame each
+   * - 64.9, 84.9, ... 184.9
+     -
+     - read channels 1 to 7
+
+`make production` runs this sequence on the path model at tt. The tester's PWL pins
+drive tap_ctrl's RTL in Icarus through ngspice's d_cosim (production/production.inc,
+with the wrapper production/tap_ctrl_cosim.sv), its select outputs form the model's sel
+level and its en drives the model's en, so the model sees exactly the frames that a
+tester sends. The model's parameters come from the model bench's block runs at tt in the
+same run. The channel levels are those of the scan bench, behind 10 kOhm, into 50 pF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 16 16 20 20
+
+   * - channel
+     - node (V)
+     - expected (V)
+     - model (V)
+     - model error (mV)
+     - transistors error (mV)
+   * - 0
+     - 0.10
+     - 0.1000
+     - 0.1000
+     - -0.05
+     - 0.014
+   * - 1
+     - 0.30
+     - 0.3000
+     - 0.3000
+     - -0.05
+     - -0.014
+   * - 2
+     - 0.50
+     - 0.5000
+     - 0.5000
+     - -0.05
+     - -0.019
+   * - 3
+     - 0.70
+     - 0.7000
+     - 0.7000
+     - -0.05
+     - -0.023
+   * - 4
+     - 0.90
+     - 0.9000
+     - 0.9000
+     - -0.05
+     - -0.028
+   * - 5
+     - 1.05
+     - 1.0500
+     - 1.0500
+     - -0.05
+     - -0.029
+   * - 6
+     - 1.20
+     - 0.4000
+     - 0.3990
+     - -0.99
+     - -0.976
+   * - 7
+     - 2.40
+     - 0.8000
+     - 0.7981
+     - -1.93
+     - -2.025
+
+The model column is from `make production` at tt (run C), which read all eight channels
+within 15 mV (channels_ok = 8) in 20 s. The transistor column is the scan bench on the
+whole path at tt (run A). Channels 6 and 7 read low mostly because the attenuator's
+current of about 0.55 uA at 2.4 V drops across the 10 kOhm source ahead of the node.
+
+Linearity
+---------
+
+`make linearity` sweeps each channel at DC on the path model at tt, with its parameters
+from the model bench's block runs, the direct channels from 0.1 V to 1.32 V and the hv
+channels from 0 V to VDDH, each behind 10 kOhm. The error is the pad level against the
+channel level, or one third of it for channels 6 and 7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - channels
+     - largest error
+     - at
+   * - 0 to 5
+     - -0.046 mV
+     - every level (the offset)
+   * - 6, 7
+     - -2.636 mV
+     - 3.3 V in
+
+The figures are from `make linearity` (run C). Because the model is linear, the error of
+channels 6 and 7 grows in proportion to the input, from the ratio error and the load of
+rin_att on the 10 kOhm source.
+
+.. image:: plots/linearity.png
+   :alt: pad error over each channel's input range on the model
+
+Area and layout
+---------------
+
+Each attenuator is drawn by layout/tap_atten.py with the kit's PCells and no general
+router. The 135 strips and four edge dummies, all 0.5 um by 90 um, form one row at a
+1.32 um pitch, with the upper and lower strips interleaved so that each of the six
+strings has its centroid at the centre of the row. The series links run in Metal2 tracks
+above and below the strips, and the three strings of an arm meet only on the top, tap and
+bottom trunks. A ptap ring surrounds the array, and the switches and the level shifter
+sit in one row beneath it.
+
+.. image:: tap_atten.png
+   :alt: tap_atten layout
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - figure
+     - value
+   * - tap_atten area
+     - 22197 um² (188.7 um by 117.6 um), two instances
+   * - wiring capacitance
+     - 1824 fF over all nets
+   * - DRC (kit KLayout deck), LVS (Magic and Netgen)
+     - clean, match
+   * - LU.b and wide-line spacing (`make rule-check`)
+     - 0 violations
+   * - nominal ratio error of one attenuator alone, 3.0 V in
+     - -0.0128 % (tt) to -0.0651 % (fast_hot)
+
+The figures are from `signoff run signoff/tap_atten.toml` in run A and
+from `make rule-check`. doc/tap_atten.png is written by `make layout-png`. The other
+blocks are not drawn yet.

@@ -26,8 +26,10 @@ sets the channel code and the enable.
 Worst figure of each row over the four locked corners (tt; slow_vddh_low: ss, 0 C,
 VDD 1.32 V, VDDH 3.0 V; slow_vdd_low: ss, 0 C, 1.08 V, 3.6 V; fast_hot: ff, 70 C,
 1.32 V, 3.6 V), from `signoff run signoff/woodlark_tap.toml` in a run of `.ci/run`
-on a clean clone, with the kit's corner models. The attenuators are their extracted
-layout (capacitance only) and every other block is its schematic, in every bench. In
+on a clean clone of commit 4431846, with the kit's corner models. Every transistor
+figure of that run equals the one of the run before the model and the flow were added.
+The attenuators are their extracted layout (capacitance only) and every other block is
+its schematic, in every bench. In
 that run the rows with samples use 30 fixed-seed mismatch samples at tt and the
 3-sigma statistic about the mean, judged on both sides. Their figures at the other
 corners come from `signoff sim signoff/woodlark_tap.toml BENCH --corner CORNER` with the
@@ -52,8 +54,10 @@ same 30 samples, as the notes under the table say.
 | bout_peak | at most 1.32 V | 1.31999 V, the settled level of a step to VDD 1.32 V (3) | slow_vddh_low | overshoot |
 | break_before_make | at most 1.1 | 1.006 | slow_vdd_low | ctrl |
 | shifter_off | at most 0.3 V | 1 uV | fast_hot | shifter |
-| model_settling | at most 15 % | not built yet | | |
-| flow_setup_slack, flow_hold_slack, flow_violations | | not built yet | | |
+| model_settling | at most 15 % | 2.44 % (model 8.84 us, transistors 9.06 us, onto channel 6) (4) | slow_vdd_low | model |
+| flow_setup_slack | at least 0 ns | 6.488 ns (frame-clear bound) | slow, routed | flow |
+| flow_hold_slack | at least 0 ns | 0.115 ns (sclk) | fast, routed | flow |
+| flow_violations | 0 | 0 | routed | flow |
 
 (1) `signoff sim ... offset --corner CORNER` at slow_vddh_low, slow_vdd_low and
 fast_hot, with the attenuators as schematics. The extracted netlist is numbered
@@ -63,6 +67,11 @@ otherwise, so the fixed seeds reach the devices in another order.
 (3) The step ends at VDD, so at VDD 1.32 V the settled buffer output is itself at the
 limit, and the row holds because the step lands with no overshoot. The settle bench's
 rising steps also read no overshoot at the pad or at the buffer output.
+(4) The model bench measures the model's parameters on the transistor path at each
+corner, then runs the model and the transistors on the settle bench's frames and steps.
+It reads 1.26 % at tt, 2.19 % at slow_vddh_low and 2.04 % at fast_hot. The flow rows
+are timed by OpenSTA at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+standard-cell corners, with a 5 % derate.
 
 signoff labels the rows of this configuration "on the schematic" because the mux,
 buffer and other blocks are schematics, although its runs take the attenuator from the
@@ -100,6 +109,10 @@ An earlier run of the same tree with crossing runs on two more cores beside it t
 
 ```
 make scan        # the eight channels at tt, read at the pad
+make production  # the tester's production sequence on the path model at tt
+make linearity   # pad error over each channel's input range on the path model at tt
+make plots       # the datasheet's plots, into doc/plots
+make flow        # tap_ctrl through the stock OpenROAD flow, into build/flow
 make layout      # the drawn attenuator, build/gds/tap_atten.gds
 make rule-check  # LU.b and wide-line spacing on the drawn attenuator
 make crossings   # each block's shortest bench at the crossings, outside CI
@@ -107,11 +120,13 @@ make test        # build from source, project tests, signoff run, pending list
 ```
 
 `make scan` netlists the cells, synthesises the serial port and prints one line per
-channel (node level, expected pad level, pad level, error). `make layout` runs
-layout/tap_atten.py in KLayout with the kit's PCells, and `make layout-png` writes
-doc/tap_atten.png from the same script. `make crossings` writes its records to
-build/crossings/, and doc/crossings.rst keeps them. `make test` ends with a line
-`N passed, N failed`; `.ci/run` checks the tools, runs it and prints the CI time.
+channel (node level, expected pad level, pad level, error). `make production` sends the
+same frames to tap_ctrl's RTL in Icarus, which ngspice runs through d_cosim to drive the
+path model, and prints the same table. `make layout` runs layout/tap_atten.py in KLayout
+with the kit's PCells, and `make layout-png` writes doc/tap_atten.png from the same
+script. `make crossings` writes its records to build/crossings/, and doc/crossings.rst
+keeps them. `make test` ends with a line `N passed, N failed`; `.ci/run` checks the
+tools, runs it and prints the CI time. The datasheet is doc/datasheet.rst.
 
 ## Layout
 
@@ -146,8 +161,30 @@ the project's own rows. signoff/tap_atten.toml signs off the drawn attenuator al
 (DRC, LVS, extraction, area and its nominal ratio), and in signoff/woodlark_tap.toml the
 attenuator's layout key makes every whole-path bench simulate its extracted netlist.
 crossings/crossings.toml adds the crossing corners and is run only by `make crossings`.
+production/production.toml adds the production and linearity benches on the path model
+and is run only by `make production` and `make linearity`.
 Only a `signoff run` that ends in SIGNOFF PASS is signed off. Every row, cell or fault
 that is not met or not built yet is listed in signoff/pending, which CI prints.
+
+## Logic flow
+
+flow/run.sh runs the kit's stock OpenROAD flow ($FLOW_HOME) on tap_ctrl for ihp-sg13g2
+with flow/config.mk and flow/constraint.sdc, on one core, and the command bench `flow`
+prints the worst setup and hold slack over the slow and fast corners, with a 5 % derate,
+and the detailed-routing violations. sclk is a 100 ns clock. The frame capture
+registers are clocked by csn rising, so csn is a second clock of the same period that
+rises 15 ns after the last sclk rise of a frame. The four delay cells, make_gate and the
+eight select gates carry dont_touch, and the script checks that each is in the final
+netlist with its cell type.
+
+Three paths are asynchronous by design. rst_n and frame_clear_n (csn through the four
+delay cells, combined with rst_n) clear the flip-flops asynchronously. The SDC replaces
+their recovery checks with a 10 ns `set_max_delay -ignore_clock_latency`, from rst_n and
+from csn through `delay[3].stage/X`, and removes their removal checks with
+`set_false_path -hold`. The make path from csn through the delay cells, make_gate and
+the select gates ends at en and sel, which drive the level shifter and the mux rather
+than a register, so those outputs get only a 10 ns `set_max_delay`. The race between
+make and decode is measured on transistors by the ctrl bench (row break_before_make).
 
 ## Contents
 
@@ -157,8 +194,12 @@ that is not met or not built yet is listed in signoff/pending, which CI prints.
 | layout/ | attenuator layout script and the own rule script |
 | spice/woodlark_tap.spice | hand-written top level with estimated wire loads |
 | rtl/tap_ctrl.sv | serial test port |
-| benches/ | ngspice benches, tester frame lists and the Icarus bench |
+| model/tap_path.va | Verilog-A model of the path |
+| benches/ | ngspice benches, the model bench, tester frame lists and the Icarus bench |
+| flow/ | ORFS design configuration, SDC and flow script of tap_ctrl |
+| production/ | production sequence and linearity sweep on the model |
+| plots/ | gnuplot scripts of the datasheet plots |
 | scripts/ | rhigh fit, attenuator array, frame, synthesis and crossing scripts |
 | crossings/ | configuration of the crossing corners |
 | tests/ | project tests, their cases and the planted faults |
-| doc/ | design review, design notes, crossing records and the layout picture |
+| doc/ | datasheet and its plots, design review, design notes, crossing records, layout picture |
