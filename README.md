@@ -95,15 +95,24 @@ bench's 10 kOhm source resistance ahead of the node: 2.4 V over the 4.37 MOhm of
 three strings at tt (from the rhigh fit, r = 3238 Ohm/um) is about 0.55 uA, 5.5 mV at
 the node and 1.8 mV at the tap.
 
-CI time: `.ci/run` on a clean clone with an empty HOME took 1366 s (23 min) on this
-8-core machine with nothing else running. Of that, `signoff run
-signoff/woodlark_tap.toml` took 1331 s (its rows 1276 s, the fault no_startup_device
-55 s), `signoff run signoff/tap_atten.toml` 12 s (its fault tap_via_missing 5 s), and
-the build and project tests the rest. Each bench runs one ngspice thread, and signoff
-spreads the benches and corners over the cores. The longest runs at tt were the scan
-bench (675 s), ctrl (409 s) and settle (352 s), read from the run folders' file times.
-An earlier run of the same tree with crossing runs on two more cores beside it took
-1884 s and gave the same figures.
+CI time: `.ci/run` on a clean clone of commit ed7d6ff with an empty HOME took 1671 s
+(28 min) on this 8-core machine with nothing else running, and ended with 168 passed,
+0 failed. Each bench runs one ngspice thread, and signoff spreads the benches and
+corners over the cores. The times below are from that run, the per-run ones from the
+run folders' file times.
+
+| part | time |
+|---|---|
+| build and project tests | about 27 s |
+| `signoff run signoff/tap_atten.toml` | 10 s, of which the fault tap_via_missing 4 s |
+| `signoff run signoff/woodlark_tap.toml` | 1634 s |
+| its rows | 1525 s |
+| its faults, run side by side | 109 s: buf_source_count 108 s, no_startup_device 103 s, reserved_bits_misread about 1 s |
+| longest single runs | scan 725 to 790 s a corner, ctrl 453 to 471 s, model 403 to 430 s, settle 340 to 379 s, wake 287 to 331 s, flow 174 s |
+
+signoff starts the benches in the order of the rows, the locked ones first. The four
+scan runs hold four cores from about 340 s to 1140 s while the model runs and then the
+ctrl runs hold the other four, and these set the length of the run.
 
 ## Use
 
