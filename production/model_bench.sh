@@ -21,7 +21,8 @@ header=${SIGNOFF_HEADER:?}
 # path parameters from the block runs at this corner
 [ -f benches/model/params.sh ] || die "missing benches/model/params.sh"
 sh benches/model/params.sh "$dir/params.txt" || die "parameter runs failed"
-python3 production/path_card.py "$dir/params.txt" path > "$dir/path_model.inc" || die "unusable parameters in $dir/params.txt"
+parameters=$(python3 benches/model/measure.py instance "$dir/params.txt") || die "unusable parameters in $dir/params.txt"
+echo ".model path tap_path $parameters" > "$dir/path_model.inc"
 cat "$dir/params.txt"
 
 # serial test port for Icarus, with the cell models' ifnone paths dropped as in the logic bench

@@ -120,6 +120,13 @@ expect_error params_bad_plan $measure params "$waves/blocks.txt" --t_rise 10x --
 run $measure figures "$cases/model_params.txt"
 expect_values figures_known 1e-4 slew_rise_v_per_us=1.30705 slew_fall_v_per_us=1.17509 tau_us=0.411424 \
     offset_mv=-0.0458306 ratio6_error_pct=-0.0082 rin_att_mohm=4.37782
+run $measure instance "$cases/model_params.txt"
+tr ' ' '\n' < "$scratch/out" | sed 's/=/ = /' > "$scratch/instance"
+mv "$scratch/instance" "$scratch/out"
+expect_values instance_known 1e-5 offset=-4.58306e-05 ratio6=0.333306 ratio7=0.333306 slew_rise=1.30705e+06 \
+    slew_fall=1.17509e+06 tau=4.11424e-07 tau_slope=1.22046e-07 tau_level=0.599955 tau_tap=8.80282e-07 \
+    rout=1135.65 rin_att=4.37782e+06
+expect_error instance_missing_tau $measure instance "$cases/model_params_no_tau.txt"
 expect_error figures_missing_tau $measure figures "$cases/model_params_no_tau.txt"
 expect_error figures_garbled $measure figures "$cases/model_params_garbled.txt"
 expect_error figures_missing_file $measure figures "$scratch/none.txt"

@@ -1,5 +1,5 @@
 #!/bin/sh
-# production/path_card.py, readings.py and linearity.py: known answers, and inputs that must be refused
+# production/readings.py and linearity.py: known answers, and inputs that must be refused
 set -u
 out=$(mktemp -d)
 trap 'rm -rf "$out"' EXIT
@@ -15,33 +15,6 @@ refused() {
     echo "FAIL $name: refused without a message"
   fi
 }
-
-# model card
-if python3 production/path_card.py tests/cases/path_params_kat.txt path > "$out/card.inc" \
-    && grep -qx '.model path tap_path' "$out/card.inc" \
-    && grep -qx '+ offset=-2.500000000e-03' "$out/card.inc" \
-    && grep -qx '+ ratio6=3.329000000e-01' "$out/card.inc" \
-    && grep -qx '+ ratio7=3.337000000e-01' "$out/card.inc" \
-    && grep -qx '+ slew_rise=1.400000000e+06' "$out/card.inc" \
-    && grep -qx '+ slew_fall=9.000000000e+05' "$out/card.inc" \
-    && grep -qx '+ tau=7.500000000e-07' "$out/card.inc" \
-    && grep -qx '+ rout=1.100000000e+03' "$out/card.inc" \
-    && grep -qx '+ rin_att=4.350000000e+06' "$out/card.inc" \
-    && [ "$(wc -l < "$out/card.inc")" -eq 9 ]; then
-  echo "PASS path_card_kat"
-else
-  echo "FAIL path_card_kat: card differs"
-fi
-for case in missing garbled twice negative text; do
-  refused "path_card_$case" python3 production/path_card.py "tests/cases/path_params_$case.txt" path
-done
-if python3 production/path_card.py tests/cases/path_params_extra.txt path > "$out/extra.inc" \
-    && grep -qx '+ tau_tap=9.100000000e-07' "$out/extra.inc" && [ "$(wc -l < "$out/extra.inc")" -eq 10 ]; then
-  echo "PASS path_card_extra"
-else
-  echo "FAIL path_card_extra: a parameter beyond the eight was not passed on"
-fi
-refused path_card_no_file python3 production/path_card.py tests/cases/path_params_absent.txt path
 
 # production readings
 wave_figures() {
