@@ -184,10 +184,12 @@ csn falling opens every mux gate (break). csn rising takes the frame if exactly 
 sclk rising edges came and the reserved bits are zero, and then closes the selected
 gate (make). Any other frame is dropped and the held channel is made again, so a short,
 long or corrupted frame never selects a wrong node. The make follows csn rising through
-four kit delay cells (1.3 to 2.2 ns over the corners), and each select is the AND of the
+four kit delay cells, and each select is the AND of the
 make and its decoded bit, so only the new gate closes, once the code has settled. The
 break therefore lasts the whole frame, 0.85 us at 10 MHz, and needs no trailing clock.
-The port holds a 3-bit code and an enable, so no state can close two gates.
+The port holds a 3-bit code and an enable, so no state can close two gates. The
+summed select levels through channel changes, measured on the synthesised port's
+transistors, are in the electrical characteristics (summed mux select levels).
 
 During a frame, sdo shifts out the frame held before it: en while csn is low ahead of
 the first sclk edge, then code[2], code[1] and code[0] after the first three sclk falling
@@ -204,7 +206,7 @@ at 10 MHz, in ns from csn falling.
     sdi   ---------X b7          X b6     ...     X b0     X------------
     sdo   ---------X en             X c2  ...  0           X------------
     sel   =====\_______________________________ ... ________/‾‾ new channel
-                 break                                        make (+2 ns)
+                 break                                        make
 
 .. list-table::
    :header-rows: 1
@@ -229,8 +231,8 @@ at 10 MHz, in ns from csn falling.
      - 100 ns
      - at least
    * - csn rising to make
-     - 1.3 to 2.2 ns
      - four dlygate4sd3 stages, then and3 and and2
+     - the overlap of the selects is under electrical characteristics
 
 Electrical characteristics
 --------------------------

@@ -263,6 +263,14 @@ Slew read as the peak slope
    pole can at any slew, and the fit falls back to the peak slope there. The same runs
    then read 1.26 %, 2.19 %, 2.44 % and 2.04 %.
 
+Gain error from gmin
+   In the first cut of the model the follower node carried its equation as a current of
+   about 1e-9 times tau, so ngspice's gmin of 1e-12 S on that node was not negligible.
+   A DC sweep of the linearity record then showed a gain error near 0.1 % that the
+   model does not hold. The model now scales its internal equations by 1e-3 S, so that
+   the solver's current tolerance sees volts, and the linearity sweep also sets
+   gmin to 1e-18.
+
 Model driven from the synthesised port
    Driving the model's select and enable from tap_ctrl's synthesised transistors made
    a four-minute run of what is otherwise a one-second one. The model bench decodes the
