@@ -3,7 +3,7 @@
 module tap_path(ch0, ch1, ch2, ch3, ch4, ch5, ch6, ch7, sel, en, aout);
   inout ch0, ch1, ch2, ch3, ch4, ch5, ch6, ch7, sel, en, aout;
   electrical ch0, ch1, ch2, ch3, ch4, ch5, ch6, ch7, sel, en, aout;
-  electrical follow, tap6, tap7;
+  electrical bus, stage, lead, bout, tap6, tap7;
 
   (*type="instance"*) parameter real offset = 0.0;
   (*type="instance"*) parameter real ratio6 = 1.0 / 3.0;
@@ -13,6 +13,17 @@ module tap_path(ch0, ch1, ch2, ch3, ch4, ch5, ch6, ch7, sel, en, aout);
   (*type="instance"*) parameter real tau = 0.5e-6 from (0:inf);
   (*type="instance"*) parameter real tau_slope = 0.0;
   (*type="instance"*) parameter real tau_level = 0.6;
+  (*type="instance"*) parameter real bus_rate_n = 1e9 from (0:inf);
+  (*type="instance"*) parameter real bus_edge_n = 0.6;
+  (*type="instance"*) parameter real bus_rate_p = 1e9 from (0:inf);
+  (*type="instance"*) parameter real bus_edge_p = 0.6;
+  (*type="instance"*) parameter real bus_knee = 0.03 from (0:inf);
+  (*type="instance"*) parameter real tau_zero = 0.0 from [0:inf);
+  (*type="instance"*) parameter real tau_lead = 1e-9 from (0:inf);
+  (*type="instance"*) parameter real gm_out = 1e-3 from (0:inf);
+  (*type="instance"*) parameter real c_bout = 1e-12 from (0:inf);
+  (*type="instance"*) parameter real i_source = 50e-6 from (0:inf);
+  (*type="instance"*) parameter real i_sink = 200e-6 from (0:inf);
   (*type="instance"*) parameter real tau_tap = 1.3e-6 from (0:inf);
   (*type="instance"*) parameter real rout = 1.0e3 from (0:inf);
   (*type="instance"*) parameter real roff = 1.0e9 from (0:inf);
@@ -26,6 +37,7 @@ module tap_path(ch0, ch1, ch2, ch3, ch4, ch5, ch6, ch7, sel, en, aout);
 
   real w[0:7];
   real level, input_level, error, slew_rate, rate, enabled, width, pole;
+  real demand, drive, headroom, bus_rate;
   integer k;
 
   analog begin
@@ -48,19 +60,44 @@ module tap_path(ch0, ch1, ch2, ch3, ch4, ch5, ch6, ch7, sel, en, aout);
                 + w[4] * V(ch4) + w[5] * V(ch5) + w[6] * V(tap6) + w[7] * V(tap7);
     level = w[0] + w[1] + w[2] + w[3] + w[4] + w[5] + w[6] + w[7];
 
-    // Slew-limited single pole. The pole moves with the output level because the
-    // output stage's transconductance does, and never falls below a tenth of tau.
-    pole = max(tau + tau_slope * (V(follow) - tau_level), 0.1 * tau);
-    error = enabled * (input_level + level * offset - level * V(follow)) - (1.0 - enabled) * V(follow);
+    // Bus, charged through the selected transmission gate. Each of its devices
+    // conducts in proportion to its overdrive, and exponentially below its edge.
+    bus_rate = bus_rate_n * bus_knee * ln(1.0 + exp((bus_edge_n - V(bus)) / bus_knee))
+             + bus_rate_p * bus_knee * ln(1.0 + exp((V(bus) - bus_edge_p) / bus_knee));
+    I(bus) <+ gscale * 1e-9 * (ddt(V(bus)) - bus_rate * (input_level - level * V(bus)) + 1e3 * V(bus));
+
+    // Slew-limited first stage, integrating on the Miller capacitor. Its time
+    // constant moves with the output level and never falls below a tenth of tau.
+    pole = max(tau + tau_slope * (V(bout) - tau_level), 0.1 * tau);
+    error = enabled * (level * V(bus) + level * offset - level * V(bout))
+          - (1.0 - enabled) * V(stage);
     slew_rate = 0.5 * (slew_rise + slew_fall) + 0.5 * (slew_rise - slew_fall) * tanh(error / 1e-4);
     rate = slew_rate * tanh(error / (slew_rate * pole));
-    I(follow) <+ gscale * tau * (ddt(V(follow)) - rate);
+
+    // The Miller zero resistor lifts stage1 by tau_zero times the slope that the
+    // first stage drives, and stage1's own capacitance delays that by tau_lead.
+    I(lead) <+ gscale * (tau_lead * ddt(V(lead)) + V(lead) - tau_zero * rate);
+
+    // output stage, a follower of stage1 with its own current limits
+    demand = gm_out * (V(stage) + V(lead) - V(bout));
+    if (demand > 0.0)
+      drive = demand / pow(1.0 + pow(demand / i_source, 4.0), 0.25);
+    else
+      drive = demand / pow(1.0 + pow(demand / i_sink, 4.0), 0.25);
+
+    headroom = 0.5 * (1.0 + tanh(error / 1e-4)) * 0.5 * (1.0 - tanh((demand - i_source) / (0.05 * i_source)))
+             + 0.5 * (1.0 - tanh(error / 1e-4)) * 0.5 * (1.0 - tanh((-demand - i_sink) / (0.05 * i_sink)));
+    // stage1 rails where the output stage runs out of current
+    I(stage) <+ gscale * tau * (ddt(V(stage)) - enabled * headroom * rate - (1.0 - enabled) * rate);
+
+    // buffer output node
+    I(bout) <+ c_bout * ddt(V(bout)) - enabled * drive + (1.0 - enabled) * V(bout) / rout;
 
     // attenuator load while selected
     I(ch6) <+ enabled * w[6] * V(ch6) / rin_att;
     I(ch7) <+ enabled * w[7] * V(ch7) / rin_att;
 
     // pad stage
-    I(aout) <+ (V(aout) - enabled * V(follow)) / (enabled * rout + (1.0 - enabled) * roff);
+    I(bout, aout) <+ (V(bout) - V(aout)) / (enabled * rout + (1.0 - enabled) * roff);
   end
 endmodule

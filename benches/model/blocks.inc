@@ -1,15 +1,14 @@
-* time plan and resistances, which params.sh passes on to measure.py
-.param t_rise=10u t_fall=20u t_tap6=30u t_tap7=44u t_end=58u
-.param r_source=10k r_load=60k
+* time plan: the bus staircase, then channel 6 and channel 7 from park
+.param t_tap6=44u t_tap7=58u t_end=72u r_source=10k r_load=60k
 
 * supplies and enable, ramped from a stated zero state
 vvdd vdd 0 pwl(0 0 0.5u {vdd})
 vvddh vddh 0 pwl(0 0 0.5u {vddh})
-ven en_source 0 pwl(0 0 2u 0 2.002u {vdd})
+ven en_source 0 pwl(0 0 1u 0 1.002u {vdd})
 ren en_source en 1k
 
 * select drivers behind 1 kOhm, one channel at a time with a 0.5 us break
-vsel0 sel0_source 0 pwl(0 0 2u 0 2.002u {vdd} {t_tap6 - 0.5u} {vdd} {t_tap6 - 0.498u} 0)
+vsel0 sel0_source 0 pwl(0 0 1u 0 1.002u {vdd} {t_tap6 - 0.5u} {vdd} {t_tap6 - 0.498u} 0)
 rsel0 sel0_source sel0 1k
 vsel6 sel6_source 0 pwl(0 0 {t_tap6} 0 {t_tap6 + 2n} {vdd} {t_tap7 - 0.5u} {vdd} {t_tap7 - 0.498u} 0)
 rsel6 sel6_source sel6 1k
@@ -22,8 +21,13 @@ rsel3 sel_off sel3 1k
 rsel4 sel_off sel4 1k
 rsel5 sel_off sel5 1k
 
-* channel 0 steps 1 V up and down
-vch0 ch0_source 0 pwl(0 0 0.5u 0.1 {t_rise} 0.1 {t_rise + 2n} 1.1 {t_fall} 1.1 {t_fall + 2n} 0.1)
+* Channel 0 climbs through the bus levels and steps 20 mV up after 3 us at each,
+* so that the bus time constant is read at every level away from the judged ones.
+vch0 ch0_source 0 pwl(0 0 0.5u 0.2 6u 0.2 6.002u 0.22 8u 0.22 8.002u 0.3 11u 0.3
++ 11.002u 0.32 13u 0.32 13.002u 0.4 16u 0.4 16.002u 0.42 18u 0.42 18.002u 0.6 21u 0.6
++ 21.002u 0.62 23u 0.62 23.002u 0.8 26u 0.8 26.002u 0.82 28u 0.82 28.002u 0.9 31u 0.9
++ 31.002u 0.92 33u 0.92 33.002u 1 36u 1 36.002u 1.02 38u 1.02 38.002u 1.2 41u 1.2
++ 41.002u 1.22)
 rch0 ch0_source ch0 10k
 vmid mid_source 0 pwl(0 0 0.5u 0.6)
 rch1 mid_source ch1 10k
@@ -32,30 +36,156 @@ rch3 mid_source ch3 10k
 rch4 mid_source ch4 10k
 rch5 mid_source ch5 10k
 
-* both attenuators see the settle bench's top level on channel 6
-vhv0 hv0_source 0 pwl(0 0 0.5u {min(3.3, vddh)})
+* both attenuators from park at 2.7 V
+vhv0 hv0_source 0 pwl(0 0 0.5u 2.7)
 rhv0 hv0_source hv0 {r_source}
-vhv1 hv1_source 0 pwl(0 0 0.5u {min(3.3, vddh)})
+vhv1 hv1_source 0 pwl(0 0 0.5u 2.7)
 rhv1 hv1_source hv1 {r_source}
 
 xs vdd vddh 0 ch0 ch1 ch2 ch3 ch4 ch5 hv0 hv1
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 en aout tap_path
-caout aout 0 50p
+caout aout 0 22p
 
-* a second path at mid-range under a DC load, for the pad resistance
-rload_ch0 mid_source load_ch0 10k
-rload_hv mid_source load_hv 10k
-xl vdd vddh 0 load_ch0 ch1 ch2 ch3 ch4 ch5 load_hv load_hv
+* a second path on the same staircase under a DC load, for the pad resistance
+rload_ch0 ch0_source load_ch0 10k
+xl vdd vddh 0 load_ch0 ch1 ch2 ch3 ch4 ch5 hv0 hv1
 + sel0 sel_off sel_off sel_off sel_off sel_off sel_off sel_off en load_aout tap_path
-cload_aout load_aout 0 50p
+cload_aout load_aout 0 22p
 rload_aout load_aout 0 {r_load}
 
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save v(ch0) v(xs.bout) v(xl.bout) v(load_aout) v(hv0) v(hv0_source) v(hv1) v(hv1_source) v(xs.att0) v(xs.att1)
-tran 10n 58u 0 50n
-wrdata blocks.txt v(ch0) v(xs.bout) v(xl.bout) v(load_aout) v(hv0) v(hv0_source) v(hv1) v(hv1_source) v(xs.att0) v(xs.att1)
+save v(ch0) v(xs.bus) v(xs.bout) v(xl.bout) v(load_aout) v(hv0) v(hv0_source) v(hv1) v(hv1_source) v(xs.att0) v(xs.att1)
+tran 10n 72u 0 20n
+
+* bus time constant at each level, from its 20 mV step to 63.2 % of the step
+let before = -1e9
+let after = 1e9
+let reached = -1
+meas tran before find v(xs.bus) at=6u
+meas tran after find v(xs.bus) at=7.9u
+let target = before + 0.632 * (after - before)
+meas tran reached when v(xs.bus)=$&target rise=1 from=6u
+let tau_bus = reached - 6u
+echo "tau_bus_200 = $&tau_bus"
+let before = -1e9
+let after = 1e9
+let reached = -1
+meas tran before find v(xs.bus) at=11u
+meas tran after find v(xs.bus) at=12.9u
+let target = before + 0.632 * (after - before)
+meas tran reached when v(xs.bus)=$&target rise=1 from=11u
+let tau_bus = reached - 11u
+echo "tau_bus_300 = $&tau_bus"
+let before = -1e9
+let after = 1e9
+let reached = -1
+meas tran before find v(xs.bus) at=16u
+meas tran after find v(xs.bus) at=17.9u
+let target = before + 0.632 * (after - before)
+meas tran reached when v(xs.bus)=$&target rise=1 from=16u
+let tau_bus = reached - 16u
+echo "tau_bus_400 = $&tau_bus"
+let before = -1e9
+let after = 1e9
+let reached = -1
+meas tran before find v(xs.bus) at=21u
+meas tran after find v(xs.bus) at=22.9u
+let target = before + 0.632 * (after - before)
+meas tran reached when v(xs.bus)=$&target rise=1 from=21u
+let tau_bus = reached - 21u
+echo "tau_bus_600 = $&tau_bus"
+let before = -1e9
+let after = 1e9
+let reached = -1
+meas tran before find v(xs.bus) at=26u
+meas tran after find v(xs.bus) at=27.9u
+let target = before + 0.632 * (after - before)
+meas tran reached when v(xs.bus)=$&target rise=1 from=26u
+let tau_bus = reached - 26u
+echo "tau_bus_800 = $&tau_bus"
+let before = -1e9
+let after = 1e9
+let reached = -1
+meas tran before find v(xs.bus) at=31u
+meas tran after find v(xs.bus) at=32.9u
+let target = before + 0.632 * (after - before)
+meas tran reached when v(xs.bus)=$&target rise=1 from=31u
+let tau_bus = reached - 31u
+echo "tau_bus_900 = $&tau_bus"
+let before = -1e9
+let after = 1e9
+let reached = -1
+meas tran before find v(xs.bus) at=36u
+meas tran after find v(xs.bus) at=37.9u
+let target = before + 0.632 * (after - before)
+meas tran reached when v(xs.bus)=$&target rise=1 from=36u
+let tau_bus = reached - 36u
+echo "tau_bus_1000 = $&tau_bus"
+let before = -1e9
+let after = 1e9
+let reached = -1
+meas tran before find v(xs.bus) at=41u
+meas tran after find v(xs.bus) at=42.9u
+let target = before + 0.632 * (after - before)
+meas tran reached when v(xs.bus)=$&target rise=1 from=41u
+let tau_bus = reached - 41u
+echo "tau_bus_1200 = $&tau_bus"
+
+* offset at 0.3 V and 0.9 V, and the pad resistance at 0.9 V under the load
+let input_low = -1e9
+let bout_low = 1e9
+let input_high = -1e9
+let bout_high = 1e9
+let loaded_bout = -1e9
+let loaded_aout = -1e9
+meas tran input_low find v(ch0) at=10.9u
+meas tran bout_low find v(xs.bout) at=10.9u
+meas tran input_high find v(ch0) at=30.9u
+meas tran bout_high find v(xs.bout) at=30.9u
+meas tran loaded_bout find v(xl.bout) at=30.9u
+meas tran loaded_aout find v(load_aout) at=30.9u
+let offset = 0.5 * (bout_low - input_low + bout_high - input_high)
+let rout = (loaded_bout - loaded_aout) * 60e3 / loaded_aout
+echo "offset = $&offset"
+echo "rout = $&rout"
+
+* each attenuator tap from park, its time constant from its 10 % and 0.1 % crossings
+let tap = -1e9
+let pin = -1e9
+let source = 1e9
+let coarse = -1
+let fine = -2
+meas tran tap find v(xs.att0) at=57.4u
+meas tran pin find v(hv0) at=57.4u
+meas tran source find v(hv0_source) at=57.4u
+let coarse_level = 0.9 * tap
+let fine_level = 0.999 * tap
+meas tran coarse when v(xs.att0)=$&coarse_level rise=1 from=44u
+meas tran fine when v(xs.att0)=$&fine_level rise=1 from=44u
+let tau_tap = (fine - coarse) / ln(100)
+let ratio = tap / pin
+let rin = pin * 10e3 / (source - pin)
+echo "tau_tap0 = $&tau_tap"
+echo "ratio6 = $&ratio"
+echo "rin_att0 = $&rin"
+let tap = -1e9
+let pin = -1e9
+let source = 1e9
+let coarse = -1
+let fine = -2
+meas tran tap find v(xs.att1) at=71.9u
+meas tran pin find v(hv1) at=71.9u
+meas tran source find v(hv1_source) at=71.9u
+let coarse_level = 0.9 * tap
+let fine_level = 0.999 * tap
+meas tran coarse when v(xs.att1)=$&coarse_level rise=1 from=58u
+meas tran fine when v(xs.att1)=$&fine_level rise=1 from=58u
+let tau_tap = (fine - coarse) / ln(100)
+let ratio = tap / pin
+let rin = pin * 10e3 / (source - pin)
+echo "tau_tap1 = $&tau_tap"
+echo "ratio7 = $&ratio"
+echo "rin_att1 = $&rin"
 echo "block runs finished"
 .endc

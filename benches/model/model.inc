@@ -29,13 +29,3 @@ npath ch0 ch1 ch2 ch3 ch4 ch5 hv0 hv1 sel en aout tap_path_model
 .model tap_path_model tap_path
 caout aout 0 50p
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save v(aout) v(csn)
-tran 5n 135u 0 20n
-wrdata settle_model.txt v(aout)
-wrdata settle_model_csn.txt v(csn)
-echo "model run finished"
-.endc

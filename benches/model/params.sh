@@ -12,31 +12,49 @@ die() {
     exit 1
 }
 
-for name in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR; do
+for name in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER; do
     eval "value=\${$name:-}"
     [ -n "$value" ] || die "$name is not set; run this in a command bench"
 done
-[ -f "$SIGNOFF_HEADER" ] || die "missing $SIGNOFF_HEADER"
-[ -f "$SIGNOFF_NETLIST" ] || die "missing $SIGNOFF_NETLIST"
+for file in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$root/benches/slew.sp"; do
+    [ -f "$file" ] || die "missing $file"
+done
 command -v ngspice > /dev/null || die "no ngspice"
 
 work=$SIGNOFF_DIR/params
 rm -rf "$work"
 mkdir -p "$work"
 
+# bus, pad and attenuators; the open loop; the slew bench's own deck
 {
-    echo "model parameters: block runs of the path at $SIGNOFF_CORNER"
+    echo "model parameters: bus, pad and attenuators at $SIGNOFF_CORNER"
     echo ".include \"$SIGNOFF_HEADER\""
     echo ".include \"$SIGNOFF_NETLIST\""
     echo ".include \"$root/spice/woodlark_tap.spice\""
     cat "$here/blocks.inc"
     echo ".end"
 } > "$work/blocks.sp"
+{
+    echo "model parameters: open loop at $SIGNOFF_CORNER"
+    echo ".include \"$SIGNOFF_HEADER\""
+    echo ".include \"$SIGNOFF_NETLIST\""
+    cat "$here/loop.inc"
+    echo ".end"
+} > "$work/loop.sp"
+{
+    sed -n '1p' "$root/benches/slew.sp"
+    echo ".include \"$SIGNOFF_HEADER\""
+    echo ".include \"$SIGNOFF_NETLIST\""
+    sed -e '1d' -e "s#\$ROOT#$root#g" "$root/benches/slew.sp"
+} > "$work/slew.sp"
 
-(cd "$work" && ngspice -b blocks.sp > blocks.log 2>&1) || die "ngspice exited with $?; see $work/blocks.log"
+for run in blocks loop slew; do
+    (cd "$work" && ngspice -b $run.sp > $run.log 2>&1) || die "ngspice exited with $? on $run; see $work/$run.log"
+done
 sh "$here/ngspice_ok.sh" "$work/blocks.log" "block runs finished" || die "block runs failed; see $work/blocks.log"
+sh "$here/ngspice_ok.sh" "$work/loop.log" "loop runs finished" || die "loop runs failed; see $work/loop.log"
+grep -q '^slew_v_per_us = ' "$work/slew.log" || die "the slew run printed no slew; see $work/slew.log"
+sh "$here/ngspice_ok.sh" "$work/slew.log" "slew_v_per_us = .*" || die "slew run failed; see $work/slew.log"
 
-# the time plan and resistances as the deck has them
-plan=$(sed -n 's/^\.param //p' "$here/blocks.inc" | tr ' ' '\n' | sed -n 's/^\(t_[a-z0-9]*\|r_[a-z]*\)=\(.*\)$/--\1 \2/p' | tr '\n' ' ')
-python3 "$here/measure.py" params "$work/blocks.txt" $plan > "$work/params.txt" || die "measurement failed"
+python3 "$here/measure.py" params "$work/blocks.log" "$work" "$work/slew.log" > "$work/params.txt" || die "measurement failed"
 mv "$work/params.txt" "$out"

@@ -116,12 +116,41 @@ def write_sources(events, path):
             handle.write("+ )\n")
 
 
+def write_gates(events, path):
+    """One select per channel and the enable at VDD levels, for the transistor path."""
+    names = [f"sel{k}" for k in range(8)] + ["en"]
+    points = {name: ["0 0"] for name in names}
+    levels = {name: "0" for name in names}
+    for time, code, enabled in events:
+        for name in names:
+            if name == "en":
+                new = "{vdd}" if enabled else "0"
+            else:
+                new = "{vdd}" if code is not None and name == f"sel{code}" else "0"
+            if new != levels[name]:
+                points[name].append(f"{time * 1e9:.1f}n {levels[name]} {(time + EDGE) * 1e9:.1f}n {new}")
+                levels[name] = new
+    with open(path, "w") as handle:
+        handle.write("* path selects and enable, written by benches/model/select.py\n")
+        for name in names:
+            handle.write(f"vgate_{name} gate_{name} 0 pwl({points[name][0]}\n")
+            for point in points[name][1:]:
+                handle.write(f"+ {point}\n")
+            handle.write("+ )\n")
+            handle.write(f"rgate_{name} gate_{name} {name} 1k\n")
+
+
 def main():
-    if len(sys.argv) != 3:
-        print("usage: select.py VECTORS_INC SOURCES_INC", file=sys.stderr)
+    arguments = sys.argv[1:]
+    write = write_sources
+    if arguments[:1] == ["--gates"]:
+        write = write_gates
+        arguments = arguments[1:]
+    if len(arguments) != 2:
+        print("usage: select.py [--gates] VECTORS_INC SOURCES_INC", file=sys.stderr)
         sys.exit(2)
     try:
-        write_sources(select_events(read_vectors(sys.argv[1])), sys.argv[2])
+        write(select_events(read_vectors(arguments[0])), arguments[1])
     except VectorError as error:
         print(f"select.py: error: {error}", file=sys.stderr)
         sys.exit(1)
