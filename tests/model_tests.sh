@@ -64,73 +64,86 @@ run() {
 }
 
 if ! python3 "$cases/model_waves.py" "$scratch"; then
-    fail model_waves "the wave generator failed"
+    fail model_waves "the case generator failed"
     exit 1
 fi
 waves=$scratch
 
-# exponential steps of 1 us up and 0.5 us down settle to 0.1 % in tau ln 1000
-run $measure settling "$waves/settle_a.txt" "$waves/settle_a_csn.txt" "$waves/settle_a.txt" "$waves/settle_a_csn.txt"
-if grep -q '^settle_step 1 .* model_us 6.907[78] ' "$scratch/out" && grep -q '^settle_step 2 .* model_us 3.45[34][0-9] ' "$scratch/out"; then
-    pass settle_rise_and_fall_known
-else
-    fail settle_rise_and_fall_known "$(grep '^settle_step' "$scratch/out" | tr '\n' ' ')"
-fi
-expect_values settle_same_waves 1e-6 settle_error_pct=0
+# a loop, a bus and block figures with known parameters
+run $measure params "$waves/blocks.log" "$waves" "$waves/slew.log"
+expect_values params_loop_known 1e-3 tau=3.3e-7 tau_slope=1e-7 tau_level=0.6 tau_zero=2e-7 tau_lead=4e-8 \
+    gm_out=3e-4 c_bout=1e-12
+expect_values params_bus_known 2e-3 bus_rate_n=2e9 bus_edge_n=0.45 bus_rate_p=1e8 bus_edge_p=0.55 bus_knee=0.03
+expect_values params_blocks_known 1e-4 slew_rise=6e5 slew_fall=5e5 i_source=8e-5 i_sink=1.2e-4 offset=0.0015 \
+    rout=1200 tau_tap=1.1e-6 ratio6=0.3335 ratio7=0.3331 rin_att=4.5e6
 
-# the worse step is taken whichever of the two it is
-run $measure settling "$waves/settle_a.txt" "$waves/settle_a_csn.txt" "$waves/settle_b.txt" "$waves/settle_b_csn.txt"
-expect_values settle_worst_first_step 1e-3 settle_error_pct=20 settle_model_us=6.9078 settle_transistor_us=8.6347 settle_worst_step=1
-run $measure settling "$waves/settle_a.txt" "$waves/settle_a_csn.txt" "$waves/settle_c.txt" "$waves/settle_c_csn.txt"
-expect_values settle_worst_second_step 1e-3 settle_error_pct=25 settle_model_us=3.4539 settle_transistor_us=2.7631 settle_worst_step=2
+# the levels swapped give the slope the other way
+mkdir "$scratch/swapped"
+for load in light heavy; do
+    cp "$waves/loop_low_$load.txt" "$scratch/swapped/loop_high_$load.txt"
+    cp "$waves/loop_high_$load.txt" "$scratch/swapped/loop_low_$load.txt"
+done
+run $measure params "$waves/blocks.log" "$scratch/swapped" "$waves/slew.log"
+expect_values params_levels_swapped 1e-3 tau=3.3e-7 tau_slope=-1e-7
 
-# an error is relative to the transistors, so the roles are not symmetric
-run $measure settling "$waves/settle_b.txt" "$waves/settle_b_csn.txt" "$waves/settle_a.txt" "$waves/settle_a_csn.txt"
-expect_values settle_model_slower 1e-3 settle_error_pct=25 settle_model_us=8.6347 settle_transistor_us=6.9078
+# bad block inputs
+expect_error params_missing_loop $measure params "$waves/blocks.log" "$scratch/none" "$waves/slew.log"
+expect_error params_missing_slew $measure params "$waves/blocks.log" "$waves" "$scratch/none.log"
+grep -v '^tau_bus_600 ' "$waves/blocks.log" > "$scratch/blocks_short.log"
+expect_error params_missing_bus_level $measure params "$scratch/blocks_short.log" "$waves" "$waves/slew.log"
+sed 's/^rout = 1200$/rout = 12OO/' "$waves/blocks.log" > "$scratch/blocks_garbled.log"
+expect_error params_garbled_figure $measure params "$scratch/blocks_garbled.log" "$waves" "$waves/slew.log"
+sed 's/^source_ua = .*/source_ua = -1.0e+00/' "$waves/slew.log" > "$scratch/slew_failed.log"
+expect_error params_failed_meas $measure params "$waves/blocks.log" "$waves" "$scratch/slew_failed.log"
+mkdir "$scratch/garbled"
+cp "$waves"/loop_*.txt "$scratch/garbled/"
+sed '50s/ [^ ]*$/ x/' "$waves/loop_low_heavy.txt" > "$scratch/garbled/loop_low_heavy.txt"
+expect_error params_garbled_loop $measure params "$waves/blocks.log" "$scratch/garbled" "$waves/slew.log"
+mkdir "$scratch/wrong"
+cp "$waves"/loop_*.txt "$scratch/wrong/"
+awk '{ print $1, -$2, -$3, $4, $5 }' "$waves/loop_low_heavy.txt" > "$scratch/wrong/loop_low_heavy.txt"
+expect_error params_loop_no_fit $measure params "$waves/blocks.log" "$scratch/wrong" "$waves/slew.log"
 
-# bad settling inputs
-expect_error settle_missing_file $measure settling "$waves/settle_a.txt" "$scratch/none.txt" "$waves/settle_a.txt" "$waves/settle_a_csn.txt"
-expect_error settle_garbled_wave $measure settling "$cases/model_garbled.txt" "$waves/settle_a_csn.txt" "$waves/settle_a.txt" "$waves/settle_a_csn.txt"
-expect_error settle_wrong_column $measure settling "$waves/settle_a_csn.txt" "$waves/settle_a_csn.txt" "$waves/settle_a.txt" "$waves/settle_a_csn.txt"
-head -n 3000 "$waves/settle_a.txt" > "$scratch/settle_cut.txt"
-expect_error settle_cut_short $measure settling "$scratch/settle_cut.txt" "$waves/settle_a_csn.txt" "$waves/settle_a.txt" "$waves/settle_a_csn.txt"
+# judged steps: the worst step is found wherever it is, relative to the transistors
+run $measure compare "$waves/steps_a.log" "$waves/steps_b.log" --label wide_step --prefix wide
+expect_values compare_worst_heavy 1e-4 wide_error_pct=25 wide_model_us=6.0 wide_transistor_us=4.8 \
+    wide_worst_load_pf=100 wide_worst_step=3
+run $measure compare "$waves/steps_a.log" "$waves/steps_c.log" --label wide_step --prefix wide
+expect_values compare_worst_light 1e-4 wide_error_pct=25 wide_worst_load_pf=10 wide_worst_step=4
+run $measure compare "$waves/steps_b.log" "$waves/steps_a.log" --label wide_step --prefix wide
+expect_values compare_model_faster 1e-4 wide_error_pct=20 wide_model_us=4.8 wide_transistor_us=6.0
+run $measure compare "$waves/steps_a.log" "$waves/steps_a.log" --label wide_step --prefix wide
+expect_values compare_same 1e-6 wide_error_pct=0
 
-# block waveforms as the model's own steps, 0.5 V/us up and 0.8 V/us down with poles of
-# 0.4 us, a 2 mV offset, a 1.1 kOhm pad and taps of 1.0 and 1.2 us
-plan="--t_rise 10u --t_fall 20u --t_tap6 30u --t_tap7 44u --t_end 58u --r_source 10k --r_load 60k"
-run $measure params "$waves/blocks.txt" $plan
-expect_values params_known 2e-3 slew_rise=5e5 slew_fall=8e5 tau=4e-7 tau_level=0.602 \
-    offset=2e-3 rout=1100 ratio6=0.334093 ratio7=0.340771 tau_tap=1.1e-6 rin_att=4.39e6
-
-# poles of 0.4 us at 1.1 V and 0.25 us at 0.1 V
-run $measure params "$waves/blocks_poles.txt" $plan
-expect_values params_pole_slope 0.1 tau=3.25e-7 tau_slope=1.5e-7 tau_level=0.602
-
-# a rise into the 10 % band sooner than a pole allows takes its peak slope over 100 ns
-run $measure params "$waves/blocks_fast.txt" $plan
-expect_values params_fast_rise 1e-3 slew_rise=3.93469e6
-
-expect_error params_garbled $measure params "$cases/model_garbled.txt" $plan
-expect_error params_missing_file $measure params "$scratch/none.txt" $plan
-sed '1s/v(xs.att1)/v(att1)/' "$waves/blocks.txt" > "$scratch/blocks_renamed.txt"
-expect_error params_missing_column $measure params "$scratch/blocks_renamed.txt" $plan
-expect_error params_bad_plan $measure params "$waves/blocks.txt" --t_rise 10x --t_fall 20u --t_tap6 30u --t_tap7 44u --t_end 58u --r_source 10k --r_load 60k
+# bad step inputs
+expect_error compare_missing_file $measure compare "$waves/steps_a.log" "$scratch/none.log" --label wide_step --prefix wide
+grep -v '^wide_step 50 2 ' "$waves/steps_b.log" > "$scratch/steps_short.log"
+expect_error compare_step_missing $measure compare "$waves/steps_a.log" "$scratch/steps_short.log" --label wide_step --prefix wide
+sed 's/^wide_step 50 2 \(.*\) us .*/wide_step 50 2 \1 us 4.O/' "$waves/steps_b.log" > "$scratch/steps_garbled.log"
+expect_error compare_garbled $measure compare "$waves/steps_a.log" "$scratch/steps_garbled.log" --label wide_step --prefix wide
+sed 's/^\(wide_step 10 1 .* us\) .*/\1 -1/' "$waves/steps_b.log" > "$scratch/steps_failed.log"
+expect_error compare_failed_meas $measure compare "$waves/steps_a.log" "$scratch/steps_failed.log" --label wide_step --prefix wide
+sed 's/^\(wide_step 100 1 from_v 0.1 to_v\) 1.1/\1 0.5/' "$waves/steps_b.log" > "$scratch/steps_other_level.log"
+expect_error compare_other_level $measure compare "$waves/steps_a.log" "$scratch/steps_other_level.log" --label wide_step --prefix wide
+expect_error compare_wrong_label $measure compare "$waves/steps_a.log" "$waves/steps_b.log" --label settle_step --prefix settle
 
 # parameter files as params.sh writes them
-run $measure figures "$cases/model_params.txt"
-expect_values figures_known 1e-4 slew_rise_v_per_us=1.30705 slew_fall_v_per_us=1.17509 tau_us=0.411424 \
-    offset_mv=-0.0458306 ratio6_error_pct=-0.0082 rin_att_mohm=4.37782
-run $measure instance "$cases/model_params.txt"
+run $measure params "$waves/blocks.log" "$waves" "$waves/slew.log"
+cp "$scratch/out" "$scratch/params.txt"
+run $measure figures "$scratch/params.txt"
+expect_values figures_known 1e-3 slew_rise_v_per_us=0.6 tau_us=0.33 gm_out_us=300 c_bout_pf=1 i_source_ua=80 \
+    offset_mv=1.5 ratio6_error_pct=0.05 rin_att_mohm=4.5
+run $measure instance "$scratch/params.txt"
 tr ' ' '\n' < "$scratch/out" | sed 's/=/ = /' > "$scratch/instance"
 mv "$scratch/instance" "$scratch/out"
-expect_values instance_known 1e-5 offset=-4.58306e-05 ratio6=0.333306 ratio7=0.333306 slew_rise=1.30705e+06 \
-    slew_fall=1.17509e+06 tau=4.11424e-07 tau_slope=1.22046e-07 tau_level=0.599955 tau_tap=8.80282e-07 \
-    rout=1135.65 rin_att=4.37782e+06
-expect_error instance_missing_tau $measure instance "$cases/model_params_no_tau.txt"
-expect_error figures_missing_tau $measure figures "$cases/model_params_no_tau.txt"
-expect_error figures_garbled $measure figures "$cases/model_params_garbled.txt"
+expect_values instance_known 1e-3 offset=0.0015 tau=3.3e-7 tau_zero=2e-7 bus_edge_n=0.45 rout=1200
+grep -v '^tau = ' "$scratch/params.txt" > "$scratch/params_no_tau.txt"
+expect_error instance_missing_tau $measure instance "$scratch/params_no_tau.txt"
+expect_error figures_missing_tau $measure figures "$scratch/params_no_tau.txt"
+sed 's/^slew_fall = \(.*\)/slew_fall = \1V/' "$scratch/params.txt" > "$scratch/params_garbled.txt"
+expect_error figures_garbled $measure figures "$scratch/params_garbled.txt"
 expect_error figures_missing_file $measure figures "$scratch/none.txt"
-cat "$cases/model_params.txt" "$cases/model_params.txt" > "$scratch/params_twice.txt"
+cat "$scratch/params.txt" "$scratch/params.txt" > "$scratch/params_twice.txt"
 expect_error figures_given_twice $measure figures "$scratch/params_twice.txt"
 
 # frames to the model's select level, code bits in order, an unframed code ignored
@@ -143,6 +156,15 @@ if [ "$(cat "$scratch/out")" = "" ] && grep -q '^+ 5852.0n 0 5854.0n {3 \* sel_s
     pass select_known_frames
 else
     fail select_known_frames "$(tr '\n' ' ' < "$scratch/select.inc")"
+fi
+# the same frames as one select per channel for the transistor path
+run $select --gates "$cases/model_select.inc" "$scratch/gates.inc"
+if [ "$(cat "$scratch/out")" = "" ] && grep -q '^vgate_sel2 gate_sel2 0 pwl(0 0$' "$scratch/gates.inc" &&
+    [ "$(grep -c '{vdd}' "$scratch/gates.inc")" -gt 0 ] &&
+    [ "$(grep -c '^rgate_' "$scratch/gates.inc")" -eq 9 ]; then
+    pass select_gates_known_frames
+else
+    fail select_gates_known_frames "$(tr '\n' ' ' < "$scratch/gates.inc")"
 fi
 expect_error select_garbled $select "$cases/model_select_garbled.inc" "$scratch/select.inc"
 expect_error select_missing_file $select "$scratch/none.inc" "$scratch/select.inc"

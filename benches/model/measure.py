@@ -316,7 +316,10 @@ def compare(arguments):
     print(f"{prefix}_error_pct = {abs(worst[0]):.4f}")
     print(f"{prefix}_model_us = {worst[1]:.4f}")
     print(f"{prefix}_transistor_us = {worst[2]:.4f}")
-    print(f"{prefix}_worst_step = {worst[3].replace(' ', '_')}")
+    words = worst[3].split()
+    if len(words) == 2:
+        print(f"{prefix}_worst_load_pf = {words[0]}")
+    print(f"{prefix}_worst_step = {words[-1]}")
 
 
 def main():

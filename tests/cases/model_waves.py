@@ -1,110 +1,85 @@
 #!/usr/bin/env python3
-"""Writes wrdata files with known answers for tests/model_tests.sh into a folder."""
+"""Writes block-run outputs with known answers for tests/model_tests.sh into a folder."""
 
+import cmath
 import math
 import sys
 
-STEP = 10e-9
+# the loop that the open-loop files describe, at 0.3 V and 0.9 V
+LOOP = {"low": (0.3e-6, 0.2e-6, 40e-9, 0.3e-3, 1e-12), "high": (0.36e-6, 0.2e-6, 40e-9, 0.3e-3, 1e-12)}
+LOADS = {"light": 22e-12, "heavy": 220e-12}
+PAD = 1.2e3
+
+# the bus law that the staircase's time constants follow
+BUS = (2e9, 0.45, 1e8, 0.55, 0.03)
+BUS_LEVELS = (200, 300, 400, 600, 800, 900, 1000, 1200)
 
 
-def grid(end):
-    return [index * STEP for index in range(int(round(end / STEP)) + 1)]
+def softplus(x):
+    return x + math.log1p(math.exp(-x)) if x > 0 else math.log1p(math.exp(x))
 
 
-def write(path, names, times, columns):
+def bus_tau(volts):
+    rate_n, edge_n, rate_p, edge_p, knee = BUS
+    return 1 / (rate_n * knee * softplus((edge_n - volts) / knee) + rate_p * knee * softplus((volts - edge_p) / knee))
+
+
+def loop_file(path, parameters, load):
+    tau, tau_zero, tau_lead, gm_out, c_bout = parameters
     with open(path, "w") as handle:
-        handle.write(" ".join(["time", *names]) + "\n")
-        for index, time in enumerate(times):
-            handle.write(" ".join(f"{value:.10e}" for value in [time, *(column[index] for column in columns)]) + "\n")
+        for index in range(301):
+            frequency = 10e3 * 10 ** (index / 90)
+            s = 2j * math.pi * frequency
+            pad = 1 / (1 + s * PAD * load)
+            first = 1 / (s * tau) + (tau_zero / tau) / (1 + s * tau_lead)
+            gain = first * gm_out / (gm_out + s * c_bout + s * load * pad)
+            handle.write(f" {frequency:.10e} {gain.real:.10e} {gain.imag:.10e} {pad.real:.10e} {pad.imag:.10e}\n")
 
 
-def settle_wave(time, edges, steps):
-    """aout from 0.1 V, each step an exponential of its own time constant from its csn rise."""
-    level = 0.1
-    for edge, (target, tau) in zip(edges, steps):
-        if time < edge:
-            break
-        level = target + (level - target) * math.exp(-(time - edge) / tau)
-    return level
+def blocks_log(path):
+    with open(path, "w") as handle:
+        handle.write("Note: a block run\n")
+        for level in BUS_LEVELS:
+            handle.write(f"tau_bus_{level} = {bus_tau(level / 1000):.6e}\n")
+        for line in ("offset = 0.0015", "rout = 1200", "tau_tap0 = 1.0e-06", "ratio6 = 0.3335", "rin_att0 = 4.4e+06",
+                     "tau_tap1 = 1.2e-06", "ratio7 = 0.3331", "rin_att1 = 4.6e+06", "block runs finished"):
+            handle.write(line + "\n")
 
 
-def csn_wave(time, rises):
-    """csn at 1.2 V, low for 0.85 us before each rise, with 20 ns edges centred on the rise."""
-    for rise in rises:
-        fall = rise - 0.85e-6
-        if fall - 10e-9 <= time < fall + 10e-9:
-            return 1.2 * (0.5 - (time - fall) / 20e-9)
-        if fall + 10e-9 <= time < rise - 10e-9:
-            return 0.0
-        if rise - 10e-9 <= time < rise + 10e-9:
-            return 1.2 * (0.5 + (time - rise) / 20e-9)
-    return 1.2
+def slew_log(path):
+    with open(path, "w") as handle:
+        handle.write("slew_v_per_us = 5.0e-01\nslew_rise_v_per_us = 6.0e-01\nslew_fall_v_per_us = 5.0e-01\n"
+                     "source_ua = 8.0e+01\nsink_ua = 1.2e+02\n")
 
 
-def settle_case(folder, name, first, second):
-    """The wake at 2 us, then a rise to 1.1 V at 5 us and a fall to 0.1 V at 40 us."""
-    rises = [2e-6, 5e-6, 40e-6]
-    times = grid(70e-6)
-    steps = [(1.1, first), (0.1, second)]
-    aout = [settle_wave(time, rises[1:], steps) for time in times]
-    write(f"{folder}/{name}.txt", ["v(aout)"], times, [aout])
-    write(f"{folder}/{name}_csn.txt", ["v(csn)"], times, [[csn_wave(time, rises) for time in times]])
-
-
-def slewed(time, start, initial, final, slew, tau):
-    """The model's own step, error = S tau asinh(sinh(step / (S tau)) exp(-t / tau)) for a fixed tau."""
-    if time < start:
-        return initial
-    corner = slew * tau
-    error = corner * math.asinh(math.sinh(abs(final - initial) / corner) * math.exp(-(time - start) / tau))
-    return final - math.copysign(error, final - initial)
-
-
-def sudden(time, start, initial, final, tau):
-    """A step faster than any single pole: 0.2 us into the 10 % band, then a tail of tau."""
-    if time < start:
-        return initial
-    elapsed = time - start
-    knee = 0.2e-6 * math.log(10)
-    if elapsed < knee:
-        error = math.exp(-elapsed / 0.2e-6)
-    else:
-        error = 0.1 * math.exp(-(elapsed - knee) / tau)
-    return final - (final - initial) * error
-
-
-def blocks_case(folder, name, rise_tau, fall_tau, fast=False):
-    """Block waveforms on blocks.inc's time plan: 10, 20, 30, 44 and 58 us."""
-    times = grid(58e-6)
-    offset = 2e-3
-    columns = {name: [] for name in ("v(ch0)", "v(xs.bout)", "v(aout)", "v(xl.bout)", "v(load_aout)", "v(hv0)",
-                                     "v(hv0_source)", "v(hv1)", "v(hv1_source)", "v(xs.att0)", "v(xs.att1)")}
-    for time in times:
-        channel = 0.1 if time < 10e-6 or time >= 20e-6 else 1.1
-        if time < 20e-6 and fast:
-            bout = sudden(time, 10e-6, 0.1, 1.1, rise_tau) + offset
-        elif time < 20e-6:
-            bout = slewed(time, 10e-6, 0.1, 1.1, 0.5e6, rise_tau) + offset
-        else:
-            bout = slewed(time, 20e-6, 1.1, 0.1, 0.8e6, fall_tau) + offset
-        tap6 = 1.1 * (1 - math.exp(-(time - 30e-6) / 1.0e-6)) if 30e-6 <= time < 43.5e-6 else 0.0
-        tap7 = 1.122 * (1 - math.exp(-(time - 44e-6) / 1.2e-6)) if time >= 44e-6 else 0.0
-        load_bout = 0.6 + offset
-        for key, value in (("v(ch0)", channel), ("v(xs.bout)", bout), ("v(aout)", bout), ("v(xl.bout)", load_bout),
-                           ("v(load_aout)", load_bout * 60e3 / 61.1e3), ("v(hv0)", 3.2925), ("v(hv0_source)", 3.3),
-                           ("v(hv1)", 3.2925), ("v(hv1_source)", 3.3), ("v(xs.att0)", tap6), ("v(xs.att1)", tap7)):
-            columns[key].append(value)
-    write(f"{folder}/{name}.txt", list(columns), times, list(columns.values()))
+def steps_log(path, times):
+    """Printed steps as the judged decks write them, 1 V and 0.2 V each way into three loads."""
+    levels = ((0.1, 1.1), (1.1, 0.1), (0.5, 0.7), (0.7, 0.5))
+    with open(path, "w") as handle:
+        handle.write("Note: a wide run\n")
+        index = 0
+        for load in (10, 50, 100):
+            for number, (initial, final) in enumerate(levels, start=1):
+                handle.write(f"wide_step {load} {number} from_v {initial} to_v {final} us {times[index]}\n")
+                index += 1
+        handle.write("wide steps finished\n")
 
 
 def main():
     folder = sys.argv[1]
-    settle_case(folder, "settle_a", 1.0e-6, 0.5e-6)
-    settle_case(folder, "settle_b", 1.25e-6, 0.5e-6)
-    settle_case(folder, "settle_c", 1.0e-6, 0.4e-6)
-    blocks_case(folder, "blocks", 0.4e-6, 0.4e-6)
-    blocks_case(folder, "blocks_poles", 0.4e-6, 0.25e-6)
-    blocks_case(folder, "blocks_fast", 0.4e-6, 0.4e-6, fast=True)
+    for level, parameters in LOOP.items():
+        for load, capacitance in LOADS.items():
+            loop_file(f"{folder}/loop_{level}_{load}.txt", parameters, capacitance)
+    blocks_log(f"{folder}/blocks.log")
+    slew_log(f"{folder}/slew.log")
+    base = [4.0, 4.2, 3.6, 3.5, 4.4, 4.1, 4.5, 3.0, 3.8, 4.5, 6.0, 3.5]
+    steps_log(f"{folder}/steps_a.log", base)
+    slower = list(base)
+    slower[10] = 4.8
+    steps_log(f"{folder}/steps_b.log", slower)
+    faster = list(base)
+    faster[3] = 2.8
+    steps_log(f"{folder}/steps_c.log", faster)
 
 
 if __name__ == "__main__":
