@@ -1,4 +1,4 @@
-slew: 0.6 V steps between 0.3 V and 0.9 V on channel 0, into 22 pF and 220 pF
+slew: 0.8 V steps between 0.2 V and 1.0 V on channel 0, into 22 pF and 220 pF
 .include $ROOT/spice/woodlark_tap.spice
 
 * supplies and enable, ramped from a stated zero state
@@ -14,7 +14,7 @@ vsel_off sel_off 0 0
 rsel_off sel_off sel_idle 1k
 
 * channel 0 steps up at 6 us and down at 26 us, the other channels at mid-range
-vch0 ch0_source 0 pwl(0 0 0.5u 0.3 6u 0.3 6.002u 0.9 26u 0.9 26.002u 0.3)
+vch0 ch0_source 0 pwl(0 0 0.5u 0.2 6u 0.2 6.002u 1.0 26u 1.0 26.002u 0.2)
 vmid mid_source 0 pwl(0 0 0.5u 0.6)
 vhv hv_source 0 0
 
@@ -33,20 +33,32 @@ xheavy vdd vddh 0 ch0_heavy mid_heavy mid_heavy mid_heavy mid_heavy mid_heavy hv
 + sel0 sel_idle sel_idle sel_idle sel_idle sel_idle sel_idle sel_idle en aout_heavy tap_path
 caout_heavy aout_heavy 0 220p
 
+* A third path follows a parabola from 0.3 V to 0.9 V over 6 us, so the current into its
+* load grows by 2.4 uA every 0.5 us, up to where the floor engages.
+vramp ramp_source 0 pwl(0 0 0.5u 0.3 6u 0.3 6.5u 0.3042 7u 0.3167 7.5u 0.3375 8u 0.3667
++ 8.5u 0.4042 9u 0.45 9.5u 0.5042 10u 0.5667 10.5u 0.6375 11u 0.7167 11.5u 0.8042 12u 0.9)
+rch0_ramp ramp_source ch0_ramp 10k
+rmid_ramp mid_source mid_ramp 10k
+rhv_ramp hv_source hv_ramp 10k
+xramp vdd vddh 0 ch0_ramp mid_ramp mid_ramp mid_ramp mid_ramp mid_ramp hv_ramp hv_ramp
++ sel0 sel_idle sel_idle sel_idle sel_idle sel_idle sel_idle sel_idle en aout_ramp tap_path
+caout_ramp aout_ramp 0 220p
+
 .control
 set num_threads=1
-save v(xlight.bout) v(aout_heavy)
+save v(xlight.bout) v(aout_heavy) v(xheavy.bout) v(xheavy.xbuf.floor) v(xheavy.xbuf.push) v(aout_ramp) v(xramp.xbuf.floor)
 tran 10n 36u 0 20n
 
-* slew of the buffer output into the light load, between 10 % and 50 % of each step
+* Slew of the buffer output into the light load, between 30 % and 60 % of each step,
+* after the Miller zero's jump and before the loop leaves the slew limit.
 let rise_start = -1
 let rise_middle = -2
 let fall_start = -1
 let fall_middle = -2
-meas tran rise_start when v(xlight.bout)=0.36 rise=1 from=6u
-meas tran rise_middle when v(xlight.bout)=0.6 rise=1 from=6u
-meas tran fall_start when v(xlight.bout)=0.84 fall=1 from=26u
-meas tran fall_middle when v(xlight.bout)=0.6 fall=1 from=26u
+meas tran rise_start when v(xlight.bout)=0.44 rise=1 from=6u
+meas tran rise_middle when v(xlight.bout)=0.68 rise=1 from=6u
+meas tran fall_start when v(xlight.bout)=0.76 fall=1 from=26u
+meas tran fall_middle when v(xlight.bout)=0.52 fall=1 from=26u
 let slew_rise_v_per_us = 0.24e-6 / (rise_middle - rise_start)
 let slew_fall_v_per_us = 0.24e-6 / (fall_middle - fall_start)
 
@@ -55,17 +67,52 @@ let source_start = -1
 let source_middle = -2
 let sink_start = -1
 let sink_middle = -2
-meas tran source_start when v(aout_heavy)=0.36 rise=1 from=6u
-meas tran source_middle when v(aout_heavy)=0.6 rise=1 from=6u
-meas tran sink_start when v(aout_heavy)=0.84 fall=1 from=26u
-meas tran sink_middle when v(aout_heavy)=0.6 fall=1 from=26u
+meas tran source_start when v(aout_heavy)=0.44 rise=1 from=6u
+meas tran source_middle when v(aout_heavy)=0.68 rise=1 from=6u
+meas tran sink_start when v(aout_heavy)=0.76 fall=1 from=26u
+meas tran sink_middle when v(aout_heavy)=0.52 fall=1 from=26u
 let source_ua = 220e-12 * 0.24 / (source_middle - source_start) * 1e6
 let sink_ua = 220e-12 * 0.24 / (sink_middle - sink_start) * 1e6
+
+* The floor pulls the push gate down while the output stage must source more than its
+* quiescent current. After the step lands the push gate recovers slowly, and the
+* output lags its final level by an offset that decays with it.
+let engage = -1
+let release = -2
+let push_rest = -1e9
+let push_low = 1e9
+meas tran engage when v(xheavy.xbuf.floor)=0.75 rise=1 from=6u
+meas tran release when v(xheavy.xbuf.floor)=0.75 fall=1 from=6u
+meas tran push_rest find v(xheavy.xbuf.push) at=$&engage
+meas tran push_low min v(xheavy.xbuf.push) from=$&engage to=$&release
+let push_mark = push_rest - 0.632 * (push_rest - push_low)
+let push_pulled = 1
+meas tran push_pulled when v(xheavy.xbuf.push)=$&push_mark fall=1 from=$&engage
+let push_pull_us = (push_pulled - engage) * 1e6
+let final = 1e9
+let early = -1e9
+let late = -1e9
+let early_time = release + 6u
+let late_time = release + 10u
+meas tran final find v(xheavy.bout) at=25.9u
+meas tran early find v(xheavy.bout) at=$&early_time
+meas tran late find v(xheavy.bout) at=$&late_time
+let push_early_uv = (final - early) * 1e6
+let push_late_uv = (final - late) * 1e6
+let ramp_engage = -1
+meas tran ramp_engage when v(xramp.xbuf.floor)=0.75 rise=1 from=6u
+let ramp_before = 1e9
+let ramp_after = -1e9
+let before_time = ramp_engage - 0.1u
+let after_time = ramp_engage + 0.1u
+meas tran ramp_before find v(aout_ramp) at=$&before_time
+meas tran ramp_after find v(aout_ramp) at=$&after_time
+let floor_ua = 220e-12 * (ramp_after - ramp_before) / 0.2u * 1e6
 
 let slews = vector(2)
 let slews[0] = slew_rise_v_per_us
 let slews[1] = slew_fall_v_per_us
 let slew_v_per_us = vecmin(slews)
-print slew_v_per_us slew_rise_v_per_us slew_fall_v_per_us source_ua sink_ua
+print slew_v_per_us slew_rise_v_per_us slew_fall_v_per_us source_ua sink_ua floor_ua push_pull_us push_early_uv push_late_uv
 .endc
 .end

@@ -13,6 +13,10 @@ BUS_LEVELS = (200, 300, 400, 600, 800, 900, 1000, 1200)
 # the bus knee never falls below a thermal voltage, so that the model stays smooth
 KNEE_FLOOR = 0.02
 
+# the slew bench reads the push gate's offset this long after the floor releases
+PUSH_EARLY = 6e-6
+PUSH_SPAN = 4e-6
+
 # fitted loop gain spans this band about the unity-gain frequency
 FIT_LOW = 20e3
 FIT_HIGH = 20e6
@@ -178,7 +182,8 @@ def fit_bus(taus):
 def parameters(arguments):
     blocks = read_figures(arguments.blocks, [f"tau_bus_{level}" for level in BUS_LEVELS]
                           + ["offset", "rout", "tau_tap0", "tau_tap1", "ratio6", "ratio7", "rin_att0", "rin_att1"])
-    slew = read_figures(arguments.slew, ["slew_rise_v_per_us", "slew_fall_v_per_us", "source_ua", "sink_ua"])
+    slew = read_figures(arguments.slew, ["slew_rise_v_per_us", "slew_fall_v_per_us", "source_ua", "sink_ua",
+                                         "floor_ua", "push_pull_us", "push_early_uv", "push_late_uv"])
     for name, value in list(blocks.items()) + list(slew.items()):
         if name != "offset" and value <= 0:
             raise MeasureError(f"{name} = {value:g} is not positive; a measurement failed")
@@ -192,6 +197,12 @@ def parameters(arguments):
     tau_low, tau_high = low[0], high[0]
     shared = [math.sqrt(a * b) for a, b in zip(low[1:], high[1:])]
 
+    # push gate recovery, from its offset 6 us and 10 us after the floor releases
+    if slew["push_early_uv"] <= slew["push_late_uv"]:
+        raise MeasureError(f"the output lags by {slew['push_early_uv']:g} uV and then {slew['push_late_uv']:g} uV, not decaying")
+    tau_push = PUSH_SPAN / math.log(slew["push_early_uv"] / slew["push_late_uv"])
+    push_offset = slew["push_early_uv"] * 1e-6 * math.exp(PUSH_EARLY / tau_push)
+
     bus, _ = fit_bus([(level / 1000, blocks[f"tau_bus_{level}"]) for level in BUS_LEVELS])
 
     values = {
@@ -201,6 +212,8 @@ def parameters(arguments):
         "tau_level": 0.5 * (LEVELS["low"] + LEVELS["high"]),
         "tau_zero": shared[0], "tau_lead": shared[1], "gm_out": shared[2], "c_bout": shared[3],
         "i_source": slew["source_ua"] * 1e-6, "i_sink": slew["sink_ua"] * 1e-6,
+        "i_floor": slew["floor_ua"] * 1e-6, "push_pull": slew["push_pull_us"] * 1e-6,
+        "push_offset": push_offset, "tau_push": tau_push,
         "bus_rate_n": bus[0], "bus_edge_n": bus[1], "bus_rate_p": bus[2], "bus_edge_p": bus[3], "bus_knee": bus[4],
         "tau_tap": 0.5 * (blocks["tau_tap0"] + blocks["tau_tap1"]), "rout": blocks["rout"],
         "rin_att": 0.5 * (blocks["rin_att0"] + blocks["rin_att1"]),
@@ -211,6 +224,7 @@ def parameters(arguments):
 
 PARAMETERS = ("offset", "ratio6", "ratio7", "slew_rise", "slew_fall", "tau", "tau_slope", "tau_level",
               "tau_zero", "tau_lead", "gm_out", "c_bout", "i_source", "i_sink",
+              "i_floor", "push_pull", "push_offset", "tau_push",
               "bus_rate_n", "bus_edge_n", "bus_rate_p", "bus_edge_p", "bus_knee", "tau_tap", "rout", "rin_att")
 SIGNED = ("offset", "tau_slope", "bus_edge_n", "bus_edge_p")
 
@@ -218,7 +232,8 @@ SIGNED = ("offset", "tau_slope", "bus_edge_n", "bus_edge_p")
 FIGURES = (("offset_mv", "offset", 1e3), ("slew_rise_v_per_us", "slew_rise", 1e-6), ("slew_fall_v_per_us", "slew_fall", 1e-6),
            ("tau_us", "tau", 1e6), ("tau_slope_us_per_v", "tau_slope", 1e6), ("tau_zero_us", "tau_zero", 1e6),
            ("tau_lead_ns", "tau_lead", 1e9), ("gm_out_us", "gm_out", 1e6), ("c_bout_pf", "c_bout", 1e12),
-           ("i_source_ua", "i_source", 1e6), ("i_sink_ua", "i_sink", 1e6),
+           ("i_source_ua", "i_source", 1e6), ("i_sink_ua", "i_sink", 1e6), ("i_floor_ua", "i_floor", 1e6),
+           ("push_pull_ns", "push_pull", 1e9), ("push_offset_uv", "push_offset", 1e6), ("tau_push_us", "tau_push", 1e6),
            ("bus_edge_n_v", "bus_edge_n", 1), ("bus_edge_p_v", "bus_edge_p", 1), ("bus_knee_mv", "bus_knee", 1e3),
            ("tau_tap_us", "tau_tap", 1e6), ("rout_ohm", "rout", 1), ("rin_att_mohm", "rin_att", 1e-6))
 
