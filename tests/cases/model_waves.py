@@ -49,7 +49,8 @@ def blocks_log(path):
 def slew_log(path):
     with open(path, "w") as handle:
         handle.write("slew_v_per_us = 5.0e-01\nslew_rise_v_per_us = 6.0e-01\nslew_fall_v_per_us = 5.0e-01\n"
-                     "source_ua = 8.0e+01\nsink_ua = 1.2e+02\n")
+                     "source_ua = 8.0e+01\nsink_ua = 1.2e+02\nfloor_ua = 1.2e+01\npush_pull_us = 1.0e-01\n"
+                     "push_early_uv = 2.0e+02\npush_late_uv = 5.0e+01\n")
 
 
 def steps_log(path, times):
