@@ -33,6 +33,14 @@ xheavy vdd vddh 0 ch0_heavy mid_heavy mid_heavy mid_heavy mid_heavy mid_heavy hv
 + sel0 sel_idle sel_idle sel_idle sel_idle sel_idle sel_idle sel_idle en aout_heavy tap_path
 caout_heavy aout_heavy 0 220p
 
+* the push gate's recovery on a path of its own, into 68 pF
+rch0_medium ch0_source ch0_medium 10k
+rmid_medium mid_source mid_medium 10k
+rhv_medium hv_source hv_medium 10k
+xmedium vdd vddh 0 ch0_medium mid_medium mid_medium mid_medium mid_medium mid_medium hv_medium hv_medium
++ sel0 sel_idle sel_idle sel_idle sel_idle sel_idle sel_idle sel_idle en aout_medium tap_path
+caout_medium aout_medium 0 68p
+
 * A third path follows a parabola from 0.3 V to 0.9 V over 6 us, so the current into its
 * load grows by 2.4 uA every 0.5 us, up to where the floor engages.
 vramp ramp_source 0 pwl(0 0 0.5u 0.3 6u 0.3 6.5u 0.3042 7u 0.3167 7.5u 0.3375 8u 0.3667
@@ -46,7 +54,7 @@ caout_ramp aout_ramp 0 220p
 
 .control
 set num_threads=1
-save v(xlight.bout) v(aout_heavy) v(xheavy.bout) v(xheavy.xbuf.floor) v(xheavy.xbuf.push) v(aout_ramp) v(xramp.xbuf.floor)
+save v(xlight.bout) v(aout_heavy) v(xheavy.xbuf.floor) v(xheavy.xbuf.push) v(aout_ramp) v(xramp.xbuf.floor) v(xmedium.bout) v(xmedium.xbuf.floor)
 tran 10n 36u 0 20n
 
 * Slew of the buffer output into the light load, between 30 % and 60 % of each step,
@@ -75,8 +83,8 @@ let source_ua = 220e-12 * 0.24 / (source_middle - source_start) * 1e6
 let sink_ua = 220e-12 * 0.24 / (sink_middle - sink_start) * 1e6
 
 * The floor pulls the push gate down while the output stage must source more than its
-* quiescent current. After the step lands the push gate recovers slowly, and the
-* output lags its final level by an offset that decays with it.
+* quiescent current. After the step lands the push gate recovers, quickly at first and
+* then slowly, and the output lags its final level while it does.
 let engage = -1
 let release = -2
 let push_rest = -1e9
@@ -89,16 +97,30 @@ let push_mark = push_rest - 0.632 * (push_rest - push_low)
 let push_pulled = 1
 meas tran push_pulled when v(xheavy.xbuf.push)=$&push_mark fall=1 from=$&engage
 let push_pull_us = (push_pulled - engage) * 1e6
-let final = 1e9
-let early = -1e9
-let late = -1e9
-let early_time = release + 6u
-let late_time = release + 10u
-meas tran final find v(xheavy.bout) at=25.9u
-meas tran early find v(xheavy.bout) at=$&early_time
-meas tran late find v(xheavy.bout) at=$&late_time
-let push_early_uv = (final - early) * 1e6
-let push_late_uv = (final - late) * 1e6
+
+* the output's lag behind its final level into 68 pF, 3, 4, 6 and 12 us after the
+* floor releases
+let medium_release = -1
+meas tran medium_release when v(xmedium.xbuf.floor)=0.75 fall=1 from=6u
+let medium_final = 1e9
+meas tran medium_final find v(xmedium.bout) at=25.9u
+let lag_3 = -1e9
+let lag_4 = -1e9
+let lag_6 = -1e9
+let lag_12 = -1e9
+let lag_time = medium_release + 3u
+meas tran lag_3 find v(xmedium.bout) at=$&lag_time
+let lag_time = medium_release + 4u
+meas tran lag_4 find v(xmedium.bout) at=$&lag_time
+let lag_time = medium_release + 6u
+meas tran lag_6 find v(xmedium.bout) at=$&lag_time
+let lag_time = medium_release + 12u
+meas tran lag_12 find v(xmedium.bout) at=$&lag_time
+let lag_3_uv = (medium_final - lag_3) * 1e6
+let lag_4_uv = (medium_final - lag_4) * 1e6
+let lag_6_uv = (medium_final - lag_6) * 1e6
+let lag_12_uv = (medium_final - lag_12) * 1e6
+
 let ramp_engage = -1
 meas tran ramp_engage when v(xramp.xbuf.floor)=0.75 rise=1 from=6u
 let ramp_before = 1e9
@@ -113,6 +135,6 @@ let slews = vector(2)
 let slews[0] = slew_rise_v_per_us
 let slews[1] = slew_fall_v_per_us
 let slew_v_per_us = vecmin(slews)
-print slew_v_per_us slew_rise_v_per_us slew_fall_v_per_us source_ua sink_ua floor_ua push_pull_us push_early_uv push_late_uv
+print slew_v_per_us slew_rise_v_per_us slew_fall_v_per_us source_ua sink_ua floor_ua push_pull_us lag_3_uv lag_4_uv lag_6_uv lag_12_uv
 .endc
 .end

@@ -3,7 +3,7 @@
 module tap_path(ch0, ch1, ch2, ch3, ch4, ch5, ch6, ch7, sel, en, aout);
   inout ch0, ch1, ch2, ch3, ch4, ch5, ch6, ch7, sel, en, aout;
   electrical ch0, ch1, ch2, ch3, ch4, ch5, ch6, ch7, sel, en, aout;
-  electrical bus, stage, lead, bout, push, tap6, tap7;
+  electrical bus, stage, lead, bout, push, landing, tap6, tap7;
 
   (*type="instance"*) parameter real offset = 0.0;
   (*type="instance"*) parameter real ratio6 = 1.0 / 3.0;
@@ -25,9 +25,11 @@ module tap_path(ch0, ch1, ch2, ch3, ch4, ch5, ch6, ch7, sel, en, aout);
   (*type="instance"*) parameter real i_source = 50e-6 from (0:inf);
   (*type="instance"*) parameter real i_sink = 200e-6 from (0:inf);
   (*type="instance"*) parameter real i_floor = 20e-6 from (0:inf);
-  (*type="instance"*) parameter real push_pull = 0.1e-6 from (0:inf);
+  (*type="instance"*) parameter real q_push = 1e-12 from (0:inf);
   (*type="instance"*) parameter real push_offset = 0.0;
   (*type="instance"*) parameter real tau_push = 3e-6 from (0:inf);
+  (*type="instance"*) parameter real landing_offset = 0.0;
+  (*type="instance"*) parameter real tau_landing = 0.5e-6 from (0:inf);
   (*type="instance"*) parameter real tau_tap = 1.3e-6 from (0:inf);
   (*type="instance"*) parameter real rout = 1.0e3 from (0:inf);
   (*type="instance"*) parameter real roff = 1.0e9 from (0:inf);
@@ -73,7 +75,7 @@ module tap_path(ch0, ch1, ch2, ch3, ch4, ch5, ch6, ch7, sel, en, aout);
     // Slew-limited first stage, integrating on the Miller capacitor. Its time
     // constant moves with the output level and never falls below a tenth of tau.
     pole = max(tau + tau_slope * (V(bout) - tau_level), 0.1 * tau);
-    error = enabled * (level * V(bus) + level * (offset - push_offset * V(push)) - level * V(bout))
+    error = enabled * (level * V(bus) + level * (offset - push_offset * V(push) - landing_offset * V(landing)) - level * V(bout))
           - (1.0 - enabled) * V(stage);
     slew_rate = 0.5 * (slew_rise + slew_fall) + 0.5 * (slew_rise - slew_fall) * tanh(error / 1e-4);
     rate = slew_rate * tanh(error / (slew_rate * pole));
@@ -94,11 +96,12 @@ module tap_path(ch0, ch1, ch2, ch3, ch4, ch5, ch6, ch7, sel, en, aout);
     // stage1 rails where the output stage runs out of current
     I(stage) <+ gscale * tau * (ddt(V(stage)) - enabled * headroom * rate - (1.0 - enabled) * rate);
 
-    // The floor pulls the push gate down while the output stage must source more than
-    // its quiescent current, and the gate recovers slowly through its diode. Until it
-    // has, the output lags by an offset that decays with it.
-    engaged = 0.5 * (1.0 + tanh((demand - i_floor) / (0.05 * i_floor)));
-    I(push) <+ gscale * (tau_push * ddt(V(push)) + V(push) - engaged * (1.0 - V(push)) * tau_push / push_pull);
+    // The floor pulls the push gate down by the charge that the output stage sources
+    // beyond its quiescent current. The gate recovers through its diode, quickly at
+    // first (landing) and then slowly (push), and the output lags while it does.
+    engaged = max(demand - i_floor, 0.0) / q_push;
+    I(landing) <+ gscale * (tau_landing * ddt(V(landing)) + V(landing) - engaged * (1.0 - V(landing)) * tau_landing);
+    I(push) <+ gscale * (tau_push * ddt(V(push)) + V(push) - engaged * (1.0 - V(push)) * tau_push);
 
     // buffer output node
     I(bout) <+ c_bout * ddt(V(bout)) - enabled * drive + (1.0 - enabled) * V(bout) / rout;

@@ -77,8 +77,10 @@ expect_values params_bus_known 2e-3 bus_rate_n=2e9 bus_edge_n=0.45 bus_rate_p=1e
 expect_values params_blocks_known 1e-4 slew_rise=6e5 slew_fall=5e5 i_source=8e-5 i_sink=1.2e-4 offset=0.0015 \
     rout=1200 tau_tap=1.1e-6 ratio6=0.3335 ratio7=0.3331 rin_att=4.5e6
 
-# the push gate's offset falls fourfold in 4 us, so it is 1.6 mV at release
-expect_values params_push_known 1e-4 i_floor=1.2e-5 push_pull=1e-7 tau_push=2.88539e-6 push_offset=1.6e-3
+# A lag of 10 mV falling with 0.5 us and 1 mV falling with 3 us. The slow part is read
+# where the fast one has not quite gone, so the fast amplitude comes out 11 % high.
+expect_values params_push_known 3e-2 i_floor=1.2e-5 q_push=1.2e-12 tau_push=3e-6 push_offset=1e-3 tau_landing=5e-7
+expect_values params_landing_known 0.15 landing_offset=1e-2
 
 # the levels swapped give the slope the other way
 mkdir "$scratch/swapped"
@@ -97,7 +99,7 @@ expect_error params_missing_bus_level $measure params "$scratch/blocks_short.log
 sed 's/^rout = 1200$/rout = 12OO/' "$waves/blocks.log" > "$scratch/blocks_garbled.log"
 expect_error params_garbled_figure $measure params "$scratch/blocks_garbled.log" "$waves" "$waves/slew.log"
 sed 's/^source_ua = .*/source_ua = -1.0e+00/' "$waves/slew.log" > "$scratch/slew_failed.log"
-sed 's/^push_late_uv = .*/push_late_uv = 2.5e+02/' "$waves/slew.log" > "$scratch/slew_growing.log"
+sed 's/^lag_12_uv = .*/lag_12_uv = 9.0e+02/' "$waves/slew.log" > "$scratch/slew_growing.log"
 expect_error params_push_growing $measure params "$waves/blocks.log" "$waves" "$scratch/slew_growing.log"
 expect_error params_failed_meas $measure params "$waves/blocks.log" "$waves" "$scratch/slew_failed.log"
 mkdir "$scratch/garbled"

@@ -50,8 +50,12 @@ deck settle_transistor "transistor path on the settle steps" netlist settle_tran
 deck wide_model "tap_path model on the judged wide steps" wide_steps.inc wide_model.inc wide_measure.inc
 deck wide_transistor "transistor path on the judged wide steps" netlist wide_steps.inc wide_transistor.inc wide_measure.inc
 
+rm -f settle_wave.txt
 for run in settle_model wide_model settle_transistor wide_transistor; do
     ngspice -b $run.sp > $run.log 2>&1 || die "ngspice exited with $? on $run; see $run.log"
+    if [ -f settle_wave.txt ]; then
+        mv settle_wave.txt $run.txt
+    fi
 done
 for run in settle_model settle_transistor; do
     sh "$here/ngspice_ok.sh" $run.log "settle steps finished" || die "$run failed; see $run.log"

@@ -24,5 +24,8 @@ while step le 3
   echo "settle_step $&step from_v $&initial to_v $&final us $&step_us"
   let step = step + 1
 end
+set wr_singlescale
+set wr_vecnames
+wrdata settle_wave.txt v(aout)
 echo "settle steps finished"
 .endc
