@@ -54,7 +54,7 @@ caout_ramp aout_ramp 0 220p
 
 .control
 set num_threads=1
-save v(xlight.bout) v(aout_heavy) v(xheavy.xbuf.floor) v(xheavy.xbuf.push) v(aout_ramp) v(xramp.xbuf.floor) v(xmedium.bout) v(xmedium.xbuf.floor)
+save v(xlight.bout) v(aout_heavy) v(xheavy.xbuf.floor) v(xheavy.xbuf.push) v(aout_ramp) v(xramp.xbuf.floor) v(xramp.xbuf.stage1) v(xmedium.bout) v(xmedium.xbuf.floor)
 tran 10n 36u 0 20n
 
 * Slew of the buffer output into the light load, between 30 % and 60 % of each step,
@@ -121,20 +121,44 @@ let lag_4_uv = (medium_final - lag_4) * 1e6
 let lag_6_uv = (medium_final - lag_6) * 1e6
 let lag_12_uv = (medium_final - lag_12) * 1e6
 
+* On the ramp, the output current against stage1 a microsecond before and after the
+* floor engages gives the output stage's gain without and with the push.
 let ramp_engage = -1
 meas tran ramp_engage when v(xramp.xbuf.floor)=0.75 rise=1 from=6u
-let ramp_before = 1e9
-let ramp_after = -1e9
-let before_time = ramp_engage - 0.1u
-let after_time = ramp_engage + 0.1u
-meas tran ramp_before find v(aout_ramp) at=$&before_time
-meas tran ramp_after find v(aout_ramp) at=$&after_time
-let floor_ua = 220e-12 * (ramp_after - ramp_before) / 0.2u * 1e6
+let floor_ua = -1
+let push_gain = -1
+let ramp_time = ramp_engage - 1u
+let stage_before = 1e9
+let current_before = -1e9
+meas tran stage_before find v(xramp.xbuf.stage1) at=$&ramp_time
+let ramp_time = ramp_engage
+let stage_engage = 1e9
+meas tran stage_engage find v(xramp.xbuf.stage1) at=$&ramp_time
+let ramp_time = ramp_engage + 1u
+let stage_after = 1e9
+meas tran stage_after find v(xramp.xbuf.stage1) at=$&ramp_time
+let currents = vector(3)
+let index = 0
+while index < 3
+  let ramp_time = ramp_engage + (index - 1) * 1u
+  let early_time = ramp_time - 0.1u
+  let late_time = ramp_time + 0.1u
+  let ramp_early = 1e9
+  let ramp_late = -1e9
+  meas tran ramp_early find v(aout_ramp) at=$&early_time
+  meas tran ramp_late find v(aout_ramp) at=$&late_time
+  let currents[index] = 220e-12 * (ramp_late - ramp_early) / 0.2u
+  let index = index + 1
+end
+let floor_ua = currents[1] * 1e6
+let gain_without = (currents[1] - currents[0]) / (stage_before - stage_engage)
+let gain_with = (currents[2] - currents[1]) / (stage_engage - stage_after)
+let push_gain = gain_with / gain_without
 
 let slews = vector(2)
 let slews[0] = slew_rise_v_per_us
 let slews[1] = slew_fall_v_per_us
 let slew_v_per_us = vecmin(slews)
-print slew_v_per_us slew_rise_v_per_us slew_fall_v_per_us source_ua sink_ua floor_ua push_pull_us lag_3_uv lag_4_uv lag_6_uv lag_12_uv
+print slew_v_per_us slew_rise_v_per_us slew_fall_v_per_us source_ua sink_ua floor_ua push_gain push_pull_us lag_3_uv lag_4_uv lag_6_uv lag_12_uv
 .endc
 .end

@@ -25,6 +25,7 @@ module tap_path(ch0, ch1, ch2, ch3, ch4, ch5, ch6, ch7, sel, en, aout);
   (*type="instance"*) parameter real i_source = 50e-6 from (0:inf);
   (*type="instance"*) parameter real i_sink = 200e-6 from (0:inf);
   (*type="instance"*) parameter real i_floor = 20e-6 from (0:inf);
+  (*type="instance"*) parameter real push_gain = 1.0 from [1:inf);
   (*type="instance"*) parameter real q_push = 1e-12 from (0:inf);
   (*type="instance"*) parameter real push_offset = 0.0;
   (*type="instance"*) parameter real tau_push = 3e-6 from (0:inf);
@@ -86,6 +87,7 @@ module tap_path(ch0, ch1, ch2, ch3, ch4, ch5, ch6, ch7, sel, en, aout);
 
     // output stage, a follower of stage1 with its own current limits
     demand = gm_out * (V(stage) + V(lead) - V(bout));
+    demand = demand + (push_gain - 1.0) * max(demand - i_floor, 0.0);
     if (demand > 0.0)
       drive = demand / pow(1.0 + pow(demand / i_source, 4.0), 0.25);
     else

@@ -79,7 +79,7 @@ expect_values params_blocks_known 1e-4 slew_rise=6e5 slew_fall=5e5 i_source=8e-5
 
 # A lag of 10 mV falling with 0.5 us and 1 mV falling with 3 us. The slow part is read
 # where the fast one has not quite gone, so the fast amplitude comes out 11 % high.
-expect_values params_push_known 3e-2 i_floor=1.2e-5 q_push=1.2e-12 tau_push=3e-6 push_offset=1e-3 tau_landing=5e-7
+expect_values params_push_known 3e-2 i_floor=1.2e-5 push_gain=8 q_push=1.2e-12 tau_push=3e-6 push_offset=1e-3 tau_landing=5e-7
 expect_values params_landing_known 0.15 landing_offset=1e-2
 
 # the levels swapped give the slope the other way
@@ -101,6 +101,8 @@ expect_error params_garbled_figure $measure params "$scratch/blocks_garbled.log"
 sed 's/^source_ua = .*/source_ua = -1.0e+00/' "$waves/slew.log" > "$scratch/slew_failed.log"
 sed 's/^lag_12_uv = .*/lag_12_uv = 9.0e+02/' "$waves/slew.log" > "$scratch/slew_growing.log"
 expect_error params_push_growing $measure params "$waves/blocks.log" "$waves" "$scratch/slew_growing.log"
+sed 's/^push_gain = .*/push_gain = 0.5/' "$waves/slew.log" > "$scratch/slew_weak_push.log"
+expect_error params_push_weaker $measure params "$waves/blocks.log" "$waves" "$scratch/slew_weak_push.log"
 expect_error params_failed_meas $measure params "$waves/blocks.log" "$waves" "$scratch/slew_failed.log"
 mkdir "$scratch/garbled"
 cp "$waves"/loop_*.txt "$scratch/garbled/"

@@ -179,10 +179,12 @@ def parameters(arguments):
     blocks = read_figures(arguments.blocks, [f"tau_bus_{level}" for level in BUS_LEVELS]
                           + ["offset", "rout", "tau_tap0", "tau_tap1", "ratio6", "ratio7", "rin_att0", "rin_att1"])
     slew = read_figures(arguments.slew, ["slew_rise_v_per_us", "slew_fall_v_per_us", "source_ua", "sink_ua",
-                                         "floor_ua", "push_pull_us", "lag_3_uv", "lag_4_uv", "lag_6_uv", "lag_12_uv"])
+                                         "floor_ua", "push_gain", "push_pull_us", "lag_3_uv", "lag_4_uv", "lag_6_uv", "lag_12_uv"])
     for name, value in list(blocks.items()) + list(slew.items()):
         if name != "offset" and value <= 0:
             raise MeasureError(f"{name} = {value:g} is not positive; a measurement failed")
+    if slew["push_gain"] < 1:
+        raise MeasureError(f"the push lowers the output stage's gain ({slew['push_gain']:g})")
 
     # loop at each level over both loads
     fits = {}
@@ -215,7 +217,7 @@ def parameters(arguments):
         "tau_level": 0.5 * (LEVELS["low"] + LEVELS["high"]),
         "tau_zero": shared[0], "tau_lead": shared[1], "gm_out": shared[2], "c_bout": shared[3],
         "i_source": slew["source_ua"] * 1e-6, "i_sink": slew["sink_ua"] * 1e-6,
-        "i_floor": slew["floor_ua"] * 1e-6, "q_push": slew["floor_ua"] * slew["push_pull_us"] * 1e-12,
+        "i_floor": slew["floor_ua"] * 1e-6, "push_gain": slew["push_gain"], "q_push": slew["floor_ua"] * slew["push_pull_us"] * 1e-12,
         "push_offset": push_offset, "tau_push": tau_push, "landing_offset": landing_offset, "tau_landing": tau_landing,
         "bus_rate_n": bus[0], "bus_edge_n": bus[1], "bus_rate_p": bus[2], "bus_edge_p": bus[3], "bus_knee": bus[4],
         "tau_tap": 0.5 * (blocks["tau_tap0"] + blocks["tau_tap1"]), "rout": blocks["rout"],
@@ -227,7 +229,7 @@ def parameters(arguments):
 
 PARAMETERS = ("offset", "ratio6", "ratio7", "slew_rise", "slew_fall", "tau", "tau_slope", "tau_level",
               "tau_zero", "tau_lead", "gm_out", "c_bout", "i_source", "i_sink",
-              "i_floor", "q_push", "push_offset", "tau_push", "landing_offset", "tau_landing",
+              "i_floor", "push_gain", "q_push", "push_offset", "tau_push", "landing_offset", "tau_landing",
               "bus_rate_n", "bus_edge_n", "bus_rate_p", "bus_edge_p", "bus_knee", "tau_tap", "rout", "rin_att")
 SIGNED = ("offset", "tau_slope", "bus_edge_n", "bus_edge_p")
 
@@ -235,7 +237,7 @@ SIGNED = ("offset", "tau_slope", "bus_edge_n", "bus_edge_p")
 FIGURES = (("offset_mv", "offset", 1e3), ("slew_rise_v_per_us", "slew_rise", 1e-6), ("slew_fall_v_per_us", "slew_fall", 1e-6),
            ("tau_us", "tau", 1e6), ("tau_slope_us_per_v", "tau_slope", 1e6), ("tau_zero_us", "tau_zero", 1e6),
            ("tau_lead_ns", "tau_lead", 1e9), ("gm_out_us", "gm_out", 1e6), ("c_bout_pf", "c_bout", 1e12),
-           ("i_source_ua", "i_source", 1e6), ("i_sink_ua", "i_sink", 1e6), ("i_floor_ua", "i_floor", 1e6),
+           ("i_source_ua", "i_source", 1e6), ("i_sink_ua", "i_sink", 1e6), ("i_floor_ua", "i_floor", 1e6), ("push_gain", "push_gain", 1),
            ("q_push_pc", "q_push", 1e12), ("push_offset_uv", "push_offset", 1e6), ("tau_push_us", "tau_push", 1e6),
            ("landing_offset_mv", "landing_offset", 1e3), ("tau_landing_us", "tau_landing", 1e6),
            ("bus_edge_n_v", "bus_edge_n", 1), ("bus_edge_p_v", "bus_edge_p", 1), ("bus_knee_mv", "bus_knee", 1e3),

@@ -49,7 +49,7 @@ def blocks_log(path):
 def slew_log(path):
     with open(path, "w") as handle:
         handle.write("slew_v_per_us = 5.0e-01\nslew_rise_v_per_us = 6.0e-01\nslew_fall_v_per_us = 5.0e-01\n"
-                     "source_ua = 8.0e+01\nsink_ua = 1.2e+02\nfloor_ua = 1.2e+01\npush_pull_us = 1.0e-01\n")
+                     "source_ua = 8.0e+01\nsink_ua = 1.2e+02\nfloor_ua = 1.2e+01\npush_gain = 8.0e+00\npush_pull_us = 1.0e-01\n")
         # a lag of 10 mV falling with 0.5 us and 1 mV falling with 3 us
         for time in (3, 4, 6, 12):
             lag = 1e4 * math.exp(-time / 0.5) + 1e3 * math.exp(-time / 3)
