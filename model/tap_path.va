@@ -12,6 +12,7 @@ module tap_path(ch0, ch1, ch2, ch3, ch4, ch5, ch6, ch7, sel, en, aout);
   (*type="instance"*) parameter real slew_fall = 0.3e6 from (0:inf);
   (*type="instance"*) parameter real tau = 0.5e-6 from (0:inf);
   (*type="instance"*) parameter real tau_slope = 0.0;
+  (*type="instance"*) parameter real tau_curve = 0.0;
   (*type="instance"*) parameter real tau_level = 0.6;
   (*type="instance"*) parameter real bus_rate_n = 1e9 from (0:inf);
   (*type="instance"*) parameter real bus_edge_n = 0.6;
@@ -74,8 +75,9 @@ module tap_path(ch0, ch1, ch2, ch3, ch4, ch5, ch6, ch7, sel, en, aout);
     I(bus) <+ gscale * 1e-9 * (ddt(V(bus)) - bus_rate * (input_level - level * V(bus)) + 1e3 * V(bus));
 
     // Slew-limited first stage, integrating on the Miller capacitor. Its time
-    // constant moves with the output level and never falls below a tenth of tau.
-    pole = max(tau + tau_slope * (V(bout) - tau_level), 0.1 * tau);
+    // constant follows the output level as a parabola, because the output stage's
+    // transconductance does, and never falls below a tenth of tau.
+    pole = max(tau + tau_slope * (V(bout) - tau_level) + tau_curve * pow(V(bout) - tau_level, 2.0), 0.1 * tau);
     error = enabled * (level * V(bus) + level * (offset - push_offset * V(push) - landing_offset * V(landing)) - level * V(bout))
           - (1.0 - enabled) * V(stage);
     slew_rate = 0.5 * (slew_rise + slew_fall) + 0.5 * (slew_rise - slew_fall) * tanh(error / 1e-4);

@@ -71,7 +71,7 @@ waves=$scratch
 
 # a loop, a bus and block figures with known parameters
 run $measure params "$waves/blocks.log" "$waves" "$waves/slew.log"
-expect_values params_loop_known 1e-3 tau=3.3e-7 tau_slope=1e-7 tau_level=0.6 tau_zero=2e-7 tau_lead=4e-8 \
+expect_values params_loop_known 1e-3 tau=3e-7 tau_slope=-1.4e-7 tau_curve=4e-7 tau_level=0.3 tau_zero=2e-7 tau_lead=4e-8 \
     gm_out=3e-4 c_bout=1e-12
 expect_values params_bus_known 2e-3 bus_rate_n=2e9 bus_edge_n=0.45 bus_rate_p=1e8 bus_edge_p=0.55 bus_knee=0.03
 expect_values params_blocks_known 1e-4 slew_rise=6e5 slew_fall=5e5 i_source=8e-5 i_sink=1.2e-4 offset=0.0015 \
@@ -82,14 +82,15 @@ expect_values params_blocks_known 1e-4 slew_rise=6e5 slew_fall=5e5 i_source=8e-5
 expect_values params_push_known 3e-2 i_floor=1.2e-5 push_gain=8 q_push=1.2e-12 tau_push=3e-6 push_offset=1e-3 tau_landing=5e-7
 expect_values params_landing_known 0.15 landing_offset=1e-2
 
-# the levels swapped give the slope the other way
+# the outer levels swapped give another parabola
 mkdir "$scratch/swapped"
 for load in light heavy; do
-    cp "$waves/loop_low_$load.txt" "$scratch/swapped/loop_high_$load.txt"
-    cp "$waves/loop_high_$load.txt" "$scratch/swapped/loop_low_$load.txt"
+    cp "$waves/loop_bottom_$load.txt" "$scratch/swapped/loop_high_$load.txt"
+    cp "$waves/loop_high_$load.txt" "$scratch/swapped/loop_bottom_$load.txt"
+    cp "$waves/loop_low_$load.txt" "$scratch/swapped/loop_low_$load.txt"
 done
 run $measure params "$waves/blocks.log" "$scratch/swapped" "$waves/slew.log"
-expect_values params_levels_swapped 1e-3 tau=3.3e-7 tau_slope=-1e-7
+expect_values params_levels_swapped 1e-3 tau=3e-7 tau_slope=-3.1e-7 tau_curve=6e-7
 
 # bad block inputs
 expect_error params_missing_loop $measure params "$waves/blocks.log" "$scratch/none" "$waves/slew.log"
@@ -140,12 +141,12 @@ expect_error compare_wrong_label $measure compare "$waves/steps_a.log" "$waves/s
 run $measure params "$waves/blocks.log" "$waves" "$waves/slew.log"
 cp "$scratch/out" "$scratch/params.txt"
 run $measure figures "$scratch/params.txt"
-expect_values figures_known 1e-3 slew_rise_v_per_us=0.6 tau_us=0.33 gm_out_us=300 c_bout_pf=1 i_source_ua=80 \
+expect_values figures_known 1e-3 slew_rise_v_per_us=0.6 tau_us=0.3 gm_out_us=300 c_bout_pf=1 i_source_ua=80 \
     offset_mv=1.5 ratio6_error_pct=0.05 rin_att_mohm=4.5
 run $measure instance "$scratch/params.txt"
 tr ' ' '\n' < "$scratch/out" | sed 's/=/ = /' > "$scratch/instance"
 mv "$scratch/instance" "$scratch/out"
-expect_values instance_known 1e-3 offset=0.0015 tau=3.3e-7 tau_zero=2e-7 bus_edge_n=0.45 rout=1200
+expect_values instance_known 1e-3 offset=0.0015 tau=3e-7 tau_zero=2e-7 bus_edge_n=0.45 rout=1200
 grep -v '^tau = ' "$scratch/params.txt" > "$scratch/params_no_tau.txt"
 expect_error instance_missing_tau $measure instance "$scratch/params_no_tau.txt"
 expect_error figures_missing_tau $measure figures "$scratch/params_no_tau.txt"

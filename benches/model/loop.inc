@@ -19,9 +19,14 @@ cenh en_h 0 100f
 cenhb en_hb 0 100f
 .ends open_loop
 
-* 0.3 V and 0.9 V in, 22 pF and 220 pF on AOUT
+* 0.15 V, 0.3 V and 0.9 V in, 22 pF and 220 pF on AOUT
+vbottom bottom 0 0.15
 vlow low 0 0.3
 vhigh high 0 0.9
+xbottom_light bottom en vdd vddh aout_bottom_light bout_bottom_light inn_bottom_light open_loop
+cbottom_light aout_bottom_light 0 22p
+xbottom_heavy bottom en vdd vddh aout_bottom_heavy bout_bottom_heavy inn_bottom_heavy open_loop
+cbottom_heavy aout_bottom_heavy 0 220p
 xlow_light low en vdd vddh aout_low_light bout_low_light inn_low_light open_loop
 clow_light aout_low_light 0 22p
 xlow_heavy low en vdd vddh aout_low_heavy bout_low_heavy inn_low_heavy open_loop
@@ -32,6 +37,8 @@ xhigh_heavy high en vdd vddh aout_high_heavy bout_high_heavy inn_high_heavy open
 chigh_heavy aout_high_heavy 0 220p
 
 * start the solver from the working state of each bias and loop
+.nodeset v(xbottom_light.xbias.nbias)=0.6 v(xbottom_light.xbias.pbias)={vddh-1.2} v(bout_bottom_light)=0.15 v(xbottom_light.xbuf.stage1)=0.7
+.nodeset v(xbottom_heavy.xbias.nbias)=0.6 v(xbottom_heavy.xbias.pbias)={vddh-1.2} v(bout_bottom_heavy)=0.15 v(xbottom_heavy.xbuf.stage1)=0.7
 .nodeset v(xlow_light.xbias.nbias)=0.6 v(xlow_light.xbias.pbias)={vddh-1.2} v(bout_low_light)=0.3 v(xlow_light.xbuf.stage1)=0.7
 .nodeset v(xlow_heavy.xbias.nbias)=0.6 v(xlow_heavy.xbias.pbias)={vddh-1.2} v(bout_low_heavy)=0.3 v(xlow_heavy.xbuf.stage1)=0.7
 .nodeset v(xhigh_light.xbias.nbias)=0.6 v(xhigh_light.xbias.pbias)={vddh-1.2} v(bout_high_light)=0.9 v(xhigh_light.xbuf.stage1)=0.7
@@ -43,13 +50,19 @@ set wr_singlescale
 op
 
 * a dead or latched bias still gives a loop gain, so the run stops here
-if v(bout_low_light) < 0.25 | v(bout_low_light) > 0.35 | v(bout_high_heavy) < 0.85 | v(bout_high_heavy) > 0.95
+if v(bout_bottom_heavy) < 0.1 | v(bout_bottom_heavy) > 0.2 | v(bout_low_light) < 0.25 | v(bout_low_light) > 0.35 | v(bout_high_heavy) < 0.85 | v(bout_high_heavy) > 0.95
   echo "error: an open loop does not sit at its input level"
   quit 1
 end
 ac dec 50 10k 30meg
 
 * loop gain and pad transfer of each lane, for the fit
+let gain_bottom_light = -v(bout_bottom_light) / v(inn_bottom_light)
+let pad_bottom_light = v(aout_bottom_light) / v(bout_bottom_light)
+wrdata loop_bottom_light.txt gain_bottom_light pad_bottom_light
+let gain_bottom_heavy = -v(bout_bottom_heavy) / v(inn_bottom_heavy)
+let pad_bottom_heavy = v(aout_bottom_heavy) / v(bout_bottom_heavy)
+wrdata loop_bottom_heavy.txt gain_bottom_heavy pad_bottom_heavy
 let gain_low_light = -v(bout_low_light) / v(inn_low_light)
 let pad_low_light = v(aout_low_light) / v(bout_low_light)
 wrdata loop_low_light.txt gain_low_light pad_low_light

@@ -7,7 +7,7 @@ import math
 import sys
 
 LOADS = {"light": 22e-12, "heavy": 220e-12}
-LEVELS = {"low": 0.3, "high": 0.9}
+LEVELS = {"bottom": 0.15, "low": 0.3, "high": 0.9}
 BUS_LEVELS = (200, 300, 400, 600, 800, 900, 1000, 1200)
 
 # the bus knee never falls below a thermal voltage, so that the model stays smooth
@@ -191,9 +191,13 @@ def parameters(arguments):
     for level in LEVELS:
         lanes = [(read_loop(f"{arguments.loop}/loop_{level}_{load}.txt"), capacitance) for load, capacitance in LOADS.items()]
         fits[level], _ = fit_loop(lanes)
-    low, high = fits["low"], fits["high"]
-    tau_low, tau_high = low[0], high[0]
-    shared = [math.sqrt(a * b) for a, b in zip(low[1:], high[1:])]
+    # tau as a parabola through the three levels, about the middle one; the rest shared
+    (v0, t0), (v1, t1), (v2, t2) = [(LEVELS[level], fits[level][0]) for level in ("bottom", "low", "high")]
+    slope_below = (t1 - t0) / (v1 - v0)
+    slope_above = (t2 - t1) / (v2 - v1)
+    tau_curve = (slope_above - slope_below) / (v2 - v0)
+    tau_slope = slope_below + tau_curve * (v1 - v0)
+    shared = [math.exp(sum(math.log(fits[level][index]) for level in LEVELS) / len(LEVELS)) for index in range(1, 5)]
 
     # push gate recovery: a slow part from the lag 6 us and 12 us after the floor releases,
     # and a fast part from what is left of it at 3 us and 4 us
@@ -213,8 +217,7 @@ def parameters(arguments):
     values = {
         "offset": blocks["offset"], "ratio6": blocks["ratio6"], "ratio7": blocks["ratio7"],
         "slew_rise": slew["slew_rise_v_per_us"] * 1e6, "slew_fall": slew["slew_fall_v_per_us"] * 1e6,
-        "tau": 0.5 * (tau_low + tau_high), "tau_slope": (tau_high - tau_low) / (LEVELS["high"] - LEVELS["low"]),
-        "tau_level": 0.5 * (LEVELS["low"] + LEVELS["high"]),
+        "tau": t1, "tau_slope": tau_slope, "tau_curve": tau_curve, "tau_level": v1,
         "tau_zero": shared[0], "tau_lead": shared[1], "gm_out": shared[2], "c_bout": shared[3],
         "i_source": slew["source_ua"] * 1e-6, "i_sink": slew["sink_ua"] * 1e-6,
         "i_floor": slew["floor_ua"] * 1e-6, "push_gain": slew["push_gain"], "q_push": slew["floor_ua"] * slew["push_pull_us"] * 1e-12,
@@ -227,15 +230,15 @@ def parameters(arguments):
         print(f"{name} = {values[name]:.6g}")
 
 
-PARAMETERS = ("offset", "ratio6", "ratio7", "slew_rise", "slew_fall", "tau", "tau_slope", "tau_level",
+PARAMETERS = ("offset", "ratio6", "ratio7", "slew_rise", "slew_fall", "tau", "tau_slope", "tau_curve", "tau_level",
               "tau_zero", "tau_lead", "gm_out", "c_bout", "i_source", "i_sink",
               "i_floor", "push_gain", "q_push", "push_offset", "tau_push", "landing_offset", "tau_landing",
               "bus_rate_n", "bus_edge_n", "bus_rate_p", "bus_edge_p", "bus_knee", "tau_tap", "rout", "rin_att")
-SIGNED = ("offset", "tau_slope", "bus_edge_n", "bus_edge_p")
+SIGNED = ("offset", "tau_slope", "tau_curve", "bus_edge_n", "bus_edge_p")
 
 # printed figures: name, parameter, scale
 FIGURES = (("offset_mv", "offset", 1e3), ("slew_rise_v_per_us", "slew_rise", 1e-6), ("slew_fall_v_per_us", "slew_fall", 1e-6),
-           ("tau_us", "tau", 1e6), ("tau_slope_us_per_v", "tau_slope", 1e6), ("tau_zero_us", "tau_zero", 1e6),
+           ("tau_us", "tau", 1e6), ("tau_slope_us_per_v", "tau_slope", 1e6), ("tau_curve_us_per_v2", "tau_curve", 1e6), ("tau_zero_us", "tau_zero", 1e6),
            ("tau_lead_ns", "tau_lead", 1e9), ("gm_out_us", "gm_out", 1e6), ("c_bout_pf", "c_bout", 1e12),
            ("i_source_ua", "i_source", 1e6), ("i_sink_ua", "i_sink", 1e6), ("i_floor_ua", "i_floor", 1e6), ("push_gain", "push_gain", 1),
            ("q_push_pc", "q_push", 1e12), ("push_offset_uv", "push_offset", 1e6), ("tau_push_us", "tau_push", 1e6),

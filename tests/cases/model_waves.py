@@ -5,8 +5,9 @@ import cmath
 import math
 import sys
 
-# the loop that the open-loop files describe, at 0.3 V and 0.9 V
-LOOP = {"low": (0.3e-6, 0.2e-6, 40e-9, 0.3e-3, 1e-12), "high": (0.36e-6, 0.2e-6, 40e-9, 0.3e-3, 1e-12)}
+# the loop that the open-loop files describe, at 0.15 V, 0.3 V and 0.9 V
+LOOP = {"bottom": (0.33e-6, 0.2e-6, 40e-9, 0.3e-3, 1e-12), "low": (0.3e-6, 0.2e-6, 40e-9, 0.3e-3, 1e-12),
+        "high": (0.36e-6, 0.2e-6, 40e-9, 0.3e-3, 1e-12)}
 LOADS = {"light": 22e-12, "heavy": 220e-12}
 PAD = 1.2e3
 
