@@ -45,7 +45,7 @@ module tap_path(ch0, ch1, ch2, ch3, ch4, ch5, ch6, ch7, sel, en, aout);
 
   real w[0:7];
   real level, input_level, error, slew_rate, rate, enabled, width, pole;
-  real demand, drive, headroom, bus_rate, engaged;
+  real demand, excess, drive, headroom, bus_rate, engaged;
   integer k;
 
   analog begin
@@ -87,9 +87,11 @@ module tap_path(ch0, ch1, ch2, ch3, ch4, ch5, ch6, ch7, sel, en, aout);
     // first stage drives, and stage1's own capacitance delays that by tau_lead.
     I(lead) <+ gscale * (tau_lead * ddt(V(lead)) + V(lead) - tau_zero * rate);
 
-    // output stage, a follower of stage1 with its own current limits
+    // Output stage, a follower of stage1 with its own current limits. Beyond its
+    // quiescent current the floor engages the push, which multiplies the excess.
     demand = gm_out * (V(stage) + V(lead) - V(bout));
-    demand = demand + (push_gain - 1.0) * max(demand - i_floor, 0.0);
+    excess = max(demand - i_floor, 0.0);
+    demand = demand + (push_gain - 1.0) * excess;
     if (demand > 0.0)
       drive = demand / pow(1.0 + pow(demand / i_source, 4.0), 0.25);
     else
@@ -100,10 +102,10 @@ module tap_path(ch0, ch1, ch2, ch3, ch4, ch5, ch6, ch7, sel, en, aout);
     // stage1 rails where the output stage runs out of current
     I(stage) <+ gscale * tau * (ddt(V(stage)) - enabled * headroom * rate - (1.0 - enabled) * rate);
 
-    // The floor pulls the push gate down by the charge that the output stage sources
-    // beyond its quiescent current. The gate recovers through its diode, quickly at
-    // first (landing) and then slowly (push), and the output lags while it does.
-    engaged = max(demand - i_floor, 0.0) / q_push;
+    // The floor pulls the push gate down by the charge that the push sources. The gate
+    // recovers through its diode, quickly at first (landing) and then slowly (push),
+    // and the output lags while it does.
+    engaged = push_gain * excess / q_push;
     I(landing) <+ gscale * (tau_landing * ddt(V(landing)) + V(landing) - engaged * (1.0 - V(landing)) * tau_landing);
     I(push) <+ gscale * (tau_push * ddt(V(push)) + V(push) - engaged * (1.0 - V(push)) * tau_push);
 
