@@ -72,7 +72,7 @@ module tap_path(ch0, ch1, ch2, ch3, ch4, ch5, ch6, ch7, sel, en, aout);
     // conducts in proportion to its overdrive, and exponentially below its edge.
     bus_rate = bus_rate_n * bus_knee * ln(1.0 + exp((bus_edge_n - V(bus)) / bus_knee))
              + bus_rate_p * bus_knee * ln(1.0 + exp((V(bus) - bus_edge_p) / bus_knee));
-    I(bus) <+ gscale * 1e-9 * (ddt(V(bus)) - bus_rate * (input_level - level * V(bus)) + 1e3 * V(bus));
+    I(bus) <+ gscale * 1e-9 * (ddt(V(bus)) - bus_rate * (input_level - level * V(bus)) + V(bus));
 
     // Slew-limited first stage, integrating on the Miller capacitor. Its time
     // constant follows the output level as a parabola, because the output stage's
