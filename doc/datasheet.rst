@@ -348,6 +348,14 @@ its schematic, with estimated wire loads. Runs are listed under the table.
      - at most 20 us
      - extracted
      - A, settle
+   * - buffer slew rate
+     - 30 % to 60 % of a 0.8 V step, 22 pF, slower direction
+     - 0.434 V/us
+     - 0.820 V/us
+     - 1.882 V/us
+     - at least 0.26 V/us
+     - extracted
+     - D, slew
    * - buffer phase margin
      - 10 to 100 pF, inputs 0.1 V, 0.7 V and VDD
      - 82.0 deg
@@ -414,12 +422,20 @@ its schematic, with estimated wire loads. Runs are listed under the table.
      - A, scan
    * - model against transistors, settling time
      - settle steps and frames, 50 pF, worst step
-     - 1.26 %
-     - 1.26 %
-     - 2.44 %
+     - 5.99 %
+     - 6.51 %
+     - 9.33 %
      - at most 15 %
      - model, extracted
-     - A, model
+     - D, model
+   * - model against transistors, unfitted steps
+     - 1 V and 0.2 V up and down, 10, 50 and 100 pF, worst step
+     - 11.87 %
+     - 14.37 %
+     - 19.86 %
+     - at most 15 %
+     - model, extracted
+     - D, model
    * - serial port setup slack
      - 10 MHz, slow and fast corners, 5 % derate, routed
      - 6.49 ns
@@ -468,7 +484,10 @@ A. `.ci/run` on a clean clone of commit 4431846: `signoff run
    fast (1.32 V, -40 C) standard-cell corners.
 B. `signoff sim signoff/woodlark_tap.toml ratio --corner tt --samples 300` and the
    same for offset, on the extracted attenuator, for the histograms below.
-C. `make production` and `make linearity` at tt.
+C. `make production` and `make linearity` at tt, on the model of run D.
+D. `signoff sim signoff/woodlark_tap.toml model --corner CORNER` and the same for
+   slew, at each corner, on commit 7f38a40. The model bench took 164 to 178 CPU
+   seconds per corner and the slew bench 50 to 54 seconds.
 
 The 300-sample runs (B) read a ratio error of mean -0.011 % and sigma 0.094 % (-0.293 %
 to +0.275 % over the samples) and an offset of mean -0.042 mV and sigma 1.751 mV
@@ -492,7 +511,8 @@ AOUT, compiled by OpenVAF (`make model`) and simulated in ngspice. Its ports are
 ch7, sel, en and aout. The channel select is one voltage: channel k is selected while
 sel sits near (k + 1) times sel_step (0.1 V), and near 0 V no channel is selected, as
 during a break, so the output holds. Every parameter is an instance parameter, which the
-model bench measures on transistors at each corner.
+model bench measures on transistors at each corner, from block runs that share no step,
+level or load with the steps the model is judged on.
 
 With s = sel_step, the channel windows and the enable are
 
@@ -502,39 +522,107 @@ With s = sel_step, the channel windows and the enable are
     e   = 1/2 [1 + tanh((V(en) - en_threshold) / 20 mV)]
 
 Each attenuator tap follows its divided input with the tap time constant while selected
-and falls to 0 V otherwise, and the selected level u is
+and falls to 0 V otherwise. The selected level u charges the bus b through the selected
+transmission gate, whose NMOS conducts below bus_edge_n and whose PMOS conducts above
+bus_edge_p, each in proportion to its overdrive and exponentially within bus_knee of its
+edge:
 
 ::
 
     tau_tap dV(tap6)/dt = w_6 ratio6 V(ch6) - V(tap6)        (channel 7 alike)
-    u = w_0 V(ch0) + ... + w_5 V(ch5) + w_6 V(tap6) + w_7 V(tap7)
+    u = w_0 V(ch0) + ... + w_5 V(ch5) + w_6 V(tap6) + w_7 V(tap7),   W = w_0 + ... + w_7
+    g(b) = bus_rate_n bus_knee ln(1 + exp((bus_edge_n - b) / bus_knee))
+         + bus_rate_p bus_knee ln(1 + exp((b - bus_edge_p) / bus_knee))
+    db/dt = g(b) (u - W b)
 
-The buffer is a single pole behind a tanh slew limit. Its time constant moves linearly
-with the output level y, because the output stage's transconductance does:
+The buffer is a two-stage Miller amplifier. Its first stage integrates the error on the
+Miller capacitor behind a tanh slew limit, and the nulling resistor adds the slope it
+drives, delayed by stage1's own capacitance. Its second stage is a follower of stage1
+into the buffer output y, with its own current limits. Beyond its quiescent current
+i_floor the floor engages the push, which multiplies the excess by push_gain:
 
 ::
 
-    W   = w_0 + ... + w_7
-    err = e (u + W offset - W y) - (1 - e) y
-    tau_p = max(tau + tau_slope (y - tau_level), tau / 10)
-    SR  = slew_rise where err > 0, slew_fall where err < 0 (blended over 0.1 mV)
-    dy/dt = SR tanh(err / (SR tau_p))
+    err   = e (W b + W (offset - landing_offset L - push_offset P) - W y) - (1 - e) x
+    tau_p = max(tau + tau_slope (y - tau_level) + tau_curve (y - tau_level)^2, tau / 10)
+    SR    = slew_rise where err > 0, slew_fall where err < 0 (blended over 0.1 mV)
+    r     = SR tanh(err / (SR tau_p))
+    dx/dt = H r                                   (x: stage1)
+    tau_lead dz/dt = tau_zero r - z               (z: the nulling resistor's lift)
+    d     = gm_out (x + z - y) + (push_gain - 1) max(gm_out (x + z - y) - i_floor, 0)
+    i     = d / (1 + (d / i_max)^4)^(1/4),  i_max = i_source for d > 0, i_sink otherwise
+    c_bout dy/dt = e i - (y - V(aout)) / rout
 
-For a small error the last line is the pole dy/dt = err / tau_p, and for a large one it
-is the slew rate SR. AOUT is y behind rout while enabled and behind roff otherwise, and
-channels 6 and 7 draw V / rin_att while selected.
+H is 1 and falls to 0 where the output stage demands more than its limit, as stage1
+rails. AOUT is y behind rout while enabled and behind roff otherwise, and channels 6 and 7
+draw V / rin_att while selected.
 
-The model bench (`model`, benches/model/) measures the parameters at each corner from
-one short run of the transistor path (tap_path with both attenuators extracted, 10 kOhm
-sources, 50 pF on AOUT): a 1 V step up and down on channel 0, each attenuator switched
-on from park, and a second path under a 60 kOhm DC load for rout. The slews and the poles
-at both ends of the range are those at which the model meets the buffer's own times into
-the 10 % and the 0.1 % band of the 1 V step in each direction. The ratios, the offset and
-rin_att are read at DC. The bench then runs the model and the transistor path on the
-settle bench's frames and steps, and compares their settling times to 0.1 % of each step
-from csn rising. Note that the block run's steps are the same 0.1 V to 1.1 V steps as
-the first two settle steps, so those two largely repeat the fit. The third step, onto
-channel 6 from park, is not fitted, and it is the worst step at three corners.
+The push gate is pulled down by the charge that the push sources, and recovers through
+its diode, quickly at first and then slowly. While it recovers the output lags its
+final level, so a rising step into a heavy load lands late. The model carries this as two
+states L (landing) and P (push) between 0 and 1:
+
+::
+
+    q     = push_gain max(gm_out (x + z - y) - i_floor, 0) / q_push
+    dL/dt = q (1 - L) - L / tau_landing
+    dP/dt = q (1 - P) - P / tau_push
+
+The model bench (`model`, benches/model/model.sh) takes the parameters from three block
+runs of the transistor path at each corner (tap_path with both attenuators extracted,
+channel sources behind 10 kOhm, selects driven directly), and none of them holds a level
+of 0.1 V, 0.5 V, 0.7 V or 1.1 V, a step of 0.2 V or 1 V, or a load of 10, 50 or 100 pF:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - parameters
+     - block run
+     - levels, steps, loads
+   * - bus_rate_n, bus_edge_n, bus_rate_p, bus_edge_p, bus_knee
+     - benches/model/blocks.inc: the bus time constant to 63.2 % of a 20 mV step at each
+       level, fitted by g(b)
+     - 0.2, 0.3, 0.4, 0.6, 0.8, 0.9, 1.0 and 1.2 V, 22 pF
+   * - offset; rout
+     - the same run at DC; a second path under a 60 kOhm DC load
+     - 0.3 V and 0.9 V; 0.9 V
+   * - tau_tap, ratio6, ratio7, rin_att
+     - the same run, each attenuator from park, its time constant from its 10 % and 0.1 %
+       crossings
+     - hv at 2.7 V, 22 pF
+   * - tau, tau_slope, tau_curve, tau_zero, tau_lead, gm_out, c_bout
+     - benches/model/loop.inc: the buffer and pad stage broken at inn, loop gain from
+       20 kHz to 20 MHz fitted by the model's loop gain at each level
+     - 0.15, 0.3 and 0.9 V, 22 pF and 220 pF
+   * - slew_rise, slew_fall
+     - benches/slew.sp: the slope between 30 % and 60 % of each step, after the nulling
+       resistor's jump
+     - 0.8 V steps between 0.2 V and 1.0 V, 22 pF
+   * - i_source, i_sink
+     - benches/slew.sp: the load current over the same part of each step
+     - the same steps, 220 pF
+   * - i_floor, push_gain
+     - benches/slew.sp: a parabolic ramp, the load current where the floor engages, and
+       the current per volt of stage1 a microsecond before and after
+     - 0.3 V to 0.9 V in 6 us, 220 pF
+   * - q_push, landing_offset, tau_landing, push_offset, tau_push
+     - benches/slew.sp: the push gate's fall time on the 220 pF path (q_push is i_floor
+       times it), and the output's lag 3, 4, 6 and 12 us after the floor releases, as a
+       fast and a slow exponential
+     - the 0.8 V step, 220 pF and 68 pF
+
+The bench then runs the model and the transistor path on two sets of steps and compares
+their settling times to 0.1 % of each step. The first set is the settle bench's frames
+and steps (a 1 V step from channel 0 to channel 1 and back, and onto channel 6 from
+park, into 50 pF, from csn rising), with the transistor path's selects and enable
+decoded from the frames as tap_ctrl decodes them (benches/model/select.py) and the same
+csn timing. Its worst error is the locked row model_settling. The second set is 1 V up
+and down between 0.1 V and 1.1 V and 0.2 V up and down between 0.5 V and 0.7 V on channel
+0, into 10, 50 and 100 pF, each step timed from its edge to the last exit from 0.1 % of
+the step about the level 19.5 us later. Its worst error is the row model_settling_wide.
+
+The parameters at each corner, from the model bench runs D:
 
 .. list-table::
    :header-rows: 1
@@ -545,77 +633,144 @@ channel 6 from park, is not fitted, and it is the worst step at three corners.
      - slow_vddh_low
      - slow_vdd_low
      - fast_hot
-   * - slew_rise (V/us)
-     - 1.181
-     - 0.525
-     - 0.578
-     - 2.637
-   * - slew_fall (V/us)
-     - 1.197
-     - 0.541
-     - 0.594
-     - 2.446
-   * - tau (us)
-     - 0.411
-     - 0.488
-     - 0.490
-     - 0.311
-   * - tau_slope (us/V)
-     - 0.127
-     - 0.140
-     - 0.134
-     - 0.088
-   * - tau_level (V)
-     - 0.600
-     - 0.600
-     - 0.600
-     - 0.600
-   * - tau_tap (us)
-     - 0.870
-     - 1.154
-     - 1.144
-     - 0.598
    * - offset (mV)
-     - -0.046
-     - -0.071
      - -0.067
-     - -0.053
+     - -0.217
+     - -0.199
+     - -0.064
    * - ratio6, ratio7 error against 1/3 (%)
-     - -0.008, -0.008
-     - -0.012, -0.011
-     - -0.014, -0.013
-     - -0.010, -0.010
+     - -0.015, -0.015
+     - -0.015, -0.014
+     - -0.020, -0.019
+     - -0.021, -0.021
+   * - slew_rise, slew_fall (V/us)
+     - 0.823, 0.820
+     - 0.434, 0.469
+     - 0.463, 0.499
+     - 2.583, 1.882
+   * - tau (us) at tau_level 0.3 V
+     - 0.239
+     - 0.329
+     - 0.320
+     - 0.163
+   * - tau_slope (us/V)
+     - -0.074
+     - -0.060
+     - -0.062
+     - -0.117
+   * - tau_curve (us/V²)
+     - 0.111
+     - 0.086
+     - 0.089
+     - 0.183
+   * - tau_zero (us)
+     - 0.196
+     - 0.229
+     - 0.232
+     - 0.167
+   * - tau_lead (ns)
+     - 34.7
+     - 38.7
+     - 38.4
+     - 29.8
+   * - gm_out (uS)
+     - 320
+     - 250
+     - 260
+     - 437
+   * - c_bout (pF)
+     - 1.24
+     - 0.97
+     - 1.10
+     - 1.81
+   * - i_source, i_sink (uA)
+     - 131, 144
+     - 82, 93
+     - 87, 98
+     - 206, 222
+   * - i_floor (uA)
+     - 13.3
+     - 9.2
+     - 9.7
+     - 22.1
+   * - push_gain
+     - 11.9
+     - 17.7
+     - 15.6
+     - 8.4
+   * - q_push (pC)
+     - 1.07
+     - 0.94
+     - 0.94
+     - 1.26
+   * - landing_offset (mV), tau_landing (us)
+     - 11.35, 0.80
+     - 12.52, 0.83
+     - 14.15, 0.81
+     - 8.95, 0.79
+   * - push_offset (mV), tau_push (us)
+     - 0.703, 3.097
+     - 1.034, 3.076
+     - 0.998, 3.077
+     - 0.461, 3.049
+   * - bus_edge_n, bus_edge_p (V)
+     - 0.685, 0.356
+     - 0.756, 0.514
+     - 0.505, 0.480
+     - 0.891, 0.113
+   * - bus_rate_n, bus_rate_p (1/(us V))
+     - 425.5, 17.4
+     - 392.5, 21.7
+     - 512.2, 22.2
+     - 329.3, 12.1
+   * - bus_knee (mV)
+     - 20.0
+     - 20.0
+     - 20.0
+     - 23.6
+   * - tau_tap (us)
+     - 0.879
+     - 1.160
+     - 1.154
+     - 0.588
    * - rout (Ohm)
-     - 1136
-     - 1235
-     - 1206
-     - 1049
+     - 1160
+     - 1274
+     - 1223
+     - 1067
    * - rin_att (MOhm)
      - 4.378
      - 5.819
      - 5.819
      - 2.973
-   * - settling, model / transistors, worst step (us)
-     - 3.478 / 3.435
-     - 8.892 / 9.091
-     - 8.839 / 9.060
-     - 4.775 / 4.679
-   * - settle_error_pct, worst step (%)
-     - 1.26
-     - 2.19
-     - 2.44
-     - 2.04
 
-The table is from the model bench in run A, on the schematic with the attenuators
-extracted. The plot shows the first settle step at slow_vddh_low, from `signoff sim
-signoff/woodlark_tap.toml model --corner slow_vddh_low`.
+   * - settling error on the settle steps, worst step (%)
+     - -6.51 (step 2)
+     - 5.99 (step 1)
+     - 6.72 (step 1)
+     - -9.33 (step 2)
+   * - settling error on the unfitted steps, worst step (%)
+     - -14.37 (1 V up, 100 pF)
+     - 11.87 (1 V up, 100 pF)
+     - -19.86 (0.2 V up, 50 pF)
+     - 16.84 (1 V up, 10 pF)
+
+A negative error means that the model settles sooner than the transistors. The model
+meets the locked row model_settling at every corner, and the row model_settling_wide at
+tt and slow_vddh_low only. At slow_vdd_low the 0.2 V rising step into 50 pF settles
+0.92 us early (3.71 us against 4.63 us), and at fast_hot the 1 V rising step into 10 pF
+settles 0.38 us late (2.61 us against 2.24 us). Both are steps on which the push gate's
+recovery sets the 0.1 % time, and the two lag states, charged by the push's current,
+give too little lag on the first and too much on the second. Falling steps and every
+step into 100 pF are within 14.4 %.
+
+The plot shows the first settle step at slow_vddh_low, from run D.
 
 .. image:: plots/settling.png
    :alt: settling of transistors against the model
 
-The model is linear by construction, so the linearity record below shows only its
-offset, ratio and source loading. Nonlinearity of the buffer and of the mux switches is
-not modelled.
+The model is linear at DC, so the linearity record below shows only its offset, ratio
+and source loading. Nonlinearity of the buffer and of the mux switches is not modelled.
 
 Production sequence
 -------------------
@@ -638,8 +793,8 @@ rises. The frames are those of benches/frames/scan.frames.
    * - 5
      - 1000 0000
      - test mode, channel 0
-   * - 44.9
-     -
+     - 1.0499
+     - -0.07
      - read channel 0
    * - 45, 65, ... 165
      - 1001 0000 to 1111 0000
@@ -668,55 +823,55 @@ same run. The channel levels are those of the scan bench, behind 10 kOhm, into 5
    * - 0
      - 0.10
      - 0.1000
-     - 0.1000
-     - -0.05
+     - 0.0999
+     - -0.07
      - 0.014
    * - 1
      - 0.30
      - 0.3000
-     - 0.3000
-     - -0.05
+     - 0.2999
+     - -0.07
      - -0.014
    * - 2
      - 0.50
      - 0.5000
-     - 0.5000
-     - -0.05
+     - 0.4999
+     - -0.07
      - -0.019
    * - 3
      - 0.70
      - 0.7000
-     - 0.7000
-     - -0.05
+     - 0.6999
+     - -0.07
      - -0.023
    * - 4
      - 0.90
      - 0.9000
-     - 0.9000
-     - -0.05
+     - 0.8999
+     - -0.07
      - -0.028
    * - 5
      - 1.05
      - 1.0500
-     - 1.0500
-     - -0.05
+     - 1.0499
+     - -0.07
      - -0.029
    * - 6
      - 1.20
      - 0.4000
      - 0.3990
-     - -0.99
+     - -1.04
      - -0.976
    * - 7
      - 2.40
      - 0.8000
-     - 0.7981
-     - -1.93
+     - 0.7980
+     - -2.01
      - -2.025
 
 The model column is from `make production` at tt (run C), which read all eight channels
-within 15 mV (channels_ok = 8) in 20 s. The transistor column is the scan bench on the
-whole path at tt (run A). Channels 6 and 7 read low mostly because the attenuator's
+within 15 mV (channels_ok = 8) in 94 s, most of it the block runs for the parameters.
+The transistor column is the scan bench on the whole path at tt (run A). Channels 6 and 7 read low mostly because the attenuator's
 current of about 0.55 uA at 2.4 V drops across the 10 kOhm source ahead of the node.
 
 Linearity
@@ -735,10 +890,10 @@ channel level, or one third of it for channels 6 and 7.
      - largest error
      - at
    * - 0 to 5
-     - -0.046 mV
+     - -0.067 mV
      - every level (the offset)
    * - 6, 7
-     - -2.636 mV
+     - -2.740 mV
      - 3.3 V in
 
 The figures are from `make linearity` (run C). Because the model is linear, the error of

@@ -303,3 +303,61 @@ ngspice control-language traps
    ``vector(n)`` runs from 0 to n-1, and a failed ``meas`` keeps the value of the
    previous one. The scan bench starts each reading from a value that fails, and the
    ctrl bench checks that its transient reached the stop time before it measures.
+
+Path model on unfitted steps
+----------------------------
+
+Pole fitted on the judged steps
+   The first model solved its slews and poles so that its settling time met the
+   transistors' on the settle bench's own 1 V steps into 50 pF, and it was off by about
+   25 % on a 0.2 V step mid-range and on 1 V steps into 100 pF at slow_vdd_low. Its
+   parameters now come from block runs at other levels, steps and loads (the datasheet
+   lists them), and the model bench judges it again on 1 V and 0.2 V steps into 10, 50
+   and 100 pF that no run fitted.
+
+Bus time constant mid-range
+   A 20 mV step on the bus settles in 6.5 ns at 0.2 V and in 0.36 us at 0.6 V at
+   slow_vdd_low (the block run of `signoff sim signoff/woodlark_tap.toml model --corner
+   slow_vdd_low`, transistors), because neither
+   transmission-gate device is well on between about 0.45 V and 0.55 V at VDD 1.08 V.
+   With no bus in the model, a 0.2 V step between 0.5 V and 0.7 V settled about 0.3 us
+   early. The model now charges the bus through a conductance that is linear above each
+   device's edge and exponential below it, fitted to eight levels.
+
+Loop gain with a zero near unity gain
+   The open loop at 0.3 V into 22 pF crosses 0 dB at 690 kHz with -69 degrees of phase
+   at slow_vdd_low (benches/model/loop.inc on transistors), a lead from the nulling
+   resistor, and falls off faster than a second
+   pole above 2 MHz. A pole and follower alone, fitted at two loads, rang on a 0.2 V step
+   into 100 pF (2.7 % against 0.9 %). The first stage now adds the nulling resistor's
+   lift, delayed by tau_lead, and the fit covers 20 kHz to 20 MHz at 22 pF and 220 pF.
+
+Slew read over the zero's jump
+   The slope between 10 % and 50 % of a 0.6 V step read 0.68 V/us at slow_vdd_low, while
+   a 1 V step slews at 0.47 V/us, because the nulling resistor lifts the output by about
+   0.1 V as the step starts. The slew bench reads 30 % to 60 % of a 0.8 V step, 0.46 V/us.
+
+Late landing of rising steps into heavy loads
+   On a rising step into 50 pF or more the floor pulls the push gate down by 0.2 V to
+   0.4 V, and after the step the gate takes tens of microseconds to recover. Meanwhile
+   the output lags its final level, by about 10 mV fading within a microsecond and then
+   by about 1 mV fading with 3 us, which sets the 0.1 % time of a 0.2 V step. Without it
+   the model settled up to 40 % early at slow_vdd_low and 56 % early at fast_hot on
+   rising steps into 50 pF and 100 pF (model bench, model against transistors). The
+   model now charges two lag states with the push's charge, measured on a 68 pF path in
+   the slew bench.
+
+Overshoot of the model at 100 pF
+   With the follower's transconductance alone, a 1 V rising step into 100 pF at
+   slow_vddh_low overshot by 2 mV and read 57 % late, while the transistors land with no
+   overshoot. The push multiplies the follower's current beyond i_floor, 17.7 times at
+   slow_vddh_low and 8.4 times at fast_hot (stage1 against the load current on the slew
+   bench's ramp), and the step then reads 12 % late.
+
+Unfitted steps still off at two corners
+   The model bench on commit 7f38a40 reads the unfitted steps within 14.4 % at tt and
+   11.9 % at slow_vddh_low, but 19.9 % at slow_vdd_low (a 0.2 V rising step into 50 pF
+   settles early) and 16.8 % at fast_hot (a 1 V rising step into 10 pF settles late), so
+   model_settling_wide is not met there. Both steps are set by the push gate's recovery,
+   whose depth depends on how long and how hard the floor engaged, which two lag states
+   charged by the push's current only approximate. The settle steps read 9.3 % at worst.

@@ -16,7 +16,7 @@ maximum.
      - generator
      - run that made its data
    * - settling.png
-     - v(aout) through the 1 V settle step from channel 0 to channel 1 on transistors and on the path model, slow_vddh_low
+     - v(aout) through the 1 V settle step from channel 0 to channel 1 on the transistor path, its selects decoded from the settle frames, and on the path model, slow_vddh_low
      - plots/settling.gp
      - ``signoff sim signoff/woodlark_tap.toml model --corner slow_vddh_low --out build/runs/model_slow_vddh_low``
    * - loop_gain.png
