@@ -1,4 +1,4 @@
-slew: 0.8 V steps between 0.2 V and 1.0 V on channel 0, into 22 pF and 220 pF
+slew: 0.8 V steps between 0.2 V and 1.0 V on channel 0, into 22, 68 and 220 pF, and a ramp
 .include $ROOT/spice/woodlark_tap.spice
 
 * supplies and enable, ramped from a stated zero state
@@ -41,7 +41,7 @@ xmedium vdd vddh 0 ch0_medium mid_medium mid_medium mid_medium mid_medium mid_me
 + sel0 sel_idle sel_idle sel_idle sel_idle sel_idle sel_idle sel_idle en aout_medium tap_path
 caout_medium aout_medium 0 68p
 
-* A third path follows a parabola from 0.3 V to 0.9 V over 6 us, so the current into its
+* The ramp path follows a parabola from 0.3 V to 0.9 V over 6 us, so the current into its
 * load grows by 2.4 uA every 0.5 us, up to where the floor engages.
 vramp ramp_source 0 pwl(0 0 0.5u 0.3 6u 0.3 6.5u 0.3042 7u 0.3167 7.5u 0.3375 8u 0.3667
 + 8.5u 0.4042 9u 0.45 9.5u 0.5042 10u 0.5667 10.5u 0.6375 11u 0.7167 11.5u 0.8042 12u 0.9)
@@ -94,7 +94,7 @@ meas tran release when v(xheavy.xbuf.floor)=0.75 fall=1 from=6u
 meas tran push_rest find v(xheavy.xbuf.push) at=$&engage
 meas tran push_low min v(xheavy.xbuf.push) from=$&engage to=$&release
 let push_mark = push_rest - 0.632 * (push_rest - push_low)
-let push_pulled = 1
+let push_pulled = -1
 meas tran push_pulled when v(xheavy.xbuf.push)=$&push_mark fall=1 from=$&engage
 let push_pull_us = (push_pulled - engage) * 1e6
 
@@ -129,7 +129,6 @@ let floor_ua = -1
 let push_gain = -1
 let ramp_time = ramp_engage - 1u
 let stage_before = 1e9
-let current_before = -1e9
 meas tran stage_before find v(xramp.xbuf.stage1) at=$&ramp_time
 let ramp_time = ramp_engage
 let stage_engage = 1e9
