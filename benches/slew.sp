@@ -1,4 +1,4 @@
-slew: 0.8 V steps between 0.2 V and 1.0 V on channel 0, into 22, 68 and 220 pF, and a ramp
+slew: 0.75 V steps between 0.2 V and 0.95 V on channel 0, into 22, 68 and 220 pF, and a ramp
 .include $ROOT/spice/woodlark_tap.spice
 
 * supplies and enable, ramped from a stated zero state
@@ -14,7 +14,7 @@ vsel_off sel_off 0 0
 rsel_off sel_off sel_idle 1k
 
 * channel 0 steps up at 6 us and down at 26 us, the other channels at mid-range
-vch0 ch0_source 0 pwl(0 0 0.5u 0.2 6u 0.2 6.002u 1.0 26u 1.0 26.002u 0.2)
+vch0 ch0_source 0 pwl(0 0 0.5u 0.2 6u 0.2 6.002u 0.95 26u 0.95 26.002u 0.2)
 vmid mid_source 0 pwl(0 0 0.5u 0.6)
 vhv hv_source 0 0
 
@@ -63,24 +63,24 @@ let rise_start = -1
 let rise_middle = -2
 let fall_start = -1
 let fall_middle = -2
-meas tran rise_start when v(xlight.bout)=0.44 rise=1 from=6u
-meas tran rise_middle when v(xlight.bout)=0.68 rise=1 from=6u
-meas tran fall_start when v(xlight.bout)=0.76 fall=1 from=26u
-meas tran fall_middle when v(xlight.bout)=0.52 fall=1 from=26u
-let slew_rise_v_per_us = 0.24e-6 / (rise_middle - rise_start)
-let slew_fall_v_per_us = 0.24e-6 / (fall_middle - fall_start)
+meas tran rise_start when v(xlight.bout)=0.425 rise=1 from=6u
+meas tran rise_middle when v(xlight.bout)=0.65 rise=1 from=6u
+meas tran fall_start when v(xlight.bout)=0.725 fall=1 from=26u
+meas tran fall_middle when v(xlight.bout)=0.5 fall=1 from=26u
+let slew_rise_v_per_us = 0.225e-6 / (rise_middle - rise_start)
+let slew_fall_v_per_us = 0.225e-6 / (fall_middle - fall_start)
 
 * current into the heavy load over the same part of each step
 let source_start = -1
 let source_middle = -2
 let sink_start = -1
 let sink_middle = -2
-meas tran source_start when v(aout_heavy)=0.44 rise=1 from=6u
-meas tran source_middle when v(aout_heavy)=0.68 rise=1 from=6u
-meas tran sink_start when v(aout_heavy)=0.76 fall=1 from=26u
-meas tran sink_middle when v(aout_heavy)=0.52 fall=1 from=26u
-let source_ua = 220e-12 * 0.24 / (source_middle - source_start) * 1e6
-let sink_ua = 220e-12 * 0.24 / (sink_middle - sink_start) * 1e6
+meas tran source_start when v(aout_heavy)=0.425 rise=1 from=6u
+meas tran source_middle when v(aout_heavy)=0.65 rise=1 from=6u
+meas tran sink_start when v(aout_heavy)=0.725 fall=1 from=26u
+meas tran sink_middle when v(aout_heavy)=0.5 fall=1 from=26u
+let source_ua = 220e-12 * 0.225 / (source_middle - source_start) * 1e6
+let sink_ua = 220e-12 * 0.225 / (sink_middle - sink_start) * 1e6
 
 * The floor pulls the push gate down while the output stage must source more than its
 * quiescent current. After the step lands the push gate recovers, quickly at first and

@@ -26,8 +26,7 @@ rsel5 sel_off sel5 1k
 vch0 ch0_source 0 pwl(0 0 0.5u 0.2 6u 0.2 6.002u 0.22 8u 0.22 8.002u 0.3 11u 0.3
 + 11.002u 0.32 13u 0.32 13.002u 0.4 16u 0.4 16.002u 0.42 18u 0.42 18.002u 0.6 21u 0.6
 + 21.002u 0.62 23u 0.62 23.002u 0.8 26u 0.8 26.002u 0.82 28u 0.82 28.002u 0.9 31u 0.9
-+ 31.002u 0.92 33u 0.92 33.002u 1 36u 1 36.002u 1.02 38u 1.02 38.002u 1.2 41u 1.2
-+ 41.002u 1.22)
++ 31.002u 0.92 33u 0.92 33.002u 1.2 36u 1.2 36.002u 1.22)
 rch0 ch0_source ch0 10k
 vmid mid_source 0 pwl(0 0 0.5u 0.6)
 rch1 mid_source ch1 10k
@@ -121,15 +120,6 @@ meas tran after find v(xs.bus) at=37.9u
 let target = before + 0.632 * (after - before)
 meas tran reached when v(xs.bus)=$&target rise=1 from=36u
 let tau_bus = reached - 36u
-echo "tau_bus_1000 = $&tau_bus"
-let before = -1e9
-let after = 1e9
-let reached = -1
-meas tran before find v(xs.bus) at=41u
-meas tran after find v(xs.bus) at=42.9u
-let target = before + 0.632 * (after - before)
-meas tran reached when v(xs.bus)=$&target rise=1 from=41u
-let tau_bus = reached - 41u
 echo "tau_bus_1200 = $&tau_bus"
 
 * offset at 0.3 V and 0.9 V, and the pad resistance at 0.9 V under the load

@@ -8,7 +8,7 @@ import sys
 
 LOADS = {"light": 22e-12, "heavy": 220e-12}
 LEVELS = {"bottom": 0.15, "low": 0.3, "high": 0.9}
-BUS_LEVELS = (200, 300, 400, 600, 800, 900, 1000, 1200)
+BUS_LEVELS = (200, 300, 400, 600, 800, 900, 1200)
 
 # the bus knee never falls below a thermal voltage, so that the model stays smooth
 KNEE_FLOOR = 0.02

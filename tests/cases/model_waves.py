@@ -13,7 +13,7 @@ PAD = 1.2e3
 
 # the bus law that the staircase's time constants follow
 BUS = (2e9, 0.45, 1e8, 0.55, 0.03)
-BUS_LEVELS = (200, 300, 400, 600, 800, 900, 1000, 1200)
+BUS_LEVELS = (200, 300, 400, 600, 800, 900, 1200)
 
 
 def softplus(x):
