@@ -349,7 +349,7 @@ its schematic, with estimated wire loads. Runs are listed under the table.
      - extracted
      - A, settle
    * - buffer slew rate
-     - 30 % to 60 % of a 0.8 V step, 22 pF, slower direction
+     - 30 % to 60 % of a 0.75 V step, 22 pF, slower direction
      - 0.434 V/us
      - 0.820 V/us
      - 1.882 V/us
@@ -571,7 +571,8 @@ states L (landing) and P (push) between 0 and 1:
 The model bench (`model`, benches/model/model.sh) takes the parameters from three block
 runs of the transistor path at each corner (tap_path with both attenuators extracted,
 channel sources behind 10 kOhm, selects driven directly), and none of them holds a level
-of 0.1 V, 0.5 V, 0.7 V or 1.1 V, a step of 0.2 V or 1 V, or a load of 10, 50 or 100 pF:
+of 0.1 V, 0.5 V, 0.7 V, 1.0 V or 1.1 V, a step of 0.2 V or 1 V, or a load of 10, 50 or
+100 pF (1.0 V is the top of the step onto channel 6 at VDDH 3.0 V):
 
 .. list-table::
    :header-rows: 1
@@ -583,7 +584,7 @@ of 0.1 V, 0.5 V, 0.7 V or 1.1 V, a step of 0.2 V or 1 V, or a load of 10, 50 or 
    * - bus_rate_n, bus_edge_n, bus_rate_p, bus_edge_p, bus_knee
      - benches/model/blocks.inc: the bus time constant to 63.2 % of a 20 mV step at each
        level, fitted by g(b)
-     - 0.2, 0.3, 0.4, 0.6, 0.8, 0.9, 1.0 and 1.2 V, 22 pF
+     - 0.2, 0.3, 0.4, 0.6, 0.8, 0.9 and 1.2 V, 22 pF
    * - offset; rout
      - the same run at DC; a second path under a 60 kOhm DC load
      - 0.3 V and 0.9 V; 0.9 V
@@ -598,7 +599,7 @@ of 0.1 V, 0.5 V, 0.7 V or 1.1 V, a step of 0.2 V or 1 V, or a load of 10, 50 or 
    * - slew_rise, slew_fall
      - benches/slew.sp: the slope between 30 % and 60 % of each step, after the nulling
        resistor's jump
-     - 0.8 V steps between 0.2 V and 1.0 V, 22 pF
+     - 0.75 V steps between 0.2 V and 0.95 V, 22 pF
    * - i_source, i_sink
      - benches/slew.sp: the load current over the same part of each step
      - the same steps, 220 pF
@@ -610,7 +611,7 @@ of 0.1 V, 0.5 V, 0.7 V or 1.1 V, a step of 0.2 V or 1 V, or a load of 10, 50 or 
      - benches/slew.sp: the push gate's fall time on the 220 pF path (q_push is i_floor
        times it), and the output's lag 3, 4, 6 and 12 us after the floor releases, as a
        fast and a slow exponential
-     - the 0.8 V step, 220 pF and 68 pF
+     - the 0.75 V step, 220 pF and 68 pF
 
 The bench then runs the model and the transistor path on two sets of steps and compares
 their settling times to 0.1 % of each step. The first set is the settle bench's frames

@@ -322,7 +322,7 @@ Bus time constant mid-range
    transmission-gate device is well on between about 0.45 V and 0.55 V at VDD 1.08 V.
    With no bus in the model, a 0.2 V step between 0.5 V and 0.7 V settled about 0.3 us
    early. The model now charges the bus through a conductance that is linear above each
-   device's edge and exponential below it, fitted to eight levels.
+   device's edge and exponential below it, fitted to seven levels.
 
 Loop gain with a zero near unity gain
    The open loop at 0.3 V into 22 pF crosses 0 dB at 690 kHz with -69 degrees of phase
@@ -353,6 +353,11 @@ Overshoot of the model at 100 pF
    overshoot. The push multiplies the follower's current beyond i_floor, 17.7 times at
    slow_vddh_low and 8.4 times at fast_hot (stage1 against the load current on the slew
    bench's ramp), and the step then reads 12 % late.
+
+Fitting level on a judged step
+   At slow_vddh_low the settle bench's step onto channel 6 ends at 0.998 V, because
+   hv0 is at VDDH 3.0 V there, and the first bus staircase and slew steps of the block
+   runs used 1.0 V. The staircase now leaves out 1.0 V and the slew steps end at 0.95 V.
 
 Unfitted steps still off at two corners
    The model bench on commit 7f38a40 reads the unfitted steps within 14.4 % at tt and
