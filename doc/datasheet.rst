@@ -350,9 +350,9 @@ its schematic, with estimated wire loads. Runs are listed under the table.
      - A, settle
    * - buffer slew rate
      - 30 % to 60 % of a 0.75 V step, 22 pF, slower direction
-     - 0.434 V/us
-     - 0.820 V/us
-     - 1.882 V/us
+     - 0.440 V/us
+     - 0.828 V/us
+     - 1.911 V/us
      - at least 0.26 V/us
      - extracted
      - D, slew
@@ -422,17 +422,17 @@ its schematic, with estimated wire loads. Runs are listed under the table.
      - A, scan
    * - model against transistors, settling time
      - settle steps and frames, 50 pF, worst step
-     - 5.99 %
-     - 6.51 %
-     - 9.33 %
+     - 5.53 %
+     - 6.79 %
+     - 9.62 %
      - at most 15 %
      - model, extracted
      - D, model
    * - model against transistors, unfitted steps
      - 1 V and 0.2 V up and down, 10, 50 and 100 pF, worst step
-     - 11.87 %
-     - 14.37 %
-     - 19.86 %
+     - 11.31 %
+     - 15.35 %
+     - 19.57 %
      - at most 15 %
      - model, extracted
      - D, model
@@ -486,8 +486,8 @@ B. `signoff sim signoff/woodlark_tap.toml ratio --corner tt --samples 300` and t
    same for offset, on the extracted attenuator, for the histograms below.
 C. `make production` and `make linearity` at tt, on the model of run D.
 D. `signoff sim signoff/woodlark_tap.toml model --corner CORNER` and the same for
-   slew, at each corner, on commit 7f38a40. The model bench took 164 to 178 CPU
-   seconds per corner and the slew bench 50 to 54 seconds.
+   slew, at each corner, on commit 2270cbf. The model bench took 158 to 169 CPU
+   seconds per corner and the slew bench 45 to 53 seconds.
 
 The 300-sample runs (B) read a ratio error of mean -0.011 % and sigma 0.094 % (-0.293 %
 to +0.275 % over the samples) and an offset of mean -0.042 mV and sigma 1.751 mV
@@ -645,10 +645,10 @@ The parameters at each corner, from the model bench runs D:
      - -0.020, -0.019
      - -0.021, -0.021
    * - slew_rise, slew_fall (V/us)
-     - 0.823, 0.820
-     - 0.434, 0.469
-     - 0.463, 0.499
-     - 2.583, 1.882
+     - 0.861, 0.828
+     - 0.440, 0.470
+     - 0.472, 0.501
+     - 2.762, 1.911
    * - tau (us) at tau_level 0.3 V
      - 0.239
      - 0.329
@@ -685,10 +685,10 @@ The parameters at each corner, from the model bench runs D:
      - 1.10
      - 1.81
    * - i_source, i_sink (uA)
-     - 131, 144
-     - 82, 93
-     - 87, 98
-     - 206, 222
+     - 129, 140
+     - 82, 91
+     - 87, 96
+     - 197, 211
    * - i_floor (uA)
      - 13.3
      - 9.2
@@ -700,35 +700,35 @@ The parameters at each corner, from the model bench runs D:
      - 15.6
      - 8.4
    * - q_push (pC)
-     - 1.07
+     - 1.06
      - 0.94
      - 0.94
-     - 1.26
+     - 1.24
    * - landing_offset (mV), tau_landing (us)
-     - 11.35, 0.80
-     - 12.52, 0.83
-     - 14.15, 0.81
-     - 8.95, 0.79
+     - 11.36, 0.80
+     - 12.57, 0.83
+     - 14.06, 0.81
+     - 9.58, 0.78
    * - push_offset (mV), tau_push (us)
-     - 0.703, 3.097
-     - 1.034, 3.076
-     - 0.998, 3.077
-     - 0.461, 3.049
+     - 0.706, 3.094
+     - 1.032, 3.084
+     - 0.992, 3.093
+     - 0.469, 3.052
    * - bus_edge_n, bus_edge_p (V)
-     - 0.685, 0.356
-     - 0.756, 0.514
+     - 0.685, 0.354
+     - 0.757, 0.514
      - 0.505, 0.480
-     - 0.891, 0.113
+     - 0.886, -0.592
    * - bus_rate_n, bus_rate_p (1/(us V))
-     - 425.5, 17.4
-     - 392.5, 21.7
-     - 512.2, 22.2
-     - 329.3, 12.1
+     - 425.5, 17.3
+     - 392.0, 21.6
+     - 512.3, 22.2
+     - 325.0, 7.4
    * - bus_knee (mV)
      - 20.0
      - 20.0
      - 20.0
-     - 23.6
+     - 20.0
    * - tau_tap (us)
      - 0.879
      - 1.160
@@ -746,24 +746,25 @@ The parameters at each corner, from the model bench runs D:
      - 2.973
 
    * - settling error on the settle steps, worst step (%)
-     - -6.51 (step 2)
-     - 5.99 (step 1)
-     - 6.72 (step 1)
-     - -9.33 (step 2)
+     - -6.79 (step 2)
+     - 5.53 (step 1)
+     - 6.10 (step 1)
+     - -9.62 (step 2)
    * - settling error on the unfitted steps, worst step (%)
-     - -14.37 (1 V up, 100 pF)
-     - 11.87 (1 V up, 100 pF)
-     - -19.86 (0.2 V up, 50 pF)
-     - 16.84 (1 V up, 10 pF)
+     - -15.35 (1 V up, 100 pF)
+     - 11.31 (1 V up, 100 pF)
+     - -19.57 (0.2 V up, 50 pF)
+     - 17.73 (1 V up, 10 pF)
 
 A negative error means that the model settles sooner than the transistors. The model
 meets the locked row model_settling at every corner, and the row model_settling_wide at
-tt and slow_vddh_low only. At slow_vdd_low the 0.2 V rising step into 50 pF settles
-0.92 us early (3.71 us against 4.63 us), and at fast_hot the 1 V rising step into 10 pF
-settles 0.38 us late (2.61 us against 2.24 us). Both are steps on which the push gate's
-recovery sets the 0.1 % time, and the two lag states, charged by the push's current,
-give too little lag on the first and too much on the second. Falling steps and every
-step into 100 pF are within 14.4 %.
+slow_vddh_low only. At tt the 1 V rising step into 100 pF settles 0.55 us early (3.05 us
+against 3.61 us), at slow_vdd_low the 0.2 V rising step into 50 pF settles 0.91 us early
+(3.72 us against 4.63 us), and at fast_hot the 1 V rising step into 10 pF settles 0.40 us
+late (2.63 us against 2.24 us). These are steps on which the push gate's recovery sets
+the 0.1 % time, and the two lag states, charged by the push's current, give too little
+lag on the first two and too much on the third. Falling steps are within 9.7 % at every
+corner.
 
 The plot shows the first settle step at slow_vddh_low, from run D.
 
@@ -871,7 +872,7 @@ same run. The channel levels are those of the scan bench, behind 10 kOhm, into 5
      - -2.025
 
 The model column is from `make production` at tt (run C), which read all eight channels
-within 15 mV (channels_ok = 8) in 94 s, most of it the block runs for the parameters.
+within 15 mV (channels_ok = 8) in 125 s, most of it the block runs for the parameters.
 The transistor column is the scan bench on the whole path at tt (run A). Channels 6 and 7 read low mostly because the attenuator's
 current of about 0.55 uA at 2.4 V drops across the 10 kOhm source ahead of the node.
 

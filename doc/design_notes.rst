@@ -335,7 +335,7 @@ Loop gain with a zero near unity gain
 Slew read over the zero's jump
    The slope between 10 % and 50 % of a 0.6 V step read 0.68 V/us at slow_vdd_low, while
    a 1 V step slews at 0.47 V/us, because the nulling resistor lifts the output by about
-   0.1 V as the step starts. The slew bench reads 30 % to 60 % of a 0.8 V step, 0.46 V/us.
+   0.1 V as the step starts. The slew bench reads 30 % to 60 % of a 0.75 V step, 0.47 V/us.
 
 Late landing of rising steps into heavy loads
    On a rising step into 50 pF or more the floor pulls the push gate down by 0.2 V to
@@ -352,17 +352,18 @@ Overshoot of the model at 100 pF
    slow_vddh_low overshot by 2 mV and read 57 % late, while the transistors land with no
    overshoot. The push multiplies the follower's current beyond i_floor, 17.7 times at
    slow_vddh_low and 8.4 times at fast_hot (stage1 against the load current on the slew
-   bench's ramp), and the step then reads 12 % late.
+   bench's ramp), and the step then reads 11 % late.
 
 Fitting level on a judged step
    At slow_vddh_low the settle bench's step onto channel 6 ends at 0.998 V, because
    hv0 is at VDDH 3.0 V there, and the first bus staircase and slew steps of the block
    runs used 1.0 V. The staircase now leaves out 1.0 V and the slew steps end at 0.95 V.
 
-Unfitted steps still off at two corners
-   The model bench on commit 7f38a40 reads the unfitted steps within 14.4 % at tt and
-   11.9 % at slow_vddh_low, but 19.9 % at slow_vdd_low (a 0.2 V rising step into 50 pF
-   settles early) and 16.8 % at fast_hot (a 1 V rising step into 10 pF settles late), so
-   model_settling_wide is not met there. Both steps are set by the push gate's recovery,
-   whose depth depends on how long and how hard the floor engaged, which two lag states
-   charged by the push's current only approximate. The settle steps read 9.3 % at worst.
+Unfitted steps still off at three corners
+   The model bench on commit 2270cbf reads the unfitted steps within 11.3 % at
+   slow_vddh_low, but 15.4 % at tt and 19.6 % at slow_vdd_low (a 1 V rising step into
+   100 pF and a 0.2 V rising step into 50 pF settle early) and 17.7 % at fast_hot (a 1 V
+   rising step into 10 pF settles late), so model_settling_wide is not met there. These
+   steps are set by the push gate's recovery, whose depth depends on how long and how
+   hard the floor engaged, which two lag states charged by the push's current only
+   approximate. The settle steps read 9.6 % at worst.
