@@ -873,8 +873,9 @@ same run. The channel levels are those of the scan bench, behind 10 kOhm, into 5
 
 The model column is from `make production` at tt (run C), which read all eight channels
 within 15 mV (channels_ok = 8) in 125 s, most of it the block runs for the parameters.
-The transistor column is the scan bench on the whole path at tt (run A). Channels 6 and 7 read low mostly because the attenuator's
-current of about 0.55 uA at 2.4 V drops across the 10 kOhm source ahead of the node.
+The transistor column is the scan bench on the whole path at tt (run A). Channels 6 and
+7 read low mostly because the attenuator's current of about 0.55 uA at 2.4 V drops
+across the 10 kOhm source ahead of the node.
 
 Linearity
 ---------
