@@ -45,7 +45,7 @@ caout aout 0 50p
 
 .control
 set num_threads=1
-save v(aout) v(ch0) v(xpath.ibias) v(vddh)
+save v(aout) v(ch0) v(xpath.guard) v(xpath.ibias) v(vddh)
 tran 20n 120u
 
 * levels are read over the last microsecond of each 20 us step
@@ -55,12 +55,14 @@ let aout_low = -1
 let ch0_low = -1
 let aout_high = -1
 let ch0_high = -1
+let guard_high = 1e3
 meas tran aout_mid avg v(aout) from=79u to=80u
 meas tran ch0_mid avg v(ch0) from=79u to=80u
 meas tran aout_low avg v(aout) from=99u to=100u
 meas tran ch0_low avg v(ch0) from=99u to=100u
 meas tran aout_high avg v(aout) from=119u to=120u
 meas tran ch0_high avg v(ch0) from=119u to=120u
+meas tran guard_high avg v(xpath.guard) from=119u to=120u
 
 let levels = vector(6)
 let levels[0] = aout_mid
@@ -86,6 +88,7 @@ end
 let offset_mv = (aout_mid - ch0_mid) * 1e3
 let offset_low_mv = (aout_low - ch0_low) * 1e3
 let offset_high_mv = (aout_high - ch0_high) * 1e3
-print offset_mv offset_low_mv offset_high_mv
+let guard_high_v = guard_high
+print offset_mv offset_low_mv offset_high_mv guard_high_v
 .endc
 .end

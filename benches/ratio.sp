@@ -35,16 +35,19 @@ rsel5 sel5 vss 10k
 rsel7 sel7 vss 10k
 xmux in0 in1 in2 in3 in4 in5 tap in7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 bus guard vdd vss tap_mux
 
-* the buffer, whose output guards the idle gates, enabled with the channel
+* the buffer and the guard of the idle gates, enabled with the channel
 xls sel6 en_h en_hb vdd vddh vss tap_ls
 xbias en_h en_hb ibias vddh vss tap_bias
-xbuf bus guard guard ibias en_h en_hb vddh vss tap_buf
-xpad guard aout en_h en_hb vddh vss tap_pad
+xbuf bus bout bout ibias en_h en_hb vddh vss tap_buf
+xpad bout aout en_h en_hb vddh vss tap_pad
+xguard bout guard sel6 en_hb ibias vdd vddh vss tap_guard
 caout aout vss 50p
 
 * wire loads as in tap_path
 ctap tap vss 100f
 cbus bus vss 200f
+cbout bout vss 100f
+cguard guard vss 100f
 csel6 sel6 vss 100f
 
 .control

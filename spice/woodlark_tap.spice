@@ -8,8 +8,8 @@
 xatt0 hv0 att0 sel6 VDD VDDH VSS tap_atten
 xatt1 hv1 att1 sel7 VDD VDDH VSS tap_atten
 
-* idle gates hold their middle node at the buffer output, which follows bus
-xmux ch0 ch1 ch2 ch3 ch4 ch5 att0 att1 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 bus bout VDD VSS tap_mux
+* idle gates hold their middle node at guard, which follows bus and never passes VDD
+xmux ch0 ch1 ch2 ch3 ch4 ch5 att0 att1 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 bus guard VDD VSS tap_mux
 
 * power-down for bias, buffer and pad switch
 xls en en_h en_hb VDD VDDH VSS tap_ls
@@ -19,11 +19,15 @@ xbias en_h en_hb ibias VDDH VSS tap_bias
 xbuf bus bout bout ibias en_h en_hb VDDH VSS tap_buf
 xpad bout aout en_h en_hb VDDH VSS tap_pad
 
+* guard of the idle mux gates, from bout on VDD
+xguard bout guard en en_hb ibias VDD VDDH VSS tap_guard
+
 * wire loads until drawn
 cbus bus VSS 200f
 catt0 att0 VSS 100f
 catt1 att1 VSS 100f
 cbout bout VSS 100f
+cguard guard VSS 100f
 cibias ibias VSS 100f
 cenh en_h VSS 100f
 cenhb en_hb VSS 100f
