@@ -46,8 +46,8 @@ C {lab_pin.sym} -20 -50 0 0 {name=l14 lab=down}
 C {lab_pin.sym} 20 -50 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 -20 0 0 {name=l16 lab=VSS}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 -50 0 0 {name=Mdown l=8u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {pulls guard down, as Mdown_diode} 440 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -50 0 0 {name=Mdown l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {twice Mdown_diode, so guard settles where Min_neg carries twice the current of Min_pos, about 30 mV below bout} 440 -100 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 -80 0 0 {name=l17 lab=out}
 C {lab_pin.sym} 380 -50 0 0 {name=l18 lab=down}
 C {lab_pin.sym} 420 -50 0 0 {name=l19 lab=VSS}
@@ -69,8 +69,8 @@ C {lab_pin.sym} 1220 -20 0 0 {name=l28 lab=VSS}
 
 T {output on VDD} 800 -640 0 0 0.3 0.3 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -500 0 0 {name=Mup_diode l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {twice Mup, so guard settles where Min_neg carries twice the current of Min_pos, about 30 mV below bout} 840 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -500 0 0 {name=Mup_diode l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {as Mup} 840 -550 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 -530 0 0 {name=l29 lab=VDD}
 C {lab_pin.sym} 780 -500 0 0 {name=l30 lab=up}
 C {lab_pin.sym} 820 -500 0 0 {name=l31 lab=VDD}

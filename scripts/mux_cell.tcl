@@ -41,7 +41,8 @@ bus-side devices see almost no drain-source voltage and a gate-source voltage of
 bus level. The pass NMOS stay at minimum L, because in this kit a longer lv NMOS leaks more
 (about 11 times at L = 0.5 um, ff, 70 C). guard comes from tap_guard, which never passes VDD.
 Each Mbalance turns on as its gate opens, so it draws from bus the charge that the opening
-Mpasspb returns there while bus floats in the break.} -400 -1150 0 0 0.25 0.25 {}"
+Mpasspb returns there. The Mhold chain conducts only while every gate is open, so in the
+break bus is held at guard, below VDD, and the next gate's make cannot lift it above VDD.} -400 -1150 0 0 0.25 0.25 {}"
 
 set port 0
 foreach {kind net} {ipin in0 ipin in1 ipin in2 ipin in3 ipin in4 ipin in5 ipin in6 ipin in7
@@ -76,7 +77,12 @@ for {set i 0} {$i < $channels} {incr i} {
 
     # charge balance on bus
     set dx [expr {$x + 1200}]
-    mos pmos Mbalance$i $dx 0 0.15u 2u bus $sel VDD bus "as Mpasspb$i, draws back the charge it leaves on the floating bus at the break"
+    mos pmos Mbalance$i $dx 0 0.2u 2u bus $sel VDD bus "a third over Mpasspb$i, draws back the charge it leaves on the floating bus at the break, at every corner"
+
+    # bus hold: one PMOS of a series chain from bus to guard, on while no gate is selected
+    set upper [expr {$i == 0 ? "bus" : "hold$i"}]
+    set lower [expr {$i == $channels - 1 ? "guard" : "hold[expr {$i + 1}]"}]
+    mos pmos Mhold$i $dx 200 0.15u 0.3u $upper $sel VDD $lower "narrow, the chain pulls bus to guard within 0.2 us of the break and leaks little while a gate is on"
 
     # guard: a small transmission gate from guard to mid, on while the gate is idle
     set gx [expr {$x + 1200}]
