@@ -1,9 +1,5 @@
 atten_nominal: ratio of the drawn attenuator alone into one mux input, no mismatch
 .include $ROOT/build/cells/tap_mux.spice
-.include $ROOT/build/cells/tap_guard.spice
-.include $ROOT/build/cells/tap_bias.spice
-.include $ROOT/build/cells/tap_buf.spice
-.include $ROOT/build/cells/tap_pad.spice
 
 * supplies from zero
 vvdd vdd 0 pwl(0 0 10u {vdd})
@@ -21,7 +17,9 @@ xenable sel6 enable_b vdd vss sg13g2_inv_1
 
 xatt hv tap sel6 vdd vddh vss tap_atten
 
-* one selected mux input, with the buffer and the guard of the idle gates as in the path
+* one selected mux input with the guard of the idle gates tied to bus, which tap_guard
+* follows 35 to 70 mV low. The idle gates' leakage is then drawn from the tap, not from
+* tap_guard, so this reads lower than the path at fast_hot.
 rin0 in0 vss 10k
 rin1 in1 vss 10k
 rin2 in2 vss 10k
@@ -36,16 +34,8 @@ rsel3 sel3 vss 10k
 rsel4 sel4 vss 10k
 rsel5 sel5 vss 10k
 rsel7 sel7 vss 10k
-xmux in0 in1 in2 in3 in4 in5 tap in7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 bus guard vdd vss tap_mux
-xls sel6 en_h en_hb vdd vddh vss tap_ls
-xbias en_h en_hb ibias vddh vss tap_bias
-xbuf bus bout bout ibias en_h en_hb vddh vss tap_buf
-xpad bout aout en_h en_hb vddh vss tap_pad
-xguard bout guard sel6 en_hb ibias vdd vddh vss tap_guard
-caout aout vss 50p
+xmux in0 in1 in2 in3 in4 in5 tap in7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 bus bus vdd vss tap_mux
 cbus bus vss 200f
-cbout bout vss 100f
-cguard guard vss 100f
 
 .control
 set num_threads=1

@@ -18,13 +18,20 @@ caout aout 0 50p
 
 .control
 set num_threads=1
-save v(xdut.xpath.att0) v(xdut.xpath.att1) v(xdut.xpath.bus) v(xdut.xpath.bout) v(aout)
+save v(xdut.xpath.att0) v(xdut.xpath.att1) v(xdut.xpath.bus) v(xdut.xpath.bout) v(xdut.xpath.guard) v(aout)
 tran 20n 95u 0 200n
+
+* a failed meas keeps these, which fail the row
+let att0_peak_v = 1e3
+let att1_peak_v = 1e3
+let bus_peak_v = 1e3
+let bout_peak_v = 1e3
+let guard_peak_v = 1e3
 meas tran att0_peak_v max v(xdut.xpath.att0)
 meas tran att1_peak_v max v(xdut.xpath.att1)
 meas tran bus_peak_v max v(xdut.xpath.bus)
-* the buffer output reaches the lv guard devices of the idle mux gates
-meas tran guard_peak_v max v(xdut.xpath.bout)
+meas tran bout_peak_v max v(xdut.xpath.bout)
+meas tran guard_peak_v max v(xdut.xpath.guard)
 let lv_peak_v = att0_peak_v
 if att1_peak_v gt lv_peak_v
   let lv_peak_v = att1_peak_v
@@ -32,11 +39,14 @@ end
 if bus_peak_v gt lv_peak_v
   let lv_peak_v = bus_peak_v
 end
+if bout_peak_v gt lv_peak_v
+  let lv_peak_v = bout_peak_v
+end
 if guard_peak_v gt lv_peak_v
   let lv_peak_v = guard_peak_v
 end
 meas tran pad_on6 find v(aout) at=44.9u
 meas tran pad_on7 find v(aout) at=94.9u
-print lv_peak_v pad_on6 pad_on7
+print lv_peak_v bout_peak_v guard_peak_v pad_on6 pad_on7
 .endc
 .end

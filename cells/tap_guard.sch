@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {guard follows bout about 30 mV low and can never pass VDD, since only Mup on VDD pulls it up} -400 -620 0 0 0.25 0.25 {}
+T {guard follows bout 35 to 50 mV low (up to 70 mV at VDD) and can never pass VDD, since only Mup on VDD pulls it up} -400 -620 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -560 0 0 {name=p1 lab=in}
 C {opin.sym} -400 -530 0 0 {name=p2 lab=out}
 C {ipin.sym} -400 -500 0 0 {name=p3 lab=en}
@@ -47,7 +47,7 @@ C {lab_pin.sym} 20 -50 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 -20 0 0 {name=l16 lab=VSS}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 -50 0 0 {name=Mdown l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {twice Mdown_diode, so guard settles where Min_neg carries twice the current of Min_pos, about 30 mV below bout} 440 -100 0 0 0.2 0.2 {}
+T {twice Mdown_diode, so guard settles where Min_neg carries twice the current of Min_pos} 440 -100 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 -80 0 0 {name=l17 lab=out}
 C {lab_pin.sym} 380 -50 0 0 {name=l18 lab=down}
 C {lab_pin.sym} 420 -50 0 0 {name=l19 lab=VSS}
