@@ -174,10 +174,60 @@ if frames ne 8
   echo "error: $&frames of 8 frames measured"
   quit 1
 end
+
+* second-highest select over the run, the larger of each pair's lower level
+let second = 0 * time
+foreach a 0 1 2 3 4 5 6
+  foreach b 1 2 3 4 5 6 7
+    if $b gt $a
+      let lower = (v(sel$a) + v(sel$b) - abs(v(sel$a) - v(sel$b))) / 2
+      let second = (second + lower + abs(second - lower)) / 2
+    end
+  end
+end
+let second_select_peak = vecmax(second) / level
+let second_peak_us = vecmax((second eq vecmax(second)) * time) * 1e6
+
+* A quarter of VDD lies below the lv NMOS threshold at every corner, so a
+* select under it leaves its pass devices off. Each channel change is timed
+* from the old select's last fall through that level to the new select's
+* first rise through it, with both crossings taken in the same frame.
+let threshold = level / 4
+let break_to_make = 1
+let changes = 0
+let k = 1
+while k lt 8
+  let code = codes[$&k]
+  let previous = k - 1
+  let old_code = codes[$&previous]
+  let start = 1u + k * 1.2u
+  let stop = start + 1u
+  let old_off = 1
+  let new_on = -1
+  meas tran old_off when v(sel$&old_code)=$&threshold fall=last from=$&start to=$&stop
+  meas tran new_on when v(sel$&code)=$&threshold rise=1 from=$&start to=$&stop
+  let gap = new_on - old_off
+  let gap_ns = gap * 1e9
+  echo "frame $&k from code $&old_code to code $&code: old select under the threshold $&gap_ns ns before the new one rose through it"
+  if gap lt break_to_make
+    let break_to_make = gap
+  end
+  let changes = changes + 1
+  let k = k + 1
+end
+if changes ne 7
+  echo "error: $&changes of 7 channel changes measured"
+  quit 1
+end
+
 let make_margin_ns = margin * 1e9
 let chain_delay_ns = chain * 1e9
+let break_to_make_ns = break_to_make * 1e9
 echo "gates_closed_peak = $&peak"
+echo "second_select_peak = $&second_select_peak"
+echo "second-highest select peaks at $&second_peak_us us"
 echo "make_margin_ns = $&make_margin_ns"
+echo "break_to_make_ns = $&break_to_make_ns"
 echo "chain_delay_ns = $&chain_delay_ns"
 .endc
 
