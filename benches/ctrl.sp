@@ -188,11 +188,12 @@ end
 let second_select_peak = vecmax(second) / level
 let second_peak_us = vecmax((second eq vecmax(second)) * time) * 1e6
 
-* A quarter of VDD lies below the lv NMOS threshold at every corner, so a
-* select under it leaves its pass devices off. Each channel change is timed
-* from the old select's last fall through that level to the new select's
-* first rise through it, with both crossings taken in the same frame.
-let threshold = level / 4
+* A select counts as off only below a tenth of VDD, where the pass NMOS
+* conducts more than two decades under its threshold current even at fast_hot.
+* A quarter of VDD would sit within 40 mV of that threshold there. Each change
+* is timed from the old select's last fall through the level to the new
+* select's first rise through it, both taken in the same frame.
+let threshold = level / 10
 let break_to_make = 1
 let changes = 0
 let k = 1
