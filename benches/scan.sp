@@ -3,10 +3,11 @@ scan: power-up from sleep, then channels 0 to 7 read at the pad
 .include $ROOT/build/logic/tap_ctrl.spice
 .include $ROOT/benches/tester.inc
 
-* This deck runs through at every corner with the default truncation error
-* limit, which takes a third fewer solver iterations on its frames than the
-* tester's trtol=1.
-.option trtol=7
+* The frames take nearly all of this run. A truncation error limit of 3, as on
+* the ctrl bench, takes about a quarter fewer solver iterations on them than
+* the tester's trtol=1, and still runs through at every corner. The default
+* limit stalls on an sclk edge (timestep too small).
+.option trtol=3
 
 .include $ROOT/build/vectors/scan.inc
 
