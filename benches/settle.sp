@@ -3,11 +3,6 @@ settle: 1 V steps on a direct channel and onto channel 6 from park, into 50 pF
 .include $ROOT/build/logic/tap_ctrl.spice
 .include $ROOT/benches/tester.inc
 
-* This deck runs through at every corner with the default truncation error
-* limit, which takes a third fewer solver iterations on its frames than the
-* tester's trtol=1.
-.option trtol=7
-
 .include $ROOT/build/vectors/settle.inc
 
 * channel 6 gets 3.3 V where VDDH allows it, else VDDH (0.9 V step at VDDH 3.0 V)
