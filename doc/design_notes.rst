@@ -303,3 +303,63 @@ ngspice control-language traps
    ``vector(n)`` runs from 0 to n-1, and a failed ``meas`` keeps the value of the
    previous one. The scan bench starts each reading from a value that fails, and the
    ctrl bench checks that its transient reached the stop time before it measures.
+
+Test port break-before-make
+---------------------------
+
+Crossover met the summed-select row
+   The row break_before_make judges the peak of the summed select levels over VDD,
+   at most 1.1. A crossover, in which the old select falls while the new one rises,
+   also sums to about 1 and meets it. A copy of tap_ctrl whose select gates take
+   ``make | csn`` in place of make follows the decode as csn rises. The old select is
+   then lifted with csn and falls only once the code flip-flops change, while the new
+   one rises. On that copy at fast_hot the row read 1.00348 and the bench's make margin
+   (decode change to the first select above half VDD) 0.264 ns, both met. Two rows
+   were added on the ctrl bench. second_select_peak is the peak over the whole run of
+   the second-highest select over VDD, at most 0.25. break_to_make is the least time,
+   over the seven channel changes, from the old select's last fall through a tenth of
+   VDD to the new select's first rise through it, at least 0 ns.
+
+   The level of a tenth of VDD comes from the pass NMOS (0.5/0.13 um, source and bulk
+   at 0 V, 50 mV drain). At fast_hot its constant-current threshold (100 nA times W/L)
+   is 0.363 V. A gate at a tenth of VDD (0.132 V) passes 2.2 nA, more than two decades
+   under the 385 nA threshold current, while a gate at a quarter of VDD (0.33 V) still
+   passes 199 nA. The threshold is 0.458 V at tt and 0.540 V at ss and 0 C. These
+   figures come from DC sweeps of the single device with the kit's corner models
+   (working runs, not kept).
+
+   The copy (the select gate of rtl/tap_ctrl.sv written as
+   ``sg13g2_and2_1 gate (.X(sel[i]), .A(make | csn), .B(decoded[i]));``) is not kept
+   as a planted fault, because a fault reruns its row at every corner and the ctrl
+   bench takes about 450 s a corner. It was run with ``signoff sim
+   signoff/woodlark_tap.toml ctrl --corner CORNER`` on a clone with the change and
+   ``make all``, schematic:
+
+   ============================  ==========  ==========
+   row (figure)                  fast_hot    tt
+   ============================  ==========  ==========
+   break_before_make             1.00348     1.00491
+   second_select_peak            0.175       0.141
+   break_to_make (ns)            -0.094      -0.071
+   make margin, printed (ns)     0.264       0.379
+   ============================  ==========  ==========
+
+   break_to_make is missed, since in four of the seven changes at fast_hot and two at
+   tt the old select is still above a tenth of VDD when the new one rises through it.
+   second_select_peak is met, because the two selects cross near 0.23 V at fast_hot
+   and never stand above a quarter of VDD together. With the timing level at a quarter
+   of VDD the same copy read +0.07 ns at fast_hot, met, so that level would not have
+   caught it.
+
+   The port itself breaks for the whole frame. Its second-highest select peaks during
+   the supply ramp, 25 to 53 ns into the run, before reset is released.
+
+   ======================  ===========  ==============  =============  ==========
+   figure                  tt           slow_vddh_low   slow_vdd_low   fast_hot
+   ======================  ===========  ==============  =============  ==========
+   gates_closed_peak       1.00499      1.00492         1.00593        1.00350
+   second_select_peak      0.0105       0.0102          0.0115         0.0097
+   break_to_make_ns        851.08       850.96          851.36         850.93
+   make_margin_ns          1.211        1.103           1.481          1.069
+   chain_delay_ns          1.619        1.499           2.221          1.300
+   ======================  ===========  ==============  =============  ==========
