@@ -367,3 +367,97 @@ Unfitted steps still off at three corners
    steps are set by the push gate's recovery, whose depth depends on how long and how
    hard the floor engaged, which two lag states charged by the push's current only
    approximate. The settle steps read 9.6 % at worst.
+
+Push gate recovery as a diode law
+   After a rising step the push gate recovers only through Mpush_diode, at the diode's
+   own subthreshold current, so the gate charges its capacitance with a current
+   exponential in Vsg and no bias. The push current then falls hyperbolically rather
+   than exponentially, Mpush carries 300 times it into out, and the loop follows it
+   with a lag of about Cmiller (dI/dt) / (gm1 gm_out). That lag sets the 0.1 % time of
+   the rising steps that the model misses.
+
+   The transistor side was run at slow_vdd_low on the model bench's wide_transistor deck
+   alone (`signoff sim signoff/woodlark_tap.toml model --corner slow_vdd_low`, schematic
+   buffer, extracted attenuators). Push rests near 3.0 V at VDDH 3.6 V, so Mpush carries
+   a DC current that depends on the path's history. It falls to about 2.80 V during the
+   1 V rising step into 100 pF and is still rising at 3.04 V 19 us later. The same deck
+   with push saved shows the move from 0.1 V to 0.5 V into 50 pF pulling push from
+   3.044 V to 2.819 V within 0.25 us. It then recovers to 0.137, 0.090, 0.055 and
+   0.033 V below its starting level 0.6, 2.2, 5.2 and 9.1 us after the floor releases,
+   which is the diode law with n Ut of about 42 mV. The 0.2 V rising step into 50 pF
+   holds the floor at 1.5 V for 0.5 us and pulls push down by 79 mV, and the output
+   still lags by 0.58 mV at 3 us, 0.28 mV at 4 us and 0.11 mV at 6 us.
+
+   In a copy of the buffer, an extra hv PMOS (w 0.5 um, l 4 um, gate on ibias) pulling
+   push up to VDDH removed that tail on the same deck, and the 0.2 V rising step into
+   50 pF settled in 2.52 us against 4.63 us. The 1 V rising steps into 100 pF then
+   overshot by 2.5 mV to 3 mV, because Mpush's history-dependent DC current had been
+   part of the output stage's quiescent current. The buffer is kept as it is.
+
+   Commit 158f3ce replaced the model's two lag states with one push gate state P, in
+   units of n Ut below its rest, whose current is added to the follower's current into
+   the buffer output:
+
+   ::
+
+       p = i_push_rest exp(P)
+       q_push dP/dt = i_push_rest + e (push_gain - 1) max(gm_out (x + z - y) - i_floor, 0) - p
+       d = gm_out (x + z - y) + p - i_push_rest
+
+   q_push stands for 300 n Ut times the gate capacitance. Both parameters came from the
+   output's lag 3, 4, 6 and 12 us after the floor releases on the slew bench's 68 pF
+   path, read as the fall of the push current through the model's own loop at 0.95 V
+   (lag = tau_p (dp/dt) / gm_out) and fitted with a time shift. The fit left less than
+   0.5 % rms at every corner, with q_push at 4.9, 4.5, 4.5 and 5.7 pC and i_push_rest at
+   1.21, 1.16, 1.12 and 1.40 uA at tt, slow_vddh_low, slow_vdd_low and fast_hot. At
+   42 mV, 4.5 pC is 300 times 0.36 pF, close to Mpush's gate. The model bench on commit
+   158f3ce (`signoff sim signoff/woodlark_tap.toml model --corner C --out build/p_C`,
+   model against transistors, extracted attenuators) read:
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 20 20 44 16
+
+      * - corner
+        - model_settling (%)
+        - model_settling_wide (%), worst step, model against transistors
+        - CPU time (s)
+      * - tt
+        - 6.79
+        - 30.99, 1 V up into 100 pF, 2.49 us against 3.61 us
+        - 181
+      * - slow_vddh_low
+        - 5.10
+        - 9.16, 0.2 V down into 50 pF, 2.53 us against 2.78 us
+        - 194
+      * - slow_vdd_low
+        - 4.32
+        - 27.87, 0.2 V up into 50 pF, 3.34 us against 4.63 us
+        - 179
+      * - fast_hot
+        - 9.61
+        - 32.48, 1 V up into 100 pF, 1.86 us against 2.75 us
+        - 184
+
+   The row model_settling_wide was met at slow_vddh_low only, and the misses at tt,
+   slow_vdd_low and fast_hot grew, all of them rising steps that settle early. Two
+   things fall short. On the 68 pF path itself (a model-only deck of the slew bench's
+   step) the model lagged 16 % to 30 % less at 3 us than the readings it was fitted to,
+   for example 409 uV against 538 uV at tt, because the quasi-static conversion through
+   the loop overstates the lag that the model's own loop keeps. The larger miss is the
+   engagement. The model pulls the gate with push_gain times the follower's excess over
+   i_floor, the ramp's quasi-static gain, while in the transistors the tripped floor
+   routes the first stage's current into the push gate. On the 0.2 V rising step into
+   50 pF at slow_vdd_low the model's follower demand peaks at 10.4 uA against an i_floor
+   of 9.7 uA, and its push current rises by 0.7 uA only. Routing the first stage's slope
+   times i_source / slew_rise into the gate while the floor engages, with a floor width of
+   a tenth of i_floor that no block run sets, read 14.9, 22.4, 19.1 and 36.8 % on the
+   model decks of the same bench runs against their transistor logs, so it was not taken
+   either.
+
+   The model is back to the two lag states of commit 7a21c70. The model bench on it
+   (`--out build/r_C`, model against transistors, extracted attenuators) reads as on
+   commit 2270cbf. model_settling is met at every corner (6.79, 5.53, 6.10 and 9.62 % at
+   tt, slow_vddh_low, slow_vdd_low and fast_hot). model_settling_wide is met at
+   slow_vddh_low (11.31 %) and missed at tt (15.35 %), slow_vdd_low (19.57 %) and
+   fast_hot (17.73 %).

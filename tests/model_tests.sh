@@ -77,8 +77,10 @@ expect_values params_bus_known 2e-3 bus_rate_n=2e9 bus_edge_n=0.45 bus_rate_p=1e
 expect_values params_blocks_known 1e-4 slew_rise=6e5 slew_fall=5e5 i_source=8e-5 i_sink=1.2e-4 offset=0.0015 \
     rout=1200 tau_tap=1.1e-6 ratio6=0.3335 ratio7=0.3331 rin_att=4.5e6
 
-# lags of a push current that falls from the diode law to 1.2 uA with 5 pC
-expect_values params_push_known 1e-2 i_floor=1.2e-5 push_gain=8 q_push=5e-12 i_push_rest=1.2e-6
+# A lag of 10 mV falling with 0.5 us and 1 mV falling with 3 us. The slow part is read
+# where the fast one has not quite gone, so the fast amplitude comes out 11 % high.
+expect_values params_push_known 3e-2 i_floor=1.2e-5 push_gain=8 q_push=1.2e-12 tau_push=3e-6 push_offset=1e-3 tau_landing=5e-7
+expect_values params_landing_known 0.15 landing_offset=1e-2
 
 # the outer levels swapped give another parabola
 mkdir "$scratch/swapped"
@@ -102,8 +104,6 @@ sed 's/^lag_12_uv = .*/lag_12_uv = 9.0e+02/' "$waves/slew.log" > "$scratch/slew_
 expect_error params_push_growing $measure params "$waves/blocks.log" "$waves" "$scratch/slew_growing.log"
 sed 's/^push_gain = .*/push_gain = 0.5/' "$waves/slew.log" > "$scratch/slew_weak_push.log"
 expect_error params_push_weaker $measure params "$waves/blocks.log" "$waves" "$scratch/slew_weak_push.log"
-sed 's/^lag_4_uv = .*/lag_4_uv = 8.5e+02/' "$waves/slew.log" > "$scratch/slew_no_diode.log"
-expect_error params_push_no_diode $measure params "$waves/blocks.log" "$waves" "$scratch/slew_no_diode.log"
 expect_error params_failed_meas $measure params "$waves/blocks.log" "$waves" "$scratch/slew_failed.log"
 mkdir "$scratch/garbled"
 cp "$waves"/loop_*.txt "$scratch/garbled/"

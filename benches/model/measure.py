@@ -13,10 +13,6 @@ BUS_LEVELS = (200, 300, 400, 600, 800, 900, 1200)
 # the bus knee never falls below a thermal voltage, so that the model stays smooth
 KNEE_FLOOR = 0.02
 
-# lag readings after the floor releases, on the slew bench's 68 pF path at 0.95 V
-LAG_TIMES = (3e-6, 4e-6, 6e-6, 12e-6)
-LAG_LEVEL = 0.95
-
 # fitted loop gain spans this band about the unity-gain frequency
 FIT_LOW = 20e3
 FIT_HIGH = 20e6
@@ -179,36 +175,11 @@ def fit_bus(taus):
     return unpack(values), spread
 
 
-def push_lag(rest, charge, shift, scale, time):
-    """Lag of a loop whose push current p falls as dp/dt = -p (p - rest) / charge."""
-    decay = shift * math.exp(-rest * time / charge)
-    return scale * rest * rest / charge * decay / (1 - decay) ** 2
-
-
-def fit_push(lags, scale):
-    """Rest current, gate charge and time shift of the push that meet the lags."""
-    def unpack(values):
-        return [math.exp(value) for value in values]
-
-    def residuals(values):
-        try:
-            rest, charge, shift = unpack(values)
-            return [math.log(push_lag(rest, charge, shift, scale, time) / lag) for time, lag in lags]
-        except (OverflowError, ValueError, ZeroDivisionError):
-            return [1e3] * len(lags)
-
-    values, cost = least_squares(residuals, [math.log(1e-6), math.log(5e-12), 0.0])
-    spread = math.sqrt(cost / len(lags))
-    if spread > 0.05:
-        raise MeasureError(f"the push gate's recovery leaves {spread:.3f} rms in log lag")
-    return unpack(values)
-
-
 def parameters(arguments):
     blocks = read_figures(arguments.blocks, [f"tau_bus_{level}" for level in BUS_LEVELS]
                           + ["offset", "rout", "tau_tap0", "tau_tap1", "ratio6", "ratio7", "rin_att0", "rin_att1"])
     slew = read_figures(arguments.slew, ["slew_rise_v_per_us", "slew_fall_v_per_us", "source_ua", "sink_ua",
-                                         "floor_ua", "push_gain", "lag_3_uv", "lag_4_uv", "lag_6_uv", "lag_12_uv"])
+                                         "floor_ua", "push_gain", "push_pull_us", "lag_3_uv", "lag_4_uv", "lag_6_uv", "lag_12_uv"])
     for name, value in list(blocks.items()) + list(slew.items()):
         if name != "offset" and value <= 0:
             raise MeasureError(f"{name} = {value:g} is not positive; a measurement failed")
@@ -228,12 +199,18 @@ def parameters(arguments):
     tau_slope = slope_below + tau_curve * (v1 - v0)
     shared = [math.exp(sum(math.log(fits[level][index]) for level in LEVELS) / len(LEVELS)) for index in range(1, 5)]
 
-    # push gate recovery from the lag that the loop keeps while the push current falls
-    pole = max(t1 + tau_slope * (LAG_LEVEL - v1) + tau_curve * (LAG_LEVEL - v1) ** 2, 0.1 * t1)
-    lags = [(time, slew[f"lag_{round(time * 1e6)}_uv"] * 1e-6) for time in LAG_TIMES]
-    if not all(0 < later < earlier < 0.1 for (_, earlier), (_, later) in zip(lags, lags[1:])):
-        raise MeasureError(f"the lags {', '.join(f'{lag * 1e6:g}' for _, lag in lags)} uV do not decay")
-    i_push_rest, q_push, _ = fit_push(lags, pole / shared[2])
+    # push gate recovery: a slow part from the lag 6 us and 12 us after the floor releases,
+    # and a fast part from what is left of it at 3 us and 4 us
+    lags = [slew[f"lag_{time}_uv"] * 1e-6 for time in (3, 4, 6, 12)]
+    if not all(0 < later < earlier < 0.1 for earlier, later in zip(lags, lags[1:])):
+        raise MeasureError(f"the lags {', '.join(f'{lag * 1e6:g}' for lag in lags)} uV do not decay")
+    tau_push = 6e-6 / math.log(lags[2] / lags[3])
+    push_offset = lags[2] * math.exp(6e-6 / tau_push)
+    rest = [lags[index] - push_offset * math.exp(-time / tau_push) for index, time in ((0, 3e-6), (1, 4e-6))]
+    if not 0 < rest[1] < rest[0]:
+        raise MeasureError(f"no fast part of the lag: {rest[0] * 1e6:g} uV and then {rest[1] * 1e6:g} uV")
+    tau_landing = 1e-6 / math.log(rest[0] / rest[1])
+    landing_offset = rest[0] * math.exp(3e-6 / tau_landing)
 
     bus, _ = fit_bus([(level / 1000, blocks[f"tau_bus_{level}"]) for level in BUS_LEVELS])
 
@@ -243,7 +220,8 @@ def parameters(arguments):
         "tau": t1, "tau_slope": tau_slope, "tau_curve": tau_curve, "tau_level": v1,
         "tau_zero": shared[0], "tau_lead": shared[1], "gm_out": shared[2], "c_bout": shared[3],
         "i_source": slew["source_ua"] * 1e-6, "i_sink": slew["sink_ua"] * 1e-6,
-        "i_floor": slew["floor_ua"] * 1e-6, "push_gain": slew["push_gain"], "q_push": q_push, "i_push_rest": i_push_rest,
+        "i_floor": slew["floor_ua"] * 1e-6, "push_gain": slew["push_gain"], "q_push": slew["floor_ua"] * slew["push_pull_us"] * 1e-12,
+        "push_offset": push_offset, "tau_push": tau_push, "landing_offset": landing_offset, "tau_landing": tau_landing,
         "bus_rate_n": bus[0], "bus_edge_n": bus[1], "bus_rate_p": bus[2], "bus_edge_p": bus[3], "bus_knee": bus[4],
         "tau_tap": 0.5 * (blocks["tau_tap0"] + blocks["tau_tap1"]), "rout": blocks["rout"],
         "rin_att": 0.5 * (blocks["rin_att0"] + blocks["rin_att1"]),
@@ -254,7 +232,7 @@ def parameters(arguments):
 
 PARAMETERS = ("offset", "ratio6", "ratio7", "slew_rise", "slew_fall", "tau", "tau_slope", "tau_curve", "tau_level",
               "tau_zero", "tau_lead", "gm_out", "c_bout", "i_source", "i_sink",
-              "i_floor", "push_gain", "q_push", "i_push_rest",
+              "i_floor", "push_gain", "q_push", "push_offset", "tau_push", "landing_offset", "tau_landing",
               "bus_rate_n", "bus_edge_n", "bus_rate_p", "bus_edge_p", "bus_knee", "tau_tap", "rout", "rin_att")
 SIGNED = ("offset", "tau_slope", "tau_curve", "bus_edge_n", "bus_edge_p")
 
@@ -263,7 +241,8 @@ FIGURES = (("offset_mv", "offset", 1e3), ("slew_rise_v_per_us", "slew_rise", 1e-
            ("tau_us", "tau", 1e6), ("tau_slope_us_per_v", "tau_slope", 1e6), ("tau_curve_us_per_v2", "tau_curve", 1e6), ("tau_zero_us", "tau_zero", 1e6),
            ("tau_lead_ns", "tau_lead", 1e9), ("gm_out_us", "gm_out", 1e6), ("c_bout_pf", "c_bout", 1e12),
            ("i_source_ua", "i_source", 1e6), ("i_sink_ua", "i_sink", 1e6), ("i_floor_ua", "i_floor", 1e6), ("push_gain", "push_gain", 1),
-           ("q_push_pc", "q_push", 1e12), ("i_push_rest_ua", "i_push_rest", 1e6),
+           ("q_push_pc", "q_push", 1e12), ("push_offset_uv", "push_offset", 1e6), ("tau_push_us", "tau_push", 1e6),
+           ("landing_offset_mv", "landing_offset", 1e3), ("tau_landing_us", "tau_landing", 1e6),
            ("bus_edge_n_v", "bus_edge_n", 1), ("bus_edge_p_v", "bus_edge_p", 1), ("bus_knee_mv", "bus_knee", 1e3),
            ("tau_tap_us", "tau_tap", 1e6), ("rout_ohm", "rout", 1), ("rin_att_mohm", "rin_att", 1e-6))
 

@@ -47,21 +47,14 @@ def blocks_log(path):
             handle.write(line + "\n")
 
 
-# the push law that the lags follow, read at 0.95 V through the fitted loop
-PUSH = (1.2e-6, 5e-12, 1.1)
-LAG_POLE = 0.3e-6 - 1.4e-7 * 0.65 + 4e-7 * 0.65 ** 2
-
-
 def slew_log(path):
-    rest, charge, shift = PUSH
-    scale = LAG_POLE / LOOP["low"][3]
     with open(path, "w") as handle:
         handle.write("slew_v_per_us = 5.0e-01\nslew_rise_v_per_us = 6.0e-01\nslew_fall_v_per_us = 5.0e-01\n"
-                     "source_ua = 8.0e+01\nsink_ua = 1.2e+02\nfloor_ua = 1.2e+01\npush_gain = 8.0e+00\n")
+                     "source_ua = 8.0e+01\nsink_ua = 1.2e+02\nfloor_ua = 1.2e+01\npush_gain = 8.0e+00\npush_pull_us = 1.0e-01\n")
+        # a lag of 10 mV falling with 0.5 us and 1 mV falling with 3 us
         for time in (3, 4, 6, 12):
-            decay = shift * math.exp(-rest * time * 1e-6 / charge)
-            lag = scale * rest * rest / charge * decay / (1 - decay) ** 2
-            handle.write(f"lag_{time}_uv = {lag * 1e6:.6e}\n")
+            lag = 1e4 * math.exp(-time / 0.5) + 1e3 * math.exp(-time / 3)
+            handle.write(f"lag_{time}_uv = {lag:.6e}\n")
 
 
 def steps_log(path, times):
