@@ -303,3 +303,96 @@ ngspice control-language traps
    ``vector(n)`` runs from 0 to n-1, and a failed ``meas`` keeps the value of the
    previous one. The scan bench starts each reading from a value that fails, and the
    ctrl bench checks that its transient reached the stop time before it measures.
+
+Mux guard
+---------
+
+The overshoot bench wakes the path straight onto channel 0 at VDD, steps channel 0 from
+0.1 V and from 0.1 V below VDD up to VDD, and then changes to channel 1 through a 0.8 us
+break, with the selects driven by sources behind 1 kOhm with 2 ns edges, at 10 and 100
+pF. Its figures below are the worst of both loads.
+
+Guard of the idle gates passed VDD
+   The idle mux gates held their middle nodes at bout, which follows bus through tap_buf
+   on VDDH and so can pass VDD. The overshoot bench run on the previous commit with the
+   guard read at bout (``signoff sim signoff/woodlark_tap.toml overshoot`` in a copy of
+   that commit, schematic) read bout at 1.3261 V at fast_hot and 1.3245 V at
+   slow_vddh_low through the break away from channel 0 at VDD, and 1.3230 V and 1.3229 V
+   after the 0.1 V step up to VDD into 100 pF, with bus at 1.3262 V and 1.3248 V in the
+   break. The guard is now tap_guard, a symmetric OTA on 0.1 uA of the shared bias: an
+   hv PMOS pair on VDDH takes bout, and only an lv PMOS on VDD (Mup) pulls the output
+   up, so guard cannot pass VDD. Its pull-down mirror is twice its pull-up mirror, so
+   guard settles 37 to 48 mV below bout in mid-range and 54 to 67 mV below it at VDD (dc
+   sweeps of tap_guard behind tap_buf at tt and fast_hot, working deck, schematic). In
+   mid-range the bus-side devices of an idle gate are off by the whole bus level or by
+   VDD minus bus, so this gap adds no leakage that the scan or the ratio can see. A 0.5
+   pF cmim holds guard against the charge of an opening gate and sets the dominant pole.
+   The stage adds 0.24 uA to test_current at tt (30.14 uA against 29.90 uA). With
+   tap_guard the guard peaks on the overshoot bench read at most 1.3036 V (waking at
+   slow_vddh_low) and 1.2828 V through the break (slow_vddh_low), and the row
+   guard_high, 30 samples with channel 0 at VDD, reads 1.2816 V at slow_vddh_low and
+   1.2610 V at fast_hot as mean plus 3-sigma. The nominal offsets are unchanged at tt
+   (``--samples 0``, -0.015, +0.014 and -0.036 mV at 0.7 V, 0.1 V and VDD), and at
+   fast_hot offset_high moves from -0.092 to -0.143 mV. The 30-sample offset rows move
+   more (-5.57 to +5.76 mV at tt against -5.42 to +5.07 mV), because the fixed seeds
+   reach the devices in another order once the new devices are in the netlist.
+
+Bus lifted in the break
+   Opening a gate on a channel at VDD returns the channel charge of its bus-side PMOS
+   (Mpasspb, 0.15/2 um) to bus, which floats through the break. With tap_guard alone,
+   bus read 1.3250 V at fast_hot (working copy of the overshoot deck). Each gate now has
+   a balance PMOS on bus whose gate is its select, so it turns on and draws charge back
+   as the gate opens. At the size of Mpasspb it balanced fast_hot exactly (working
+   copy), but bus still read 1.3213 V at slow_vddh_low, and a third larger it read
+   1.3203 V there. That peak came at the make: the break had left bus 10 mV low, and the
+   next gate's balance device returned its charge on bus before its pass devices
+   conducted. A chain of eight PMOS (Mhold), one per select, now joins bus to guard
+   while no gate is selected, so bus sits at guard, 35 to 70 mV below VDD, when the next
+   gate makes. bus_break_peak reads 1.319997 V at slow_vddh_low and 1.319916 V at
+   fast_hot, the levels bus held before the break.
+
+Gate current of lv balance devices
+   The lv balance devices (0.2/2 um) drew their gate current from bus while idle, about
+   120 pA each at fast_hot with bus at VDD (operating point of one device), about 1 nA
+   with the rest of the chain. Through the selected gate's 300 kOhm at VDD this moved
+   the mean of offset_high at fast_hot by -0.34 mV against the mean of the 0.7 V offset,
+   and the scan at tt read channel 5 at -0.071 mV and channel 7 at -2.081 mV (-0.029 mV
+   and -2.025 mV before). The balance devices are now hv PMOS (0.4/4 um), which draw no
+   gate current and still balance the break at both corners with VDD at 1.32 V, and the
+   Mhold devices are 1 um long instead of 0.3 um, which cuts their leakage about
+   fourfold. With them the scan at tt reads channel 5 at -0.039 mV and channel 7 at
+   -2.041 mV, the ratio at tt reads -0.309 % to +0.265 % (30 samples, extracted
+   attenuator, -0.307 % to +0.268 % before), and the mean of offset_high at fast_hot
+   sits 0.093 mV below that of the 0.7 V offset. The balance devices and the chain add
+   capacitance on bus, so settling onto channel 6 from park takes 9.58 us at
+   slow_vddh_low (9.09 us before).
+
+Guard slow on waking at slow_vddh_low
+   In the first tap_guard the pull-up mirror was halved instead of the pull-down mirror
+   doubled, so guard slewed up at no more than half the tail current over about 0.6 pF
+   and was still at 1.0903 V 20 us after waking onto channel 0 at VDD (slow_vddh_low).
+   With the pull-down mirror doubled it slews up at the whole tail current and peaks at
+   1.3036 V there, 27 mV above its settled level and still below VDD.
+
+Attenuator bench stalled with the guard on its own bias
+   atten_nominal was given tap_ls, tap_bias, tap_buf, tap_pad and tap_guard to drive its
+   guard as the path does, and stopped with "timestep too small" at node hv at 20.15 us,
+   on the enable edge (``signoff sim signoff/tap_atten.toml atten_nominal --corner
+   slow_vddh_low``). The bench is the attenuator alone into one mux input, so its guard
+   stays tied to bus, as before. With the new mux it reads -0.0155 % at tt and -0.0705 %
+   at fast_hot, against -0.0128 % and -0.0651 % on the previous commit (the same command
+   in a copy of that commit).
+
+Bus above VDD on rising steps to VDD
+   This is not repaired. While bout rises towards bus, the input pair of tap_buf turns
+   back on and its tail, which rises with bout, pushes about 12 nA into bus through the
+   gate capacitance of Min_pos (current into tap_buf's input, fast_hot, working copy of
+   the overshoot deck). At VDD only the PMOS halves of the selected gate conduct, about
+   300 kOhm in series with the 10 kOhm source, so bus reads 1.3241 V at fast_hot and
+   1.3210 V at slow_vddh_low on the step from 0.1 V, 1.3204 V on the 0.1 V step and
+   1.3242 V on waking. The previous commit read the same on the same bench (1.3246 V at
+   fast_hot and 1.3210 V at slow_vddh_low on the step from 0.1 V). Because the channel
+   itself sits at VDD behind 10 kOhm, any current into bus lifts it above VDD, so no
+   change of the mux resistance meets the rows bus_step_peak, bus_small_step_peak and
+   bus_wake_peak at slow_vddh_low and fast_hot. The input stage of tap_buf must stop
+   pushing charge into its input while it lands.
