@@ -218,3 +218,79 @@ came from that reading.
        about 2.6 pF and 87 kOhm.
      - project row bout_peak (overshoot bench at 10 and 100 pF, every corner); the settle
        bench prints the overshoot of each step
+
+Review of the built macro
+-------------------------
+
+The macro as first signed off (attenuator drawn and extracted, model, flow, production
+sequence, datasheet) was read across the whole design, and its benches were run again
+outside CI on steps, loads and levels that no row used. Cases M1 to M5 came from that
+reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - The model's pole was solved so that its settling time met the transistors' on the
+       very steps that model_settling judges. On a 0.2 V step pair mid-range and on 1 V
+       steps into 100 pF at slow_vdd_low it was off by about 25 %.
+     - serious
+     - Every parameter comes from block runs that share no level, step or load with a
+       judged step (a bus staircase, the open loop at 22 and 220 pF, 0.75 V steps into 22,
+       68 and 220 pF, a DC load, each attenuator from park). The model gained the mux bus,
+       the nulling resistor's lift, an output follower with its current limits and the
+       push, and the push gate's recovery. The row model_settling_wide is still missed
+       at tt, slow_vdd_low and fast_hot, where the push gate's slow subthreshold recovery
+       sets the 0.1 % time of rising steps, and stands in signoff/pending with its best
+       figures.
+     - model bench at every corner: locked row model_settling on the settle steps, project
+       row model_settling_wide on 1 V and 0.2 V steps each way into 10, 50 and 100 pF
+   * - M2
+     - The idle mux gates were guarded from bout, which can pass VDD: 1.3265 V at fast_hot
+       through a break away from a channel at VDD, 1.323 V on a small step to VDD into
+       100 pF, and VDD plus the offset when settled. Bus floated to 1.3263 V in the break.
+     - serious
+     - The guard is a follower of its own (tap_guard) whose only pull-up is an lv PMOS on
+       VDD, so it cannot pass VDD. Each gate has an hv balance PMOS that draws back the
+       opening gate's charge, and a chain of PMOS holds bus at the guard while no gate
+       is selected. Bus on steps to VDD and on waking onto a channel at VDD still reads
+       up to 4.2 mV above 1.32 V at slow_vddh_low and fast_hot, because tap_buf's input
+       pair drives about 12 nA into bus as it lands, and those three rows stand in
+       signoff/pending.
+     - project rows guard_break_peak, bus_break_peak, guard_step_peak, bus_step_peak,
+       guard_small_step_peak, bus_small_step_peak, guard_wake_peak and bus_wake_peak
+       (overshoot bench at 10 and 100 pF, every corner), and guard_high (offset bench, 30
+       samples)
+   * - M3
+     - break_before_make judged the summed selects, which a crossover, one select
+       falling as the next rises, passes at about 1. A copy whose select gates take make
+       OR csn read 1.0035 and a make margin of 0.26 ns at fast_hot, both met.
+     - moderate
+     - Two rows on the ctrl bench: the peak of the second-highest select over VDD, and
+       the least time from the old select falling through a tenth of VDD to the new one
+       rising through it.
+     - project rows second_select_peak and break_to_make; the make OR csn copy, run once
+       outside CI at tt and fast_hot, fails break_to_make (-0.094 ns at fast_hot) and
+       meets second_select_peak (0.175), because its selects cross near 0.23 V
+       (doc/design_notes.rst)
+   * - M4
+     - The datasheet called the loop, start-up and select-overlap figures extracted,
+       although their benches hold no attenuator.
+     - minor
+     - Each figure names its source from its own bench: schematic where the bench holds
+       no attenuator, extracted attenuator with schematic blocks where it does.
+     - source column of the datasheet's table and of the README's results
+   * - M5
+     - The circuit fault said to move a figure of the model was caught by test_current,
+       and no CI run showed a model figure moving.
+     - minor
+     - The slew bench reads the buffer's slew rate, which the model bench takes as its
+       slew, and the row slew_rate holds it to at least 0.26 V/us. The fault
+       buf_tail_width draws the buffer's tail source 1 um wide in place of 4 um.
+     - project row slew_rate (slew bench, every corner); fault buf_tail_width
