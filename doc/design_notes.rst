@@ -363,3 +363,72 @@ Crossover met the summed-select row
    make_margin_ns          1.211        1.103           1.481          1.069
    chain_delay_ns          1.619        1.499           2.221          1.300
    ======================  ===========  ==============  =============  ==========
+
+Bench run time
+--------------
+
+Frames take the whole-path benches' time
+   Nearly all of a whole-path transient goes to the tester's frames. The fast_hot deck
+   of the scan bench, cut at 66 us and run alone in ngspice with ``rusage``, took 228 s
+   and 41255 iterations for 9116 accepted and 3136 rejected time points, 197 s of it in
+   device evaluation. Each 0.85 us frame took about 2850 accepted points and each 2 ns
+   sclk edge within it 100 to 150, while a 20 us wait took about 100 at the 200 ns
+   largest step. The ctrl bench spends its time the same way on its eight frames. A
+   shorter tail, a larger step or fewer saved nodes would save little, so the solver
+   settings were tried on cut decks, the scan bench from 0 to 6.6 us at fast_hot and the
+   ctrl bench from 0 to 3.4 us at tt (working runs of the signoff run decks, not kept):
+
+   ==========  ====================================  ==========  =======================
+   bench       setting                               iterations  result
+   ==========  ====================================  ==========  =======================
+   scan        trtol=1 (tester)                      14501       ran through
+   scan        trtol=3                               10946       ran through
+   scan        trtol=7                               9885        ran through
+   scan        trtol=1, reltol=1e-3                  9096        stalled at 5.81 us
+   ctrl        trtol=3 (deck)                        21212       ran through
+   ctrl        trtol=7                               17807       ran through
+   ctrl        trtol=15                              18151       ran through
+   ctrl        trtol=3, method=trap                  17305       ran through
+   ctrl        trtol=7, method=trap                  15831       stalled at 2.85 us
+   ctrl        trtol=7, largest step 20 ns           16501       stalled at 2.90 us
+   ctrl        trtol=3, chgtol=1e-13                 10166       stalled at 2.30 us
+   ctrl        trtol=3, reltol=1e-3                  4878        stalled at 1.30 us
+   ctrl        trtol=3, itl4=40 or newtrunc          21212       no change
+   ==========  ====================================  ==========  =======================
+
+   The same ctrl cut at fast_hot ran through at trtol=7 (18831 iterations) and stalled
+   at 2.45 us with method=trap. Every stall was "timestep too small" halfway up an sclk
+   edge, at node sclk, csn or rst_n.
+
+Scan bench stalled at the default truncation error limit
+   With trtol=7 in the scan deck, every corner stopped with "timestep too small" at node
+   sclk: fast_hot at 45.5 us, tt at 45.7 us, slow_vdd_low at 65.4 us and slow_vddh_low
+   at 0.175 us on the supply ramp (``signoff sim signoff/woodlark_tap.toml scan
+   --corner CORNER``). ``.option cshunt=1e-17`` carried the slow_vddh_low deck past the
+   ramp, but the fast_hot deck then stopped at 5.56 us. The scan deck now sets
+   trtol=3, the ctrl bench's limit, after the tester's include. The ctrl bench keeps
+   trtol=3 and its 5 ns largest step, since every setting that saved more than a sixth
+   of its iterations stalled.
+
+   With trtol=3 the scan bench ran through at every corner with the same pad readings
+   to the printed microvolt, except 0.1 uV on channel 4 at slow_vddh_low, and
+   channels_ok of 8 (``signoff sim signoff/woodlark_tap.toml scan --corner CORNER``,
+   extracted attenuators, before and after, one ngspice thread each beside other
+   work on the machine):
+
+   ==============  ================  ================  ===========  ==========
+   corner          time points       CPU s             bus peak V   att1 peak V
+   ==============  ================  ================  ===========  ==========
+   tt              24145 to 16766    690 to 543        1.053579     0.797998
+                                                       1.053576     0.797998
+   slow_vddh_low   25235 to 17460    790 to 580        1.141550     0.798485
+                                                       1.141003     0.798485
+   slow_vdd_low    23377 to 16104    730 to 573        1.053099     0.798477
+                                                       1.053093     0.798477
+   fast_hot        24023 to 16923    666 to 534        1.054157     0.797166
+                                                       1.054153     0.797166
+   ==============  ================  ================  ===========  ==========
+
+   The CPU times of tt and fast_hot before the change are wall times from the run
+   folder, and every time moved by up to a sixth between runs of one deck as the load
+   of the machine changed (the unchanged ctrl deck took 401 s and 472 s at tt).
