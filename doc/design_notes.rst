@@ -416,19 +416,19 @@ Scan bench stalled at the default truncation error limit
    extracted attenuators, before and after, one ngspice thread each beside other
    work on the machine):
 
-   ==============  ================  ================  ===========  ==========
-   corner          time points       CPU s             bus peak V   att1 peak V
-   ==============  ================  ================  ===========  ==========
-   tt              24145 to 16766    690 to 543        1.053579     0.797998
-                                                       1.053576     0.797998
-   slow_vddh_low   25235 to 17460    790 to 580        1.141550     0.798485
-                                                       1.141003     0.798485
-   slow_vdd_low    23377 to 16104    730 to 573        1.053099     0.798477
-                                                       1.053093     0.798477
-   fast_hot        24023 to 16923    666 to 534        1.054157     0.797166
-                                                       1.054153     0.797166
-   ==============  ================  ================  ===========  ==========
+   ==============  ===========  ===========  ======  =====  ==========  ==========
+   corner          points then  points now   CPU s   CPU s  bus peak V  bus peak V
+                                             then    now    then        now
+   ==============  ===========  ===========  ======  =====  ==========  ==========
+   tt              24145        16766        690     543    1.053579    1.053576
+   slow_vddh_low   25235        17460        790     580    1.141550    1.141003
+   slow_vdd_low    23377        16104        730     573    1.053099    1.053093
+   fast_hot        24023        16923        666     534    1.054157    1.054153
+   ==============  ===========  ===========  ======  =====  ==========  ==========
 
-   The CPU times of tt and fast_hot before the change are wall times from the run
-   folder, and every time moved by up to a sixth between runs of one deck as the load
-   of the machine changed (the unchanged ctrl deck took 401 s and 472 s at tt).
+   The attenuator tap peaks moved by at most 7 uV, and the bus peak at slow_vddh_low,
+   reached on the supply ramp at 0.5 us, by 0.55 mV. The accepted time points fell by
+   30 to 31 % and the CPU time by 20 to 27 %. The CPU times of tt and fast_hot before
+   the change are wall times from the run folders, and every time moved by up to a
+   sixth between runs of one deck as the load of the machine changed (the unchanged
+   ctrl deck took 401 s and 472 s at tt).
