@@ -3,11 +3,6 @@ settle: 1 V steps on a direct channel and onto channel 6 from park, into 50 pF
 .include $ROOT/build/logic/tap_ctrl.spice
 .include $ROOT/benches/tester.inc
 
-* The frames take nearly all of this run. A truncation error limit of 3, as on
-* the ctrl and scan benches, takes about a quarter fewer solver iterations on
-* them than the tester's trtol=1.
-.option trtol=3
-
 .include $ROOT/build/vectors/settle.inc
 
 * channel 6 gets 3.3 V where VDDH allows it, else VDDH (0.9 V step at VDDH 3.0 V)
