@@ -432,3 +432,13 @@ Scan bench stalled at the default truncation error limit
    the change are wall times from the run folders, and every time moved by up to a
    sixth between runs of one deck as the load of the machine changed (the unchanged
    ctrl deck took 401 s and 472 s at tt).
+
+Settle bench stalled at trtol=3
+   The settle bench with trtol=3 read the same settling to within 64 ns at tt,
+   slow_vdd_low and fast_hot (for example 6.8349 us before and 6.8261 us after at tt,
+   limit 20 us), in 307 to 325 s against 394 to 416 s. At slow_vddh_low it stopped with
+   "timestep too small" at 0.14 us on the supply ramp (``signoff sim
+   signoff/woodlark_tap.toml settle --corner slow_vddh_low``). The settle bench keeps
+   the tester's trtol=1. The scan bench shares the tester's supply ramp and runs
+   through it at trtol=3 at every corner, but with less margin against this stall than
+   at trtol=1, so a change to the blocks on the path can bring it back there.
