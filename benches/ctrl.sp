@@ -44,11 +44,14 @@ csdo sdo 0 100f
 * the mux as load, with wire loads on the selects and the bus
 xmux in0 in1 in2 in3 in4 in5 in6 in7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 bus guard vdd 0 tap_mux
 
-* the buffer, whose output guards the idle gates, on its own shifter and bias
+* the buffer and the guard of the idle gates, on their own shifter and bias
 xls en en_h en_hb vdd vddh 0 tap_ls
 xbias en_h en_hb ibias vddh 0 tap_bias
-xbuf bus guard guard ibias en_h en_hb vddh 0 tap_buf
-xpad guard aout en_h en_hb vddh 0 tap_pad
+xbuf bus bout bout ibias en_h en_hb vddh 0 tap_buf
+xpad bout aout en_h en_hb vddh 0 tap_pad
+xguard bout guard en en_hb ibias vdd vddh 0 tap_guard
+cbout bout 0 100f
+cguard guard 0 100f
 caout aout 0 50p
 csel0 sel0 0 100f
 csel1 sel1 0 100f
