@@ -20,8 +20,9 @@ Block diagram
     hv0 (VDDH) -- tap_atten (on while ch6) -- att0 --------+ in6
     hv1 (VDDH) -- tap_atten (on while ch7) -- att1 --------+ in7
                                                       tap_mux -- bus --+ inp
-                                                                       tap_buf -- bout --+-- tap_pad -- AOUT
-                                                                       + inn ------------+
+                                               guard -+                tap_buf -- bout --+-- tap_pad -- AOUT
+                                                      |                + inn ------------+
+                                                      +-- tap_guard (VDD) ---------------+
     sclk sdi csn rst_n -- tap_ctrl (VDDD) -- sel[7:0] -----+
                              |
                              +-- en -- tap_ls -- en_h, en_hb -- tap_bias -- ibias -- tap_buf
@@ -37,7 +38,11 @@ Block diagram
        transmission gate, hv ground switch, hv park switch and its own level shifter
    * - tap_mux
      - eight guarded lv T gates with their select inverters; an idle gate holds its middle
-       node at the buffer output
+       node at guard; an hv balance PMOS per gate and a PMOS chain that holds bus at guard
+       while no gate is selected
+   * - tap_guard
+     - follower of the buffer output on 0.1 uA of the shared bias, whose only pull-up is an
+       lv PMOS on VDD, so guard stays below VDD
    * - tap_ls
      - lv input inverter and hv cross-coupled level shifter, off state set without VDD
    * - tap_bias
@@ -276,9 +281,12 @@ mismatch samples at tt. The corners are:
      - 70 C
      - bcs (low R)
 
-The source column says what was simulated: extracted means the whole path with both
-attenuators from their extracted layout (capacitance only) and every other block from
-its schematic, with estimated wire loads. Runs are listed under the table.
+The source column says what was simulated. Extracted means a bench that holds the
+attenuators, taken from their extracted layout (capacitance only), with every other
+block from its schematic and estimated wire loads. Schematic means a bench that holds no
+attenuator, so every block in it is its schematic. Min and max are over the four
+corners, typ is the tt figure, and rows with samples give the 3-sigma band about the
+mean of 30 samples at tt. Runs are listed under the table.
 
 .. list-table::
    :header-rows: 1
@@ -294,57 +302,57 @@ its schematic, with estimated wire loads. Runs are listed under the table.
      - run
    * - sleep current, VDD and VDDH
      - en = 0, pad at 0 V, test port apart
-     - 0.016 nA
-     - 0.134 nA
-     - 6.20 nA
+     - 0.021 nA
+     - 0.145 nA
+     - 6.26 nA
      - at most 100 nA
      - extracted
      - A, idle
    * - test-mode current, VDD and VDDH
      - channel 6 selected, sclk stopped
      -
-     - 29.9 uA
+     - 30.1 uA
      -
      - at most 40 uA at tt
      - extracted
      - A, active
    * - offset, referred to the buffer input
      - direct channel at 0.7 V
-     - -5.42 mV
-     - -0.18 mV
-     - +5.07 mV
+     - -5.57 mV
+     - +0.10 mV
+     - +5.76 mV
      - within ±12 mV
      - extracted
      - A, offset
    * - offset at the low end
      - direct channel at 0.1 V
-     - -5.42 mV
-     - -0.15 mV
-     - +5.12 mV
+     - -5.56 mV
+     - +0.12 mV
+     - +5.81 mV
      - within ±12 mV
      - extracted
      - A, offset
    * - offset at the high end
      - direct channel at VDD
-     - -5.43 mV
-     - -0.20 mV
-     - +5.04 mV
+     - -5.58 mV
+     - +0.07 mV
+     - +5.73 mV
      - within ±12 mV
      - extracted
      - A, offset
    * - attenuator ratio error against 1/3
      - hv channel at 3.0 V, into the mux
-     - -0.307 %
-     - -0.020 %
-     - +0.268 %
+     - -0.309 %
+     - -0.022 %
+     - +0.265 %
      - within ±0.5 %
      - extracted
      - A, ratio
    * - settling to 0.1 % of a 1 V step
      - 50 pF, from csn rising, worst of a direct step and a step onto channel 6 from park
-     - 4.68 us
-     - 6.83 us
-     - 9.09 us
+     - 5.13 us
+     - 7.37 us
+     - 9.70 us
      - at most 20 us
      - extracted
      - A, settle
@@ -352,23 +360,23 @@ its schematic, with estimated wire loads. Runs are listed under the table.
      - 30 % to 60 % of a 0.75 V step, 22 pF, slower direction
      - 0.440 V/us
      - 0.828 V/us
-     - 1.911 V/us
+     - 1.908 V/us
      - at least 0.26 V/us
      - extracted
-     - D, slew
+     - A, slew
    * - buffer phase margin
      - 10 to 100 pF, inputs 0.1 V, 0.7 V and VDD
      - 82.0 deg
      - 85.1 deg (100 pF)
      -
      - at least 55 deg
-     - extracted
+     - schematic
      - A, loop
    * - off-channel isolation
      - 100 kHz, idle direct and hv channels
-     - 65.7 dB
-     - 67.6 dB
-     - 73.3 dB
+     - 65.5 dB
+     - 65.5 dB
+     - 69.7 dB
      - at least 60 dB (stretch)
      - extracted
      - A, isolation
@@ -378,13 +386,13 @@ its schematic, with estimated wire loads. Runs are listed under the table.
      - 0.60 us
      - 0.64 us
      - at most 10 us
-     - extracted
+     - schematic
      - A, startup
    * - highest tap, bus or guard voltage
      - waking onto channels 6 and 7 with hv0 and hv1 at VDDH
-     - 1.025 V
-     - 1.117 V
-     - 1.212 V
+     - 1.006 V
+     - 1.102 V
+     - 1.203 V
      - at most 1.32 V
      - extracted
      - A, wake
@@ -396,13 +404,61 @@ its schematic, with estimated wire loads. Runs are listed under the table.
      - at most 1.32 V
      - extracted
      - A, overshoot
+   * - guard peak
+     - break away from a channel at VDD, steps to VDD from 0.1 V and from 0.1 V below it, waking onto a channel at VDD, 10 and 100 pF
+     - 1.063 V
+     - 1.177 V
+     - 1.304 V
+     - at most 1.32 V
+     - extracted
+     - A, overshoot
+   * - guard settled with a channel at VDD
+     - mean plus 3 sigma, 30 samples
+     -
+     - 1.146 V (mean)
+     - 1.155 V
+     - at most 1.32 V
+     - extracted
+     - A, offset
+   * - bus peak through a break
+     - away from a channel at VDD, 10 and 100 pF
+     - 1.080 V
+     - 1.200 V
+     - 1.319997 V
+     - at most 1.32 V
+     - extracted
+     - A, overshoot
+   * - bus peak on steps to VDD and on waking
+     - as for the guard peak
+     - 1.081 V
+     - 1.202 V
+     - 1.3242 V
+     - at most 1.32 V, missed
+     - extracted
+     - A, overshoot
    * - summed mux select levels over VDD
      - channel changes on the synthesised port
-     - 1.0035
-     - 1.0050
-     - 1.0059
+     - 1.0034
+     - 1.0049
+     - 1.0058
      - at most 1.1
-     - extracted
+     - schematic
+     - A, ctrl
+   * - second-highest select over VDD
+     - whole run on the synthesised port
+     - 0.016
+     - 0.022
+     - 0.027
+     - at most 0.25
+     - schematic
+     - A, ctrl
+   * - old select below VDD/10 to new select above it
+     - seven channel changes on the synthesised port
+     - 850.9 ns
+     - 851.1 ns
+     - 851.3 ns
+     - at least 0 ns
+     - schematic
      - A, ctrl
    * - level-shifter outputs from the off state
      - VDD absent, VDDH present
@@ -422,20 +478,20 @@ its schematic, with estimated wire loads. Runs are listed under the table.
      - A, scan
    * - model against transistors, settling time
      - settle steps and frames, 50 pF, worst step
-     - 5.53 %
-     - 6.79 %
-     - 9.62 %
+     - 5.03 %
+     - 5.03 %
+     - 8.72 %
      - at most 15 %
      - model, extracted
-     - D, model
+     - A, model
    * - model against transistors, unfitted steps
      - 1 V and 0.2 V up and down, 10, 50 and 100 pF, worst step
-     - 11.31 %
-     - 15.35 %
-     - 19.57 %
-     - at most 15 %
+     - 11.22 %
+     - 15.77 %
+     - 18.49 %
+     - at most 15 %, missed
      - model, extracted
-     - D, model
+     - A, model
    * - serial port setup slack
      - 10 MHz, slow and fast corners, 5 % derate, routed
      - 6.49 ns
@@ -469,25 +525,35 @@ its schematic, with estimated wire loads. Runs are listed under the table.
      - RTL, netlist
      - A, logic
 
-The bout_peak figure sits at the limit by construction, because the step ends at VDD and
-at VDD 1.32 V the settled buffer output is itself 1.31999 V. The row holds because the
-step lands with no overshoot.
+The buffer output peak and the bus peak through a break sit at the limit by
+construction, because the channel ends at VDD and at VDD 1.32 V the settled buffer
+output and bus are themselves 1.31999 V. Those rows hold because neither rises past the
+channel level. The bus peak on steps to VDD and on waking reads up to 4.2 mV above it at
+slow_vddh_low and fast_hot, because the buffer's input pair drives about 12 nA into bus
+while it lands, and the rows bus_step_peak, bus_small_step_peak and bus_wake_peak are
+open. The model misses the unfitted rising steps at tt, slow_vdd_low and fast_hot, and
+model_settling_wide is open. Both stand in signoff/pending.
 
 Runs:
 
-A. `.ci/run` on a clean clone of commit 4431846: `signoff run
+A. `.ci/run` on a clean clone of commit 92d9585: `signoff run
    signoff/woodlark_tap.toml` and `signoff run signoff/tap_atten.toml`, with the kit's
-   corner models. The rows with samples ran at tt only (30 samples). The offset and
-   ratio rows at the other corners, from `signoff sim signoff/woodlark_tap.toml BENCH
-   --corner CORNER`, are in the README. The flow bench runs the stock OpenROAD flow on
-   tap_ctrl (flow/run.sh) and times it with OpenSTA at the kit's slow (1.08 V, 125 C) and
-   fast (1.32 V, -40 C) standard-cell corners.
+   corner models. The rows with samples ran at tt only (30 samples). The offset rows and
+   the settled guard at the other corners, from `signoff sim signoff/woodlark_tap.toml
+   offset --corner CORNER`, are in the README. The flow bench runs the stock OpenROAD
+   flow on tap_ctrl (flow/run.sh) and times it with OpenSTA at the kit's slow (1.08 V,
+   125 C) and fast (1.32 V, -40 C) standard-cell corners.
 B. `signoff sim signoff/woodlark_tap.toml ratio --corner tt --samples 300` and the
-   same for offset, on the extracted attenuator, for the histograms below.
+   same for offset, on the extracted attenuator, on commit 5eee06b, before the mux guard
+   and its balance devices were added, for the histograms below. The 30-sample rows
+   moved by at most 0.7 mV (offset) and 0.003 % (ratio) with that change.
 C. `make production` and `make linearity` at tt, on the model of run D.
 D. `signoff sim signoff/woodlark_tap.toml model --corner CORNER` and the same for
-   slew, at each corner, on commit 2270cbf. The model bench took 158 to 169 CPU
-   seconds per corner and the slew bench 45 to 53 seconds.
+   slew, at each corner, on commit 2270cbf, before the mux guard was added. The model
+   bench took 158 to 169 CPU seconds per corner and the slew bench 45 to 53 seconds.
+   With the guard (run A) the model bench reads 5.03 %, 5.51 %, 6.05 % and 8.72 % on
+   the settle steps and 15.77 %, 11.22 %, 18.49 % and 17.85 % on the unfitted steps at
+   tt, slow_vddh_low, slow_vdd_low and fast_hot.
 
 The 300-sample runs (B) read a ratio error of mean -0.011 % and sigma 0.094 % (-0.293 %
 to +0.275 % over the samples) and an offset of mean -0.042 mV and sigma 1.751 mV
@@ -935,7 +1001,7 @@ sit in one row beneath it.
    * - LU.b and wide-line spacing (`make rule-check`)
      - 0 violations
    * - nominal ratio error of one attenuator alone, 3.0 V in
-     - -0.0128 % (tt) to -0.0651 % (fast_hot)
+     - -0.0120 % (slow_vddh_low) to -0.0705 % (fast_hot)
 
 The figures are from `signoff run signoff/tap_atten.toml` in run A and
 from `make rule-check`. doc/tap_atten.png is written by `make layout-png`. The other

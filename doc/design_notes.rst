@@ -522,6 +522,10 @@ Crossover met the summed-select row
    chain_delay_ns          1.619        1.499           2.221          1.300
    ======================  ===========  ==============  =============  ==========
 
+   These are from the ctrl bench with the buffer output as the mux guard. With tap_guard
+   between them, as in the path, the CI run of commit 92d9585 reads second_select_peak
+   from 0.016 to 0.027 and break_to_make from 850.9 to 851.3 ns over the four corners.
+
 Mux guard
 ---------
 

@@ -6,16 +6,19 @@ tester to measure, and in normal operation it sleeps and draws only leakage. Cha
 to 5 are 1.2 V nodes and enter the mux directly. Channels 6 and 7 are 3.3 V nodes, each
 divided by three in its own rhigh attenuator. The selected node passes an 8:1 lv
 transmission-gate mux and a unity-gain hv Miller buffer on VDDH, and reaches the pad
-through an hv switch and a series rppd resistor. A serial test port on its own supply
-sets the channel code and the enable.
+through an hv switch and a series rppd resistor. The idle mux gates are guarded by
+tap_guard, a follower of the buffer output whose output stage sits on VDD, so that no lv
+device of the mux sees more than VDD. A serial test port on its own supply sets the
+channel code and the enable.
 
 ```
  ch0..ch5 (VDD domain) ---------------------------------+ in0..in5
  hv0 (VDDH domain) -- tap_atten (on while ch6) -- att0 -+ in6
  hv1 (VDDH domain) -- tap_atten (on while ch7) -- att1 -+ in7
                                                    tap_mux -- bus --+ inp
-                                                                    tap_buf -- bout --+-- tap_pad -- AOUT
-                                                                    + inn ------------+
+                                            guard -+                tap_buf -- bout --+-- tap_pad -- AOUT
+                                                   |                + inn ------------+
+                                                   +-- tap_guard (VDD) ---------------+
  sclk sdi csn rst_n -- tap_ctrl (VDDD) -- sel[7:0] -----+
                           |
                           +-- en -- tap_ls -- en_h, en_hb -- tap_bias -- ibias -- tap_buf
@@ -25,59 +28,77 @@ sets the channel code and the enable.
 
 Worst figure of each row over the four locked corners (tt; slow_vddh_low: ss, 0 C,
 VDD 1.32 V, VDDH 3.0 V; slow_vdd_low: ss, 0 C, 1.08 V, 3.6 V; fast_hot: ff, 70 C,
-1.32 V, 3.6 V), from `signoff run signoff/woodlark_tap.toml` in a run of `.ci/run`
-on a clean clone of commit 4431846, with the kit's corner models. Every transistor
-figure of that run equals the one of the run before the model and the flow were added.
-The attenuators are their extracted layout (capacitance only) and every other block is
-its schematic, in every bench. In
-that run the rows with samples use 30 fixed-seed mismatch samples at tt and the
-3-sigma statistic about the mean, judged on both sides. Their figures at the other
-corners come from `signoff sim signoff/woodlark_tap.toml BENCH --corner CORNER` with the
-same 30 samples, as the notes under the table say.
+1.32 V, 3.6 V), from `signoff run signoff/woodlark_tap.toml` in a run of `.ci/run` on a
+clean clone of commit 92d9585, with the kit's corner models. The source column names the
+netlist of each bench: "extracted" means both attenuators from their extracted layout
+(capacitance only) with every other block as its schematic, "schematic" means a bench
+that holds no attenuator. The rows with samples use 30 fixed-seed mismatch samples at
+tt and the 3-sigma statistic about the mean, judged on both sides. Rows marked open are
+in signoff/pending and end the run SIGNOFF OPEN.
 
-| row | limit | worst figure | at | bench |
-|---|---|---|---|---|
-| off_current | at most 100 nA | 6.20 nA (test port apart) | fast_hot | idle |
-| test_current | at most 40 uA, tt | 29.9 uA | tt | active |
-| offset (0.7 V) | within ±12 mV | -5.42 mV to +5.07 mV; other corners -4.99 to +5.06 mV (1) | tt | offset |
-| offset_low (0.1 V) | within ±12 mV | -5.42 mV to +5.12 mV; other corners -4.94 to +5.14 mV (1) | tt | offset |
-| offset_high (VDD) | within ±12 mV | -5.43 mV to +5.04 mV; other corners -5.02 to +5.01 mV (1) | tt | offset |
-| ratio | within ±0.5 % | -0.307 % to +0.268 %; fast_hot -0.311 % to +0.264 % (2) | tt | ratio |
-| settling | at most 20 us | 9.09 us (onto channel 6 from park) | slow_vddh_low | settle |
-| phase_margin | at least 55 deg | 82.0 deg at 100 pF | slow_vddh_low | loop |
-| isolation (stretch) | at least 60 dB | 65.7 dB | slow_vdd_low | isolation |
-| scan_typical | 8 channels at tt | 8 | tt | scan |
-| scan | 8 channels | 8 at every corner | all | scan |
-| bias_startup | at most 10 us | 0.64 us | slow_vddh_low | startup |
-| logic_bench, logic_reset | 0 | 0 failures, 0 unknowns after reset | Icarus, RTL and netlist | logic |
-| lv_peak | at most 1.32 V | 1.212 V (buffer output) | fast_hot | wake |
-| bout_peak | at most 1.32 V | 1.31999 V, the settled level of a step to VDD 1.32 V (3) | slow_vddh_low | overshoot |
-| break_before_make | at most 1.1 | 1.006 | slow_vdd_low | ctrl |
-| shifter_off | at most 0.3 V | 1 uV | fast_hot | shifter |
-| model_settling | at most 15 % | 2.44 % (model 8.84 us, transistors 9.06 us, onto channel 6) (4) | slow_vdd_low | model |
-| flow_setup_slack | at least 0 ns | 6.488 ns (frame-clear bound) | slow, routed | flow |
-| flow_hold_slack | at least 0 ns | 0.115 ns (sclk) | fast, routed | flow |
-| flow_violations | 0 | 0 | routed | flow |
+| row | limit | worst figure | at | bench | source |
+|---|---|---|---|---|---|
+| off_current | at most 100 nA | 6.26 nA (test port apart) | fast_hot | idle | extracted |
+| test_current | at most 40 uA, tt | 30.1 uA | tt | active | extracted |
+| offset (0.7 V) | within ±12 mV | -5.57 mV to +5.76 mV; other corners -5.70 to +5.82 mV (1) | tt | offset | extracted |
+| offset_low (0.1 V) | within ±12 mV | -5.56 mV to +5.81 mV; other corners -5.66 to +5.89 mV (1) | tt | offset | extracted |
+| offset_high (VDD) | within ±12 mV | -5.58 mV to +5.73 mV; other corners -5.77 to +5.71 mV (1) | tt | offset | extracted |
+| ratio | within ±0.5 % | -0.309 % to +0.265 % (2) | tt | ratio | extracted |
+| settling | at most 20 us | 9.70 us (onto channel 6 from park) | slow_vdd_low | settle | extracted |
+| phase_margin | at least 55 deg | 82.0 deg at 100 pF | slow_vddh_low | loop | schematic |
+| isolation (stretch) | at least 60 dB | 65.5 dB | tt | isolation | extracted |
+| scan_typical | 8 channels at tt | 8 | tt | scan | extracted |
+| scan | 8 channels | 8 at every corner | all | scan | extracted |
+| bias_startup | at most 10 us | 0.64 us | slow_vddh_low | startup | schematic |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknowns after reset | Icarus | logic | RTL and netlist |
+| lv_peak | at most 1.32 V | 1.203 V | fast_hot | wake | extracted |
+| bout_peak | at most 1.32 V | 1.31999 V, the settled level of a step to VDD 1.32 V (3) | slow_vddh_low | overshoot | extracted |
+| guard_break_peak | at most 1.32 V | 1.283 V | slow_vddh_low | overshoot | extracted |
+| guard_step_peak | at most 1.32 V | 1.276 V | slow_vddh_low | overshoot | extracted |
+| guard_small_step_peak | at most 1.32 V | 1.274 V | slow_vddh_low | overshoot | extracted |
+| guard_wake_peak | at most 1.32 V | 1.304 V | slow_vddh_low | overshoot | extracted |
+| guard_high | at most 1.32 V | 1.155 V at tt; other corners at most 1.282 V (1) | tt | offset | extracted |
+| bus_break_peak | at most 1.32 V | 1.319997 V, the channel's own level (3) | slow_vddh_low | overshoot | extracted |
+| bus_step_peak (open) | at most 1.32 V | 1.3241 V, missed also at slow_vddh_low (1.3210 V) (4) | fast_hot | overshoot | extracted |
+| bus_small_step_peak (open) | at most 1.32 V | 1.3204 V, missed also at fast_hot (1.3203 V) (4) | slow_vddh_low | overshoot | extracted |
+| bus_wake_peak (open) | at most 1.32 V | 1.3242 V, missed also at slow_vddh_low (1.3209 V) (4) | fast_hot | overshoot | extracted |
+| break_before_make | at most 1.1 | 1.006 | slow_vdd_low | ctrl | schematic |
+| second_select_peak | at most 0.25 | 0.027 | slow_vdd_low | ctrl | schematic |
+| break_to_make | at least 0 ns | 850.9 ns | fast_hot | ctrl | schematic |
+| shifter_off | at most 0.3 V | 1 uV | fast_hot | shifter | extracted |
+| slew_rate | at least 0.26 V/us | 0.440 V/us | slow_vddh_low | slew | extracted |
+| model_settling | at most 15 % | 8.72 % | fast_hot | model | model against extracted |
+| model_settling_wide (open) | at most 15 % | 18.49 %, missed also at tt (15.77 %) and fast_hot (17.85 %) (5) | slow_vdd_low | model | model against extracted |
+| flow_setup_slack | at least 0 ns | 6.488 ns (frame-clear bound) | slow, routed | flow | routed layout |
+| flow_hold_slack | at least 0 ns | 0.115 ns (sclk) | fast, routed | flow | routed layout |
+| flow_violations | 0 | 0 | routed | flow | routed layout |
 
-(1) `signoff sim ... offset --corner CORNER` at slow_vddh_low, slow_vdd_low and
-fast_hot, with the attenuators as schematics. The extracted netlist is numbered
-otherwise, so the fixed seeds reach the devices in another order.
-(2) `signoff sim ... ratio --corner fast_hot`, extracted. The eight crossings read
--0.315 % to +0.268 % (doc/crossings.rst).
-(3) The step ends at VDD, so at VDD 1.32 V the settled buffer output is itself at the
-limit, and the row holds because the step lands with no overshoot. The settle bench's
-rising steps also read no overshoot at the pad or at the buffer output.
-(4) The model bench measures the model's parameters on the transistor path at each
-corner, then runs the model and the transistors on the settle bench's frames and steps.
-It reads 1.26 % at tt, 2.19 % at slow_vddh_low and 2.04 % at fast_hot. The flow rows
-are timed by OpenSTA at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
-standard-cell corners, with a 5 % derate.
+(1) `signoff sim signoff/woodlark_tap.toml offset --corner CORNER` at slow_vddh_low,
+slow_vdd_low and fast_hot, 30 samples, extracted, on commit 059247b, whose circuits and
+offset bench are those of 92d9585.
+(2) The ratio was run at tt only with this mux. The crossings are in doc/crossings.rst.
+(3) The channel ends at VDD, so at VDD 1.32 V the settled buffer output and bus are
+themselves at the limit. These rows hold because neither rises past the channel level.
+(4) While the buffer lands, its input pair drives about 12 nA into bus through the gate
+capacitance of Min_pos. At a channel at VDD only the PMOS halves of the selected gate
+(about 300 kOhm) and the 10 kOhm source hold bus, so it rises a few millivolts above
+the channel level (doc/design_notes.rst, mux guard). On the overshoot bench the guard
+itself stays at least 16 mV below VDD.
+(5) The model bench fits its parameters on block runs that share no level, step or load
+with the judged steps, and judges the model on the settle steps (model_settling) and on
+1 V and 0.2 V steps each way into 10, 50 and 100 pF (model_settling_wide). It reads
+5.03 % at tt, 5.51 % at slow_vddh_low and 6.05 % at slow_vdd_low on the settle steps,
+and 11.22 % at slow_vddh_low on the wide steps. The rising steps that it misses are set
+by the slow recovery of the buffer's push gate (doc/design_notes.rst, path model). The
+flow rows are timed by OpenSTA at the kit's slow (1.08 V, 125 C) and fast (1.32 V,
+-40 C) standard-cell corners, with a 5 % derate.
 
 signoff labels the rows of this configuration "on the schematic" because the mux,
 buffer and other blocks are schematics, although its runs take the attenuator from the
 extracted netlist (build/signoff/woodlark_tap/netlists/tap_atten.spice).
 
-The scan at tt (`make scan`; the same bench in the CI run above) reads at the pad:
+The scan at tt (`make scan`; the same bench in the CI run above, extracted) reads at the
+pad:
 
 | channel | node (V) | expected (V) | pad (V) | error (mV) |
 |---|---|---|---|---|
@@ -85,34 +106,42 @@ The scan at tt (`make scan`; the same bench in the CI run above) reads at the pa
 | 1 | 0.30 | 0.3000 | 0.299986 | -0.014 |
 | 2 | 0.50 | 0.5000 | 0.499982 | -0.019 |
 | 3 | 0.70 | 0.7000 | 0.699977 | -0.023 |
-| 4 | 0.90 | 0.9000 | 0.899973 | -0.028 |
-| 5 | 1.05 | 1.0500 | 1.049970 | -0.029 |
+| 4 | 0.90 | 0.9000 | 0.899968 | -0.032 |
+| 5 | 1.05 | 1.0500 | 1.049960 | -0.039 |
 | 6 | 1.20 | 0.4000 | 0.399024 | -0.976 |
-| 7 | 2.40 | 0.8000 | 0.797975 | -2.025 |
+| 7 | 2.40 | 0.8000 | 0.797959 | -2.041 |
 
 Channels 6 and 7 read low mostly because the attenuator's current drops across the
 bench's 10 kOhm source resistance ahead of the node: 2.4 V over the 4.37 MOhm of its
 three strings at tt (from the rhigh fit, r = 3238 Ohm/um) is about 0.55 uA, 5.5 mV at
 the node and 1.8 mV at the tap.
 
-CI time: `.ci/run` on a clean clone of commit ed7d6ff with an empty HOME took 1671 s
-(28 min) on this 8-core machine with nothing else running, and ended with 168 passed,
-0 failed. Each bench runs one ngspice thread, and signoff spreads the benches and
-corners over the cores. The times below are from that run, the per-run ones from the
-run folders' file times.
+CI time: `.ci/run` on a clean clone of commit 92d9585 with an empty HOME and ../shared
+beside it took 1642 s (27 min) on this 8-core machine with nothing else running, and
+ended with 172 passed, 0 failed. Each bench runs one ngspice thread, and signoff spreads
+the benches and corners over the cores. The times below are from that run, the per-run
+ones from the run folders' file times.
 
 | part | time |
 |---|---|
-| build and project tests | about 27 s |
-| `signoff run signoff/tap_atten.toml` | 10 s, of which the fault tap_via_missing 4 s |
-| `signoff run signoff/woodlark_tap.toml` | 1634 s |
-| its rows | 1525 s |
-| its faults, run side by side | 109 s: buf_source_count 108 s, no_startup_device 103 s, reserved_bits_misread about 1 s |
-| longest single runs | scan 725 to 790 s a corner, ctrl 453 to 471 s, model 403 to 430 s, settle 340 to 379 s, wake 287 to 331 s, flow 174 s |
+| build and project tests | about 30 s |
+| `signoff run signoff/tap_atten.toml` | 13 s, of which the fault tap_via_missing 5 s |
+| `signoff run signoff/woodlark_tap.toml` | 1598 s |
+| its rows | 1476 s, 11460 s of one core in all |
+| its faults, run side by side | 122 s: buf_source_count 121 s, no_startup_device 115 s, buf_tail_width 113 s, reserved_bits_misread 2 s |
+| scan | 621 to 654 s a corner |
+| ctrl | 444 to 467 s a corner |
+| settle | 417 to 436 s a corner |
+| wake | 293 to 314 s a corner |
+| model | 231 to 246 s a corner |
+| isolation | 213 to 238 s a corner |
+| offset, 30 samples at tt | 20 to 28 s a sample |
+| flow | 164 s |
+| every other run | under 130 s |
 
-signoff starts the benches in the order of the rows, the locked ones first. The four
-scan runs hold four cores from about 340 s to 1140 s while the model runs and then the
-ctrl runs hold the other four, and these set the length of the run.
+signoff starts the benches in the order of the rows, the locked ones first, and the run
+is limited by the cores rather than by its longest run: the rows take 11460 s of one
+core, 1433 s on eight.
 
 ## Use
 
@@ -158,7 +187,7 @@ doc/tap_atten.png is written by `make layout-png`. The figures below are from
 | DRC (kit KLayout deck), LVS (Magic and Netgen) | clean, match |
 | area | 22197 um² (188.7 um by 117.6 um); about 19000 um² was budgeted for each attenuator |
 | wiring capacitance | 1824 fF over all nets |
-| nominal ratio error, alone into one mux input, 3.0 V in | -0.0128 % (tt) to -0.0651 % (fast_hot), limit of the row ±0.1 % |
+| nominal ratio error, alone into one mux input, 3.0 V in | -0.0120 % (slow_vddh_low) to -0.0705 % (fast_hot), limit of the row ±0.1 % |
 | own rule script (`make rule-check`) | 0 violations |
 
 ## Sign-off
