@@ -284,3 +284,98 @@ The ctrl bench runs the synthesised port as kit transistors with the mux, shifte
 buffer and pad behind it, and the make margin is the time from the decode's last change
 to the first select rising. The start-up bench was run at the four crossings that move
 the bias, and the sf and fs crossings leave it at its typical resistors.
+
+With the mux guard
+------------------
+
+The mux guard (tap_guard, with balance devices and a hold chain in tap_mux) changes the
+mux and the buffer's load, so the ratio, idle, tap_high and overshoot benches were run
+again at their crossings on commit 92d9585 (``JOBS=7 sh scripts/crossings.sh overshoot
+tap_high idle ratio``, extracted attenuator, every other block its schematic). Every run
+went through. The ratio row held at every crossing (-0.319 % at ff_hot_rwcs to +0.266 %
+at ss_hot, 30 samples each), and the off current reads 5.86 nA at ff_hot_rwcs. The
+overshoot bench reads the guard and bus peaks below. The bus rows are missed at the two
+crossings with VDD at 1.32 V, as at slow_vddh_low and fast_hot, and stand in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - guard peak, break, steps and wake
+     - bus peak, break
+     - bus peak, steps and wake
+   * - ss_hot (VDD 1.08 V)
+     - 1.049 V
+     - 1.08000 V
+     - 1.0823 V
+   * - ff_cold (VDD 1.32 V)
+     - 1.300 V
+     - 1.31998 V
+     - 1.3227 V
+   * - ff_hot_rwcs (VDD 1.08 V)
+     - 1.044 V
+     - 1.07992 V
+     - 1.0822 V
+   * - ss_cold_rbcs (VDD 1.32 V)
+     - 1.303 V
+     - 1.32000 V
+     - 1.3224 V
+
+The guard cannot follow a tap that sits above VDD, so the idle gates then leak from bus
+towards guard, and the selected tap reads low. tap_high, with hv1 at VDDH, reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - tap above VDD
+     - tap ratio error
+     - drop across the mux
+     - pad error on channel 7
+   * - ss_hot
+     - -82 mV
+     - -0.012 %
+     - 0.008 mV
+     - -0.14 mV
+   * - ff_cold
+     - -124 mV
+     - -0.015 %
+     - 0.038 mV
+     - -0.25 mV
+   * - ff_hot_rwcs
+     - +109 mV
+     - -0.747 %
+     - 1.80 mV
+     - -10.77 mV
+   * - ss_cold_rbcs
+     - -323 mV
+     - -0.017 %
+     - 0.005 mV
+     - -0.21 mV
+   * - sf_cold
+     - +117 mV
+     - -0.030 %
+     - 0.062 mV
+     - -0.44 mV
+   * - sf_hot
+     - +114 mV
+     - -0.220 %
+     - 0.70 mV
+     - -3.37 mV
+   * - fs_cold
+     - +117 mV
+     - -0.015 %
+     - 0.015 mV
+     - -0.21 mV
+   * - fs_hot
+     - +117 mV
+     - -0.037 %
+     - 0.104 mV
+     - -0.58 mV
+
+With the guard at the buffer output the pad read at most 0.20 mV low at every crossing
+(table above). At ff_hot_rwcs the pad now reads channel 7 10.8 mV low, inside the scan's
+15 mV but with the tap 0.75 % below a third of hv1. No row of the specification runs
+this case: the ratio row holds the tap at 1.0 V, below VDD. The cause and the runs made
+on it are in doc/design_notes.rst (mux guard).

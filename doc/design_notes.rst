@@ -619,6 +619,18 @@ Bus above VDD on rising steps to VDD
    bus_wake_peak at slow_vddh_low and fast_hot. The input stage of tap_buf must stop
    pushing charge into its input while it lands.
 
+Tap above VDD at ff_hot_rwcs
+   This is not repaired. At ff, 70 C, VDD 1.08 V and VDDH 3.6 V the selected tap of
+   channel 7 sits 109 mV above VDD, and guard, which cannot pass VDD, sits below it. The
+   idle gates then leak from bus towards guard, and tap_high reads the tap 0.747 % below
+   a third of hv1 and the pad 10.77 mV low (``sh scripts/crossings.sh tap_high``,
+   extracted attenuator, commit 92d9585), against 0.20 mV low with the guard at the
+   buffer output. No single path carries that current. On copies of the mux netlist,
+   with the same run at ff_hot_rwcs alone, the pad read -10.66 mV with the hold chain
+   4 um long, -9.62 mV with no hold chain, -8.96 mV with the bus-side PMOS halves 8 um
+   long, and -8.18 mV and -7.72 mV with the guard PMOS of each gate 1 um and 2 um long.
+   The error stays inside the scan's 15 mV, and no row holds a tap above VDD.
+
 Bench run time
 --------------
 
