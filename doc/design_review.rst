@@ -262,7 +262,8 @@ reading.
        is selected. Bus on steps to VDD and on waking onto a channel at VDD still reads
        up to 4.2 mV above 1.32 V at slow_vddh_low and fast_hot, because tap_buf's input
        pair drives about 12 nA into bus as it lands, and those three rows stand in
-       signoff/pending.
+       signoff/pending. A tap above VDD (ff, 70 C, VDD 1.08 V) now faces a guard below
+       it and reads up to 10.8 mV low at the pad (doc/crossings.rst).
      - project rows guard_break_peak, bus_break_peak, guard_step_peak, bus_step_peak,
        guard_small_step_peak, bus_small_step_peak, guard_wake_peak and bus_wake_peak
        (overshoot bench at 10 and 100 pF, every corner), and guard_high (offset bench, 30
