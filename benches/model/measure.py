@@ -22,6 +22,16 @@ class MeasureError(Exception):
     pass
 
 
+def finite_number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"{where} = '{text}' is not a number")
+    if not math.isfinite(value):
+        raise MeasureError(f"{where} is not finite")
+    return value
+
+
 def read_figures(path, names):
     """Values of 'NAME = VALUE' lines, as ngspice's echo and print write them."""
     try:
@@ -33,13 +43,7 @@ def read_figures(path, names):
     for line in lines:
         words = line.split()
         if len(words) == 3 and words[1] == "=" and words[0] in names:
-            try:
-                value = float(words[2])
-            except ValueError:
-                raise MeasureError(f"{path}: {words[0]} = '{words[2]}' is not a number")
-            if not math.isfinite(value):
-                raise MeasureError(f"{path}: {words[0]} is not finite")
-            found[words[0]] = value
+            found[words[0]] = finite_number(words[2], f"{path}: {words[0]}")
     missing = [name for name in names if name not in found]
     if missing:
         raise MeasureError(f"{path}: no {', '.join(missing)}")
@@ -262,13 +266,7 @@ def read_parameters(path):
             raise MeasureError(f"{path}:{number}: expected 'NAME = VALUE' of a tap_path parameter")
         if words[0] in found:
             raise MeasureError(f"{path}:{number}: {words[0]} given twice")
-        try:
-            value = float(words[2])
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: '{words[2]}' is not a number")
-        if not math.isfinite(value):
-            raise MeasureError(f"{path}:{number}: {words[0]} is not finite")
-        found[words[0]] = value
+        found[words[0]] = finite_number(words[2], f"{path}:{number}: {words[0]}")
     missing = [name for name in PARAMETERS if name not in found]
     if missing:
         raise MeasureError(f"{path}: no {', '.join(missing)}")
