@@ -544,10 +544,11 @@ A. `.ci/run` on a clean clone of commit 92d9585: `signoff run
    flow on tap_ctrl (flow/run.sh) and times it with OpenSTA at the kit's slow (1.08 V,
    125 C) and fast (1.32 V, -40 C) standard-cell corners.
 B. `signoff sim signoff/woodlark_tap.toml ratio --corner tt --samples 300` and the
-   same for offset, on the extracted attenuator, on commit 5eee06b, before the mux guard
+   same for offset, on the extracted attenuator, on commit 36579fb, before the mux guard
    and its balance devices were added, for the histograms below. The 30-sample rows
    moved by at most 0.7 mV (offset) and 0.003 % (ratio) with that change.
-C. `make production` and `make linearity` at tt, on the model of run D.
+C. `make production` and `make linearity` at tt on commit 42e9ecc, with the model's
+   parameters from the model bench's block runs at tt in the same run.
 D. `signoff sim signoff/woodlark_tap.toml model --corner CORNER` and the same for
    slew, at each corner, on commit 2270cbf, before the mux guard was added. The model
    bench took 158 to 169 CPU seconds per corner and the slew bench 45 to 53 seconds.
@@ -832,7 +833,9 @@ the 0.1 % time, and the two lag states, charged by the push's current, give too 
 lag on the first two and too much on the third. Falling steps are within 9.7 % at every
 corner.
 
-The plot shows the first settle step at slow_vddh_low, from run D.
+The plot shows the first settle step at slow_vddh_low, from `signoff sim
+signoff/woodlark_tap.toml model --corner slow_vddh_low` on commit 42e9ecc, which reads
+5.51 % on the settle steps.
 
 .. image:: plots/settling.png
    :alt: settling of transistors against the model
@@ -917,28 +920,28 @@ same run. The channel levels are those of the scan bench, behind 10 kOhm, into 5
      - 0.9000
      - 0.8999
      - -0.07
-     - -0.028
+     - -0.032
    * - 5
      - 1.05
      - 1.0500
      - 1.0499
      - -0.07
-     - -0.029
+     - -0.039
    * - 6
      - 1.20
      - 0.4000
      - 0.3990
-     - -1.04
+     - -1.05
      - -0.976
    * - 7
      - 2.40
      - 0.8000
      - 0.7980
-     - -2.01
-     - -2.025
+     - -2.03
+     - -2.041
 
 The model column is from `make production` at tt (run C), which read all eight channels
-within 15 mV (channels_ok = 8) in 125 s, most of it the block runs for the parameters.
+within 15 mV (channels_ok = 8) in 98 s, most of it the block runs for the parameters.
 The transistor column is the scan bench on the whole path at tt (run A). Channels 6 and
 7 read low mostly because the attenuator's current of about 0.55 uA at 2.4 V drops
 across the 10 kOhm source ahead of the node.
@@ -959,10 +962,10 @@ channel level, or one third of it for channels 6 and 7.
      - largest error
      - at
    * - 0 to 5
-     - -0.067 mV
+     - -0.069 mV
      - every level (the offset)
    * - 6, 7
-     - -2.740 mV
+     - -2.761 mV
      - 3.3 V in
 
 The figures are from `make linearity` (run C). Because the model is linear, the error of

@@ -40,3 +40,8 @@ The loop gain comes from the 0.1 V input of benches/loop.sp, where the phase mar
 lowest at tt. The linearity sweep holds the channel select and enable at DC and sweeps the
 direct channels from 0.1 to 1.32 V and the hv channels from 0 V to VDDH, each behind
 10 kOhm. Its ideal level is the channel level, or one third of it for channels 6 and 7.
+
+settling.png and linearity.png were drawn from runs on commit 42e9ecc. loop_gain.png,
+ratio_spread.png and offset_spread.png were drawn from runs before the mux guard was
+added (commit 36579fb). The loop bench holds no mux, and the 30-sample ratio and offset
+rows moved by at most 0.003 % and 0.7 mV with the guard.
