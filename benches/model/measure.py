@@ -22,6 +22,14 @@ class MeasureError(Exception):
     pass
 
 
+def read_lines(path):
+    try:
+        with open(path) as handle:
+            return handle.read().split("\n")
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}")
+
+
 def finite_number(text, where):
     try:
         value = float(text)
@@ -34,11 +42,7 @@ def finite_number(text, where):
 
 def read_figures(path, names):
     """Values of 'NAME = VALUE' lines, as ngspice's echo and print write them."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().split("\n")
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}")
+    lines = read_lines(path)
     found = {}
     for line in lines:
         words = line.split()
@@ -52,11 +56,7 @@ def read_figures(path, names):
 
 def read_loop(path):
     """(frequency, loop gain, pad transfer) from a wrdata file of two complex vectors."""
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}")
+    lines = [line.split() for line in read_lines(path) if line.strip()]
     points = []
     for number, words in enumerate(lines, start=1):
         if len(words) != 5:
@@ -252,11 +252,7 @@ FIGURES = (("offset_mv", "offset", 1e3), ("slew_rise_v_per_us", "slew_rise", 1e-
 
 
 def read_parameters(path):
-    try:
-        with open(path) as handle:
-            lines = handle.read().split("\n")
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}")
+    lines = read_lines(path)
     found = {}
     for number, line in enumerate(lines, start=1):
         if not line.strip():
@@ -291,11 +287,7 @@ def figures(arguments):
 
 def read_steps(path, label):
     """Steps that a deck printed as 'LABEL KEY... from_v A to_v B us T', in order."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().split("\n")
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}")
+    lines = read_lines(path)
     steps = []
     for number, line in enumerate(lines, start=1):
         words = line.split()
