@@ -56,11 +56,11 @@ caout_high aout_high 0 {cload}
 
 * start the solver from the working state of each bias and loop
 .nodeset v(xbias_low.nbias)=0.6 v(xbias_low.pbias)={vddh-1.2}
-.nodeset v(bout_low)=0.1 v(xbuf_low.stage1)=0.7 v(xbuf_low.mirror)=0.7 v(xbuf_low.zero)=0.7
+.nodeset v(bout_low)=0.1 v(xbuf_low.stage1)=0.7 v(xbuf_low.mirror)=0.7 v(xbuf_low.split)=0.04
 .nodeset v(xbias_mid.nbias)=0.6 v(xbias_mid.pbias)={vddh-1.2}
-.nodeset v(bout_mid)=0.7 v(xbuf_mid.stage1)=0.7 v(xbuf_mid.mirror)=0.7 v(xbuf_mid.zero)=0.7
+.nodeset v(bout_mid)=0.7 v(xbuf_mid.stage1)=0.7 v(xbuf_mid.mirror)=0.7 v(xbuf_mid.split)=0.04
 .nodeset v(xbias_high.nbias)=0.6 v(xbias_high.pbias)={vddh-1.2}
-.nodeset v(bout_high)={vdd} v(xbuf_high.stage1)=0.7 v(xbuf_high.mirror)=0.7 v(xbuf_high.zero)=0.7
+.nodeset v(bout_high)={vdd} v(xbuf_high.stage1)=0.7 v(xbuf_high.mirror)=0.7 v(xbuf_high.split)=0.04
 
 .control
 set num_threads=1
