@@ -93,7 +93,7 @@ C {lab_pin.sym} 1220 -120 0 0 {name=l47 lab=VSS}
 C {lab_pin.sym} 1220 -150 0 0 {name=l48 lab=VSS}
 T {compensation} 1580 -620 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 -100 0 0 {name=Cmiller model=cap_cmim w=42.0e-6 l=42.0e-6 m=1 spiceprefix=X}
-T {2.6 pF into split rather than stage1, which moves the output pole above the crossover at 100 pF without a nulling resistor} 1640 -120 0 0 0.2 0.2 {}
+T {2.6 pF into split rather than stage1, which splits the poles far enough for 100 pF without a nulling resistor} 1640 -120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1600 -130 0 0 {name=l49 lab=split}
 C {lab_pin.sym} 1600 -70 0 0 {name=l50 lab=out}
 T {power-down} 1980 -620 0 0 0.3 0.3 {}
