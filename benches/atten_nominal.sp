@@ -17,9 +17,9 @@ xenable sel6 enable_b vdd vss sg13g2_inv_1
 
 xatt hv tap sel6 vdd vddh vss tap_atten
 
-* one selected mux input with the guard of the idle gates tied to bus, which tap_guard
-* follows 35 to 70 mV low. The idle gates' leakage is then drawn from the tap, not from
-* tap_guard, so this reads lower than the path at fast_hot.
+* one selected mux input with the guard of the idle gates tied to bus. In the path guard
+* is bout while an attenuator is selected, so the idle gates' leakage, drawn here from
+* the tap, comes from the buffer there.
 rin0 in0 vss 10k
 rin1 in1 vss 10k
 rin2 in2 vss 10k

@@ -49,7 +49,7 @@ xls en en_h en_hb vdd vddh 0 tap_ls
 xbias en_h en_hb ibias vddh 0 tap_bias
 xbuf bus bout bout ibias en_h en_hb vddh 0 tap_buf
 xpad bout aout en_h en_hb vddh 0 tap_pad
-xguard bout guard en en_hb ibias vdd vddh 0 tap_guard
+xguard bout guard guard sel6 sel7 en en_hb ibias vdd vddh 0 tap_guard
 cbout bout 0 100f
 cguard guard 0 100f
 caout aout 0 50p

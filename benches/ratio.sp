@@ -40,7 +40,7 @@ xls sel6 en_h en_hb vdd vddh vss tap_ls
 xbias en_h en_hb ibias vddh vss tap_bias
 xbuf bus bout bout ibias en_h en_hb vddh vss tap_buf
 xpad bout aout en_h en_hb vddh vss tap_pad
-xguard bout guard sel6 en_hb ibias vdd vddh vss tap_guard
+xguard bout guard guard sel6 sel7 sel6 en_hb ibias vdd vddh vss tap_guard
 caout aout vss 50p
 
 * wire loads as in tap_path

@@ -620,16 +620,81 @@ Bus above VDD on rising steps to VDD
    pushing charge into its input while it lands.
 
 Tap above VDD at ff_hot_rwcs
-   This is not repaired. At ff, 70 C, VDD 1.08 V and VDDH 3.6 V the selected tap of
-   channel 7 sits 109 mV above VDD, and guard, which cannot pass VDD, sits below it. The
-   idle gates then leak from bus towards guard, and tap_high reads the tap 0.747 % below
-   a third of hv1 and the pad 10.77 mV low (``sh scripts/crossings.sh tap_high``,
-   extracted attenuator, commit 92d9585), against 0.20 mV low with the guard at the
-   buffer output. No single path carries that current. On copies of the mux netlist,
-   with the same run at ff_hot_rwcs alone, the pad read -10.66 mV with the hold chain
-   4 um long, -9.62 mV with no hold chain, -8.96 mV with the bus-side PMOS halves 8 um
-   long, and -8.18 mV and -7.72 mV with the guard PMOS of each gate 1 um and 2 um long.
-   The error stays inside the scan's 15 mV, and no row holds a tap above VDD.
+   At ff, 70 C, VDD 1.08 V and VDDH 3.6 V the selected tap of channel 7 sits about
+   110 mV above VDD, and guard, which could not pass VDD, sat below it. The idle gates
+   then leaked from bus towards guard, and tap_high read the tap 0.747 % below a third of
+   hv1 and the pad 10.77 mV low (``sh scripts/crossings.sh tap_high``, extracted
+   attenuator, commit 92d9585). On copies of the mux netlist, with the same run at
+   ff_hot_rwcs alone, the pad read -10.66 mV with the hold chain 4 um long, -9.62 mV
+   with no hold chain, -8.96 mV with the bus-side PMOS halves 8 um long, and -8.18 mV
+   and -7.72 mV with the guard PMOS of each gate 1 um and 2 um long.
+
+   An operating point of the tap_high deck at ff_hot_rwcs (working deck, extracted
+   attenuator, not kept) showed where the current goes. It flows from bus through lv
+   PMOS whose gate sits at VDD, 110 mV below their source: 0.49 nA through the bus-side
+   half of each of the seven idle gates, 3.5 nA through the guard PMOS of the selected
+   gate and 0.9 nA through the one off device of the hold chain. These devices conduct in
+   subthreshold, and their current falls with their drain-source voltage only once that
+   is well under kT/q (30 mV at 70 C). In the same deck with guard driven from bout less
+   a fixed gap, the tap read -0.590 %, -0.423 %, -0.272 % and -0.030 % of hv1/3 with a
+   gap of 40, 20, 10 and 0 mV. A guard that follows a tap above VDD must therefore do
+   so with no gap, while on a direct channel at VDD 1.32 V the guard rows need a gap
+   below bus.
+
+   A tap above VDD comes only from an attenuator, and a tap cannot pass VDDH/3 (1.2 V).
+   While channel 6 or 7 is selected, tap_guard now cuts its amplifier off from guard
+   (Mcut_up6 and Mcut_up7 in series with Mup, Mcut_down6 and Mcut_down7 in series with
+   Mdown) and switches guard to bout through a small lv transmission gate (Mfollow_p6,
+   Mfollow_n6, Mfollow_p7, Mfollow_n7), with its own select inverters. Guard then sits
+   within the buffer's offset of the tap, and the tap itself is its ceiling. On a direct
+   channel and in a break the amplifier drives guard as before. The switch is lv, because
+   bout reaches it only as far as bus reaches the bus-side devices of the mux. The new row
+   tap_high holds the tap within 0.1 % of hv1/3 with VDD at 1.08 V at every corner
+   (``signoff sim signoff/woodlark_tap.toml tap_high --corner CORNER``, extracted
+   attenuator). The figures before are the same decks run on the netlists of commit
+   42ddd43.
+
+   ==============  =============  =================  =================
+   corner          tap over VDD   before             now
+   ==============  =============  =================  =================
+   tt              +17 mV         -0.0118 %          -0.0115 %
+   slow_vddh_low   -82 mV         -0.0119 %          -0.0119 %
+   slow_vdd_low    +118 mV        -0.0135 %          -0.0131 %
+   fast_hot        +116 mV        -0.4746 %          -0.0220 %
+   ==============  =============  =================  =================
+
+   At fast_hot the pad now reads 0.41 mV below hv1/3, against 7.63 mV before, and the
+   drop across the selected gate is 0.09 mV, against 1.90 mV. The 30-sample record at
+   ff_hot_rwcs is in doc/crossings.rst. The guard rows read as before, since the
+   overshoot and offset benches use direct channels (tables below).
+
+Guard loop not shown
+   tap_guard is a feedback amplifier whose loop was closed inside the cell (Min_neg's
+   gate on out), and its stability rested on a 27 mV rise past its settled level on
+   waking at slow_vddh_low. Its inverting input is now the port inn, tied to guard at the
+   top level and in the ctrl and ratio benches, and the guard_loop bench breaks the loop
+   there. The load is a whole tap_mux with bus on the input of a tap_buf, once in a break,
+   where the hold chain hangs bus on guard, and once with channel 0 selected, each at
+   0.1 V, 0.7 V and VDD. The input in is held at the level by a source, as bout holds it,
+   so the slower loop through the hold chain and the buffer stays open (see "Bus walk in
+   a long break"). While an attenuator is selected guard is switched to bout and has no
+   loop. The row guard_phase_margin asks at least 55 degrees (``signoff sim
+   signoff/woodlark_tap.toml guard_loop --corner CORNER``, schematic, 8 s a corner):
+
+   ==============  ===============  =================  =================  ===============
+   corner          worst margin     worst case         unity gain         other cases
+   ==============  ===============  =================  =================  ===============
+   tt              91.4 deg         0.1 V, break       314 kHz            110.0 to 110.2
+   slow_vddh_low   85.5 deg         0.1 V, break       242 kHz            110.0 to 110.3
+   slow_vdd_low    86.1 deg         0.1 V, break       249 kHz            109.9 to 110.0
+   fast_hot        108.3 deg        0.1 V, break       380 kHz            110.1 to 110.6
+   ==============  ===============  =================  =================  ===============
+
+   The loop gain at 10 mHz is 52 dB at 0.7 V (tt) but only 5 to 6 dB at 0.1 V and at
+   VDD, where Mdown and Mup run out of headroom, which is also what widens the gap there
+   (29 to 68 mV over the cases). The loop then crosses unity near its first pole, with
+   about 70 degrees of phase lag. In a break at 0.1 V the chain adds bus to guard's load,
+   and the lag at the crossover grows to 89 to 95 degrees at tt and the slow corners.
 
 Bench run time
 --------------

@@ -8,7 +8,7 @@
 xatt0 hv0 att0 sel6 VDD VDDH VSS tap_atten
 xatt1 hv1 att1 sel7 VDD VDDH VSS tap_atten
 
-* idle gates hold their middle node at guard, which follows bus and never passes VDD
+* idle gates hold their middle node at guard, which follows bus and never passes 1.32 V
 xmux ch0 ch1 ch2 ch3 ch4 ch5 att0 att1 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 bus guard VDD VSS tap_mux
 
 * power-down for bias, buffer and pad switch
@@ -19,8 +19,8 @@ xbias en_h en_hb ibias VDDH VSS tap_bias
 xbuf bus bout bout ibias en_h en_hb VDDH VSS tap_buf
 xpad bout aout en_h en_hb VDDH VSS tap_pad
 
-* guard of the idle mux gates, from bout on VDD
-xguard bout guard en en_hb ibias VDD VDDH VSS tap_guard
+* guard of the idle mux gates, its loop closed here, and bout while an attenuator is on
+xguard bout guard guard sel6 sel7 en en_hb ibias VDD VDDH VSS tap_guard
 
 * wire loads until drawn
 cbus bus VSS 200f
