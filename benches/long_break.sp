@@ -5,10 +5,10 @@ long_break: bus walk through a 100 us break, and the next channel's settling aga
 vvdd vdd 0 pwl(0 0 10u {vdd})
 vvddh vddh 0 pwl(0 0 10u {vddh})
 
-* channel 0 at 1.0 V and channel 1 at 0.5 V; the others idle
-vch0 ch0_source 0 pwl(0 0 10u 1.0)
+* channel 0 at 0.7 V and channel 1 at VDD, above where bus walks; the others idle
+vch0 ch0_source 0 pwl(0 0 10u 0.7)
 rch0 ch0_source ch0 10k
-vch1 ch1_source 0 pwl(0 0 10u 0.5)
+vch1 ch1_source 0 pwl(0 0 10u {vdd})
 rch1 ch1_source ch1 10k
 vch_idle idle_source 0 pwl(0 0 10u 0.3)
 rch2 idle_source ch2 10k
@@ -48,6 +48,7 @@ tran 5n 280u 0 20n
 
 * a failed meas keeps these, which fail the figures
 let bus_before = -1
+let bus_halfway = -1
 let bus_after = -1
 let bus_lowest = -1
 let bus_highest = 1e3
@@ -55,18 +56,23 @@ let guard_lowest = -1
 let short_final = -1
 let long_final = -1
 meas tran bus_before avg v(xpath.bus) from=139u to=140u
+meas tran bus_halfway avg v(xpath.bus) from=189u to=190u
 meas tran bus_after avg v(xpath.bus) from=239u to=240u
 meas tran bus_lowest min v(xpath.bus) from=140u to=240u
 meas tran bus_highest max v(xpath.bus) from=140u to=240u
 meas tran guard_lowest min v(xpath.guard) from=140u to=240u
+if bus_lowest < 0 | guard_lowest < 0 | bus_highest > 10
+  echo "error: the break was not measured"
+  quit 1
+end
 meas tran short_final avg v(aout) from=99u to=100u
 meas tran long_final avg v(aout) from=279u to=280u
-if bus_before < 0.9 | short_final < 0.45 | long_final < 0.45
+if abs(bus_before - 0.7) > 0.02 | short_final < 1 | long_final < 1 | bus_after < 0 | bus_halfway < 0
   echo "error: the path did not reach its channel levels"
   quit 1
 end
 
-* settling to 0.5 mV (0.1 % of the 0.5 V step) from the make, the last crossing out of the band
+* settling to within 0.5 mV from the make, the last crossing out of the band
 let error_short = abs(v(aout) - short_final)
 let error_long = abs(v(aout) - long_final)
 let settle_short = -1
@@ -79,11 +85,12 @@ if settle_short < 0 | settle_long < 0
 end
 
 let bus_walk_mv = (bus_after - bus_before) * 1e3
+let bus_last_half_mv = (bus_after - bus_halfway) * 1e3
 let bus_lowest_v = bus_lowest
 let bus_highest_v = bus_highest
 let guard_lowest_v = guard_lowest
 let settle_short_us = (settle_short - 60.8u) * 1e6
 let settle_long_us = (settle_long - 240u) * 1e6
-print bus_walk_mv bus_lowest_v bus_highest_v guard_lowest_v settle_short_us settle_long_us
+print bus_walk_mv bus_last_half_mv bus_lowest_v bus_highest_v guard_lowest_v settle_short_us settle_long_us
 .endc
 .end

@@ -10,9 +10,10 @@ vchannel channel 0 pwl(0 0 10u 3.0)
 rchannel channel hv 10k
 
 * enable and select from a VDD-domain gate
-* a 10 ns edge here stalled the step control at node hv in one mismatch draw
-* (timestep too small); the ratio is read 130 us later, so the edge is 0.5 us
-venable enable_drive 0 pwl(0 0 10u {vdd} 20u {vdd} 20.5u 0)
+* a 10 ns edge, and with tap_guard's switch on sel6 a 0.5 us edge, stalled the step
+* control at node hv in some mismatch draws (timestep too small); the ratio is read
+* 130 us later, so the edge is 1 us
+venable enable_drive 0 pwl(0 0 10u {vdd} 20u {vdd} 21u 0)
 renable enable_drive enable_b 10k
 xenable sel6 enable_b vdd vss sg13g2_inv_1
 

@@ -322,8 +322,8 @@ signoff/pending.
      - 1.32000 V
      - 1.3224 V
 
-The guard cannot follow a tap that sits above VDD, so the idle gates then leak from bus
-towards guard, and the selected tap reads low. tap_high, with hv1 at VDDH, reads:
+That guard could not follow a tap that sits above VDD, so the idle gates leaked from bus
+towards guard, and the selected tap read low. tap_high, with hv1 at VDDH, read:
 
 .. list-table::
    :header-rows: 1
@@ -375,7 +375,50 @@ towards guard, and the selected tap reads low. tap_high, with hv1 at VDDH, reads
      - -0.58 mV
 
 With the guard at the buffer output the pad read at most 0.20 mV low at every crossing
-(table above). At ff_hot_rwcs the pad now reads channel 7 10.8 mV low, inside the scan's
-15 mV but with the tap 0.75 % below a third of hv1. No row of the specification runs
-this case: the ratio row holds the tap at 1.0 V, below VDD. The cause and the runs made
-on it are in doc/design_notes.rst (mux guard).
+(table above). At ff_hot_rwcs the pad then read channel 7 10.8 mV low, inside the scan's
+15 mV but with the tap 0.75 % below a third of hv1. The ratio row holds the tap at 1.0 V,
+below VDD, so it did not see this case. The cause and the repair are in
+doc/design_notes.rst (mux guard).
+
+Tap above VDD with guard switched to bout
+-----------------------------------------
+
+tap_guard now switches guard to bout while channel 6 or 7 is selected (doc/design_notes.rst,
+mux guard), so a tap above VDD is followed with no gap. The row tap_high holds the tap
+within 0.1 % of hv1/3 at every locked corner with VDD at 1.08 V. Its bench was run with
+30 fixed-seed samples at ff_hot_rwcs, where the tap sits furthest above VDD, by
+``signoff sim crossings/crossings.toml tap_high --corner ff_hot_rwcs --samples 30``
+(row tap_high_spread of crossings/crossings.toml, extracted attenuator, every other block
+its schematic). Every sample ran through. The nominal figures of the guard below VDD are
+those of the table above (commit 92d9585).
+
+.. list-table::
+   :header-rows: 1
+
+   * - tap_high at ff_hot_rwcs
+     - guard below VDD
+     - guard switched to bout
+   * - tap above VDD, nominal
+     - +109 mV
+     - +117 mV
+   * - tap ratio error, nominal
+     - -0.747 %
+     - -0.036 %
+   * - pad error on channel 7, nominal
+     - -10.77 mV
+     - -0.54 mV
+   * - tap ratio error, lowest and highest of 30 samples
+     -
+     - -0.198 % and +0.134 %
+   * - tap ratio error, mean and sigma of 30 samples
+     -
+     - -0.031 % and 0.088 %
+   * - tap ratio error, mean minus and plus 3 sigma
+     -
+     - -0.294 % and +0.231 %
+   * - pad error on channel 7, lowest and highest of 30 samples
+     -
+     - -4.19 mV and +4.39 mV
+
+Both tails lie within the 0.5 % of the ratio row. The spread of the pad error is now the
+path offset, which the offset rows hold.

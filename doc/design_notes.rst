@@ -665,8 +665,36 @@ Tap above VDD at ff_hot_rwcs
 
    At fast_hot the pad now reads 0.41 mV below hv1/3, against 7.63 mV before, and the
    drop across the selected gate is 0.09 mV, against 1.90 mV. The 30-sample record at
-   ff_hot_rwcs is in doc/crossings.rst. The guard rows read as before, since the
-   overshoot and offset benches use direct channels (tables below).
+   ff_hot_rwcs is in doc/crossings.rst. The overshoot and offset benches use direct
+   channels, so the guard rows read as before (``signoff sim signoff/woodlark_tap.toml
+   BENCH --corner CORNER``, worst of 10 and 100 pF, guard_high as mean plus 3 sigma of
+   30 samples, all in V against 1.32 V). The wake bench wakes onto channels 6 and 7 and
+   reads guard with the taps.
+
+   ==============  ======  ======  ==========  ======  ==========  =======
+   corner          break   step    small step  wake    guard_high  lv_peak
+   ==============  ======  ======  ==========  ======  ==========  =======
+   tt              1.1565  1.1521  1.1484      1.1781  1.1544      1.1023
+   slow_vddh_low   1.2829  1.2773  1.2742      1.3050  1.2816      1.0022
+   slow_vdd_low    1.0423  1.0368  1.0343      1.0644  1.0413      1.2032
+   fast_hot        1.2641  1.2621  1.2545      1.2833  1.2608      1.2029
+   ==============  ======  ======  ==========  ======  ==========  =======
+
+   The offset rows read as in the CI run of commit 92d9585 to 0.01 mV (30 samples, for
+   example -5.57 to +5.76 mV at tt). off_current reads 6.88 nA at fast_hot (6.26 nA in
+   that run), and test_current 30.04 uA at tt (30.1 uA). The guard stage draws 0.11 uA
+   from VDDH and 0.15 uA from VDD at tt (operating point of the path on channel 0,
+   working deck).
+
+Ratio bench stalled with the switch on sel6
+   With the switch in tap_guard, samples 7 and 13 of the ratio bench at slow_vddh_low
+   stopped with "timestep too small" at node hv at 20.15 us, on the enable edge
+   (``signoff sim signoff/woodlark_tap.toml ratio --corner slow_vddh_low``). In that
+   bench sel6 enables the guard stage as well as the attenuator, so it now also drives the
+   switch and its inverter. Sample 7 ran through with the guard stage of commit 42ddd43 in
+   the same deck, and both samples ran through with a 50 ns largest step or with a 1 us
+   enable edge (working decks, not kept), each reading the same ratio. The bench's enable
+   edge is now 1 us, since the ratio is read 130 us later.
 
 Guard loop not shown
    tap_guard is a feedback amplifier whose loop was closed inside the cell (Min_neg's
@@ -682,7 +710,7 @@ Guard loop not shown
    signoff/woodlark_tap.toml guard_loop --corner CORNER``, schematic, 8 s a corner):
 
    ==============  ===============  =================  =================  ===============
-   corner          worst margin     worst case         unity gain         other cases
+   corner          worst margin     worst case         unity gain         others (deg)
    ==============  ===============  =================  =================  ===============
    tt              91.4 deg         0.1 V, break       314 kHz            110.0 to 110.2
    slow_vddh_low   85.5 deg         0.1 V, break       242 kHz            110.0 to 110.3
@@ -695,6 +723,30 @@ Guard loop not shown
    (29 to 68 mV over the cases). The loop then crosses unity near its first pole, with
    about 70 degrees of phase lag. In a break at 0.1 V the chain adds bus to guard's load,
    and the lag at the crossover grows to 89 to 95 degrees at tt and the slow corners.
+
+Bus walk in a long break
+   While no gate is selected the hold chain closes a second loop, from bus through
+   tap_buf and tap_guard and back through the chain to bus. Its gain is one, less the
+   guard's gap below bout, so bus walks down for as long as the break lasts. The
+   long_break bench holds every select low for 100 us after channel 0 at 0.7 V, then
+   selects channel 1 at VDD, and compares the pad's settling to 0.5 mV into 50 pF with the
+   same change after a 0.8 us break (``signoff sim crossings/crossings.toml long_break
+   --corner CORNER``, schematic, outside CI). Bus walks fastest at first and slows as the
+   chain's PMOS, whose gates sit at 0 V, near their threshold, so it comes to rest at 0.29
+   to 0.47 V. It never rose above its level before the break.
+
+   ==============  ===============  ===============  ============  =============  =============
+   corner          walk in 100 us   in the last      bus at the    settling       settling
+                                    50 us            make          after 0.8 us   after 100 us
+   ==============  ===============  ===============  ============  =============  =============
+   tt              -324 mV          -24 mV           0.376 V       3.73 us        3.99 us
+   slow_vddh_low   -234 mV          -22 mV           0.466 V       4.78 us        5.26 us
+   slow_vdd_low    -261 mV          -22 mV           0.439 V       4.41 us        4.69 us
+   fast_hot        -415 mV          -27 mV           0.285 V       3.04 us        3.13 us
+   ==============  ===============  ===============  ============  =============  =============
+
+   The next channel settles 0.1 to 0.5 us later than after a normal break, well within the
+   tester's 20 us wait after a channel change.
 
 Bench run time
 --------------
