@@ -620,16 +620,133 @@ Bus above VDD on rising steps to VDD
    pushing charge into its input while it lands.
 
 Tap above VDD at ff_hot_rwcs
-   This is not repaired. At ff, 70 C, VDD 1.08 V and VDDH 3.6 V the selected tap of
-   channel 7 sits 109 mV above VDD, and guard, which cannot pass VDD, sits below it. The
-   idle gates then leak from bus towards guard, and tap_high reads the tap 0.747 % below
-   a third of hv1 and the pad 10.77 mV low (``sh scripts/crossings.sh tap_high``,
-   extracted attenuator, commit 92d9585), against 0.20 mV low with the guard at the
-   buffer output. No single path carries that current. On copies of the mux netlist,
-   with the same run at ff_hot_rwcs alone, the pad read -10.66 mV with the hold chain
-   4 um long, -9.62 mV with no hold chain, -8.96 mV with the bus-side PMOS halves 8 um
-   long, and -8.18 mV and -7.72 mV with the guard PMOS of each gate 1 um and 2 um long.
-   The error stays inside the scan's 15 mV, and no row holds a tap above VDD.
+   At ff, 70 C, VDD 1.08 V and VDDH 3.6 V the selected tap of channel 7 sits about
+   110 mV above VDD, and guard, which could not pass VDD, sat below it. The idle gates
+   then leaked from bus towards guard, and tap_high read the tap 0.747 % below a third of
+   hv1 and the pad 10.77 mV low (``sh scripts/crossings.sh tap_high``, extracted
+   attenuator, commit 92d9585). On copies of the mux netlist, with the same run at
+   ff_hot_rwcs alone, the pad read -10.66 mV with the hold chain 4 um long, -9.62 mV
+   with no hold chain, -8.96 mV with the bus-side PMOS halves 8 um long, and -8.18 mV
+   and -7.72 mV with the guard PMOS of each gate 1 um and 2 um long.
+
+   An operating point of the tap_high deck at ff_hot_rwcs (working deck, extracted
+   attenuator, not kept) showed where the current goes. It flows from bus through lv
+   PMOS whose gate sits at VDD, 110 mV below their source: 0.49 nA through the bus-side
+   half of each of the seven idle gates, 3.5 nA through the guard PMOS of the selected
+   gate and 0.9 nA through the one off device of the hold chain. These devices conduct in
+   subthreshold, and their current falls with their drain-source voltage only once that
+   is well under kT/q (30 mV at 70 C). In the same deck with guard driven from bout less
+   a fixed gap, the tap read -0.590 %, -0.423 %, -0.272 % and -0.030 % of hv1/3 with a
+   gap of 40, 20, 10 and 0 mV. A guard that follows a tap above VDD must therefore do
+   so with no gap, while on a direct channel at VDD 1.32 V the guard rows need a gap
+   below bus.
+
+   A tap above VDD comes only from an attenuator, and a tap cannot pass VDDH/3 (1.2 V).
+   While channel 6 or 7 is selected, tap_guard now cuts its amplifier off from guard
+   (Mcut_up6 and Mcut_up7 in series with Mup, Mcut_down6 and Mcut_down7 in series with
+   Mdown) and switches guard to bout through a small lv transmission gate (Mfollow_p6,
+   Mfollow_n6, Mfollow_p7, Mfollow_n7), with its own select inverters. Guard then sits
+   within the buffer's offset of the tap, and the tap itself is its ceiling. On a direct
+   channel and in a break the amplifier drives guard as before. The switch is lv, because
+   bout reaches it only as far as bus reaches the bus-side devices of the mux. The new row
+   tap_high holds the tap within 0.1 % of hv1/3 with VDD at 1.08 V at every corner
+   (``signoff sim signoff/woodlark_tap.toml tap_high --corner CORNER``, extracted
+   attenuator). The figures before are the same decks run on the netlists of commit
+   42ddd43.
+
+   ==============  =============  =================  =================
+   corner          tap over VDD   before             now
+   ==============  =============  =================  =================
+   tt              +17 mV         -0.0118 %          -0.0115 %
+   slow_vddh_low   -82 mV         -0.0119 %          -0.0119 %
+   slow_vdd_low    +118 mV        -0.0135 %          -0.0131 %
+   fast_hot        +116 mV        -0.4746 %          -0.0220 %
+   ==============  =============  =================  =================
+
+   At fast_hot the pad now reads 0.41 mV below hv1/3, against 7.63 mV before, and the
+   drop across the selected gate is 0.09 mV, against 1.90 mV. The 30-sample record at
+   ff_hot_rwcs is in doc/crossings.rst. The overshoot and offset benches use direct
+   channels, so the guard rows read as before (``signoff sim signoff/woodlark_tap.toml
+   BENCH --corner CORNER``, worst of 10 and 100 pF, guard_high as mean plus 3 sigma of
+   30 samples, all in V against 1.32 V). The wake bench wakes onto channels 6 and 7 and
+   reads guard with the taps.
+
+   ==============  ======  ======  ==========  ======  ==========  =======
+   corner          break   step    small step  wake    guard_high  lv_peak
+   ==============  ======  ======  ==========  ======  ==========  =======
+   tt              1.1565  1.1521  1.1484      1.1781  1.1544      1.1023
+   slow_vddh_low   1.2829  1.2773  1.2742      1.3050  1.2816      1.0022
+   slow_vdd_low    1.0423  1.0368  1.0343      1.0644  1.0413      1.2032
+   fast_hot        1.2641  1.2621  1.2545      1.2833  1.2608      1.2029
+   ==============  ======  ======  ==========  ======  ==========  =======
+
+   The offset rows read as in the CI run of commit 92d9585 to 0.01 mV (30 samples, for
+   example -5.57 to +5.76 mV at tt). off_current reads 6.88 nA at fast_hot (6.26 nA in
+   that run), and test_current 30.04 uA at tt (30.1 uA). The guard stage draws 0.11 uA
+   from VDDH and 0.15 uA from VDD at tt (operating point of the path on channel 0,
+   working deck).
+
+Ratio bench stalled with the switch on sel6
+   With the switch in tap_guard, samples 7 and 13 of the ratio bench at slow_vddh_low
+   stopped with "timestep too small" at node hv at 20.15 us, on the enable edge
+   (``signoff sim signoff/woodlark_tap.toml ratio --corner slow_vddh_low``). In that
+   bench sel6 enables the guard stage as well as the attenuator, so it now also drives the
+   switch and its inverter. Sample 7 ran through with the guard stage of commit 42ddd43 in
+   the same deck, and both samples ran through with a 50 ns largest step or with a 1 us
+   enable edge (working decks, not kept), each reading the same ratio. The bench's enable
+   edge is now 1 us, since the ratio is read 130 us later.
+
+Guard loop not shown
+   tap_guard is a feedback amplifier whose loop was closed inside the cell (Min_neg's
+   gate on out), and its stability rested on a 27 mV rise past its settled level on
+   waking at slow_vddh_low. Its inverting input is now the port inn, tied to guard at the
+   top level and in the ctrl and ratio benches, and the guard_loop bench breaks the loop
+   there. The load is a whole tap_mux with bus on the input of a tap_buf, once in a break,
+   where the hold chain hangs bus on guard, and once with channel 0 selected, each at
+   0.1 V, 0.7 V and VDD. The input in is held at the level by a source, as bout holds it,
+   so the slower loop through the hold chain and the buffer stays open (see "Bus walk in
+   a long break"). While an attenuator is selected guard is switched to bout and has no
+   loop. The row guard_phase_margin asks at least 55 degrees (``signoff sim
+   signoff/woodlark_tap.toml guard_loop --corner CORNER``, schematic, 8 s a corner):
+
+   ==============  ===============  =================  =================  ===============
+   corner          worst margin     worst case         unity gain         others (deg)
+   ==============  ===============  =================  =================  ===============
+   tt              91.4 deg         0.1 V, break       314 kHz            110.0 to 110.2
+   slow_vddh_low   85.5 deg         0.1 V, break       242 kHz            110.0 to 110.3
+   slow_vdd_low    86.1 deg         0.1 V, break       249 kHz            109.9 to 110.0
+   fast_hot        108.3 deg        0.1 V, break       380 kHz            110.1 to 110.6
+   ==============  ===============  =================  =================  ===============
+
+   The loop gain at 10 mHz is 52 dB at 0.7 V (tt) but only 5 to 6 dB at 0.1 V and at
+   VDD, where Mdown and Mup run out of headroom, which is also what widens the gap there
+   (29 to 68 mV over the cases). The loop then crosses unity near its first pole, with
+   about 70 degrees of phase lag. In a break at 0.1 V the chain adds bus to guard's load,
+   and the lag at the crossover grows to 89 to 95 degrees at tt and the slow corners.
+
+Bus walk in a long break
+   While no gate is selected the hold chain closes a second loop, from bus through
+   tap_buf and tap_guard and back through the chain to bus. Its gain is one, less the
+   guard's gap below bout, so bus walks down for as long as the break lasts. The
+   long_break bench holds every select low for 100 us after channel 0 at 0.7 V, then
+   selects channel 1 at VDD, and compares the pad's settling to 0.5 mV into 50 pF with the
+   same change after a 0.8 us break (``signoff sim crossings/crossings.toml long_break
+   --corner CORNER``, schematic, outside CI). Bus walks fastest at first and slows as the
+   chain's PMOS, whose gates sit at 0 V, near their threshold, so it comes to rest at 0.29
+   to 0.47 V. It never rose above its level before the break.
+
+   ==============  ===============  ===============  ============  =============  =============
+   corner          walk in 100 us   in the last      bus at the    settling       settling
+                                    50 us            make          after 0.8 us   after 100 us
+   ==============  ===============  ===============  ============  =============  =============
+   tt              -324 mV          -24 mV           0.376 V       3.73 us        3.99 us
+   slow_vddh_low   -234 mV          -22 mV           0.466 V       4.78 us        5.26 us
+   slow_vdd_low    -261 mV          -22 mV           0.439 V       4.41 us        4.69 us
+   fast_hot        -415 mV          -27 mV           0.285 V       3.04 us        3.13 us
+   ==============  ===============  ===============  ============  =============  =============
+
+   The next channel settles 0.1 to 0.5 us later than after a normal break, well within the
+   tester's 20 us wait after a channel change.
 
 Bench run time
 --------------
