@@ -8,6 +8,9 @@ module tap_path(ch0, ch1, ch2, ch3, ch4, ch5, ch6, ch7, sel, en, aout);
   (*type="instance"*) parameter real offset = 0.0;
   (*type="instance"*) parameter real ratio6 = 1.0 / 3.0;
   (*type="instance"*) parameter real ratio7 = 1.0 / 3.0;
+  (*type="instance"*) parameter real ratio_slope = 0.0;
+  (*type="instance"*) parameter real ratio_curve = 0.0;
+  (*type="instance"*) parameter real ratio_level = 2.7;
   (*type="instance"*) parameter real slew_rise = 0.3e6 from (0:inf);
   (*type="instance"*) parameter real slew_fall = 0.3e6 from (0:inf);
   (*type="instance"*) parameter real tau = 0.5e-6 from (0:inf);
@@ -59,9 +62,12 @@ module tap_path(ch0, ch1, ch2, ch3, ch4, ch5, ch6, ch7, sel, en, aout);
                   - tanh((V(sel) - (k + 1.5) * sel_step) / width));
     enabled = 0.5 * (1.0 + tanh((V(en) - en_threshold) / 0.02));
 
-    // attenuator taps, charged through the divider while selected and parked otherwise
-    I(tap6) <+ gscale * (tau_tap * ddt(V(tap6)) + V(tap6) - w[6] * ratio6 * V(ch6));
-    I(tap7) <+ gscale * (tau_tap * ddt(V(tap7)) + V(tap7) - w[7] * ratio7 * V(ch7));
+    // Attenuator taps, charged through the divider while selected and parked otherwise.
+    // The hv switches' resistance moves the ratio along the input range as a parabola.
+    I(tap6) <+ gscale * (tau_tap * ddt(V(tap6)) + V(tap6)
+                         - w[6] * (ratio6 + ratio_slope * (V(ch6) - ratio_level) + ratio_curve * pow(V(ch6) - ratio_level, 2.0)) * V(ch6));
+    I(tap7) <+ gscale * (tau_tap * ddt(V(tap7)) + V(tap7)
+                         - w[7] * (ratio7 + ratio_slope * (V(ch7) - ratio_level) + ratio_curve * pow(V(ch7) - ratio_level, 2.0)) * V(ch7));
 
     // selected level
     input_level = w[0] * V(ch0) + w[1] * V(ch1) + w[2] * V(ch2) + w[3] * V(ch3)

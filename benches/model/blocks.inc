@@ -1,5 +1,5 @@
-* time plan: the bus staircase, then channel 6 and channel 7 from park
-.param t_tap6=44u t_tap7=58u t_end=72u r_source=10k r_load=60k
+* the bus staircase on channel 0
+.param r_source=10k r_load=60k
 
 * supplies and enable, ramped from a stated zero state
 vvdd vdd 0 pwl(0 0 0.5u {vdd})
@@ -7,19 +7,17 @@ vvddh vddh 0 pwl(0 0 0.5u {vddh})
 ven en_source 0 pwl(0 0 1u 0 1.002u {vdd})
 ren en_source en 1k
 
-* select drivers behind 1 kOhm, one channel at a time with a 0.5 us break
-vsel0 sel0_source 0 pwl(0 0 1u 0 1.002u {vdd} {t_tap6 - 0.5u} {vdd} {t_tap6 - 0.498u} 0)
+* select drivers behind 1 kOhm, channel 0 only
+vsel0 sel0_source 0 pwl(0 0 1u 0 1.002u {vdd})
 rsel0 sel0_source sel0 1k
-vsel6 sel6_source 0 pwl(0 0 {t_tap6} 0 {t_tap6 + 2n} {vdd} {t_tap7 - 0.5u} {vdd} {t_tap7 - 0.498u} 0)
-rsel6 sel6_source sel6 1k
-vsel7 sel7_source 0 pwl(0 0 {t_tap7} 0 {t_tap7 + 2n} {vdd})
-rsel7 sel7_source sel7 1k
 vsel_off sel_off 0 0
 rsel1 sel_off sel1 1k
 rsel2 sel_off sel2 1k
 rsel3 sel_off sel3 1k
 rsel4 sel_off sel4 1k
 rsel5 sel_off sel5 1k
+rsel6 sel_off sel6 1k
+rsel7 sel_off sel7 1k
 
 * Channel 0 climbs through the bus levels and steps 20 mV up after 3 us at each,
 * so that the bus time constant is read at every level away from the judged ones.
@@ -35,7 +33,7 @@ rch3 mid_source ch3 10k
 rch4 mid_source ch4 10k
 rch5 mid_source ch5 10k
 
-* both attenuators from park at 2.7 V
+* both attenuators parked, their channels at 2.7 V
 vhv0 hv0_source 0 pwl(0 0 0.5u 2.7)
 rhv0 hv0_source hv0 {r_source}
 vhv1 hv1_source 0 pwl(0 0 0.5u 2.7)
@@ -54,8 +52,8 @@ rload_aout load_aout 0 {r_load}
 
 .control
 set num_threads=1
-save v(ch0) v(xs.bus) v(xs.bout) v(xl.bout) v(load_aout) v(hv0) v(hv0_source) v(hv1) v(hv1_source) v(xs.att0) v(xs.att1)
-tran 10n 72u 0 20n
+save v(ch0) v(xs.bus) v(xs.bout) v(xl.bout) v(load_aout)
+tran 10n 38u 0 20n
 
 * bus time constant at each level, from its 20 mV step to 63.2 % of the step
 let before = -1e9
@@ -140,42 +138,5 @@ let rout = (loaded_bout - loaded_aout) * 60e3 / loaded_aout
 echo "offset = $&offset"
 echo "rout = $&rout"
 
-* each attenuator tap from park, its time constant from its 10 % and 0.1 % crossings
-let tap = -1e9
-let pin = -1e9
-let source = 1e9
-let coarse = -1
-let fine = -2
-meas tran tap find v(xs.att0) at=57.4u
-meas tran pin find v(hv0) at=57.4u
-meas tran source find v(hv0_source) at=57.4u
-let coarse_level = 0.9 * tap
-let fine_level = 0.999 * tap
-meas tran coarse when v(xs.att0)=$&coarse_level rise=1 from=44u
-meas tran fine when v(xs.att0)=$&fine_level rise=1 from=44u
-let tau_tap = (fine - coarse) / ln(100)
-let ratio = tap / pin
-let rin = pin * 10e3 / (source - pin)
-echo "tau_tap0 = $&tau_tap"
-echo "ratio6 = $&ratio"
-echo "rin_att0 = $&rin"
-let tap = -1e9
-let pin = -1e9
-let source = 1e9
-let coarse = -1
-let fine = -2
-meas tran tap find v(xs.att1) at=71.9u
-meas tran pin find v(hv1) at=71.9u
-meas tran source find v(hv1_source) at=71.9u
-let coarse_level = 0.9 * tap
-let fine_level = 0.999 * tap
-meas tran coarse when v(xs.att1)=$&coarse_level rise=1 from=58u
-meas tran fine when v(xs.att1)=$&fine_level rise=1 from=58u
-let tau_tap = (fine - coarse) / ln(100)
-let ratio = tap / pin
-let rin = pin * 10e3 / (source - pin)
-echo "tau_tap1 = $&tau_tap"
-echo "ratio7 = $&ratio"
-echo "rin_att1 = $&rin"
 echo "block runs finished"
 .endc

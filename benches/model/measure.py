@@ -9,6 +9,13 @@ import sys
 LOADS = {"light": 22e-12, "heavy": 220e-12}
 LEVELS = {"bottom": 0.15, "low": 0.3, "high": 0.9}
 BUS_LEVELS = (200, 300, 400, 600, 800, 900, 1200)
+TAP_LEVELS = 4
+
+# the level at which ratio6 and ratio7 are given, the first level of the tap run
+RATIO_LEVEL = 2.7
+
+# ratio shape left by the fit at most, rms
+RATIO_SPREAD = 100e-6
 
 # the bus knee never falls below a thermal voltage, so that the model stays smooth
 KNEE_FLOOR = 0.02
@@ -179,13 +186,40 @@ def fit_bus(taus):
     return unpack(values), spread
 
 
+def fit_ratios(points):
+    """Each tap's ratio at RATIO_LEVEL and one parabola about it, shared by both taps, from their
+    errors against a third at each level."""
+    for channel in (6, 7):
+        levels = sorted(level for k, level, _ in points if k == channel)
+        if len(set(levels)) < 3 or levels[-1] - levels[0] < 1.0:
+            raise MeasureError(f"channel {channel}: levels {', '.join(f'{level:g}' for level in levels)} V do not span the range")
+        if min(abs(level - RATIO_LEVEL) for level in levels) > 0.05:
+            raise MeasureError(f"channel {channel}: no level near {RATIO_LEVEL} V")
+
+    def residuals(values):
+        error6, error7, slope, curve = values
+        result = []
+        for channel, level, error in points:
+            offset = level - RATIO_LEVEL
+            result.append((error6 if channel == 6 else error7) + slope * offset + curve * offset * offset - error * 1e6)
+        return result
+
+    values, cost = least_squares(residuals, [0.0, 0.0, 0.0, 0.0])
+    spread = math.sqrt(cost / len(points)) * 1e-6
+    if spread > RATIO_SPREAD:
+        raise MeasureError(f"the ratio fit leaves {spread * 1e6:.0f} ppm rms")
+    error6, error7, slope, curve = (value * 1e-6 for value in values)
+    return (1 + error6) / 3, (1 + error7) / 3, slope / 3, curve / 3, spread
+
+
 def parameters(arguments):
-    blocks = read_figures(arguments.blocks, [f"tau_bus_{level}" for level in BUS_LEVELS]
-                          + ["offset", "rout", "tau_tap0", "tau_tap1", "ratio6", "ratio7", "rin_att0", "rin_att1"])
+    blocks = read_figures(arguments.blocks, [f"tau_bus_{level}" for level in BUS_LEVELS] + ["offset", "rout"])
+    names = [f"ratio{channel}_{kind}_{level}" for channel in (6, 7) for kind in ("pin", "ppm") for level in range(1, TAP_LEVELS + 1)]
+    taps = read_figures(arguments.taps, ["tau_tap6", "tau_tap7", "rin_att6", "rin_att7"] + names)
     slew = read_figures(arguments.slew, ["slew_rise_v_per_us", "slew_fall_v_per_us", "source_ua", "sink_ua",
                                          "floor_ua", "push_gain", "push_pull_us", "lag_3_uv", "lag_4_uv", "lag_6_uv", "lag_12_uv"])
-    for name, value in list(blocks.items()) + list(slew.items()):
-        if name != "offset" and value <= 0:
+    for name, value in list(blocks.items()) + list(taps.items()) + list(slew.items()):
+        if name != "offset" and "_ppm_" not in name and value <= 0:
             raise MeasureError(f"{name} = {value:g} is not positive; a measurement failed")
     if slew["push_gain"] < 1:
         raise MeasureError(f"the push lowers the output stage's gain ({slew['push_gain']:g})")
@@ -217,9 +251,13 @@ def parameters(arguments):
     landing_offset = rest[0] * math.exp(3e-6 / tau_landing)
 
     bus, _ = fit_bus([(level / 1000, blocks[f"tau_bus_{level}"]) for level in BUS_LEVELS])
+    ratio6, ratio7, ratio_slope, ratio_curve, _ = fit_ratios(
+        [(channel, taps[f"ratio{channel}_pin_{level}"], taps[f"ratio{channel}_ppm_{level}"] * 1e-6)
+         for channel in (6, 7) for level in range(1, TAP_LEVELS + 1)])
 
     values = {
-        "offset": blocks["offset"], "ratio6": blocks["ratio6"], "ratio7": blocks["ratio7"],
+        "offset": blocks["offset"], "ratio6": ratio6, "ratio7": ratio7,
+        "ratio_slope": ratio_slope, "ratio_curve": ratio_curve, "ratio_level": RATIO_LEVEL,
         "slew_rise": slew["slew_rise_v_per_us"] * 1e6, "slew_fall": slew["slew_fall_v_per_us"] * 1e6,
         "tau": t1, "tau_slope": tau_slope, "tau_curve": tau_curve, "tau_level": v1,
         "tau_zero": shared[0], "tau_lead": shared[1], "gm_out": shared[2], "c_bout": shared[3],
@@ -227,18 +265,18 @@ def parameters(arguments):
         "i_floor": slew["floor_ua"] * 1e-6, "push_gain": slew["push_gain"], "q_push": slew["floor_ua"] * slew["push_pull_us"] * 1e-12,
         "push_offset": push_offset, "tau_push": tau_push, "landing_offset": landing_offset, "tau_landing": tau_landing,
         "bus_rate_n": bus[0], "bus_edge_n": bus[1], "bus_rate_p": bus[2], "bus_edge_p": bus[3], "bus_knee": bus[4],
-        "tau_tap": 0.5 * (blocks["tau_tap0"] + blocks["tau_tap1"]), "rout": blocks["rout"],
-        "rin_att": 0.5 * (blocks["rin_att0"] + blocks["rin_att1"]),
+        "tau_tap": 0.5 * (taps["tau_tap6"] + taps["tau_tap7"]), "rout": blocks["rout"],
+        "rin_att": 0.5 * (taps["rin_att6"] + taps["rin_att7"]),
     }
     for name in PARAMETERS:
-        print(f"{name} = {values[name]:.6g}")
+        print(f"{name} = {values[name]:.8g}")
 
 
-PARAMETERS = ("offset", "ratio6", "ratio7", "slew_rise", "slew_fall", "tau", "tau_slope", "tau_curve", "tau_level",
+PARAMETERS = ("offset", "ratio6", "ratio7", "ratio_slope", "ratio_curve", "ratio_level", "slew_rise", "slew_fall", "tau", "tau_slope", "tau_curve", "tau_level",
               "tau_zero", "tau_lead", "gm_out", "c_bout", "i_source", "i_sink",
               "i_floor", "push_gain", "q_push", "push_offset", "tau_push", "landing_offset", "tau_landing",
               "bus_rate_n", "bus_edge_n", "bus_rate_p", "bus_edge_p", "bus_knee", "tau_tap", "rout", "rin_att")
-SIGNED = ("offset", "tau_slope", "tau_curve", "bus_edge_n", "bus_edge_p")
+SIGNED = ("offset", "ratio_slope", "ratio_curve", "tau_slope", "tau_curve", "bus_edge_n", "bus_edge_p")
 
 # printed figures: name, parameter, scale
 FIGURES = (("offset_mv", "offset", 1e3), ("slew_rise_v_per_us", "slew_rise", 1e-6), ("slew_fall_v_per_us", "slew_fall", 1e-6),
@@ -274,7 +312,7 @@ def read_parameters(path):
 
 def instance(arguments):
     found = read_parameters(arguments.parameters)
-    print(" ".join(f"{name}={found[name]:.6g}" for name in PARAMETERS))
+    print(" ".join(f"{name}={found[name]:.8g}" for name in PARAMETERS))
 
 
 def figures(arguments):
@@ -283,6 +321,8 @@ def figures(arguments):
         print(f"{name} = {found[parameter] * scale:.5g}")
     for channel in ("ratio6", "ratio7"):
         print(f"{channel}_error_pct = {100 * (3 * found[channel] - 1):.4f}")
+    print(f"ratio_slope_ppm_per_v = {3e6 * found['ratio_slope']:.5g}")
+    print(f"ratio_curve_ppm_per_v2 = {3e6 * found['ratio_curve']:.5g}")
 
 
 def read_steps(path, label):
@@ -340,7 +380,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
     blocks = commands.add_parser("params", help="tap_path parameters from the block runs")
-    blocks.add_argument("blocks", help="log of the bus, pad and attenuator run")
+    blocks.add_argument("blocks", help="log of the bus and pad run")
+    blocks.add_argument("taps", help="log of the attenuator run")
     blocks.add_argument("loop", help="folder of the open-loop wrdata files")
     blocks.add_argument("slew", help="log of the slew bench")
     steps = commands.add_parser("compare", help="model against transistors on settling time")

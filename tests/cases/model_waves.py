@@ -15,6 +15,11 @@ PAD = 1.2e3
 BUS = (2e9, 0.45, 1e8, 0.55, 0.03)
 BUS_LEVELS = (200, 300, 400, 600, 800, 900, 1200)
 
+# each tap's ratio error at 2.7 V in ppm, and the shared parabola about 2.7 V in ppm/V and ppm/V2
+TAP_ERRORS = {6: 50.0, 7: -120.0}
+TAP_SHAPE = (200.0, 300.0)
+TAP_PINS = (2.694, 3.193, 1.796, 0.599)
+
 
 def softplus(x):
     return x + math.log1p(math.exp(-x)) if x > 0 else math.log1p(math.exp(x))
@@ -42,9 +47,21 @@ def blocks_log(path):
         handle.write("Note: a block run\n")
         for level in BUS_LEVELS:
             handle.write(f"tau_bus_{level} = {bus_tau(level / 1000):.6e}\n")
-        for line in ("offset = 0.0015", "rout = 1200", "tau_tap0 = 1.0e-06", "ratio6 = 0.3335", "rin_att0 = 4.4e+06",
-                     "tau_tap1 = 1.2e-06", "ratio7 = 0.3331", "rin_att1 = 4.6e+06", "block runs finished"):
+        for line in ("offset = 0.0015", "rout = 1200", "block runs finished"):
             handle.write(line + "\n")
+
+
+def taps_log(path):
+    slope, curve = TAP_SHAPE
+    with open(path, "w") as handle:
+        handle.write("Note: a tap run\n")
+        for channel, (tau, rin) in ((6, (1.0e-6, 4.4e6)), (7, (1.2e-6, 4.6e6))):
+            handle.write(f"tau_tap{channel} = {tau:.6e}\nrin_att{channel} = {rin:.6e}\n")
+            for level, pin in enumerate(TAP_PINS, start=1):
+                offset = pin - 2.7
+                error = TAP_ERRORS[channel] + slope * offset + curve * offset * offset
+                handle.write(f"ratio{channel}_pin_{level} = {pin}\nratio{channel}_ppm_{level} = {error:.6f}\n")
+        handle.write("tap runs finished\n")
 
 
 def slew_log(path):
@@ -76,6 +93,7 @@ def main():
         for load, capacitance in LOADS.items():
             loop_file(f"{folder}/loop_{level}_{load}.txt", parameters, capacitance)
     blocks_log(f"{folder}/blocks.log")
+    taps_log(f"{folder}/taps.log")
     slew_log(f"{folder}/slew.log")
     base = [4.0, 4.2, 3.6, 3.5, 4.4, 4.1, 4.5, 3.0, 3.8, 4.5, 6.0, 3.5]
     steps_log(f"{folder}/steps_a.log", base)
