@@ -3,7 +3,7 @@
 module tap_path(ch0, ch1, ch2, ch3, ch4, ch5, ch6, ch7, sel, en, aout);
   inout ch0, ch1, ch2, ch3, ch4, ch5, ch6, ch7, sel, en, aout;
   electrical ch0, ch1, ch2, ch3, ch4, ch5, ch6, ch7, sel, en, aout;
-  electrical bus, stage, lead, bout, push, landing, tap6, tap7;
+  electrical bus, stage, lead, bout, tap6, tap7;
 
   (*type="instance"*) parameter real offset = 0.0;
   (*type="instance"*) parameter real ratio6 = 1.0 / 3.0;
@@ -29,12 +29,6 @@ module tap_path(ch0, ch1, ch2, ch3, ch4, ch5, ch6, ch7, sel, en, aout);
   (*type="instance"*) parameter real i_source = 50e-6 from (0:inf);
   (*type="instance"*) parameter real i_sink = 200e-6 from (0:inf);
   (*type="instance"*) parameter real i_floor = 20e-6 from (0:inf);
-  (*type="instance"*) parameter real push_gain = 1.0 from [1:inf);
-  (*type="instance"*) parameter real q_push = 1e-12 from (0:inf);
-  (*type="instance"*) parameter real push_offset = 0.0;
-  (*type="instance"*) parameter real tau_push = 3e-6 from (0:inf);
-  (*type="instance"*) parameter real landing_offset = 0.0;
-  (*type="instance"*) parameter real tau_landing = 0.5e-6 from (0:inf);
   (*type="instance"*) parameter real tau_tap = 1.3e-6 from (0:inf);
   (*type="instance"*) parameter real rout = 1.0e3 from (0:inf);
   (*type="instance"*) parameter real roff = 1.0e9 from (0:inf);
@@ -48,7 +42,7 @@ module tap_path(ch0, ch1, ch2, ch3, ch4, ch5, ch6, ch7, sel, en, aout);
 
   real w[0:7];
   real level, input_level, error, slew_rate, rate, enabled, width, pole;
-  real demand, excess, drive, headroom, bus_rate, engaged;
+  real demand, drive, source_limit, headroom, bus_rate;
   integer k;
 
   analog begin
@@ -84,7 +78,7 @@ module tap_path(ch0, ch1, ch2, ch3, ch4, ch5, ch6, ch7, sel, en, aout);
     // constant follows the output level as a parabola, because the output stage's
     // transconductance does, and never falls below a tenth of tau.
     pole = max(tau + tau_slope * (V(bout) - tau_level) + tau_curve * pow(V(bout) - tau_level, 2.0), 0.1 * tau);
-    error = enabled * (level * V(bus) + level * (offset - push_offset * V(push) - landing_offset * V(landing)) - level * V(bout))
+    error = enabled * (level * V(bus) + level * offset - level * V(bout))
           - (1.0 - enabled) * V(stage);
     slew_rate = 0.5 * (slew_rise + slew_fall) + 0.5 * (slew_rise - slew_fall) * tanh(error / 1e-4);
     rate = slew_rate * tanh(error / (slew_rate * pole));
@@ -93,27 +87,20 @@ module tap_path(ch0, ch1, ch2, ch3, ch4, ch5, ch6, ch7, sel, en, aout);
     // first stage drives, and stage1's own capacitance delays that by tau_lead.
     I(lead) <+ gscale * (tau_lead * ddt(V(lead)) + V(lead) - tau_zero * rate);
 
-    // Output stage, a follower of stage1 with its own current limits. Beyond its
-    // quiescent current the floor engages the push, which multiplies the excess.
+    // Output stage, a follower of stage1 with its own current limits. While the floor
+    // holds stage1, the push lends the output the first stage's current, so the source
+    // limit grows from i_floor at rest to i_source at full slew.
     demand = gm_out * (V(stage) + V(lead) - V(bout));
-    excess = max(demand - i_floor, 0.0);
-    demand = demand + (push_gain - 1.0) * excess;
+    source_limit = i_floor + (i_source - i_floor) * max(rate, 0.0) / slew_rise;
     if (demand > 0.0)
-      drive = demand / pow(1.0 + pow(demand / i_source, 4.0), 0.25);
+      drive = demand / pow(1.0 + pow(demand / source_limit, 4.0), 0.25);
     else
       drive = demand / pow(1.0 + pow(demand / i_sink, 4.0), 0.25);
 
-    headroom = 0.5 * (1.0 + tanh(error / 1e-4)) * 0.5 * (1.0 - tanh((demand - i_source) / (0.05 * i_source)))
+    headroom = 0.5 * (1.0 + tanh(error / 1e-4)) * 0.5 * (1.0 - tanh((demand - source_limit) / (0.05 * source_limit)))
              + 0.5 * (1.0 - tanh(error / 1e-4)) * 0.5 * (1.0 - tanh((-demand - i_sink) / (0.05 * i_sink)));
     // stage1 rails where the output stage runs out of current
     I(stage) <+ gscale * tau * (ddt(V(stage)) - enabled * headroom * rate - (1.0 - enabled) * rate);
-
-    // The floor pulls the push gate down by the charge that the push sources. The gate
-    // recovers through its diode, quickly at first (landing) and then slowly (push),
-    // and the output lags while it does.
-    engaged = push_gain * excess / q_push;
-    I(landing) <+ gscale * (tau_landing * ddt(V(landing)) + V(landing) - engaged * (1.0 - V(landing)) * tau_landing);
-    I(push) <+ gscale * (tau_push * ddt(V(push)) + V(push) - engaged * (1.0 - V(push)) * tau_push);
 
     // buffer output node
     I(bout) <+ c_bout * ddt(V(bout)) - enabled * drive + (1.0 - enabled) * V(bout) / rout;

@@ -79,10 +79,7 @@ expect_values params_blocks_known 1e-4 slew_rise=6e5 slew_fall=5e5 i_source=8e-5
 expect_values params_taps_known 1e-7 ratio6=0.33335 ratio7=0.33329333 ratio_level=2.7
 expect_values params_taps_shape_known 1e-4 ratio_slope=6.6666667e-5 ratio_curve=1e-4
 
-# A lag of 10 mV falling with 0.5 us and 1 mV falling with 3 us. The slow part is read
-# where the fast one has not quite gone, so the fast amplitude comes out 11 % high.
-expect_values params_push_known 3e-2 i_floor=1.2e-5 push_gain=8 q_push=1.2e-12 tau_push=3e-6 push_offset=1e-3 tau_landing=5e-7
-expect_values params_landing_known 0.15 landing_offset=1e-2
+expect_values params_floor_known 1e-6 i_floor=1.2e-5
 
 # the two taps' readings swapped swap their ratios and keep the shape
 sed -e 's/^ratio6_/swap_/' -e 's/^ratio7_/ratio6_/' -e 's/^swap_/ratio7_/' "$waves/taps.log" > "$scratch/taps_swapped.log"
@@ -121,10 +118,10 @@ expect_error params_missing_bus_level $measure params "$scratch/blocks_short.log
 sed 's/^rout = 1200$/rout = 12OO/' "$waves/blocks.log" > "$scratch/blocks_garbled.log"
 expect_error params_garbled_figure $measure params "$scratch/blocks_garbled.log" "$waves/taps.log" "$waves" "$waves/slew.log"
 sed 's/^source_ua = .*/source_ua = -1.0e+00/' "$waves/slew.log" > "$scratch/slew_failed.log"
-sed 's/^lag_12_uv = .*/lag_12_uv = 9.0e+02/' "$waves/slew.log" > "$scratch/slew_growing.log"
-expect_error params_push_growing $measure params "$waves/blocks.log" "$waves/taps.log" "$waves" "$scratch/slew_growing.log"
-sed 's/^push_gain = .*/push_gain = 0.5/' "$waves/slew.log" > "$scratch/slew_weak_push.log"
-expect_error params_push_weaker $measure params "$waves/blocks.log" "$waves/taps.log" "$waves" "$scratch/slew_weak_push.log"
+sed 's/^floor_ua = .*/floor_ua = 9.0e+01/' "$waves/slew.log" > "$scratch/slew_floor_high.log"
+expect_error params_floor_above_source $measure params "$waves/blocks.log" "$waves/taps.log" "$waves" "$scratch/slew_floor_high.log"
+grep -v '^floor_ua ' "$waves/slew.log" > "$scratch/slew_no_floor.log"
+expect_error params_missing_floor $measure params "$waves/blocks.log" "$waves/taps.log" "$waves" "$scratch/slew_no_floor.log"
 expect_error params_failed_meas $measure params "$waves/blocks.log" "$waves/taps.log" "$waves" "$scratch/slew_failed.log"
 mkdir "$scratch/garbled"
 cp "$waves"/loop_*.txt "$scratch/garbled/"

@@ -21,10 +21,12 @@ rsel7 sel_off sel7 1k
 
 * Channel 0 climbs through the bus levels and steps 20 mV up after 3 us at each,
 * so that the bus time constant is read at every level away from the judged ones.
-vch0 ch0_source 0 pwl(0 0 0.5u 0.2 6u 0.2 6.002u 0.22 8u 0.22 8.002u 0.3 11u 0.3
-+ 11.002u 0.32 13u 0.32 13.002u 0.4 16u 0.4 16.002u 0.42 18u 0.42 18.002u 0.6 21u 0.6
-+ 21.002u 0.62 23u 0.62 23.002u 0.8 26u 0.8 26.002u 0.82 28u 0.82 28.002u 0.9 31u 0.9
-+ 31.002u 0.92 33u 0.92 33.002u 1.2 36u 1.2 36.002u 1.22)
+vch0 ch0_source 0 pwl(0 0 0.5u 0.2 6u 0.2 6.002u 0.22 8u 0.22 8.002u 0.3 11u 0.3 11.002u
++ 0.32 13u 0.32 13.002u 0.4 16u 0.4 16.002u 0.42 18u 0.42 18.002u 0.45 21u 0.45 21.002u
++ 0.47 23u 0.47 23.002u 0.55 26u 0.55 26.002u 0.57 28u 0.57 28.002u 0.6 31u 0.6 31.002u
++ 0.62 33u 0.62 33.002u 0.65 36u 0.65 36.002u 0.67 38u 0.67 38.002u 0.75 41u 0.75
++ 41.002u 0.77 43u 0.77 43.002u 0.8 46u 0.8 46.002u 0.82 48u 0.82 48.002u 0.9 51u 0.9
++ 51.002u 0.92 53u 0.92 53.002u 1.2 56u 1.2 56.002u 1.22)
 rch0 ch0_source ch0 10k
 vmid mid_source 0 pwl(0 0 0.5u 0.6)
 rch1 mid_source ch1 10k
@@ -53,72 +55,23 @@ rload_aout load_aout 0 {r_load}
 .control
 set num_threads=1
 save v(ch0) v(xs.bus) v(xs.bout) v(xl.bout) v(load_aout)
-tran 10n 38u 0 20n
+tran 10n 58u 0 20n
 
 * bus time constant at each level, from its 20 mV step to 63.2 % of the step
-let before = -1e9
-let after = 1e9
-let reached = -1
-meas tran before find v(xs.bus) at=6u
-meas tran after find v(xs.bus) at=7.9u
-let target = before + 0.632 * (after - before)
-meas tran reached when v(xs.bus)=$&target rise=1 from=6u
-let tau_bus = reached - 6u
-echo "tau_bus_200 = $&tau_bus"
-let before = -1e9
-let after = 1e9
-let reached = -1
-meas tran before find v(xs.bus) at=11u
-meas tran after find v(xs.bus) at=12.9u
-let target = before + 0.632 * (after - before)
-meas tran reached when v(xs.bus)=$&target rise=1 from=11u
-let tau_bus = reached - 11u
-echo "tau_bus_300 = $&tau_bus"
-let before = -1e9
-let after = 1e9
-let reached = -1
-meas tran before find v(xs.bus) at=16u
-meas tran after find v(xs.bus) at=17.9u
-let target = before + 0.632 * (after - before)
-meas tran reached when v(xs.bus)=$&target rise=1 from=16u
-let tau_bus = reached - 16u
-echo "tau_bus_400 = $&tau_bus"
-let before = -1e9
-let after = 1e9
-let reached = -1
-meas tran before find v(xs.bus) at=21u
-meas tran after find v(xs.bus) at=22.9u
-let target = before + 0.632 * (after - before)
-meas tran reached when v(xs.bus)=$&target rise=1 from=21u
-let tau_bus = reached - 21u
-echo "tau_bus_600 = $&tau_bus"
-let before = -1e9
-let after = 1e9
-let reached = -1
-meas tran before find v(xs.bus) at=26u
-meas tran after find v(xs.bus) at=27.9u
-let target = before + 0.632 * (after - before)
-meas tran reached when v(xs.bus)=$&target rise=1 from=26u
-let tau_bus = reached - 26u
-echo "tau_bus_800 = $&tau_bus"
-let before = -1e9
-let after = 1e9
-let reached = -1
-meas tran before find v(xs.bus) at=31u
-meas tran after find v(xs.bus) at=32.9u
-let target = before + 0.632 * (after - before)
-meas tran reached when v(xs.bus)=$&target rise=1 from=31u
-let tau_bus = reached - 31u
-echo "tau_bus_900 = $&tau_bus"
-let before = -1e9
-let after = 1e9
-let reached = -1
-meas tran before find v(xs.bus) at=36u
-meas tran after find v(xs.bus) at=37.9u
-let target = before + 0.632 * (after - before)
-meas tran reached when v(xs.bus)=$&target rise=1 from=36u
-let tau_bus = reached - 36u
-echo "tau_bus_1200 = $&tau_bus"
+let step_time = 6u
+foreach level 200 300 400 450 550 600 650 750 800 900 1200
+  let before = -1e9
+  let after = 1e9
+  let reached = -1
+  let settled_time = step_time + 1.9u
+  meas tran before find v(xs.bus) at=$&step_time
+  meas tran after find v(xs.bus) at=$&settled_time
+  let target = before + 0.632 * (after - before)
+  meas tran reached when v(xs.bus)=$&target rise=1 from=$&step_time
+  let tau_bus = reached - step_time
+  echo "tau_bus_$level = $&tau_bus"
+  let step_time = step_time + 5u
+end
 
 * offset at 0.3 V and 0.9 V, and the pad resistance at 0.9 V under the load
 let input_low = -1e9
@@ -129,10 +82,10 @@ let loaded_bout = -1e9
 let loaded_aout = -1e9
 meas tran input_low find v(ch0) at=10.9u
 meas tran bout_low find v(xs.bout) at=10.9u
-meas tran input_high find v(ch0) at=30.9u
-meas tran bout_high find v(xs.bout) at=30.9u
-meas tran loaded_bout find v(xl.bout) at=30.9u
-meas tran loaded_aout find v(load_aout) at=30.9u
+meas tran input_high find v(ch0) at=50.9u
+meas tran bout_high find v(xs.bout) at=50.9u
+meas tran loaded_bout find v(xl.bout) at=50.9u
+meas tran loaded_aout find v(load_aout) at=50.9u
 let offset = 0.5 * (bout_low - input_low + bout_high - input_high)
 let rout = (loaded_bout - loaded_aout) * 60e3 / loaded_aout
 echo "offset = $&offset"

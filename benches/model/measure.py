@@ -8,7 +8,7 @@ import sys
 
 LOADS = {"light": 22e-12, "heavy": 220e-12}
 LEVELS = {"bottom": 0.15, "low": 0.3, "high": 0.9}
-BUS_LEVELS = (200, 300, 400, 600, 800, 900, 1200)
+BUS_LEVELS = (200, 300, 400, 450, 550, 600, 650, 750, 800, 900, 1200)
 TAP_LEVELS = 4
 
 # the level at which ratio6 and ratio7 are given, the first level of the tap run
@@ -216,13 +216,12 @@ def parameters(arguments):
     blocks = read_figures(arguments.blocks, [f"tau_bus_{level}" for level in BUS_LEVELS] + ["offset", "rout"])
     names = [f"ratio{channel}_{kind}_{level}" for channel in (6, 7) for kind in ("pin", "ppm") for level in range(1, TAP_LEVELS + 1)]
     taps = read_figures(arguments.taps, ["tau_tap6", "tau_tap7", "rin_att6", "rin_att7"] + names)
-    slew = read_figures(arguments.slew, ["slew_rise_v_per_us", "slew_fall_v_per_us", "source_ua", "sink_ua",
-                                         "floor_ua", "push_gain", "push_pull_us", "lag_3_uv", "lag_4_uv", "lag_6_uv", "lag_12_uv"])
+    slew = read_figures(arguments.slew, ["slew_rise_v_per_us", "slew_fall_v_per_us", "source_ua", "sink_ua", "floor_ua"])
     for name, value in list(blocks.items()) + list(taps.items()) + list(slew.items()):
         if name != "offset" and "_ppm_" not in name and value <= 0:
             raise MeasureError(f"{name} = {value:g} is not positive; a measurement failed")
-    if slew["push_gain"] < 1:
-        raise MeasureError(f"the push lowers the output stage's gain ({slew['push_gain']:g})")
+    if slew["floor_ua"] >= slew["source_ua"]:
+        raise MeasureError(f"the floor engages at {slew['floor_ua']:g} uA, above the source current {slew['source_ua']:g} uA")
 
     # loop at each level over both loads
     fits = {}
@@ -237,19 +236,6 @@ def parameters(arguments):
     tau_slope = slope_below + tau_curve * (v1 - v0)
     shared = [math.exp(sum(math.log(fits[level][index]) for level in LEVELS) / len(LEVELS)) for index in range(1, 5)]
 
-    # push gate recovery: a slow part from the lag 6 us and 12 us after the floor releases,
-    # and a fast part from what is left of it at 3 us and 4 us
-    lags = [slew[f"lag_{time}_uv"] * 1e-6 for time in (3, 4, 6, 12)]
-    if not all(0 < later < earlier < 0.1 for earlier, later in zip(lags, lags[1:])):
-        raise MeasureError(f"the lags {', '.join(f'{lag * 1e6:g}' for lag in lags)} uV do not decay")
-    tau_push = 6e-6 / math.log(lags[2] / lags[3])
-    push_offset = lags[2] * math.exp(6e-6 / tau_push)
-    rest = [lags[index] - push_offset * math.exp(-time / tau_push) for index, time in ((0, 3e-6), (1, 4e-6))]
-    if not 0 < rest[1] < rest[0]:
-        raise MeasureError(f"no fast part of the lag: {rest[0] * 1e6:g} uV and then {rest[1] * 1e6:g} uV")
-    tau_landing = 1e-6 / math.log(rest[0] / rest[1])
-    landing_offset = rest[0] * math.exp(3e-6 / tau_landing)
-
     bus, _ = fit_bus([(level / 1000, blocks[f"tau_bus_{level}"]) for level in BUS_LEVELS])
     ratio6, ratio7, ratio_slope, ratio_curve, _ = fit_ratios(
         [(channel, taps[f"ratio{channel}_pin_{level}"], taps[f"ratio{channel}_ppm_{level}"] * 1e-6)
@@ -262,8 +248,7 @@ def parameters(arguments):
         "tau": t1, "tau_slope": tau_slope, "tau_curve": tau_curve, "tau_level": v1,
         "tau_zero": shared[0], "tau_lead": shared[1], "gm_out": shared[2], "c_bout": shared[3],
         "i_source": slew["source_ua"] * 1e-6, "i_sink": slew["sink_ua"] * 1e-6,
-        "i_floor": slew["floor_ua"] * 1e-6, "push_gain": slew["push_gain"], "q_push": slew["floor_ua"] * slew["push_pull_us"] * 1e-12,
-        "push_offset": push_offset, "tau_push": tau_push, "landing_offset": landing_offset, "tau_landing": tau_landing,
+        "i_floor": slew["floor_ua"] * 1e-6,
         "bus_rate_n": bus[0], "bus_edge_n": bus[1], "bus_rate_p": bus[2], "bus_edge_p": bus[3], "bus_knee": bus[4],
         "tau_tap": 0.5 * (taps["tau_tap6"] + taps["tau_tap7"]), "rout": blocks["rout"],
         "rin_att": 0.5 * (taps["rin_att6"] + taps["rin_att7"]),
@@ -274,7 +259,7 @@ def parameters(arguments):
 
 PARAMETERS = ("offset", "ratio6", "ratio7", "ratio_slope", "ratio_curve", "ratio_level", "slew_rise", "slew_fall", "tau", "tau_slope", "tau_curve", "tau_level",
               "tau_zero", "tau_lead", "gm_out", "c_bout", "i_source", "i_sink",
-              "i_floor", "push_gain", "q_push", "push_offset", "tau_push", "landing_offset", "tau_landing",
+              "i_floor",
               "bus_rate_n", "bus_edge_n", "bus_rate_p", "bus_edge_p", "bus_knee", "tau_tap", "rout", "rin_att")
 SIGNED = ("offset", "ratio_slope", "ratio_curve", "tau_slope", "tau_curve", "bus_edge_n", "bus_edge_p")
 
@@ -282,9 +267,7 @@ SIGNED = ("offset", "ratio_slope", "ratio_curve", "tau_slope", "tau_curve", "bus
 FIGURES = (("offset_mv", "offset", 1e3), ("slew_rise_v_per_us", "slew_rise", 1e-6), ("slew_fall_v_per_us", "slew_fall", 1e-6),
            ("tau_us", "tau", 1e6), ("tau_slope_us_per_v", "tau_slope", 1e6), ("tau_curve_us_per_v2", "tau_curve", 1e6), ("tau_zero_us", "tau_zero", 1e6),
            ("tau_lead_ns", "tau_lead", 1e9), ("gm_out_us", "gm_out", 1e6), ("c_bout_pf", "c_bout", 1e12),
-           ("i_source_ua", "i_source", 1e6), ("i_sink_ua", "i_sink", 1e6), ("i_floor_ua", "i_floor", 1e6), ("push_gain", "push_gain", 1),
-           ("q_push_pc", "q_push", 1e12), ("push_offset_uv", "push_offset", 1e6), ("tau_push_us", "tau_push", 1e6),
-           ("landing_offset_mv", "landing_offset", 1e3), ("tau_landing_us", "tau_landing", 1e6),
+           ("i_source_ua", "i_source", 1e6), ("i_sink_ua", "i_sink", 1e6), ("i_floor_ua", "i_floor", 1e6),
            ("bus_edge_n_v", "bus_edge_n", 1), ("bus_edge_p_v", "bus_edge_p", 1), ("bus_knee_mv", "bus_knee", 1e3),
            ("tau_tap_us", "tau_tap", 1e6), ("rout_ohm", "rout", 1), ("rin_att_mohm", "rin_att", 1e-6))
 

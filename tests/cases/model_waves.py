@@ -13,7 +13,7 @@ PAD = 1.2e3
 
 # the bus law that the staircase's time constants follow
 BUS = (2e9, 0.45, 1e8, 0.55, 0.03)
-BUS_LEVELS = (200, 300, 400, 600, 800, 900, 1200)
+BUS_LEVELS = (200, 300, 400, 450, 550, 600, 650, 750, 800, 900, 1200)
 
 # each tap's ratio error at 2.7 V in ppm, and the shared parabola about 2.7 V in ppm/V and ppm/V2
 TAP_ERRORS = {6: 50.0, 7: -120.0}
@@ -67,11 +67,7 @@ def taps_log(path):
 def slew_log(path):
     with open(path, "w") as handle:
         handle.write("slew_v_per_us = 5.0e-01\nslew_rise_v_per_us = 6.0e-01\nslew_fall_v_per_us = 5.0e-01\n"
-                     "source_ua = 8.0e+01\nsink_ua = 1.2e+02\nfloor_ua = 1.2e+01\npush_gain = 8.0e+00\npush_pull_us = 1.0e-01\n")
-        # a lag of 10 mV falling with 0.5 us and 1 mV falling with 3 us
-        for time in (3, 4, 6, 12):
-            lag = 1e4 * math.exp(-time / 0.5) + 1e3 * math.exp(-time / 3)
-            handle.write(f"lag_{time}_uv = {lag:.6e}\n")
+                     "source_ua = 8.0e+01\nsink_ua = 1.2e+02\nfloor_ua = 1.2e+01\n")
 
 
 def steps_log(path, times):
