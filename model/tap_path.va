@@ -91,14 +91,14 @@ module tap_path(ch0, ch1, ch2, ch3, ch4, ch5, ch6, ch7, sel, en, aout);
     // holds stage1, the push lends the output the first stage's current, so the source
     // limit grows from i_floor at rest to i_source at full slew.
     demand = gm_out * (V(stage) + V(lead) - V(bout));
-    source_limit = i_floor + (i_source - i_floor) * max(rate, 0.0) / slew_rise;
+    source_limit = i_floor + (i_source - i_floor) * 0.5 * (rate + sqrt(rate * rate + 1e6)) / slew_rise;
     if (demand > 0.0)
       drive = demand / pow(1.0 + pow(demand / source_limit, 4.0), 0.25);
     else
       drive = demand / pow(1.0 + pow(demand / i_sink, 4.0), 0.25);
 
-    headroom = 0.5 * (1.0 + tanh(error / 1e-4)) * 0.5 * (1.0 - tanh((demand - source_limit) / (0.05 * source_limit)))
-             + 0.5 * (1.0 - tanh(error / 1e-4)) * 0.5 * (1.0 - tanh((-demand - i_sink) / (0.05 * i_sink)));
+    headroom = 0.5 * (1.0 + tanh(error / 1e-4)) * 0.5 * (1.0 - tanh((demand - source_limit) / (0.2 * source_limit)))
+             + 0.5 * (1.0 - tanh(error / 1e-4)) * 0.5 * (1.0 - tanh((-demand - i_sink) / (0.2 * i_sink)));
     // stage1 rails where the output stage runs out of current
     I(stage) <+ gscale * tau * (ddt(V(stage)) - enabled * headroom * rate - (1.0 - enabled) * rate);
 
