@@ -478,20 +478,20 @@ mean of 30 samples at tt. Runs are listed under the table.
      - A, scan
    * - model against transistors, settling time
      - settle steps and frames, 50 pF, worst step
-     - 5.03 %
-     - 5.03 %
-     - 8.72 %
+     - 2.91 %
+     - 2.91 %
+     - 5.42 %
      - at most 15 %
      - model, extracted
-     - A, model
+     - D, model
    * - model against transistors, unfitted steps
      - 1 V and 0.2 V up and down, 10, 50 and 100 pF, worst step
-     - 11.22 %
-     - 15.77 %
-     - 18.49 %
-     - at most 15 %, missed
+     - 11.51 %
+     - 11.51 %
+     - 13.03 %
+     - at most 15 %
      - model, extracted
-     - A, model
+     - D, model
    * - serial port setup slack
      - 10 MHz, slow and fast corners, 5 % derate, routed
      - 6.49 ns
@@ -531,8 +531,8 @@ output and bus are themselves 1.31999 V. Those rows hold because neither rises p
 channel level. The bus peak on steps to VDD and on waking reads up to 4.2 mV above it at
 slow_vddh_low and fast_hot, because the buffer's input pair drives about 12 nA into bus
 while it lands, and the rows bus_step_peak, bus_small_step_peak and bus_wake_peak are
-open. The model misses the unfitted rising steps at tt, slow_vdd_low and fast_hot, and
-model_settling_wide is open. Both stand in signoff/pending.
+open and stand in signoff/pending. The model rows are from the model bench on the lean
+buffer (run D), which meets model_settling_wide at every corner.
 
 Runs:
 
@@ -543,23 +543,24 @@ A. `.ci/run` on a clean clone of commit 92d9585: `signoff run
    offset --corner CORNER`, are in the README. The flow bench runs the stock OpenROAD
    flow on tap_ctrl (flow/run.sh) and times it with OpenSTA at the kit's slow (1.08 V,
    125 C) and fast (1.32 V, -40 C) standard-cell corners.
-B. `signoff sim signoff/woodlark_tap.toml ratio --corner tt --samples 300` and the
-   same for offset, on the extracted attenuator, on commit 36579fb, before the mux guard
-   and its balance devices were added, for the histograms below. The 30-sample rows
-   moved by at most 0.7 mV (offset) and 0.003 % (ratio) with that change.
-C. `make production` and `make linearity` at tt on commit 42e9ecc, with the model's
-   parameters from the model bench's block runs at tt in the same run.
-D. `signoff sim signoff/woodlark_tap.toml model --corner CORNER` and the same for
-   slew, at each corner, on commit 2270cbf, before the mux guard was added. The model
-   bench took 158 to 169 CPU seconds per corner and the slew bench 45 to 53 seconds.
-   With the guard (run A) the model bench reads 5.03 %, 5.51 %, 6.05 % and 8.72 % on
-   the settle steps and 15.77 %, 11.22 %, 18.49 % and 17.85 % on the unfitted steps at
-   tt, slow_vddh_low, slow_vdd_low and fast_hot.
+B. `signoff sim signoff/woodlark_tap.toml ratio --corner tt --samples 300 --out
+   build/runs/ratio_300 -j 2` on the extracted attenuator, on commit 55d48b1, with the
+   mux guard and before the lean buffer was merged, and `signoff sim
+   signoff/woodlark_tap.toml offset --corner tt --samples 300` on commit 36579fb, before
+   the mux guard and its balance devices were added, for the histograms below. The
+   30-sample offset rows moved by at most 0.7 mV with the guard.
+C. `make production`, `make linearity` and `make scan` at tt on commit 144cceb, with
+   the lean buffer. The model's parameters come from the model bench's block runs at tt
+   in the same run.
+D. `signoff sim signoff/woodlark_tap.toml model --corner CORNER --out build/m_CORNER` at
+   each corner on commit 144cceb, with the lean buffer (tap_buf of 32eae0f). The model
+   bench took 250 to 292 CPU seconds per corner.
 
-The 300-sample runs (B) read a ratio error of mean -0.011 % and sigma 0.094 % (-0.293 %
-to +0.275 % over the samples) and an offset of mean -0.042 mV and sigma 1.751 mV
-(-5.81 mV to +4.49 mV). The buffer loop gain at 0.1 V in, the input of lowest margin,
-is from the loop bench at tt.
+The 300-sample runs (B) read a ratio error of mean -0.013 % and sigma 0.094 % (-0.295 %
+to +0.272 % over the samples) and an offset of mean -0.042 mV and sigma 1.751 mV
+(-5.81 mV to +4.49 mV), the latter on the buffer before the lean one. The buffer loop
+gain at 0.1 V in is from the loop bench at tt (`signoff sim signoff/woodlark_tap.toml
+loop --corner tt --out build/runs/loop_tt`, lean buffer).
 
 .. image:: plots/ratio_spread.png
    :alt: ratio error over 300 samples
@@ -589,57 +590,56 @@ With s = sel_step, the channel windows and the enable are
     e   = 1/2 [1 + tanh((V(en) - en_threshold) / 20 mV)]
 
 Each attenuator tap follows its divided input with the tap time constant while selected
-and falls to 0 V otherwise. The selected level u charges the bus b through the selected
-transmission gate, whose NMOS conducts below bus_edge_n and whose PMOS conducts above
-bus_edge_p, each in proportion to its overdrive and exponentially within bus_knee of its
-edge:
+and falls to 0 V otherwise. The divider's ratio moves along the input range with the
+resistance of the hv input switch, so each tap's ratio is given at ratio_level (2.7 V) and
+a parabola shared by both taps carries it over the range. The selected level u charges
+the bus b through the selected transmission gate, whose NMOS conducts below bus_edge_n
+and whose PMOS conducts above bus_edge_p, each in proportion to its overdrive and
+exponentially within bus_knee of its edge:
 
 ::
 
-    tau_tap dV(tap6)/dt = w_6 ratio6 V(ch6) - V(tap6)        (channel 7 alike)
+    k_6 = ratio6 + ratio_slope (V(ch6) - ratio_level) + ratio_curve (V(ch6) - ratio_level)^2
+    tau_tap dV(tap6)/dt = w_6 k_6 V(ch6) - V(tap6)        (channel 7 alike)
     u = w_0 V(ch0) + ... + w_5 V(ch5) + w_6 V(tap6) + w_7 V(tap7),   W = w_0 + ... + w_7
     g(b) = bus_rate_n bus_knee ln(1 + exp((bus_edge_n - b) / bus_knee))
          + bus_rate_p bus_knee ln(1 + exp((b - bus_edge_p) / bus_knee))
     db/dt = g(b) (u - W b)
 
 The buffer is a two-stage Miller amplifier. Its first stage integrates the error on the
-Miller capacitor behind a tanh slew limit, and the nulling resistor adds the slope it
-drives, delayed by stage1's own capacitance. Its second stage is a follower of stage1
-into the buffer output y, with its own current limits. Beyond its quiescent current
-i_floor the floor engages the push, which multiplies the excess by push_gain:
+Miller capacitor behind a tanh slew limit. The Miller current enters the load mirror at
+split, a low-impedance node, which puts a left-half-plane zero in the loop, and the model
+adds it as a lead of tau_zero times the first stage's slope, delayed by tau_lead. The
+second stage is a follower of stage1 into the buffer output y, with its own current
+limits. It can always source i_floor, the current at which the floor engages. Beyond it
+the floor routes the first stage's current through the push diode, and Mpush multiplies
+it, so the source limit grows with the first stage's slope up to i_source at full slew:
 
 ::
 
-    err   = e (W b + W (offset - landing_offset L - push_offset P) - W y) - (1 - e) x
+    err   = e (W b + W offset - W y) - (1 - e) x
     tau_p = max(tau + tau_slope (y - tau_level) + tau_curve (y - tau_level)^2, tau / 10)
     SR    = slew_rise where err > 0, slew_fall where err < 0 (blended over 0.1 mV)
     r     = SR tanh(err / (SR tau_p))
     dx/dt = H r                                   (x: stage1)
-    tau_lead dz/dt = tau_zero r - z               (z: the nulling resistor's lift)
-    d     = gm_out (x + z - y) + (push_gain - 1) max(gm_out (x + z - y) - i_floor, 0)
-    i     = d / (1 + (d / i_max)^4)^(1/4),  i_max = i_source for d > 0, i_sink otherwise
+    tau_lead dz/dt = tau_zero r - z               (z: the lead of the split node)
+    d     = gm_out (x + z - y)
+    i_up  = i_floor + (i_source - i_floor) max(r, 0) / slew_rise
+    i     = d / (1 + (d / i_max)^4)^(1/4),  i_max = i_up for d > 0, i_sink otherwise
     c_bout dy/dt = e i - (y - V(aout)) / rout
 
-H is 1 and falls to 0 where the output stage demands more than its limit, as stage1
-rails. AOUT is y behind rout while enabled and behind roff otherwise, and channels 6 and 7
-draw V / rin_att while selected.
+H is 1 and falls to 0 over a fifth of the limit where the output stage demands more than
+it, as stage1 rails. AOUT is y behind rout while enabled and behind roff otherwise, and
+channels 6 and 7 draw V / rin_att while selected. max(r, 0) is taken smoothly over
+1 mV/us. The model holds no state of the push diode, because the diode carries a standing
+current from the bias and follows the first stage within the loop's own response.
 
-The push gate is pulled down by the charge that the push sources, and recovers through
-its diode, quickly at first and then slowly. While it recovers the output lags its
-final level, so a rising step into a heavy load lands late. The model carries this as two
-states L (landing) and P (push) between 0 and 1:
-
-::
-
-    q     = push_gain max(gm_out (x + z - y) - i_floor, 0) / q_push
-    dL/dt = q (1 - L) - L / tau_landing
-    dP/dt = q (1 - P) - P / tau_push
-
-The model bench (`model`, benches/model/model.sh) takes the parameters from three block
+The model bench (`model`, benches/model/model.sh) takes the parameters from four block
 runs of the transistor path at each corner (tap_path with both attenuators extracted,
-channel sources behind 10 kOhm, selects driven directly), and none of them holds a level
-of 0.1 V, 0.5 V, 0.7 V, 1.0 V or 1.1 V, a step of 0.2 V or 1 V, or a load of 10, 50 or
-100 pF (1.0 V is the top of the step onto channel 6 at VDDH 3.0 V):
+channel sources behind 10 kOhm, selects driven directly). None of them holds a direct
+level of 0.1 V, 0.5 V, 0.7 V, 1.0 V or 1.1 V, an hv level of 1.5 V, 3.0 V or 3.3 V, a step
+of 0.2 V or 1 V, or a load of 10, 50 or 100 pF (1.0 V and 3.0 V are the top of the step
+onto channel 6 at VDDH 3.0 V):
 
 .. list-table::
    :header-rows: 1
@@ -651,34 +651,34 @@ of 0.1 V, 0.5 V, 0.7 V, 1.0 V or 1.1 V, a step of 0.2 V or 1 V, or a load of 10,
    * - bus_rate_n, bus_edge_n, bus_rate_p, bus_edge_p, bus_knee
      - benches/model/blocks.inc: the bus time constant to 63.2 % of a 20 mV step at each
        level, fitted by g(b)
-     - 0.2, 0.3, 0.4, 0.6, 0.8, 0.9 and 1.2 V, 22 pF
+     - 0.2, 0.3, 0.4, 0.45, 0.55, 0.6, 0.65, 0.75, 0.8, 0.9 and 1.2 V, 22 pF
    * - offset; rout
      - the same run at DC; a second path under a 60 kOhm DC load
      - 0.3 V and 0.9 V; 0.9 V
-   * - tau_tap, ratio6, ratio7, rin_att
-     - the same run, each attenuator from park, its time constant from its 10 % and 0.1 %
-       crossings
+   * - ratio6, ratio7, ratio_slope, ratio_curve
+     - benches/model/taps.inc: each tap against a third of its pin at four hv levels,
+       fitted by k_6 and k_7 with one shared parabola
+     - hv at 2.7 V, VDDH - 0.1 V, 1.8 V and 0.6 V, 22 pF
+   * - tau_tap, rin_att
+     - the same run, each attenuator from park to 2.7 V, its time constant from its 10 %
+       and 0.1 % crossings, and the drop across its 10 kOhm source
      - hv at 2.7 V, 22 pF
    * - tau, tau_slope, tau_curve, tau_zero, tau_lead, gm_out, c_bout
      - benches/model/loop.inc: the buffer and pad stage broken at inn, loop gain from
        20 kHz to 20 MHz fitted by the model's loop gain at each level
      - 0.15, 0.3 and 0.9 V, 22 pF and 220 pF
    * - slew_rise, slew_fall
-     - benches/slew.sp: the slope between 30 % and 60 % of each step, after the nulling
-       resistor's jump
+     - benches/slew.sp: the slope between 30 % and 60 % of each step
      - 0.75 V steps between 0.2 V and 0.95 V, 22 pF
    * - i_source, i_sink
      - benches/slew.sp: the load current over the same part of each step
      - the same steps, 220 pF
-   * - i_floor, push_gain
-     - benches/slew.sp: a parabolic ramp, the load current where the floor engages, and
-       the current per volt of stage1 a microsecond before and after
+   * - i_floor
+     - benches/slew.sp: the load current on a parabolic ramp where the floor engages
      - 0.3 V to 0.9 V in 6 us, 220 pF
-   * - q_push, landing_offset, tau_landing, push_offset, tau_push
-     - benches/slew.sp: the push gate's fall time on the 220 pF path (q_push is i_floor
-       times it), and the output's lag 3, 4, 6 and 12 us after the floor releases, as a
-       fast and a slow exponential
-     - the 0.75 V step, 220 pF and 68 pF
+
+At VDDH - 0.1 V the tap of a slow_vdd_low run sits at 1.164 V, above VDD, so the ratio
+fit covers a tap above VDD at the corner where the ranges allow one.
 
 The bench then runs the model and the transistor path on two sets of steps and compares
 their settling times to 0.1 % of each step. The first set is the settle bench's frames
@@ -702,146 +702,171 @@ The parameters at each corner, from the model bench runs D:
      - slow_vdd_low
      - fast_hot
    * - offset (mV)
-     - -0.067
-     - -0.217
-     - -0.199
-     - -0.064
-   * - ratio6, ratio7 error against 1/3 (%)
-     - -0.015, -0.015
-     - -0.015, -0.014
-     - -0.020, -0.019
-     - -0.021, -0.021
+     - -0.206
+     - -0.184
+     - -0.182
+     - -0.336
+   * - ratio6, ratio7 error against 1/3 at 2.7 V (%)
+     - -0.017, -0.017
+     - -0.017, -0.017
+     - -0.016, -0.016
+     - -0.025, -0.025
+   * - ratio error slope (ppm/V), curvature (ppm/V²)
+     - 74, 79
+     - 271, 168
+     - -7, 37
+     - 11, 128
    * - slew_rise, slew_fall (V/us)
-     - 0.861, 0.828
-     - 0.440, 0.470
-     - 0.472, 0.501
-     - 2.762, 1.911
+     - 0.786, 1.128
+     - 0.483, 0.671
+     - 0.513, 0.712
+     - 1.460, 2.171
    * - tau (us) at tau_level 0.3 V
-     - 0.239
-     - 0.329
-     - 0.320
-     - 0.163
+     - 0.198
+     - 0.269
+     - 0.262
+     - 0.136
    * - tau_slope (us/V)
-     - -0.074
-     - -0.060
-     - -0.062
-     - -0.117
+     - -0.0067
+     - -0.0071
+     - -0.0075
+     - -0.0074
    * - tau_curve (us/V²)
-     - 0.111
-     - 0.086
-     - 0.089
-     - 0.183
+     - 0.0052
+     - 0.0047
+     - 0.0043
+     - 0.0079
    * - tau_zero (us)
-     - 0.196
-     - 0.229
-     - 0.232
-     - 0.167
+     - 0.102
+     - 0.156
+     - 0.148
+     - 0.060
    * - tau_lead (ns)
-     - 34.7
-     - 38.7
-     - 38.4
-     - 29.8
+     - 42.5
+     - 56.9
+     - 53.5
+     - 30.0
    * - gm_out (uS)
-     - 320
-     - 250
-     - 260
-     - 437
+     - 2026
+     - 1602
+     - 1705
+     - 2675
    * - c_bout (pF)
-     - 1.24
-     - 0.97
-     - 1.10
-     - 1.81
-   * - i_source, i_sink (uA)
-     - 129, 140
-     - 82, 91
-     - 87, 96
-     - 197, 211
-   * - i_floor (uA)
-     - 13.3
-     - 9.2
-     - 9.7
-     - 22.1
-   * - push_gain
-     - 11.9
+     - 15.8
      - 17.7
-     - 15.6
-     - 8.4
-   * - q_push (pC)
-     - 1.06
-     - 0.94
-     - 0.94
-     - 1.24
-   * - landing_offset (mV), tau_landing (us)
-     - 11.36, 0.80
-     - 12.57, 0.83
-     - 14.06, 0.81
-     - 9.58, 0.78
-   * - push_offset (mV), tau_push (us)
-     - 0.706, 3.094
-     - 1.032, 3.084
-     - 0.992, 3.093
-     - 0.469, 3.052
+     - 18.1
+     - 12.1
+   * - i_source, i_sink (uA)
+     - 49.1, 187.8
+     - 31.5, 133.2
+     - 33.6, 139.0
+     - 84.7, 251.6
+   * - i_floor (uA)
+     - 4.86
+     - 3.31
+     - 3.59
+     - 7.82
    * - bus_edge_n, bus_edge_p (V)
-     - 0.685, 0.354
-     - 0.757, 0.514
-     - 0.505, 0.480
-     - 0.886, -0.592
+     - 0.679, 0.180
+     - 0.731, 0.248
+     - 0.501, 0.444
+     - 0.875, -1.720
    * - bus_rate_n, bus_rate_p (1/(us V))
-     - 425.5, 17.3
-     - 392.0, 21.6
-     - 512.3, 22.2
-     - 325.0, 7.4
+     - 438.0, 10.9
+     - 431.5, 11.8
+     - 514.4, 17.2
+     - 353.2, 3.5
    * - bus_knee (mV)
+     - 27.8
      - 20.0
-     - 20.0
-     - 20.0
+     - 23.6
      - 20.0
    * - tau_tap (us)
-     - 0.879
-     - 1.160
-     - 1.154
-     - 0.588
+     - 0.955
+     - 1.214
+     - 1.247
+     - 0.639
    * - rout (Ohm)
-     - 1160
-     - 1274
-     - 1223
-     - 1067
+     - 1156
+     - 1266
+     - 1220
+     - 1066
    * - rin_att (MOhm)
      - 4.378
      - 5.819
      - 5.819
      - 2.973
-
    * - settling error on the settle steps, worst step (%)
-     - -6.79 (step 2)
-     - 5.53 (step 1)
-     - 6.10 (step 1)
-     - -9.62 (step 2)
+     - -2.91 (step 3)
+     - -4.74 (step 3)
+     - -4.13 (step 3)
+     - -5.42 (step 3)
    * - settling error on the unfitted steps, worst step (%)
-     - -15.35 (1 V up, 100 pF)
-     - 11.31 (1 V up, 100 pF)
-     - -19.57 (0.2 V up, 50 pF)
-     - 17.73 (1 V up, 10 pF)
+     - 11.51 (1 V up, 10 pF)
+     - 12.20 (1 V up, 10 pF)
+     - 12.31 (0.2 V down, 10 pF)
+     - 13.03 (1 V up, 10 pF)
 
 A negative error means that the model settles sooner than the transistors. The model
-meets the locked row model_settling at every corner, and the row model_settling_wide at
-slow_vddh_low only. At tt the 1 V rising step into 100 pF settles 0.55 us early (3.05 us
-against 3.61 us), at slow_vdd_low the 0.2 V rising step into 50 pF settles 0.91 us early
-(3.72 us against 4.63 us), and at fast_hot the 1 V rising step into 10 pF settles 0.40 us
-late (2.63 us against 2.24 us). These are steps on which the push gate's recovery sets
-the 0.1 % time, and the two lag states, charged by the push's current, give too little
-lag on the first two and too much on the third. Falling steps are within 9.7 % at every
-corner.
+meets the locked row model_settling and the row model_settling_wide at every corner. The
+worst unfitted step at tt, slow_vddh_low and fast_hot is the 1 V rising step into 10 pF,
+which the model lands 0.27 us, 0.42 us and 0.18 us late. The buffer's rising slew grows as
+the load lightens, because the push lends the output the part of the first stage's
+current that the Miller capacitor does not take, while the model's first stage slews at
+the rate read into 22 pF (doc/design_notes.rst, path model). At slow_vdd_low the 0.2 V
+steps into 10 pF settle 11 % to 12 % late, in the range where the bus time constant peaks
+(0.37 us near 0.6 V in the block run).
+
+Each attenuator's ratio error over the hv range, from the tap run of the same bench
+(taps.inc, channel 6; channel 7 within 13 ppm of it):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - hv level
+     - tt
+     - slow_vddh_low
+     - slow_vdd_low
+     - fast_hot
+   * - 0.6 V (ppm)
+     - +22
+     - +8
+     - +4
+     - +294
+   * - 1.8 V (ppm)
+     - -175
+     - -280
+     - -103
+     - -157
+   * - 2.7 V (ppm)
+     - -167
+     - -142
+     - -194
+     - -242
+   * - VDDH - 0.1 V (ppm)
+     - -114
+     - -123
+     - -133
+     - -156
+   * - fit residual, rms over both taps (ppm)
+     - 2
+     - 15
+     - 21
+     - 4
+
+At slow_vdd_low the top level puts the tap at 1.164 V, 84 mV above VDD, and it reads
+-133 ppm, in line with the levels below it, so the mux guard holds the tap there.
 
 The plot shows the first settle step at slow_vddh_low, from `signoff sim
-signoff/woodlark_tap.toml model --corner slow_vddh_low` on commit 42e9ecc, which reads
-5.51 % on the settle steps.
+signoff/woodlark_tap.toml model --corner slow_vddh_low` (run D).
 
 .. image:: plots/settling.png
    :alt: settling of transistors against the model
 
-The model is linear at DC, so the linearity record below shows only its offset, ratio
-and source loading. Nonlinearity of the buffer and of the mux switches is not modelled.
+The model's DC path is linear apart from the ratio parabola, so the linearity record
+below shows its offset, ratio and source loading. Nonlinearity of the buffer and of the
+mux switches is not modelled.
 
 Production sequence
 -------------------
@@ -864,8 +889,8 @@ rises. The frames are those of benches/frames/scan.frames.
    * - 5
      - 1000 0000
      - test mode, channel 0
-     - 1.0499
-     - -0.07
+   * - 44.9
+     -
      - read channel 0
    * - 45, 65, ... 165
      - 1001 0000 to 1111 0000
@@ -894,57 +919,58 @@ same run. The channel levels are those of the scan bench, behind 10 kOhm, into 5
    * - 0
      - 0.10
      - 0.1000
-     - 0.0999
-     - -0.07
-     - 0.014
+     - 0.0998
+     - -0.21
+     - -0.177
    * - 1
      - 0.30
      - 0.3000
-     - 0.2999
-     - -0.07
-     - -0.014
+     - 0.2998
+     - -0.21
+     - -0.197
    * - 2
      - 0.50
      - 0.5000
-     - 0.4999
-     - -0.07
-     - -0.019
+     - 0.4998
+     - -0.21
+     - -0.201
    * - 3
      - 0.70
      - 0.7000
-     - 0.6999
-     - -0.07
-     - -0.023
+     - 0.6998
+     - -0.21
+     - -0.205
    * - 4
      - 0.90
      - 0.9000
-     - 0.8999
-     - -0.07
-     - -0.032
+     - 0.8998
+     - -0.21
+     - -0.214
    * - 5
      - 1.05
      - 1.0500
-     - 1.0499
-     - -0.07
-     - -0.039
+     - 1.0498
+     - -0.21
+     - -0.222
    * - 6
      - 1.20
      - 0.4000
-     - 0.3990
-     - -1.05
-     - -0.976
+     - 0.3988
+     - -1.16
+     - -1.163
    * - 7
      - 2.40
      - 0.8000
-     - 0.7980
-     - -2.03
-     - -2.041
+     - 0.7978
+     - -2.18
+     - -2.223
 
 The model column is from `make production` at tt (run C), which read all eight channels
-within 15 mV (channels_ok = 8) in 98 s, most of it the block runs for the parameters.
-The transistor column is the scan bench on the whole path at tt (run A). Channels 6 and
-7 read low mostly because the attenuator's current of about 0.55 uA at 2.4 V drops
-across the 10 kOhm source ahead of the node.
+within 15 mV (channels_ok = 8) in 161 s, most of it the block runs for the parameters.
+The transistor column is from `make scan` at tt on the same commit (lean buffer,
+extracted attenuator), which took 691 s. Both read the buffer's offset of about -0.2 mV
+on every channel. Channels 6 and 7 read lower mostly because the attenuator's current of
+about 0.55 uA at 2.4 V drops across the 10 kOhm source ahead of the node.
 
 Linearity
 ---------
@@ -962,15 +988,19 @@ channel level, or one third of it for channels 6 and 7.
      - largest error
      - at
    * - 0 to 5
-     - -0.069 mV
+     - -0.206 mV
      - every level (the offset)
-   * - 6, 7
-     - -2.761 mV
+   * - 6
+     - -2.821 mV
+     - 3.3 V in
+   * - 7
+     - -2.822 mV
      - 3.3 V in
 
-The figures are from `make linearity` (run C). Because the model is linear, the error of
-channels 6 and 7 grows in proportion to the input, from the ratio error and the load of
-rin_att on the 10 kOhm source.
+The figures are from `make linearity` (run C). The error of channels 6 and 7 grows
+nearly in proportion to the input, from the load of rin_att on the 10 kOhm source
+(2.5 mV at 3.3 V) and the ratio error, which the model carries as a parabola over the
+input range (-97 ppm at 3.3 V, 0.11 mV at the pad), above the offset.
 
 .. image:: plots/linearity.png
    :alt: pad error over each channel's input range on the model

@@ -462,6 +462,69 @@ Push gate recovery as a diode law
    slow_vddh_low (11.31 %) and missed at tt (15.35 %), slow_vdd_low (19.57 %) and
    fast_hot (17.73 %).
 
+Path model on the lean buffer
+-----------------------------
+
+Ratios read at one level
+   The model took each attenuator's ratio from one tap at 2.7 V, so it could not show a
+   ratio that moves along the input range or a tap above VDD that leaks into guard. A tap
+   run (benches/model/taps.inc) now reads each tap against a third of its pin at 2.7 V,
+   VDDH - 0.1 V, 1.8 V and 0.6 V, and the model carries the ratio as a parabola shared by
+   both taps. At fast_hot the error runs from +294 ppm at 0.6 V to -242 ppm at 2.7 V, and
+   at slow_vddh_low it dips to -280 ppm at 1.8 V, where the hv input switch is weakest.
+   The parabola leaves at most 21 ppm rms. At
+   slow_vdd_low the top level puts the tap 84 mV above VDD, and it reads -133 ppm, with no
+   sign of the guard leakage (model bench, every corner, lean buffer).
+
+Push and landing states on a buffer without them
+   The lean buffer draws a standing current through its push diode, so the output lags
+   no longer. The slew bench's ramp reads a push gain of -39 at tt and no lag 4 us after
+   the floor releases. With both states and push_gain dropped, the first model sourced up
+   to i_source (49 uA at tt) whenever the follower asked for it. The 0.2 V rising step
+   into 100 pF at tt then settled in 1.89 us against 2.33 us (-18.6 %), because on a small
+   step the push lends the output only as much of the first stage's current as the error
+   drives, about 20 uA into 100 pF. The source limit now grows with the first stage's
+   slope, from i_floor at rest to i_source at full slew, and the same step reads +2.8 %.
+   model_settling_wide then read 11.0 % at tt and 13.8 % at slow_vdd_low (model decks
+   rerun against the transistor logs of the model bench, tap_buf of 32eae0f).
+
+Bus time constant between the fitted levels
+   At slow_vdd_low the bus time constant rises from 19 ns at 0.4 V to 0.37 us at 0.6 V,
+   and the staircase had no level between them or between 0.6 V and 0.8 V. The staircase
+   now adds 0.45, 0.55, 0.65 and 0.75 V, which lowers the worst 0.2 V step into 10 pF
+   there from 13.8 % to 12.3 %.
+
+Rising slew that grows as the load lightens
+   The lean buffer's rising slew into 10, 22, 47, 100 and 220 pF at slow_vdd_low reads
+   0.646, 0.513, 0.394, 0.265 and 0.153 V/us (a copy of the slew bench's rising step into
+   five loads, run once outside the project's benches). This follows 1/s = 1/SR0 + C/I
+   with SR0 near 0.7 V/us and I near 43 uA, as it must when the push lends the output the
+   part of the first stage's current that the Miller capacitor does not take. The model
+   slews its first stage at the rate read into 22 pF, so its 1 V rising step into 10 pF
+   lands late, by 11.5 %, 12.2 % and 13.0 % at tt, slow_vddh_low and fast_hot, the worst
+   unfitted step at those corners.
+
+   Two forms that carry the law were tried on the same transistor logs at tt and
+   slow_vdd_low, with the first stage's rise and the lent current per slope (c_push)
+   fitted to both of the slew bench's loads. The first limits the source current to
+   i_floor plus c_push times the lag of the output's slope behind the first stage's.
+   Written into the limit, it stalled gear at both corners as the path was enabled
+   (timestep too small at 5.85 us). Written as c_push added to bout while the limit
+   holds, it met the 1 V step into 10 pF (-1.8 % at slow_vdd_low) but landed the rising
+   steps into 100 pF late, by 21.8 % on 0.2 V, because the lent current falls with the
+   error while the output still has far to go, and it stalled at tt. The second limits
+   the follower to i_floor and switches in the lent current and its Miller share where
+   the follower asks for more. It read 48.7 % at slow_vdd_low and stalled at tt. The
+   model keeps the source limit that grows with the first stage's slope.
+
+Solver stall at slow_vddh_low
+   With the lean buffer's output stage, gm_out is 1.6 to 2.7 mS against 0.25 to 0.44 mS
+   before, so the 5 % band over which stage1 rails at the source and sink limits spanned
+   a few millivolts of stage1. gear stopped on the 1 V falling settle step at
+   slow_vddh_low (timestep too small at 75.9 us, node aout). The band is now a fifth of
+   the limit, and the source limit's max(r, 0) is taken smoothly. tt moved from 11.02 %
+   to 11.51 % on the unfitted steps.
+
 Test port break-before-make
 ---------------------------
 
