@@ -83,13 +83,15 @@ module tap_path(ch0, ch1, ch2, ch3, ch4, ch5, ch6, ch7, sel, en, aout);
     slew_rate = 0.5 * (slew_rise + slew_fall) + 0.5 * (slew_rise - slew_fall) * tanh(error / 1e-4);
     rate = slew_rate * tanh(error / (slew_rate * pole));
 
-    // The Miller zero resistor lifts stage1 by tau_zero times the slope that the
-    // first stage drives, and stage1's own capacitance delays that by tau_lead.
+    // The Miller current enters the load mirror at split, which leads stage1 by
+    // tau_zero times the slope that the first stage drives, delayed by tau_lead.
     I(lead) <+ gscale * (tau_lead * ddt(V(lead)) + V(lead) - tau_zero * rate);
 
     // Output stage, a follower of stage1 with its own current limits. While the floor
     // holds stage1, the push lends the output the first stage's current, so the source
-    // limit grows from i_floor at rest to i_source at full slew.
+    // limit grows from i_floor at rest to i_source at full slew. The slope enters as a
+    // smooth max(rate, 0) over 1 mV/us, and stage1 rails over a fifth of each limit,
+    // because sharper edges stall gear with gm_out near 2 mS.
     demand = gm_out * (V(stage) + V(lead) - V(bout));
     source_limit = i_floor + (i_source - i_floor) * 0.5 * (rate + sqrt(rate * rate + 1e6)) / slew_rise;
     if (demand > 0.0)

@@ -14,7 +14,7 @@ TAP_LEVELS = 4
 # the level at which ratio6 and ratio7 are given, the first level of the tap run
 RATIO_LEVEL = 2.7
 
-# ratio shape left by the fit at most, rms
+# largest rms error that the ratio parabola may leave
 RATIO_SPREAD = 100e-6
 
 # the bus knee never falls below a thermal voltage, so that the model stays smooth
@@ -257,9 +257,9 @@ def parameters(arguments):
         print(f"{name} = {values[name]:.8g}")
 
 
-PARAMETERS = ("offset", "ratio6", "ratio7", "ratio_slope", "ratio_curve", "ratio_level", "slew_rise", "slew_fall", "tau", "tau_slope", "tau_curve", "tau_level",
-              "tau_zero", "tau_lead", "gm_out", "c_bout", "i_source", "i_sink",
-              "i_floor",
+PARAMETERS = ("offset", "ratio6", "ratio7", "ratio_slope", "ratio_curve", "ratio_level",
+              "slew_rise", "slew_fall", "tau", "tau_slope", "tau_curve", "tau_level",
+              "tau_zero", "tau_lead", "gm_out", "c_bout", "i_source", "i_sink", "i_floor",
               "bus_rate_n", "bus_edge_n", "bus_rate_p", "bus_edge_p", "bus_knee", "tau_tap", "rout", "rin_att")
 SIGNED = ("offset", "ratio_slope", "ratio_curve", "tau_slope", "tau_curve", "bus_edge_n", "bus_edge_p")
 
