@@ -590,9 +590,9 @@ With s = sel_step, the channel windows and the enable are
     e   = 1/2 [1 + tanh((V(en) - en_threshold) / 20 mV)]
 
 Each attenuator tap follows its divided input with the tap time constant while selected
-and falls to 0 V otherwise. The divider's ratio moves along the input range with the
-resistance of the hv input switch, so each tap's ratio is given at ratio_level (2.7 V) and
-a parabola shared by both taps carries it over the range. The selected level u charges
+and falls to 0 V otherwise. The divider's ratio moves along the input range, most where
+the hv input switch is weakest, so each tap's ratio is given at ratio_level (2.7 V) and a
+parabola shared by both taps carries it over the range. The selected level u charges
 the bus b through the selected transmission gate, whose NMOS conducts below bus_edge_n
 and whose PMOS conducts above bus_edge_p, each in proportion to its overdrive and
 exponentially within bus_knee of its edge:
@@ -856,7 +856,8 @@ Each attenuator's ratio error over the hv range, from the tap run of the same be
      - 4
 
 At slow_vdd_low the top level puts the tap at 1.164 V, 84 mV above VDD, and it reads
--133 ppm, in line with the levels below it, so the mux guard holds the tap there.
+-133 ppm, in line with the levels below it, with no sign of leakage into guard in this
+nominal run.
 
 The plot shows the first settle step at slow_vddh_low, from `signoff sim
 signoff/woodlark_tap.toml model --corner slow_vddh_low` (run D).
