@@ -70,7 +70,7 @@ fi
 waves=$scratch
 
 # a loop, a bus and block figures with known parameters
-run $measure params "$waves/blocks.log" "$waves/taps.log" "$waves" "$waves/slew.log"
+run $measure params "$waves/blocks.log" "$waves/taps.log" "$waves/floor.log" "$waves" "$waves/slew.log"
 expect_values params_loop_known 1e-3 tau=3e-7 tau_slope=-1.4e-7 tau_curve=4e-7 tau_level=0.3 tau_zero=2e-7 tau_lead=4e-8 \
     gm_out=3e-4 c_bout=1e-12
 expect_values params_bus_known 2e-3 bus_rate_n=2e9 bus_edge_n=0.45 bus_rate_p=1e8 bus_edge_p=0.55 bus_knee=0.03
@@ -83,22 +83,22 @@ expect_values params_floor_known 1e-6 i_floor=1.2e-5
 
 # the two taps' readings swapped swap their ratios and keep the shape
 sed -e 's/^ratio6_/swap_/' -e 's/^ratio7_/ratio6_/' -e 's/^swap_/ratio7_/' "$waves/taps.log" > "$scratch/taps_swapped.log"
-run $measure params "$waves/blocks.log" "$scratch/taps_swapped.log" "$waves" "$waves/slew.log"
+run $measure params "$waves/blocks.log" "$scratch/taps_swapped.log" "$waves/floor.log" "$waves" "$waves/slew.log"
 expect_values params_taps_swapped 1e-7 ratio6=0.33329333 ratio7=0.33335
 expect_values params_taps_swapped_shape 1e-4 ratio_slope=6.6666667e-5 ratio_curve=1e-4
 
 # bad tap inputs
 grep -v '^ratio7_ppm_3 ' "$waves/taps.log" > "$scratch/taps_short.log"
-expect_error params_taps_missing_level $measure params "$waves/blocks.log" "$scratch/taps_short.log" "$waves" "$waves/slew.log"
+expect_error params_taps_missing_level $measure params "$waves/blocks.log" "$scratch/taps_short.log" "$waves/floor.log" "$waves" "$waves/slew.log"
 sed 's/^ratio6_ppm_2 = .*/ratio6_ppm_2 = -1.#IO/' "$waves/taps.log" > "$scratch/taps_garbled.log"
-expect_error params_taps_garbled $measure params "$waves/blocks.log" "$scratch/taps_garbled.log" "$waves" "$waves/slew.log"
+expect_error params_taps_garbled $measure params "$waves/blocks.log" "$scratch/taps_garbled.log" "$waves/floor.log" "$waves" "$waves/slew.log"
 sed 's/^\(ratio[67]_pin_[0-9]\) = .*/\1 = 2.7/' "$waves/taps.log" > "$scratch/taps_one_level.log"
-expect_error params_taps_one_level $measure params "$waves/blocks.log" "$scratch/taps_one_level.log" "$waves" "$waves/slew.log"
+expect_error params_taps_one_level $measure params "$waves/blocks.log" "$scratch/taps_one_level.log" "$waves/floor.log" "$waves" "$waves/slew.log"
 sed 's/^\(ratio[67]_pin_1\) = .*/\1 = 2.2/' "$waves/taps.log" > "$scratch/taps_no_ratio_level.log"
-expect_error params_taps_no_ratio_level $measure params "$waves/blocks.log" "$scratch/taps_no_ratio_level.log" "$waves" "$waves/slew.log"
+expect_error params_taps_no_ratio_level $measure params "$waves/blocks.log" "$scratch/taps_no_ratio_level.log" "$waves/floor.log" "$waves" "$waves/slew.log"
 sed 's/^ratio7_ppm_4 = .*/ratio7_ppm_4 = -2000/' "$waves/taps.log" > "$scratch/taps_no_parabola.log"
-expect_error params_taps_no_parabola $measure params "$waves/blocks.log" "$scratch/taps_no_parabola.log" "$waves" "$waves/slew.log"
-expect_error params_taps_missing_file $measure params "$waves/blocks.log" "$scratch/none.log" "$waves" "$waves/slew.log"
+expect_error params_taps_no_parabola $measure params "$waves/blocks.log" "$scratch/taps_no_parabola.log" "$waves/floor.log" "$waves" "$waves/slew.log"
+expect_error params_taps_missing_file $measure params "$waves/blocks.log" "$scratch/none.log" "$waves/floor.log" "$waves" "$waves/slew.log"
 
 # the outer levels swapped give another parabola
 mkdir "$scratch/swapped"
@@ -107,30 +107,33 @@ for load in light heavy; do
     cp "$waves/loop_high_$load.txt" "$scratch/swapped/loop_bottom_$load.txt"
     cp "$waves/loop_low_$load.txt" "$scratch/swapped/loop_low_$load.txt"
 done
-run $measure params "$waves/blocks.log" "$waves/taps.log" "$scratch/swapped" "$waves/slew.log"
+run $measure params "$waves/blocks.log" "$waves/taps.log" "$waves/floor.log" "$scratch/swapped" "$waves/slew.log"
 expect_values params_levels_swapped 1e-3 tau=3e-7 tau_slope=-3.1e-7 tau_curve=6e-7
 
 # bad block inputs
-expect_error params_missing_loop $measure params "$waves/blocks.log" "$waves/taps.log" "$scratch/none" "$waves/slew.log"
-expect_error params_missing_slew $measure params "$waves/blocks.log" "$waves/taps.log" "$waves" "$scratch/none.log"
+expect_error params_missing_loop $measure params "$waves/blocks.log" "$waves/taps.log" "$waves/floor.log" "$scratch/none" "$waves/slew.log"
+expect_error params_missing_slew $measure params "$waves/blocks.log" "$waves/taps.log" "$waves/floor.log" "$waves" "$scratch/none.log"
 grep -v '^tau_bus_600 ' "$waves/blocks.log" > "$scratch/blocks_short.log"
-expect_error params_missing_bus_level $measure params "$scratch/blocks_short.log" "$waves/taps.log" "$waves" "$waves/slew.log"
+expect_error params_missing_bus_level $measure params "$scratch/blocks_short.log" "$waves/taps.log" "$waves/floor.log" "$waves" "$waves/slew.log"
 sed 's/^rout = 1200$/rout = 12OO/' "$waves/blocks.log" > "$scratch/blocks_garbled.log"
-expect_error params_garbled_figure $measure params "$scratch/blocks_garbled.log" "$waves/taps.log" "$waves" "$waves/slew.log"
+expect_error params_garbled_figure $measure params "$scratch/blocks_garbled.log" "$waves/taps.log" "$waves/floor.log" "$waves" "$waves/slew.log"
 sed 's/^source_ua = .*/source_ua = -1.0e+00/' "$waves/slew.log" > "$scratch/slew_failed.log"
-sed 's/^floor_ua = .*/floor_ua = 9.0e+01/' "$waves/slew.log" > "$scratch/slew_floor_high.log"
-expect_error params_floor_above_source $measure params "$waves/blocks.log" "$waves/taps.log" "$waves" "$scratch/slew_floor_high.log"
-grep -v '^floor_ua ' "$waves/slew.log" > "$scratch/slew_no_floor.log"
-expect_error params_missing_floor $measure params "$waves/blocks.log" "$waves/taps.log" "$waves" "$scratch/slew_no_floor.log"
-expect_error params_failed_meas $measure params "$waves/blocks.log" "$waves/taps.log" "$waves" "$scratch/slew_failed.log"
+sed 's/^floor_ua = .*/floor_ua = 9.0e+01/' "$waves/floor.log" > "$scratch/floor_high.log"
+expect_error params_floor_above_source $measure params "$waves/blocks.log" "$waves/taps.log" "$scratch/floor_high.log" "$waves" "$waves/slew.log"
+grep -v '^floor_ua ' "$waves/floor.log" > "$scratch/floor_none.log"
+expect_error params_missing_floor $measure params "$waves/blocks.log" "$waves/taps.log" "$scratch/floor_none.log" "$waves" "$waves/slew.log"
+sed 's/^floor_ua = .*/floor_ua = -2.2e+01/' "$waves/floor.log" > "$scratch/floor_failed.log"
+expect_error params_floor_failed_meas $measure params "$waves/blocks.log" "$waves/taps.log" "$scratch/floor_failed.log" "$waves" "$waves/slew.log"
+expect_error params_missing_floor_file $measure params "$waves/blocks.log" "$waves/taps.log" "$scratch/none.log" "$waves" "$waves/slew.log"
+expect_error params_failed_meas $measure params "$waves/blocks.log" "$waves/taps.log" "$waves/floor.log" "$waves" "$scratch/slew_failed.log"
 mkdir "$scratch/garbled"
 cp "$waves"/loop_*.txt "$scratch/garbled/"
 sed '50s/ [^ ]*$/ x/' "$waves/loop_low_heavy.txt" > "$scratch/garbled/loop_low_heavy.txt"
-expect_error params_garbled_loop $measure params "$waves/blocks.log" "$waves/taps.log" "$scratch/garbled" "$waves/slew.log"
+expect_error params_garbled_loop $measure params "$waves/blocks.log" "$waves/taps.log" "$waves/floor.log" "$scratch/garbled" "$waves/slew.log"
 mkdir "$scratch/wrong"
 cp "$waves"/loop_*.txt "$scratch/wrong/"
 awk '{ print $1, -$2, -$3, $4, $5 }' "$waves/loop_low_heavy.txt" > "$scratch/wrong/loop_low_heavy.txt"
-expect_error params_loop_no_fit $measure params "$waves/blocks.log" "$waves/taps.log" "$scratch/wrong" "$waves/slew.log"
+expect_error params_loop_no_fit $measure params "$waves/blocks.log" "$waves/taps.log" "$waves/floor.log" "$scratch/wrong" "$waves/slew.log"
 
 # judged steps: the worst step is found wherever it is, relative to the transistors
 run $measure compare "$waves/steps_a.log" "$waves/steps_b.log" --label wide_step --prefix wide
@@ -156,7 +159,7 @@ expect_error compare_other_level $measure compare "$waves/steps_a.log" "$scratch
 expect_error compare_wrong_label $measure compare "$waves/steps_a.log" "$waves/steps_b.log" --label settle_step --prefix settle
 
 # parameter files as params.sh writes them
-run $measure params "$waves/blocks.log" "$waves/taps.log" "$waves" "$waves/slew.log"
+run $measure params "$waves/blocks.log" "$waves/taps.log" "$waves/floor.log" "$waves" "$waves/slew.log"
 cp "$scratch/out" "$scratch/params.txt"
 run $measure figures "$scratch/params.txt"
 expect_values figures_known 1e-3 slew_rise_v_per_us=0.6 tau_us=0.3 gm_out_us=300 c_bout_pf=1 i_source_ua=80 \

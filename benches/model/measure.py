@@ -216,12 +216,13 @@ def parameters(arguments):
     blocks = read_figures(arguments.blocks, [f"tau_bus_{level}" for level in BUS_LEVELS] + ["offset", "rout"])
     names = [f"ratio{channel}_{kind}_{level}" for channel in (6, 7) for kind in ("pin", "ppm") for level in range(1, TAP_LEVELS + 1)]
     taps = read_figures(arguments.taps, ["tau_tap6", "tau_tap7", "rin_att6", "rin_att7"] + names)
-    slew = read_figures(arguments.slew, ["slew_rise_v_per_us", "slew_fall_v_per_us", "source_ua", "sink_ua", "floor_ua"])
-    for name, value in list(blocks.items()) + list(taps.items()) + list(slew.items()):
+    floor = read_figures(arguments.floor, ["floor_ua"])
+    slew = read_figures(arguments.slew, ["slew_rise_v_per_us", "slew_fall_v_per_us", "source_ua", "sink_ua"])
+    for name, value in list(blocks.items()) + list(taps.items()) + list(floor.items()) + list(slew.items()):
         if name != "offset" and "_ppm_" not in name and value <= 0:
             raise MeasureError(f"{name} = {value:g} is not positive; a measurement failed")
-    if slew["floor_ua"] >= slew["source_ua"]:
-        raise MeasureError(f"the floor engages at {slew['floor_ua']:g} uA, above the source current {slew['source_ua']:g} uA")
+    if floor["floor_ua"] >= slew["source_ua"]:
+        raise MeasureError(f"the floor engages at {floor['floor_ua']:g} uA, above the source current {slew['source_ua']:g} uA")
 
     # loop at each level over both loads
     fits = {}
@@ -248,7 +249,7 @@ def parameters(arguments):
         "tau": t1, "tau_slope": tau_slope, "tau_curve": tau_curve, "tau_level": v1,
         "tau_zero": shared[0], "tau_lead": shared[1], "gm_out": shared[2], "c_bout": shared[3],
         "i_source": slew["source_ua"] * 1e-6, "i_sink": slew["sink_ua"] * 1e-6,
-        "i_floor": slew["floor_ua"] * 1e-6,
+        "i_floor": floor["floor_ua"] * 1e-6,
         "bus_rate_n": bus[0], "bus_edge_n": bus[1], "bus_rate_p": bus[2], "bus_edge_p": bus[3], "bus_knee": bus[4],
         "tau_tap": 0.5 * (taps["tau_tap6"] + taps["tau_tap7"]), "rout": blocks["rout"],
         "rin_att": 0.5 * (taps["rin_att6"] + taps["rin_att7"]),
@@ -365,6 +366,7 @@ def main():
     blocks = commands.add_parser("params", help="tap_path parameters from the block runs")
     blocks.add_argument("blocks", help="log of the bus and pad run")
     blocks.add_argument("taps", help="log of the attenuator run")
+    blocks.add_argument("floor", help="log of the output floor run")
     blocks.add_argument("loop", help="folder of the open-loop wrdata files")
     blocks.add_argument("slew", help="log of the slew bench")
     steps = commands.add_parser("compare", help="model against transistors on settling time")

@@ -67,7 +67,12 @@ def taps_log(path):
 def slew_log(path):
     with open(path, "w") as handle:
         handle.write("slew_v_per_us = 5.0e-01\nslew_rise_v_per_us = 6.0e-01\nslew_fall_v_per_us = 5.0e-01\n"
-                     "source_ua = 8.0e+01\nsink_ua = 1.2e+02\nfloor_ua = 1.2e+01\n")
+                     "source_ua = 8.0e+01\nsink_ua = 1.2e+02\n")
+
+
+def floor_log(path):
+    with open(path, "w") as handle:
+        handle.write("Note: a floor run\nfloor_ua = 1.2e+01\nfloor runs finished\n")
 
 
 def steps_log(path, times):
@@ -90,6 +95,7 @@ def main():
             loop_file(f"{folder}/loop_{level}_{load}.txt", parameters, capacitance)
     blocks_log(f"{folder}/blocks.log")
     taps_log(f"{folder}/taps.log")
+    floor_log(f"{folder}/floor.log")
     slew_log(f"{folder}/slew.log")
     base = [4.0, 4.2, 3.6, 3.5, 4.4, 4.1, 4.5, 3.0, 3.8, 4.5, 6.0, 3.5]
     steps_log(f"{folder}/steps_a.log", base)
