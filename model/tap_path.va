@@ -3,11 +3,14 @@
 module tap_path(ch0, ch1, ch2, ch3, ch4, ch5, ch6, ch7, sel, en, aout);
   inout ch0, ch1, ch2, ch3, ch4, ch5, ch6, ch7, sel, en, aout;
   electrical ch0, ch1, ch2, ch3, ch4, ch5, ch6, ch7, sel, en, aout;
-  electrical bus, stage, lead, bout, push, landing, tap6, tap7;
+  electrical bus, stage, lead, bout, tap6, tap7;
 
   (*type="instance"*) parameter real offset = 0.0;
   (*type="instance"*) parameter real ratio6 = 1.0 / 3.0;
   (*type="instance"*) parameter real ratio7 = 1.0 / 3.0;
+  (*type="instance"*) parameter real ratio_slope = 0.0;
+  (*type="instance"*) parameter real ratio_curve = 0.0;
+  (*type="instance"*) parameter real ratio_level = 2.7;
   (*type="instance"*) parameter real slew_rise = 0.3e6 from (0:inf);
   (*type="instance"*) parameter real slew_fall = 0.3e6 from (0:inf);
   (*type="instance"*) parameter real tau = 0.5e-6 from (0:inf);
@@ -26,12 +29,6 @@ module tap_path(ch0, ch1, ch2, ch3, ch4, ch5, ch6, ch7, sel, en, aout);
   (*type="instance"*) parameter real i_source = 50e-6 from (0:inf);
   (*type="instance"*) parameter real i_sink = 200e-6 from (0:inf);
   (*type="instance"*) parameter real i_floor = 20e-6 from (0:inf);
-  (*type="instance"*) parameter real push_gain = 1.0 from [1:inf);
-  (*type="instance"*) parameter real q_push = 1e-12 from (0:inf);
-  (*type="instance"*) parameter real push_offset = 0.0;
-  (*type="instance"*) parameter real tau_push = 3e-6 from (0:inf);
-  (*type="instance"*) parameter real landing_offset = 0.0;
-  (*type="instance"*) parameter real tau_landing = 0.5e-6 from (0:inf);
   (*type="instance"*) parameter real tau_tap = 1.3e-6 from (0:inf);
   (*type="instance"*) parameter real rout = 1.0e3 from (0:inf);
   (*type="instance"*) parameter real roff = 1.0e9 from (0:inf);
@@ -45,7 +42,7 @@ module tap_path(ch0, ch1, ch2, ch3, ch4, ch5, ch6, ch7, sel, en, aout);
 
   real w[0:7];
   real level, input_level, error, slew_rate, rate, enabled, width, pole;
-  real demand, excess, drive, headroom, bus_rate, engaged;
+  real demand, drive, source_limit, headroom, bus_rate;
   integer k;
 
   analog begin
@@ -59,9 +56,12 @@ module tap_path(ch0, ch1, ch2, ch3, ch4, ch5, ch6, ch7, sel, en, aout);
                   - tanh((V(sel) - (k + 1.5) * sel_step) / width));
     enabled = 0.5 * (1.0 + tanh((V(en) - en_threshold) / 0.02));
 
-    // attenuator taps, charged through the divider while selected and parked otherwise
-    I(tap6) <+ gscale * (tau_tap * ddt(V(tap6)) + V(tap6) - w[6] * ratio6 * V(ch6));
-    I(tap7) <+ gscale * (tau_tap * ddt(V(tap7)) + V(tap7) - w[7] * ratio7 * V(ch7));
+    // Attenuator taps, charged through the divider while selected and parked otherwise.
+    // The hv switches' resistance moves the ratio along the input range as a parabola.
+    I(tap6) <+ gscale * (tau_tap * ddt(V(tap6)) + V(tap6)
+                         - w[6] * (ratio6 + ratio_slope * (V(ch6) - ratio_level) + ratio_curve * pow(V(ch6) - ratio_level, 2.0)) * V(ch6));
+    I(tap7) <+ gscale * (tau_tap * ddt(V(tap7)) + V(tap7)
+                         - w[7] * (ratio7 + ratio_slope * (V(ch7) - ratio_level) + ratio_curve * pow(V(ch7) - ratio_level, 2.0)) * V(ch7));
 
     // selected level
     input_level = w[0] * V(ch0) + w[1] * V(ch1) + w[2] * V(ch2) + w[3] * V(ch3)
@@ -78,36 +78,31 @@ module tap_path(ch0, ch1, ch2, ch3, ch4, ch5, ch6, ch7, sel, en, aout);
     // constant follows the output level as a parabola, because the output stage's
     // transconductance does, and never falls below a tenth of tau.
     pole = max(tau + tau_slope * (V(bout) - tau_level) + tau_curve * pow(V(bout) - tau_level, 2.0), 0.1 * tau);
-    error = enabled * (level * V(bus) + level * (offset - push_offset * V(push) - landing_offset * V(landing)) - level * V(bout))
+    error = enabled * (level * V(bus) + level * offset - level * V(bout))
           - (1.0 - enabled) * V(stage);
     slew_rate = 0.5 * (slew_rise + slew_fall) + 0.5 * (slew_rise - slew_fall) * tanh(error / 1e-4);
     rate = slew_rate * tanh(error / (slew_rate * pole));
 
-    // The Miller zero resistor lifts stage1 by tau_zero times the slope that the
-    // first stage drives, and stage1's own capacitance delays that by tau_lead.
+    // The Miller current enters the load mirror at split, which leads stage1 by
+    // tau_zero times the slope that the first stage drives, delayed by tau_lead.
     I(lead) <+ gscale * (tau_lead * ddt(V(lead)) + V(lead) - tau_zero * rate);
 
-    // Output stage, a follower of stage1 with its own current limits. Beyond its
-    // quiescent current the floor engages the push, which multiplies the excess.
+    // Output stage, a follower of stage1 with its own current limits. While the floor
+    // holds stage1, the push lends the output the first stage's current, so the source
+    // limit grows from i_floor at rest to i_source at full slew. The slope enters as a
+    // smooth max(rate, 0) over 1 mV/us, and stage1 rails over a fifth of each limit,
+    // because sharper edges stall gear with gm_out near 2 mS.
     demand = gm_out * (V(stage) + V(lead) - V(bout));
-    excess = max(demand - i_floor, 0.0);
-    demand = demand + (push_gain - 1.0) * excess;
+    source_limit = i_floor + (i_source - i_floor) * 0.5 * (rate + sqrt(rate * rate + 1e6)) / slew_rise;
     if (demand > 0.0)
-      drive = demand / pow(1.0 + pow(demand / i_source, 4.0), 0.25);
+      drive = demand / pow(1.0 + pow(demand / source_limit, 4.0), 0.25);
     else
       drive = demand / pow(1.0 + pow(demand / i_sink, 4.0), 0.25);
 
-    headroom = 0.5 * (1.0 + tanh(error / 1e-4)) * 0.5 * (1.0 - tanh((demand - i_source) / (0.05 * i_source)))
-             + 0.5 * (1.0 - tanh(error / 1e-4)) * 0.5 * (1.0 - tanh((-demand - i_sink) / (0.05 * i_sink)));
+    headroom = 0.5 * (1.0 + tanh(error / 1e-4)) * 0.5 * (1.0 - tanh((demand - source_limit) / (0.2 * source_limit)))
+             + 0.5 * (1.0 - tanh(error / 1e-4)) * 0.5 * (1.0 - tanh((-demand - i_sink) / (0.2 * i_sink)));
     // stage1 rails where the output stage runs out of current
     I(stage) <+ gscale * tau * (ddt(V(stage)) - enabled * headroom * rate - (1.0 - enabled) * rate);
-
-    // The floor pulls the push gate down by the charge that the push sources. The gate
-    // recovers through its diode, quickly at first (landing) and then slowly (push),
-    // and the output lags while it does.
-    engaged = push_gain * excess / q_push;
-    I(landing) <+ gscale * (tau_landing * ddt(V(landing)) + V(landing) - engaged * (1.0 - V(landing)) * tau_landing);
-    I(push) <+ gscale * (tau_push * ddt(V(push)) + V(push) - engaged * (1.0 - V(push)) * tau_push);
 
     // buffer output node
     I(bout) <+ c_bout * ddt(V(bout)) - enabled * drive + (1.0 - enabled) * V(bout) / rout;
