@@ -113,7 +113,7 @@ C {lab_pin.sym} 2020 -20 0 0 {name=l46 lab=VSS}
 T {attenuated channel selected} 0 160 0 0 0.3 0.3 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=Minv_p6 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {minimum, drives three gates} 40 250 0 0 0.2 0.2 {}
+T {minimum, drives two gates} 40 250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 270 0 0 {name=l47 lab=VDD}
 C {lab_pin.sym} -20 300 0 0 {name=l48 lab=sel6}
 C {lab_pin.sym} 20 300 0 0 {name=l49 lab=VDD}
