@@ -422,3 +422,73 @@ those of the table above (commit 92d9585).
 
 Both tails lie within the 0.5 % of the ratio row. The spread of the pad error is now the
 path offset, which the offset rows hold.
+
+The guard loop bench and the nominal tap_high bench were run at every crossing
+(``signoff sim crossings/crossings.toml guard_loop --corner CROSSING`` and
+``signoff sim crossings/crossings.toml tap_high --corner CROSSING --samples 0``, the
+latter with VDD at 1.08 V as its row asks). The guard loop's worst case is 0.1 V in a
+break at every crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - guard phase margin
+     - guard unity gain
+     - tap above VDD
+     - tap ratio error
+     - pad error on channel 7
+   * - ss_hot
+     - 99.1 deg
+     - 234 kHz
+     - -82 mV
+     - -0.012 %
+     - -0.14 mV
+   * - ff_cold
+     - 88.3 deg
+     - 432 kHz
+     - +116 mV
+     - -0.015 %
+     - -0.25 mV
+   * - ff_hot_rwcs
+     - 98.1 deg
+     - 254 kHz
+     - +117 mV
+     - -0.036 %
+     - -0.54 mV
+   * - ss_cold_rbcs
+     - 89.7 deg
+     - 399 kHz
+     - -83 mV
+     - -0.017 %
+     - -0.21 mV
+   * - sf_cold
+     - 86.1 deg
+     - 326 kHz
+     - +117 mV
+     - -0.013 %
+     - -0.20 mV
+   * - sf_hot
+     - 101.8 deg
+     - 305 kHz
+     - +117 mV
+     - -0.015 %
+     - -0.26 mV
+   * - fs_cold
+     - 86.7 deg
+     - 319 kHz
+     - +117 mV
+     - -0.014 %
+     - -0.19 mV
+   * - fs_hot
+     - 103.0 deg
+     - 297 kHz
+     - +117 mV
+     - -0.015 %
+     - -0.24 mV
+
+The switch also moves sel6 in the ratio bench, whose enable edge is now 1 us (design
+notes, mux guard). The ratio bench ran every one of its 30 samples again at fs_cold, the
+crossing where it first stalled, and at ff_hot_rwcs, and read -0.314 % to +0.261 % and
+-0.318 % to +0.257 % (3 sigma about the mean). The off current at ff_hot_rwcs reads
+6.40 nA. The other crossings were not run again with the switch.
