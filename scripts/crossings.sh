@@ -24,6 +24,7 @@ startup:$process_crossings
 loop:$process_crossings
 settle:$process_crossings
 overshoot:$process_crossings
+guard_loop:$process_crossings $skew_crossings
 "
 
 selected=" $* "
