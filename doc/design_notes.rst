@@ -167,6 +167,105 @@ Loop sign check tripped at 0.1 V in
    The loop sweep first started at 100 Hz, where the 0.1 V case already read -31 degrees
    because its dominant pole is lower (loop bench). The sweep starts at 10 mHz.
 
+Lean buffer
+-----------
+
+Unless an entry names another run, the figures below come from ``signoff sim
+signoff/woodlark_tap.toml BENCH --corner CORNER`` on tap_buf of commit ebb0d6b
+(schematic buffer, extracted attenuators).
+
+Push gate with no standing current
+   The push diode of the previous buffer carried only its own subthreshold current at
+   rest, so its gate rested where the last rising step had left it and Mpush's share of
+   the quiescent current depended on the path's history (see "Push gate recovery as a
+   diode law"). The output PMOS is now Mpush itself, 24 times Mpush_diode, and
+   Mpush_bias, gated from the load mirror, draws a quarter of Min_neg's current through
+   the diode at all times (about 0.29 uA at tt, 7.2 uA in the output). Msource is gone.
+   The floor still injects into the push diode while the output slews up, and the diode
+   current stops while the output slews down. The 0.2 V rising step from 0.5 V to 0.7 V
+   into 50 pF at slow_vdd_low (a copy of the model bench's wide_transistor deck with the
+   50 pF path alone, working run) reads:
+
+   ==========  ==============  ==========  ==========  ==========
+   buffer      0.1 % settling  lag 3 us    lag 4 us    lag 6 us
+   ==========  ==============  ==========  ==========  ==========
+   previous    4.55 us         558 uV      265 uV      111 uV
+   lean        2.88 us         142 uV      7.9 uV      0 uV
+   ==========  ==============  ==========  ==========  ==========
+
+   The lags are measured from the step edge. The buffer draws about 10.96 uA at tt (tail
+   2.14, output 7.17, push diode 0.29, floor 0.29, bias diode 1.07 uA), and test_current
+   reads 13.13 uA at tt against 30.1 uA.
+
+Rising steps overshot without the floor
+   With the output floor removed, rising steps overshot by 6 to 10 mV (working decks of
+   tap_buf and tap_pad behind 10 kOhm into 10 and 100 pF at the four corners, not kept),
+   because the output again slewed at Mpush's quiescent current while stage1 cut Mdrive
+   off. The floor is kept at a quarter of the bias unit (Mfloor_source 1/4 um), with
+   Mfloor_sense at 1.8/1 um so that it trips near half of Mdrive's quiescent current.
+
+Nulling resistor at a lower output current
+   At a third of the former output current the output pole at 100 pF fell towards the
+   loop crossover. Cmiller (about 2.6 pF) now returns to a node inside the load mirror,
+   each 10/10 um device being drawn as a 10/1 um half over a 10/9 um half. The lower half
+   of Mload sits in triode, so the split node is a low-impedance point that takes the
+   Miller current and moves the output pole above the crossover without Rzero, which is
+   gone. The loop gain stays at least 3.2 dB below unity from 2.5 MHz to 30 MHz at every
+   corner. phase_margin reads at least 98.1 degrees (fast_hot, 100 pF), against 82.0
+   degrees before, and every 1 V and 0.2 V step into 10 to 100 pF lands without overshoot
+   (the largest, 23 uV on the settle bench's rising step at fast_hot).
+
+Offset spread of the split mirror
+   The 10/1 um upper halves of the load mirror carry about 0.36 of the mirror's weight in
+   the input-referred offset, so the load's share is about 1.3 times that of the 10/10 um
+   mirror. The offset rows read -7.99 to +6.89 mV at tt, -8.27 to +6.94 mV at fast_hot
+   and -7.89 to +6.95 mV at slow_vddh_low (30 samples, mean and 3-sigma), against -5.57 to
+   +5.76 mV at tt before. That is inside the ±12 mV of the rows and over the plan's 6 mV
+   budget. The fixed seeds also reach the devices in a new order. stage1 sits 62 to 90 mV
+   below the mirror node, which gives a systematic offset of about -0.2 mV at tt and
+   -0.42 mV on offset_high at fast_hot.
+
+Slew bench voided by the tail fault
+   With the fault buf_tail_width applied, the floor is engaged at rest, so the slew
+   bench's ramp and 68 pF paths, which read the floor current, the push gain and the
+   lag after the floor releases, found no event. signoff then voided the slew run and the
+   fault was not caught, and the first version stopped on an ngspice divide error. The
+   lags read 0 uV at every corner on the lean buffer, so the slew bench now prints only
+   the slews and the output currents, and the model bench reads the floor from a ramp
+   run of its own. With the fault, slew_rate reads 0.203, 0.128 and 0.137 V/us at tt,
+   slow_vddh_low and slow_vdd_low, and 0.372 V/us at fast_hot (patched copy).
+
+Bus above its channel while the buffer lands
+   Bus settles at 1.319997 V at slow_vddh_low and 1.319916 V at fast_hot on a channel at
+   VDD 1.32 V, so any net charge into bus after it arrives fails the rows bus_step_peak,
+   bus_small_step_peak and bus_wake_peak. Min_pos returns about 15 fC of gate charge as it
+   turns back on at the landing, about 14 nA through the 310 kOhm that hold bus, and
+   while the output slews slowly into 100 pF the off device couples the rising tail into
+   inp (-0.21 nA at the input). On the lean buffer the rows read 1.32439 V, 1.32024 V and
+   1.32461 V at fast_hot, and 1.32112 V, 1.32022 V and 1.32110 V at slow_vddh_low (worst of
+   10 and 100 pF). Three changes to the input stage were run on the overshoot bench at
+   fast_hot and slow_vddh_low:
+
+   1. A capacitor of about 0.1 pF from inp to the mirror node, which falls as Min_pos
+      turns on. The steps are met at fast_hot, but waking fails, because the mirror
+      node rises from its sleep clamp: 1.3288 V to 1.3704 V at slow_vddh_low, where the
+      steps still read 1.32001 V to 1.32029 V.
+   2. The same with a second capacitor from inp to ibias, which falls as the bias wakes.
+      Every row is met at fast_hot and at 10 pF, but at slow_vddh_low into 100 pF the
+      step and wake peaks stay at 1.32005 V, the coupling while the output slews.
+   3. Both capacitors with a second, short tail source (0.6/0.5 um), whose current falls
+      about 4 % as the tail rises, so that the mirror also draws the slew-time charge
+      back. Every bus row is met at the four corners (1.319997 V at slow_vddh_low,
+      1.319916 V at fast_hot), with phase_margin at least 95.3 degrees, slew_rate at
+      least 0.478 V/us and test_current 13.61 uA. The capacitors add about 0.5 pF to bus,
+      and settling onto channel 6 from park rises from 9.56 us to 15.74 us at
+      slow_vdd_low, and the 0.2 V mid-range step from 2.88 us to 6.36 us.
+
+   The third change was not kept, because it spends most of the settling margin and the
+   tester's 20 us wait on a few millivolts of bus. The three rows stay in signoff/pending
+   with the figures of the lean buffer. A neutralising capacitor on a node with a larger
+   swing, which would need only tens of femtofarads, has not been tried.
+
 Benches
 -------
 

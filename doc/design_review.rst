@@ -295,3 +295,78 @@ reading.
        slew, and the row slew_rate holds it to at least 0.26 V/us. The fault
        buf_tail_width draws the buffer's tail source 1 um wide in place of 4 um.
      - project row slew_rate (slew bench, every corner); fault buf_tail_width
+
+Review of the repairs
+---------------------
+
+The landing of the guard stage, the two select rows, the slew row and the model fitted
+from block runs was read across the whole design, and the tap-above-VDD bench and the
+settle bench were run again outside CI at conditions no row used. Cases N1 to N4 came
+from that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - N1
+     - At ff, 70 C, VDD 1.08 V and VDDH 3.6 V the tap of channel 7 with hv1 at VDDH sits
+       about 110 mV above VDD. The guard stopped at VDD, so the bus-side devices of the
+       idle gates, the selected gate's guard PMOS and the off device of the hold chain
+       conducted, and the tap read -0.747 % of hv1/3 (-1.006 % on the worst of 30
+       samples). The ratio row keeps every tap below VDD, and the model fitted its ratios
+       at 2.7 V only.
+     - serious
+     - While channel 6 or 7 is selected, tap_guard cuts its amplifier off from guard and
+       switches guard to bout through a small lv transmission gate, so guard sits within
+       the buffer offset of the tap and the tap, never above VDDH/3, is its ceiling. On a
+       direct channel and in a break the amplifier drives guard as before. The model
+       fits its ratios at four levels up to VDDH less 0.1 V.
+     - project row tap_high (tap_high bench with VDD at 1.08 V, every corner, within
+       ±0.1 %); 30 samples at the ff_hot_rwcs crossing in doc/crossings.rst
+   * - N2
+     - The push diode of tap_buf carried no standing current, so Mpush's DC current
+       depended on the path's history, and a rising step left a 1 mV tail fading with
+       3 us that set the 0.1 % time of a 0.2 V step (4.55 us into 50 pF at slow_vdd_low).
+       The model could not follow it, and model_settling_wide was missed at three
+       corners. The buffer drew most of the 30.1 uA of test_current, leaving no room for
+       a second path.
+     - serious
+     - A lean buffer. The output PMOS mirrors a push diode that always carries a
+       standing current from the load mirror (about 0.3 uA at tt, 7.2 uA in the output),
+       the floor adds to that current while the output slews up, and the Miller
+       capacitor goes to a split-length load mirror in place of a nulling resistor. The
+       buffer draws about 11 uA and test_current reads 13 uA at tt. The same 0.2 V step
+       settles in 2.88 us. The model drops its push and landing states.
+     - rows settling, phase_margin, slew_rate, bout_peak, test_current, model_settling
+       and model_settling_wide at every corner; faults buf_source_count and
+       buf_tail_width
+   * - N3
+     - tap_guard is a feedback amplifier whose stability was shown nowhere, and in a
+       break the hold chain closes a second loop from bus through the buffer and the
+       guard back to bus.
+     - moderate
+     - tap_guard has a feedback input inn, tied to guard at the top level. The guard_loop
+       bench breaks the loop there with a whole tap_mux as load, in a break and with one
+       gate selected, at 0.1 V, 0.7 V and VDD. A break held for 100 us was benched: bus
+       walks down by 0.23 to 0.42 V towards the hold chain's threshold, never up, and the
+       next channel settles 0.1 to 0.5 us later than after a normal break.
+     - project row guard_phase_margin (guard_loop bench, every corner, at least 55
+       degrees); long_break bench at the four locked corners, outside CI
+       (doc/design_notes.rst)
+   * - N4
+     - Bus rises a few millivolts above a channel at VDD while the buffer lands, because
+       the input device Min_pos returns its gate charge to bus as it turns back on, and
+       only the selected gate's PMOS halves (about 300 kOhm) hold bus at VDD.
+     - minor
+     - Three changes to the input stage were tried (doc/design_notes.rst). A capacitor
+       from the input to the mirror node, and one to ibias as well, each met some cases
+       but not waking at slow_vddh_low. A shorter second tail source met every bus row
+       but added about 0.5 pF to bus and lengthened settling onto channel 6 from 9.56 us
+       to 15.74 us, so it was not kept. The rows stay open with their best figures.
+     - project rows bus_step_peak, bus_small_step_peak and bus_wake_peak, listed in
+       signoff/pending
