@@ -488,7 +488,7 @@ mean of 30 samples at tt. Runs are listed under the table.
      - 1 V and 0.2 V up and down, 10, 50 and 100 pF, worst step
      - 11.51 %
      - 11.51 %
-     - 13.03 %
+     - 13.04 %
      - at most 15 %
      - model, extracted
      - D, model
@@ -549,12 +549,12 @@ B. `signoff sim signoff/woodlark_tap.toml ratio --corner tt --samples 300 --out
    signoff/woodlark_tap.toml offset --corner tt --samples 300` on commit 36579fb, before
    the mux guard and its balance devices were added, for the histograms below. The
    30-sample offset rows moved by at most 0.7 mV with the guard.
-C. `make production`, `make linearity` and `make scan` at tt on commit 144cceb, with
-   the lean buffer. The model's parameters come from the model bench's block runs at tt
-   in the same run.
+C. `make production` and `make linearity` at tt on commit 3cde769, and `make scan` at
+   tt on commit 144cceb (the same circuits), all with the lean buffer. The model's
+   parameters come from the model bench's block runs at tt in the same run.
 D. `signoff sim signoff/woodlark_tap.toml model --corner CORNER --out build/m_CORNER` at
-   each corner on commit 144cceb, with the lean buffer (tap_buf of 32eae0f). The model
-   bench took 250 to 292 CPU seconds per corner.
+   each corner on commit 3cde769, with the lean buffer (tap_buf of 32eae0f). The model
+   bench took 249 to 266 CPU seconds per corner.
 
 The 300-sample runs (B) read a ratio error of mean -0.013 % and sigma 0.094 % (-0.295 %
 to +0.272 % over the samples) and an offset of mean -0.042 mV and sigma 1.751 mV
@@ -634,7 +634,7 @@ channels 6 and 7 draw V / rin_att while selected. max(r, 0) is taken smoothly ov
 1 mV/us. The model holds no state of the push diode, because the diode carries a standing
 current from the bias and follows the first stage within the loop's own response.
 
-The model bench (`model`, benches/model/model.sh) takes the parameters from four block
+The model bench (`model`, benches/model/model.sh) takes the parameters from five block
 runs of the transistor path at each corner (tap_path with both attenuators extracted,
 channel sources behind 10 kOhm, selects driven directly). None of them holds a direct
 level of 0.1 V, 0.5 V, 0.7 V, 1.0 V or 1.1 V, an hv level of 1.5 V, 3.0 V or 3.3 V, a step
@@ -674,7 +674,8 @@ onto channel 6 at VDDH 3.0 V):
      - benches/slew.sp: the load current over the same part of each step
      - the same steps, 220 pF
    * - i_floor
-     - benches/slew.sp: the load current on a parabolic ramp where the floor engages
+     - benches/model/floor.inc: the load current on a parabolic ramp where the floor
+       engages
      - 0.3 V to 0.9 V in 6 us, 220 pF
 
 At VDDH - 0.1 V the tap of a slow_vdd_low run sits at 1.164 V, above VDD, so the ratio
@@ -720,7 +721,7 @@ The parameters at each corner, from the model bench runs D:
      - 0.786, 1.128
      - 0.483, 0.671
      - 0.513, 0.712
-     - 1.460, 2.171
+     - 1.460, 2.172
    * - tau (us) at tau_level 0.3 V
      - 0.198
      - 0.269
@@ -805,7 +806,7 @@ The parameters at each corner, from the model bench runs D:
      - 11.51 (1 V up, 10 pF)
      - 12.20 (1 V up, 10 pF)
      - 12.31 (0.2 V down, 10 pF)
-     - 13.03 (1 V up, 10 pF)
+     - 13.04 (1 V up, 10 pF)
 
 A negative error means that the model settles sooner than the transistors. The model
 meets the locked row model_settling and the row model_settling_wide at every corner. The
@@ -967,7 +968,7 @@ same run. The channel levels are those of the scan bench, behind 10 kOhm, into 5
      - -2.223
 
 The model column is from `make production` at tt (run C), which read all eight channels
-within 15 mV (channels_ok = 8) in 161 s, most of it the block runs for the parameters.
+within 15 mV (channels_ok = 8) in 123 s, most of it the block runs for the parameters.
 The transistor column is from `make scan` at tt on the same commit (lean buffer,
 extracted attenuator), which took 691 s. Both read the buffer's offset of about -0.2 mV
 on every channel. Channels 6 and 7 read lower mostly because the attenuator's current of

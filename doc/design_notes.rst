@@ -488,6 +488,13 @@ Push and landing states on a buffer without them
    model_settling_wide then read 11.0 % at tt and 13.8 % at slow_vdd_low (model decks
    rerun against the transistor logs of the model bench, tap_buf of 32eae0f).
 
+Floor read by the model bench itself
+   The slew bench dropped its ramp path and floor_ua, because with the tail fault applied
+   the floor is engaged at rest and the ramp found no engagement, which voided the slew
+   row. The model still needs i_floor, so the model bench reads it from a ramp run of its
+   own (benches/model/floor.inc, the same parabola into 220 pF). It reads 4.855 uA at tt,
+   as the slew bench's ramp did.
+
 Bus time constant between the fitted levels
    At slow_vdd_low the bus time constant rises from 19 ns at 0.4 V to 0.37 us at 0.6 V,
    and the staircase had no level between them or between 0.6 V and 0.8 V. The staircase
