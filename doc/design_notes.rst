@@ -472,14 +472,14 @@ Ratios read at one level
    VDDH - 0.1 V, 1.8 V and 0.6 V, and the model carries the ratio as a parabola shared by
    both taps. At fast_hot the error runs from +294 ppm at 0.6 V to -242 ppm at 2.7 V, and
    at slow_vddh_low it dips to -280 ppm at 1.8 V, where the hv input switch is weakest.
-   The parabola leaves at most 21 ppm rms. At
-   slow_vdd_low the top level puts the tap 84 mV above VDD, and it reads -133 ppm, with no
-   sign of the guard leakage (model bench, every corner, lean buffer).
+   The parabola leaves at most 21 ppm rms. At slow_vdd_low the top level puts the tap
+   84 mV above VDD, and it reads -133 ppm, with no sign of the guard leakage (model
+   bench, every corner, lean buffer).
 
 Push and landing states on a buffer without them
    The lean buffer draws a standing current through its push diode, so the output lags
-   no longer. The slew bench's ramp reads a push gain of -39 at tt and no lag 4 us after
-   the floor releases. With both states and push_gain dropped, the first model sourced up
+   no longer. Before its ramp and 68 pF paths were dropped, the slew bench read a push
+   gain of -39 at tt and no lag 4 us after the floor released. With both states and push_gain dropped, the first model sourced up
    to i_source (49 uA at tt) whenever the follower asked for it. The 0.2 V rising step
    into 100 pF at tt then settled in 1.89 us against 2.33 us (-18.6 %), because on a small
    step the push lends the output only as much of the first stage's current as the error
