@@ -546,9 +546,8 @@ A. `.ci/run` on a clean clone of commit 92d9585: `signoff run
 B. `signoff sim signoff/woodlark_tap.toml ratio --corner tt --samples 300 --out
    build/runs/ratio_300 -j 2` on the extracted attenuator, on commit 55d48b1, with the
    mux guard and before the lean buffer was merged, and `signoff sim
-   signoff/woodlark_tap.toml offset --corner tt --samples 300` on commit 36579fb, before
-   the mux guard and its balance devices were added, for the histograms below. The
-   30-sample offset rows moved by at most 0.7 mV with the guard.
+   signoff/woodlark_tap.toml offset --corner tt --samples 300 --out build/runs/offset_300
+   -j 2` on commit 749b49a, with the lean buffer, for the histograms below.
 C. `make production` and `make linearity` at tt on commit 3cde769, and `make scan` at
    tt on commit 144cceb (the same circuits), all with the lean buffer. The model's
    parameters come from the model bench's block runs at tt in the same run.
@@ -557,10 +556,11 @@ D. `signoff sim signoff/woodlark_tap.toml model --corner CORNER --out build/m_CO
    bench took 249 to 266 CPU seconds per corner.
 
 The 300-sample runs (B) read a ratio error of mean -0.013 % and sigma 0.094 % (-0.295 %
-to +0.272 % over the samples) and an offset of mean -0.042 mV and sigma 1.751 mV
-(-5.81 mV to +4.49 mV), the latter on the buffer before the lean one. The buffer loop
-gain at 0.1 V in is from the loop bench at tt (`signoff sim signoff/woodlark_tap.toml
-loop --corner tt --out build/runs/loop_tt`, lean buffer).
+to +0.272 % over the samples) and an offset of mean -0.107 mV and sigma 1.971 mV
+(-5.56 mV to +4.71 mV). The buffer loop gain at 0.1 V in is from the loop bench at tt
+(`signoff sim signoff/woodlark_tap.toml loop --corner tt --out build/runs/loop_tt` on
+commit 144cceb, lean buffer), which reads a phase margin of 113.4 degrees at 10 pF and
+101.8 degrees at 100 pF.
 
 .. image:: plots/ratio_spread.png
    :alt: ratio error over 300 samples
