@@ -571,14 +571,14 @@ Ratios read at one level
    VDDH - 0.1 V, 1.8 V and 0.6 V, and the model carries the ratio as a parabola shared by
    both taps. At fast_hot the error runs from +294 ppm at 0.6 V to -242 ppm at 2.7 V, and
    at slow_vddh_low it dips to -280 ppm at 1.8 V, where the hv input switch is weakest.
-   The parabola leaves at most 21 ppm rms. At
-   slow_vdd_low the top level puts the tap 84 mV above VDD, and it reads -133 ppm, with no
-   sign of the guard leakage (model bench, every corner, lean buffer).
+   The parabola leaves at most 21 ppm rms. At slow_vdd_low the top level puts the tap
+   84 mV above VDD, and it reads -133 ppm, with no sign of the guard leakage (model
+   bench, every corner, lean buffer).
 
 Push and landing states on a buffer without them
    The lean buffer draws a standing current through its push diode, so the output lags
-   no longer. The slew bench's ramp reads a push gain of -39 at tt and no lag 4 us after
-   the floor releases. With both states and push_gain dropped, the first model sourced up
+   no longer. Before its ramp and 68 pF paths were dropped, the slew bench read a push
+   gain of -39 at tt and no lag 4 us after the floor released. With both states and push_gain dropped, the first model sourced up
    to i_source (49 uA at tt) whenever the follower asked for it. The 0.2 V rising step
    into 100 pF at tt then settled in 1.89 us against 2.33 us (-18.6 %), because on a small
    step the push lends the output only as much of the first stage's current as the error
@@ -586,6 +586,13 @@ Push and landing states on a buffer without them
    slope, from i_floor at rest to i_source at full slew, and the same step reads +2.8 %.
    model_settling_wide then read 11.0 % at tt and 13.8 % at slow_vdd_low (model decks
    rerun against the transistor logs of the model bench, tap_buf of 32eae0f).
+
+Floor read by the model bench itself
+   The slew bench dropped its ramp path and floor_ua, because with the tail fault applied
+   the floor is engaged at rest and the ramp found no engagement, which voided the slew
+   row. The model still needs i_floor, so the model bench reads it from a ramp run of its
+   own (benches/model/floor.inc, the same parabola into 220 pF). It reads 4.855 uA at tt,
+   as the slew bench's ramp did.
 
 Bus time constant between the fitted levels
    At slow_vdd_low the bus time constant rises from 19 ns at 0.4 V to 0.37 us at 0.6 V,
