@@ -622,7 +622,7 @@ it, so the source limit grows with the first stage's slope up to i_source at ful
     SR    = slew_rise where err > 0, slew_fall where err < 0 (blended over 0.1 mV)
     r     = SR tanh(err / (SR tau_p))
     dx/dt = H r                                   (x: stage1)
-    tau_lead dz/dt = tau_zero r - z               (z: the lead of the split node)
+    tau_lead dz/dt = tau_zero r - z               (z: phase lead from the split node)
     d     = gm_out (x + z - y)
     i_up  = i_floor + (i_source - i_floor) max(r, 0) / slew_rise
     i     = d / (1 + (d / i_max)^4)^(1/4),  i_max = i_up for d > 0, i_sink otherwise
