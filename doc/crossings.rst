@@ -492,3 +492,67 @@ notes, mux guard). The ratio bench ran every one of its 30 samples again at fs_c
 crossing where it first stalled, and at ff_hot_rwcs, and read -0.314 % to +0.261 % and
 -0.318 % to +0.257 % (3 sigma about the mean). The off current at ff_hot_rwcs reads
 6.40 nA. The other crossings were not run again with the switch.
+
+With the lean buffer
+--------------------
+
+The lean buffer (tap_buf with a biased push diode and split-length compensation) and the
+guard switched to bout move the loop, the settling, the overshoot, the idle current, the
+ratio and the tap above VDD, so those benches and the guard loop were run again at their
+crossings on commit 44700bd, whose circuits and benches are those of the landing
+(``JOBS=3 sh scripts/crossings.sh ratio idle tap_high`` and ``JOBS=3 sh
+scripts/crossings.sh settle overshoot loop guard_loop``, extracted attenuator, every other
+block its schematic). Every run went through, and every row held except the three bus
+rows, which are missed at the two crossings with VDD at 1.32 V, as at slow_vddh_low and
+fast_hot, and stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - phase margin, worst load
+     - settling
+     - guard peak
+     - bus peak, break
+     - bus peak, steps and wake
+   * - ss_hot (VDD 1.08 V)
+     - 104.3 deg
+     - 8.34 us
+     - 1.0445 V
+     - 1.0800 V
+     - 1.0824 V
+   * - ff_cold (VDD 1.32 V)
+     - 98.7 deg
+     - 5.74 us
+     - 1.2971 V
+     - 1.3200 V
+     - 1.3231 V
+   * - ff_hot_rwcs (VDD 1.08 V)
+     - 103.7 deg
+     - 8.25 us
+     - 1.0401 V
+     - 1.0799 V
+     - 1.0825 V
+   * - ss_cold_rbcs (VDD 1.32 V)
+     - 99.4 deg
+     - 5.76 us
+     - 1.3007 V
+     - 1.3200 V
+     - 1.3227 V
+
+The settle bench's steps overshot their final value by at most 0.021 mV at the pad. The
+guard loop's worst case is 0.1 V in a break at every crossing, from 86.1 deg at sf_cold to
+103.0 deg at fs_hot, as before the buffer changed.
+
+The ratio row held at every crossing, from -0.318 % at ff_hot_rwcs to +0.267 % (mean and
+3 sigma of 30 samples), with the lowest and highest single samples at -0.198 % and
++0.163 %. The off current is at most 4.31 nA, at ff_hot_rwcs (test port apart, which
+draws 341 nA there).
+
+tap_high held the tap within 0.1 % of hv1/3 with VDD at 1.08 V at every crossing (nominal,
+-0.012 % to -0.042 %, the worst at ff_hot_rwcs). Each crossing also ran its 30 samples
+with VDD at the crossing's own level (row tap_high_spread of crossings/crossings.toml). At
+ff_hot_rwcs, where the tap sits 115 to 119 mV above VDD, the samples read -0.181 % to
++0.123 % (sigma 0.093 %) and the pad from 7.17 mV below to 4.49 mV above hv1/3, which
+is the path offset. At the other crossings every sample lies between -0.153 % and
++0.173 %.
