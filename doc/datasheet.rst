@@ -42,14 +42,17 @@ Block diagram
        while no gate is selected
    * - tap_guard
      - follower of the buffer output on 0.1 uA of the shared bias, whose only pull-up is an
-       lv PMOS on VDD, so guard stays below VDD
+       lv PMOS on VDD, so guard stays below VDD on a direct channel and in a break; while
+       channel 6 or 7 is selected, an lv switch ties guard to the buffer output, which
+       follows the tap (at most VDDH/3)
    * - tap_ls
      - lv input inverter and hv cross-coupled level shifter, off state set without VDD
    * - tap_bias
      - hv beta multiplier with rhigh degeneration, start-up and power-down
    * - tap_buf
-     - hv two-stage Miller amplifier with a PMOS input pair, output floor and rising-slew
-       boost, closed to unity gain at the top level (bout to inn)
+     - hv two-stage Miller amplifier with a PMOS input pair, a split-length load mirror
+       that takes the Miller current, an output PMOS mirrored from a biased push diode and
+       an output floor, closed to unity gain at the top level (bout to inn)
    * - tap_pad
      - hv output switch, rppd series resistor and gate-grounded hv clamps on AOUT
    * - tap_ctrl

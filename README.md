@@ -8,8 +8,10 @@ divided by three in its own rhigh attenuator. The selected node passes an 8:1 lv
 transmission-gate mux and a unity-gain hv Miller buffer on VDDH, and reaches the pad
 through an hv switch and a series rppd resistor. The idle mux gates are guarded by
 tap_guard, a follower of the buffer output whose output stage sits on VDD, so that no lv
-device of the mux sees more than VDD. A serial test port on its own supply sets the
-channel code and the enable.
+device of the mux sees more than VDD while a direct channel is selected. While channel 6
+or 7 is selected, tap_guard switches guard to the buffer output, which follows the tap,
+so that a tap above VDD (at most VDDH/3) does not leak into the guard. A serial test port
+on its own supply sets the channel code and the enable.
 
 ```
  ch0..ch5 (VDD domain) ---------------------------------+ in0..in5
