@@ -61,6 +61,10 @@ rsel7_b sel7_b 0 10k
 caout_a aout_a 0 50p
 caout_b aout_b 0 50p
 
+* With VDD gone, the default truncation error limit stalled at slow_vdd_low (node
+* enable_b_a at 183 us), so the step control is held tighter.
+.option trtol=1
+
 .control
 set num_threads=1
 save v(vdd_a) v(vddh_a) v(vddh_b) v(en_a) v(sel6_a)
