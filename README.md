@@ -31,7 +31,7 @@ on its own supply sets the channel code and the enable.
 Worst figure of each row over the four locked corners (tt; slow_vddh_low: ss, 0 C,
 VDD 1.32 V, VDDH 3.0 V; slow_vdd_low: ss, 0 C, 1.08 V, 3.6 V; fast_hot: ff, 70 C,
 1.32 V, 3.6 V), from `signoff run signoff/woodlark_tap.toml` in a run of `.ci/run` on a
-clean clone of commit 92d9585, with the kit's corner models. The source column names the
+clean clone of commit 8a59ce3, with the kit's corner models. The source column names the
 netlist of each bench: "extracted" means both attenuators from their extracted layout
 (capacitance only) with every other block as its schematic, "schematic" means a bench
 that holds no attenuator. The rows with samples use 30 fixed-seed mismatch samples at
@@ -40,110 +40,117 @@ in signoff/pending and end the run SIGNOFF OPEN.
 
 | row | limit | worst figure | at | bench | source |
 |---|---|---|---|---|---|
-| off_current | at most 100 nA | 6.26 nA (test port apart) | fast_hot | idle | extracted |
-| test_current | at most 40 uA, tt | 30.1 uA | tt | active | extracted |
-| offset (0.7 V) | within ±12 mV | -5.57 mV to +5.76 mV; other corners -5.70 to +5.82 mV (1) | tt | offset | extracted |
-| offset_low (0.1 V) | within ±12 mV | -5.56 mV to +5.81 mV; other corners -5.66 to +5.89 mV (1) | tt | offset | extracted |
-| offset_high (VDD) | within ±12 mV | -5.58 mV to +5.73 mV; other corners -5.77 to +5.71 mV (1) | tt | offset | extracted |
+| off_current | at most 100 nA | 4.79 nA (test port apart) | fast_hot | idle | extracted |
+| test_current | at most 40 uA, tt | 13.04 uA | tt | active | extracted |
+| offset (0.7 V) | within ±12 mV | -7.99 mV to +6.89 mV; fast_hot -8.27 to +6.94 mV, slow_vddh_low -7.89 to +6.95 mV (1) | tt | offset | extracted |
+| offset_low (0.1 V) | within ±12 mV | -8.00 mV to +6.95 mV (1) | tt | offset | extracted |
+| offset_high (VDD) | within ±12 mV | -7.97 mV to +6.85 mV (1) | tt | offset | extracted |
 | ratio | within ±0.5 % | -0.309 % to +0.265 % (2) | tt | ratio | extracted |
-| settling | at most 20 us | 9.70 us (onto channel 6 from park) | slow_vdd_low | settle | extracted |
-| phase_margin | at least 55 deg | 82.0 deg at 100 pF | slow_vddh_low | loop | schematic |
-| isolation (stretch) | at least 60 dB | 65.5 dB | tt | isolation | extracted |
+| settling | at most 20 us | 9.56 us (onto channel 6 from park) | slow_vdd_low | settle | extracted |
+| phase_margin | at least 55 deg | 98.1 deg at 100 pF | fast_hot | loop | schematic |
+| isolation (stretch) | at least 60 dB | 66.0 dB | fast_hot | isolation | extracted |
 | scan_typical | 8 channels at tt | 8 | tt | scan | extracted |
 | scan | 8 channels | 8 at every corner | all | scan | extracted |
-| bias_startup | at most 10 us | 0.64 us | slow_vddh_low | startup | schematic |
+| bias_startup | at most 10 us | 0.63 us | slow_vddh_low | startup | schematic |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknowns after reset | Icarus | logic | RTL and netlist |
-| lv_peak | at most 1.32 V | 1.203 V | fast_hot | wake | extracted |
-| bout_peak | at most 1.32 V | 1.31999 V, the settled level of a step to VDD 1.32 V (3) | slow_vddh_low | overshoot | extracted |
+| lv_peak | at most 1.32 V | 1.203 V | slow_vdd_low | wake | extracted |
+| bout_peak | at most 1.32 V | 1.31984 V, the settled level of a step to VDD 1.32 V (3) | slow_vddh_low | overshoot | extracted |
 | guard_break_peak | at most 1.32 V | 1.283 V | slow_vddh_low | overshoot | extracted |
-| guard_step_peak | at most 1.32 V | 1.276 V | slow_vddh_low | overshoot | extracted |
-| guard_small_step_peak | at most 1.32 V | 1.274 V | slow_vddh_low | overshoot | extracted |
-| guard_wake_peak | at most 1.32 V | 1.304 V | slow_vddh_low | overshoot | extracted |
-| guard_high | at most 1.32 V | 1.155 V at tt; other corners at most 1.282 V (1) | tt | offset | extracted |
+| guard_step_peak | at most 1.32 V | 1.277 V | slow_vddh_low | overshoot | extracted |
+| guard_small_step_peak | at most 1.32 V | 1.273 V | slow_vddh_low | overshoot | extracted |
+| guard_wake_peak | at most 1.32 V | 1.301 V | slow_vddh_low | overshoot | extracted |
+| guard_high | at most 1.32 V | 1.155 V at tt; 1.282 V at slow_vddh_low (1) | tt | offset | extracted |
 | bus_break_peak | at most 1.32 V | 1.319997 V, the channel's own level (3) | slow_vddh_low | overshoot | extracted |
-| bus_step_peak (open) | at most 1.32 V | 1.3241 V, missed also at slow_vddh_low (1.3210 V) (4) | fast_hot | overshoot | extracted |
-| bus_small_step_peak (open) | at most 1.32 V | 1.3204 V, missed also at fast_hot (1.3203 V) (4) | slow_vddh_low | overshoot | extracted |
-| bus_wake_peak (open) | at most 1.32 V | 1.3242 V, missed also at slow_vddh_low (1.3209 V) (4) | fast_hot | overshoot | extracted |
+| bus_step_peak (open) | at most 1.32 V | 1.3244 V, missed also at slow_vddh_low (1.3211 V) (4) | fast_hot | overshoot | extracted |
+| bus_small_step_peak (open) | at most 1.32 V | 1.3202 V, missed also at slow_vddh_low (1.3202 V) (4) | fast_hot | overshoot | extracted |
+| bus_wake_peak (open) | at most 1.32 V | 1.3246 V, missed also at slow_vddh_low (1.3211 V) (4) | fast_hot | overshoot | extracted |
+| tap_high | within ±0.1 % | -0.027 %, VDD at 1.08 V, the tap 116 mV above VDD | fast_hot | tap_high | extracted |
+| guard_phase_margin | at least 55 deg | 85.5 deg, 0.1 V in a break | slow_vddh_low | guard_loop | schematic |
 | break_before_make | at most 1.1 | 1.006 | slow_vdd_low | ctrl | schematic |
-| second_select_peak | at most 0.25 | 0.027 | slow_vdd_low | ctrl | schematic |
+| second_select_peak | at most 0.25 | 0.029 | slow_vdd_low | ctrl | schematic |
 | break_to_make | at least 0 ns | 850.9 ns | fast_hot | ctrl | schematic |
-| shifter_off | at most 0.3 V | 1 uV | fast_hot | shifter | extracted |
-| slew_rate | at least 0.26 V/us | 0.440 V/us | slow_vddh_low | slew | extracted |
-| model_settling | at most 15 % | 8.72 % | fast_hot | model | model against extracted |
-| model_settling_wide (open) | at most 15 % | 18.49 %, missed also at tt (15.77 %) and fast_hot (17.85 %) (5) | slow_vdd_low | model | model against extracted |
+| shifter_off | at most 0.3 V | 1 uV (5) | fast_hot | shifter | extracted |
+| slew_rate | at least 0.26 V/us | 0.483 V/us | slow_vddh_low | slew | extracted |
+| model_settling | at most 15 % | 5.42 % | fast_hot | model | model against extracted |
+| model_settling_wide | at most 15 % | 13.04 % | fast_hot | model | model against extracted |
 | flow_setup_slack | at least 0 ns | 6.488 ns (frame-clear bound) | slow, routed | flow | routed layout |
 | flow_hold_slack | at least 0 ns | 0.115 ns (sclk) | fast, routed | flow | routed layout |
 | flow_violations | 0 | 0 | routed | flow | routed layout |
 
-(1) `signoff sim signoff/woodlark_tap.toml offset --corner CORNER` at slow_vddh_low,
-slow_vdd_low and fast_hot, 30 samples, extracted, on commit 059247b, whose circuits and
-offset bench are those of 92d9585.
-(2) The ratio was run at tt only with this mux. The crossings are in doc/crossings.rst.
+(1) `signoff sim signoff/woodlark_tap.toml offset --corner CORNER` at fast_hot and
+slow_vddh_low, 30 samples, extracted, on commit ebb0d6b, whose tap_buf is that of
+8a59ce3 (its tap_guard is the one before the switch to bout, which stays open on a
+direct channel). slow_vdd_low was not run with samples.
+(2) The ratio was run at tt only in CI. The crossings are in doc/crossings.rst.
 (3) The channel ends at VDD, so at VDD 1.32 V the settled buffer output and bus are
 themselves at the limit. These rows hold because neither rises past the channel level.
-(4) While the buffer lands, its input pair drives about 12 nA into bus through the gate
-capacitance of Min_pos. At a channel at VDD only the PMOS halves of the selected gate
-(about 300 kOhm) and the 10 kOhm source hold bus, so it rises a few millivolts above
-the channel level (doc/design_notes.rst, mux guard). On the overshoot bench the guard
-itself stays at least 16 mV below VDD.
-(5) The model bench fits its parameters on block runs that share no level, step or load
-with the judged steps, and judges the model on the settle steps (model_settling) and on
-1 V and 0.2 V steps each way into 10, 50 and 100 pF (model_settling_wide). It reads
-5.03 % at tt, 5.51 % at slow_vddh_low and 6.05 % at slow_vdd_low on the settle steps,
-and 11.22 % at slow_vddh_low on the wide steps. The rising steps that it misses are set
-by the slow recovery of the buffer's push gate (doc/design_notes.rst, path model). The
-flow rows are timed by OpenSTA at the kit's slow (1.08 V, 125 C) and fast (1.32 V,
--40 C) standard-cell corners, with a 5 % derate.
+(4) As bout lands, the input device Min_pos of tap_buf turns back on and returns its
+gate charge to bus, and at a channel at VDD only the PMOS halves of the selected gate
+(about 310 kOhm) and the 10 kOhm source hold bus, so it rises a few millivolts above the
+channel level. Three changes to the input stage are recorded in doc/design_notes.rst
+(lean buffer). On the overshoot bench the guard itself stays at least 18 mV below VDD.
+(5) In the CI run of 8a59ce3 the shifter bench stopped at slow_vdd_low with "timestep
+too small" after VDD was removed, so the row was not measured there and the run ended
+SIGNOFF FAIL. The bench now holds the step control at trtol=1, and
+`signoff sim signoff/woodlark_tap.toml shifter --corner CORNER` reads at most 1 uV at
+all four corners (fast_hot the worst). The flow rows are timed by OpenSTA at the kit's
+slow (1.08 V, 125 C) and fast (1.32 V, -40 C) standard-cell corners, with a 5 % derate.
 
 signoff labels the rows of this configuration "on the schematic" because the mux,
 buffer and other blocks are schematics, although its runs take the attenuator from the
 extracted netlist (build/signoff/woodlark_tap/netlists/tap_atten.spice).
 
-The scan at tt (`make scan`; the same bench in the CI run above, extracted) reads at the
-pad:
+The scan at tt (the scan bench in the CI run above, extracted) reads at the pad:
 
 | channel | node (V) | expected (V) | pad (V) | error (mV) |
 |---|---|---|---|---|
-| 0 | 0.10 | 0.1000 | 0.100014 | 0.014 |
-| 1 | 0.30 | 0.3000 | 0.299986 | -0.014 |
-| 2 | 0.50 | 0.5000 | 0.499982 | -0.019 |
-| 3 | 0.70 | 0.7000 | 0.699977 | -0.023 |
-| 4 | 0.90 | 0.9000 | 0.899968 | -0.032 |
-| 5 | 1.05 | 1.0500 | 1.049960 | -0.039 |
-| 6 | 1.20 | 0.4000 | 0.399024 | -0.976 |
-| 7 | 2.40 | 0.8000 | 0.797959 | -2.041 |
+| 0 | 0.10 | 0.1000 | 0.099823 | -0.177 |
+| 1 | 0.30 | 0.3000 | 0.299803 | -0.197 |
+| 2 | 0.50 | 0.5000 | 0.499799 | -0.201 |
+| 3 | 0.70 | 0.7000 | 0.699795 | -0.205 |
+| 4 | 0.90 | 0.9000 | 0.899786 | -0.214 |
+| 5 | 1.05 | 1.0500 | 1.049780 | -0.222 |
+| 6 | 1.20 | 0.4000 | 0.398838 | -1.163 |
+| 7 | 2.40 | 0.8000 | 0.797777 | -2.223 |
 
-Channels 6 and 7 read low mostly because the attenuator's current drops across the
-bench's 10 kOhm source resistance ahead of the node: 2.4 V over the 4.37 MOhm of its
-three strings at tt (from the rhigh fit, r = 3238 Ohm/um) is about 0.55 uA, 5.5 mV at
-the node and 1.8 mV at the tap.
+The direct channels read about 0.2 mV low, the systematic offset of the lean buffer,
+whose first-stage output sits 62 to 90 mV below its mirror node. Channels 6 and 7 read
+lower mostly because the attenuator's current drops across the bench's 10 kOhm source
+resistance ahead of the node: 2.4 V over the 4.37 MOhm of its three strings at tt (from
+the rhigh fit, r = 3238 Ohm/um) is about 0.55 uA, 5.5 mV at the node and 1.8 mV at the
+tap.
 
-CI time: `.ci/run` on a clean clone of commit 92d9585 with an empty HOME and ../shared
-beside it took 1642 s (27 min) on this 8-core machine with nothing else running, and
-ended with 172 passed, 0 failed. Each bench runs one ngspice thread, and signoff spreads
-the benches and corners over the cores. The times below are from that run, the per-run
-ones from the run folders' file times.
+CI time: `.ci/run` on a clean clone of commit 8a59ce3 with an empty HOME and ../shared
+beside it took 1903 s (32 min) on this 8-core machine, and ended with 182 passed,
+1 failed (the shifter stall of note 5). Each bench runs one ngspice thread, and signoff
+spreads the benches and corners over the cores. The times below are from that run, the
+per-run ones from the run folders' file times.
 
 | part | time |
 |---|---|
 | build and project tests | about 30 s |
-| `signoff run signoff/tap_atten.toml` | 13 s, of which the fault tap_via_missing 5 s |
-| `signoff run signoff/woodlark_tap.toml` | 1598 s |
-| its rows | 1476 s, 11460 s of one core in all |
-| its faults, run side by side | 122 s: buf_source_count 121 s, no_startup_device 115 s, buf_tail_width 113 s, reserved_bits_misread 2 s |
-| scan | 621 to 654 s a corner |
-| ctrl | 444 to 467 s a corner |
-| settle | 417 to 436 s a corner |
-| wake | 293 to 314 s a corner |
-| model | 231 to 246 s a corner |
-| isolation | 213 to 238 s a corner |
-| offset, 30 samples at tt | 20 to 28 s a sample |
-| flow | 164 s |
-| every other run | under 130 s |
+| `signoff run signoff/tap_atten.toml` | 10 s, of which the fault tap_via_missing 4 s |
+| `signoff run signoff/woodlark_tap.toml` | 1863 s |
+| its rows | 1732 s, 13402 s of one core in all |
+| its faults, run side by side | 130 s: buf_source_count 129 s, no_startup_device 110 s, buf_tail_width 57 s, reserved_bits_misread 1 s |
+| scan | 670 to 708 s a corner |
+| ctrl | 574 to 612 s a corner |
+| settle | 467 to 509 s a corner |
+| wake | 378 to 407 s a corner |
+| isolation | 252 to 278 s a corner |
+| model | 244 to 267 s a corner |
+| idle | 111 to 122 s a corner |
+| offset, 30 samples at tt | 20 to 36 s a sample |
+| flow | 171 s |
+| every other run | under 60 s (tap_high 20 to 24 s, guard_loop 8 to 16 s) |
 
-signoff starts the benches in the order of the rows, the locked ones first, and the run
-is limited by the cores rather than by its longest run: the rows take 11460 s of one
-core, 1433 s on eight.
+The rows took 13402 s of one core, against 11460 s in the CI run of commit 92d9585. The
+two new rows add about 130 s. Most of the rest is this machine: the scan bench of
+commit 42ddd43, whose circuits are those of 92d9585, took 686 s at tt here with one
+other run beside it (`signoff sim signoff/woodlark_tap.toml scan --corner tt`), against
+621 to 654 s a corner in that CI run, and the same bench on 8a59ce3 took 709 s beside
+it. On a machine with two cores the rows would take about 6700 s, close to the
+120 minutes that a CI run may take.
 
 ## Use
 
