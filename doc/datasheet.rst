@@ -306,40 +306,40 @@ mean of 30 samples at tt. Runs are listed under the table.
    * - sleep current, VDD and VDDH
      - en = 0, pad at 0 V, test port apart
      - 0.021 nA
-     - 0.145 nA
-     - 6.26 nA
+     - 0.115 nA
+     - 4.79 nA
      - at most 100 nA
      - extracted
      - A, idle
    * - test-mode current, VDD and VDDH
      - channel 6 selected, sclk stopped
      -
-     - 30.1 uA
+     - 13.0 uA
      -
      - at most 40 uA at tt
      - extracted
      - A, active
    * - offset, referred to the buffer input
      - direct channel at 0.7 V
-     - -5.57 mV
-     - +0.10 mV
-     - +5.76 mV
+     - -7.99 mV
+     - -0.55 mV
+     - +6.89 mV
      - within ±12 mV
      - extracted
      - A, offset
    * - offset at the low end
      - direct channel at 0.1 V
-     - -5.56 mV
-     - +0.12 mV
-     - +5.81 mV
+     - -8.00 mV
+     - -0.52 mV
+     - +6.95 mV
      - within ±12 mV
      - extracted
      - A, offset
    * - offset at the high end
      - direct channel at VDD
-     - -5.58 mV
-     - +0.07 mV
-     - +5.73 mV
+     - -7.97 mV
+     - -0.56 mV
+     - +6.85 mV
      - within ±12 mV
      - extracted
      - A, offset
@@ -353,33 +353,33 @@ mean of 30 samples at tt. Runs are listed under the table.
      - A, ratio
    * - settling to 0.1 % of a 1 V step
      - 50 pF, from csn rising, worst of a direct step and a step onto channel 6 from park
-     - 5.13 us
-     - 7.37 us
-     - 9.70 us
+     - 4.99 us
+     - 7.23 us
+     - 9.56 us
      - at most 20 us
      - extracted
      - A, settle
    * - buffer slew rate
      - 30 % to 60 % of a 0.75 V step, 22 pF, slower direction
-     - 0.440 V/us
-     - 0.828 V/us
-     - 1.908 V/us
+     - 0.483 V/us
+     - 0.786 V/us
+     - 1.460 V/us
      - at least 0.26 V/us
      - extracted
      - A, slew
    * - buffer phase margin
      - 10 to 100 pF, inputs 0.1 V, 0.7 V and VDD
-     - 82.0 deg
-     - 85.1 deg (100 pF)
+     - 98.1 deg
+     - 101.8 deg (100 pF)
      -
      - at least 55 deg
      - schematic
      - A, loop
    * - off-channel isolation
      - 100 kHz, idle direct and hv channels
-     - 65.5 dB
-     - 65.5 dB
-     - 69.7 dB
+     - 66.0 dB
+     - 69.5 dB
+     - 73.3 dB
      - at least 60 dB (stretch)
      - extracted
      - A, isolation
@@ -387,13 +387,13 @@ mean of 30 samples at tt. Runs are listed under the table.
      - from en and from a 1 ms VDDH ramp, to 2 % of final
      - 0.36 us
      - 0.60 us
-     - 0.64 us
+     - 0.63 us
      - at most 10 us
      - schematic
      - A, startup
    * - highest tap, bus or guard voltage
      - waking onto channels 6 and 7 with hv0 and hv1 at VDDH
-     - 1.006 V
+     - 1.002 V
      - 1.102 V
      - 1.203 V
      - at most 1.32 V
@@ -403,22 +403,22 @@ mean of 30 samples at tt. Runs are listed under the table.
      - direct channel from 0.1 V to VDD, 10 and 100 pF
      - 1.080 V
      - 1.200 V
-     - 1.31999 V
+     - 1.31984 V
      - at most 1.32 V
      - extracted
      - A, overshoot
    * - guard peak
      - break away from a channel at VDD, steps to VDD from 0.1 V and from 0.1 V below it, waking onto a channel at VDD, 10 and 100 pF
-     - 1.063 V
-     - 1.177 V
-     - 1.304 V
+     - 1.060 V
+     - 1.174 V
+     - 1.301 V
      - at most 1.32 V
      - extracted
      - A, overshoot
    * - guard settled with a channel at VDD
      - mean plus 3 sigma, 30 samples
      -
-     - 1.146 V (mean)
+     - 1.147 V (mean)
      - 1.155 V
      - at most 1.32 V
      - extracted
@@ -435,10 +435,26 @@ mean of 30 samples at tt. Runs are listed under the table.
      - as for the guard peak
      - 1.081 V
      - 1.202 V
-     - 1.3242 V
+     - 1.3246 V
      - at most 1.32 V, missed
      - extracted
      - A, overshoot
+   * - tap error against hv1/3 above VDD
+     - channel 7, hv1 at VDDH, VDD at 1.08 V, nominal
+     - -0.027 %
+     - -0.011 %
+     - -0.011 %
+     - within ±0.1 %
+     - extracted
+     - A, tap_high
+   * - guard loop phase margin
+     - tap_guard broken at inn, mux in a break and with a gate selected, 0.1 V, 0.7 V and VDD
+     - 85.5 deg
+     - 91.4 deg
+     - 108.3 deg
+     - at least 55 deg
+     - schematic
+     - A, guard_loop
    * - summed mux select levels over VDD
      - channel changes on the synthesised port
      - 1.0034
@@ -449,9 +465,9 @@ mean of 30 samples at tt. Runs are listed under the table.
      - A, ctrl
    * - second-highest select over VDD
      - whole run on the synthesised port
-     - 0.016
-     - 0.022
-     - 0.027
+     - 0.017
+     - 0.023
+     - 0.029
      - at most 0.25
      - schematic
      - A, ctrl
@@ -470,7 +486,7 @@ mean of 30 samples at tt. Runs are listed under the table.
      - 1 uV
      - at most 0.3 V
      - extracted
-     - A, shifter
+     - E, shifter
    * - channels read within 15 mV at the pad
      - power-up from sleep, then eight frames
      - 8
@@ -531,19 +547,20 @@ mean of 30 samples at tt. Runs are listed under the table.
 The buffer output peak and the bus peak through a break sit at the limit by
 construction, because the channel ends at VDD and at VDD 1.32 V the settled buffer
 output and bus are themselves 1.31999 V. Those rows hold because neither rises past the
-channel level. The bus peak on steps to VDD and on waking reads up to 4.2 mV above it at
-slow_vddh_low and fast_hot, because the buffer's input pair drives about 12 nA into bus
-while it lands, and the rows bus_step_peak, bus_small_step_peak and bus_wake_peak are
-open and stand in signoff/pending. The model rows are from the model bench on the lean
+channel level. The bus peak on steps to VDD and on waking reads up to 4.6 mV above it at
+slow_vddh_low and fast_hot, because the buffer's input device Min_pos returns its gate
+charge to bus as it turns back on while the output lands, and the rows bus_step_peak,
+bus_small_step_peak and bus_wake_peak are open and stand in signoff/pending. The model rows are from the model bench on the lean
 buffer (run D), which meets model_settling_wide at every corner.
 
 Runs:
 
-A. `.ci/run` on a clean clone of commit 92d9585: `signoff run
+A. `.ci/run` on a clean clone of commit 8a59ce3: `signoff run
    signoff/woodlark_tap.toml` and `signoff run signoff/tap_atten.toml`, with the kit's
    corner models. The rows with samples ran at tt only (30 samples). The offset rows and
-   the settled guard at the other corners, from `signoff sim signoff/woodlark_tap.toml
-   offset --corner CORNER`, are in the README. The flow bench runs the stock OpenROAD
+   the settled guard at other corners, from `signoff sim signoff/woodlark_tap.toml
+   offset --corner CORNER`, are in the README. The shifter bench stalled at slow_vdd_low
+   in this run (run E). The flow bench runs the stock OpenROAD
    flow on tap_ctrl (flow/run.sh) and times it with OpenSTA at the kit's slow (1.08 V,
    125 C) and fast (1.32 V, -40 C) standard-cell corners.
 B. `signoff sim signoff/woodlark_tap.toml ratio --corner tt --samples 300 --out
@@ -557,6 +574,8 @@ C. `make production` and `make linearity` at tt on commit 3cde769, and `make sca
 D. `signoff sim signoff/woodlark_tap.toml model --corner CORNER --out build/m_CORNER` at
    each corner on commit 3cde769, with the lean buffer (tap_buf of 32eae0f). The model
    bench took 249 to 266 CPU seconds per corner.
+E. `signoff sim signoff/woodlark_tap.toml shifter --corner tt,slow_vddh_low,slow_vdd_low,fast_hot`
+   on the shifter bench at trtol=1, with the circuits of 8a59ce3, extracted.
 
 The 300-sample runs (B) read a ratio error of mean -0.013 % and sigma 0.094 % (-0.295 %
 to +0.272 % over the samples) and an offset of mean -0.107 mV and sigma 1.971 mV
