@@ -917,6 +917,24 @@ Bus walk in a long break
    The next channel settles 0.1 to 0.5 us later than after a normal break, well within the
    tester's 20 us wait after a channel change.
 
+Shifter bench stalled without VDD
+   In the CI run of commit 8a59ce3 the shifter bench stopped at slow_vdd_low with
+   "timestep too small" at node enable_b_a, 183 us into the run, with VDD removed from
+   case a since 160 us. The same deck ran through with ``.option trtol=1``, with a 0.2 us
+   largest step and with ``.option cshunt=1e-17`` (working copies of the run folder,
+   each reading the off state within 0.13 nV). The bench now sets trtol=1, the tester's
+   limit, and reads at most 1 uV at the four corners (``signoff sim
+   signoff/woodlark_tap.toml shifter --corner CORNER``, extracted).
+
+Guard loop operating point at the slow corners
+   At slow_vddh_low and slow_vdd_low the operating point of the guard_loop bench
+   converges only through ngspice's transient fallback, and signoff notes it. Nodesets on
+   the bias, bus, buffer and guard did not change that (working copy at the four
+   corners). The bench checks each case's working point before its AC run, the bias
+   headroom and a gap of guard below its input between 5 mV and 150 mV, so a dead bias or
+   a railed guard fails the row, and the margins read as with a DC operating point at tt
+   and fast_hot.
+
 Bench run time
 --------------
 
