@@ -932,8 +932,7 @@ Guard loop operating point at the slow corners
    the bias, bus, buffer and guard did not change that (working copy at the four
    corners). The bench checks each case's working point before its AC run, the bias
    headroom and a gap of guard below its input between 5 mV and 150 mV, so a dead bias or
-   a railed guard fails the row, and the margins read as with a DC operating point at tt
-   and fast_hot.
+   a railed guard fails the row.
 
 Bench run time
 --------------
