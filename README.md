@@ -152,6 +152,16 @@ other run beside it (`signoff sim signoff/woodlark_tap.toml scan --corner tt`), 
 it. On a machine with two cores the rows would take about 6700 s, close to the
 120 minutes that a CI run may take.
 
+A second run of `.ci/run` on a clean clone of commit 5da1990, whose only change to a
+bench is the shifter's trtol=1, ended with 183 passed, 0 failed, and SIGNOFF OPEN with
+only the three bus rows open. It took 2361 s, of which `signoff run
+signoff/woodlark_tap.toml` took 2300 s (rows 2154 s, faults 146 s). Its rows took
+17048 s of one core, with scan 3390 s, ctrl 2812 s, settle 2415 s and wake 1893 s over
+the four corners, each bench about a quarter slower than in the run of 8a59ce3 on the
+same circuits, so the speed of this machine moved between the two runs. At that speed
+the rows would not finish within 120 minutes on two cores, and the whole-path benches
+must be shortened before a second path is added.
+
 ## Use
 
 ```
