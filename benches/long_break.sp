@@ -38,8 +38,10 @@ rsel6 sel_off sel6 1k
 rsel7 sel_off sel7 1k
 
 xpath vdd vddh 0 ch0 ch1 ch2 ch3 ch4 ch5 hv0 hv1
-+ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 en aout tap_path
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 en aout
++ 0 0 0 0 0 0 0 0 0 aoutb sel6 sel7 en tap_path
 caout aout 0 50p
+caoutb aoutb 0 50p
 
 .control
 set num_threads=1

@@ -1,4 +1,4 @@
-offset: path offset referred to the buffer input on direct channel 0
+offset: offset of both paths and of their difference on direct channel 0
 .include $ROOT/spice/woodlark_tap.spice
 
 * supplies ramp from 0
@@ -39,13 +39,17 @@ rsel5 sel_off sel5 1k
 rsel6 sel_off sel6 1k
 rsel7 sel_off sel7 1k
 
+* both paths on channel 0, as for the zero reading
 xpath vdd vddh 0 ch0 ch1 ch2 ch3 ch4 ch5 hv0 hv1
-+ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 en aout tap_path
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 en aout
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 en aoutb
++ sel6 sel7 en tap_path
 caout aout 0 50p
+caoutb aoutb 0 50p
 
 .control
 set num_threads=1
-save v(aout) v(ch0) v(xpath.guard) v(xpath.ibias) v(vddh)
+save v(aout) v(aoutb) v(ch0) v(xpath.guard) v(xpath.guard_b) v(xpath.ibias) v(xpath.ibias_b) v(vddh)
 tran 20n 120u
 
 * levels are read over the last microsecond of each 20 us step
@@ -55,32 +59,46 @@ let aout_low = -1
 let ch0_low = -1
 let aout_high = -1
 let ch0_high = -1
+let aoutb_mid = -1
+let aoutb_low = -1
+let aoutb_high = -1
 let guard_high = 1e3
+let guard_high_b = 1e3
 meas tran aout_mid avg v(aout) from=79u to=80u
 meas tran ch0_mid avg v(ch0) from=79u to=80u
 meas tran aout_low avg v(aout) from=99u to=100u
 meas tran ch0_low avg v(ch0) from=99u to=100u
 meas tran aout_high avg v(aout) from=119u to=120u
 meas tran ch0_high avg v(ch0) from=119u to=120u
+meas tran aoutb_mid avg v(aoutb) from=79u to=80u
+meas tran aoutb_low avg v(aoutb) from=99u to=100u
+meas tran aoutb_high avg v(aoutb) from=119u to=120u
 meas tran guard_high avg v(xpath.guard) from=119u to=120u
+meas tran guard_high_b avg v(xpath.guard_b) from=119u to=120u
 
-let levels = vector(6)
+let levels = vector(9)
 let levels[0] = aout_mid
 let levels[1] = ch0_mid
 let levels[2] = aout_low
 let levels[3] = ch0_low
 let levels[4] = aout_high
 let levels[5] = ch0_high
+let levels[6] = aoutb_mid
+let levels[7] = aoutb_low
+let levels[8] = aoutb_high
 if vecmin(levels) < 0
   echo "error: a level was not measured"
   quit 1
 end
 
-* the buffer mirror gate sits at VDDH while the bias is off
+* each buffer's mirror gate sits at VDDH while its bias leg is off
 let headroom = v(vddh) - v(xpath.ibias)
+let headroom_b = v(vddh) - v(xpath.ibias_b)
 let bias_headroom = -1
+let bias_headroom_b = -1
 meas tran bias_headroom min headroom from=60u to=120u
-if bias_headroom < 0.5
+meas tran bias_headroom_b min headroom_b from=60u to=120u
+if bias_headroom < 0.5 | bias_headroom_b < 0.5
   echo "error: the bias is not running in test mode"
   quit 1
 end
@@ -88,7 +106,17 @@ end
 let offset_mv = (aout_mid - ch0_mid) * 1e3
 let offset_low_mv = (aout_low - ch0_low) * 1e3
 let offset_high_mv = (aout_high - ch0_high) * 1e3
+let offset_b_mv = (aoutb_mid - ch0_mid) * 1e3
+let offset_low_b_mv = (aoutb_low - ch0_low) * 1e3
+let offset_high_b_mv = (aoutb_high - ch0_high) * 1e3
+let diff_offset_mv = (aout_mid - aoutb_mid) * 1e3
+let diff_offset_low_mv = (aout_low - aoutb_low) * 1e3
+let diff_offset_high_mv = (aout_high - aoutb_high) * 1e3
 let guard_high_v = guard_high
-print offset_mv offset_low_mv offset_high_mv guard_high_v
+if guard_high_b gt guard_high_v
+  let guard_high_v = guard_high_b
+end
+print offset_mv offset_low_mv offset_high_mv offset_b_mv offset_low_b_mv offset_high_b_mv
+print diff_offset_mv diff_offset_low_mv diff_offset_high_mv guard_high_v
 .endc
 .end

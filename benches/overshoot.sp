@@ -1,4 +1,4 @@
-overshoot: buffer output, guard and bus peaks on direct channel 0 at VDD
+overshoot: buffer output, guard and bus peaks of both paths on direct channel 0 at VDD
 .include $ROOT/spice/woodlark_tap.spice
 
 * supplies ramp from 0
@@ -41,23 +41,36 @@ rsel5 sel_off sel5 1k
 rsel6 sel_off sel6 1k
 rsel7 sel_off sel7 1k
 
+* path B follows the same selects, so both paths meet each case together
 xpath vdd vddh 0 ch0 ch1 ch2 ch3 ch4 ch5 hv0 hv1
-+ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 en aout tap_path
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 en aout
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 en aoutb
++ sel6 sel7 en tap_path
 caout aout 0 {cload}
+caoutb aoutb 0 {cload}
 
 .control
 set num_threads=1
-save v(xpath.bout) v(xpath.guard) v(xpath.bus) v(ch0) v(vdd) v(vddh) v(xpath.ibias)
+save v(xpath.bout) v(xpath.guard) v(xpath.bus) v(xpath.ibias)
+save v(xpath.bout_b) v(xpath.guard_b) v(xpath.bus_b) v(xpath.ibias_b) v(ch0) v(vdd) v(vddh)
 tran 5n 150u 0 20n
 
-* bias running before the first step
-let headroom = v(vddh) - v(xpath.ibias)
+* both bias legs running before the first step
+let headroom = v(vddh) - (v(xpath.ibias) + v(xpath.ibias_b) + abs(v(xpath.ibias) - v(xpath.ibias_b))) / 2
 let bias_headroom = -1
 meas tran bias_headroom min headroom from=30u to=150u
 if bias_headroom < 0.5
   echo "error: the bias is not running in test mode"
   quit 1
 end
+
+* the higher of the two paths at each time point, and their spread
+let bout_top = (v(xpath.bout) + v(xpath.bout_b) + abs(v(xpath.bout) - v(xpath.bout_b))) / 2
+let guard_top = (v(xpath.guard) + v(xpath.guard_b) + abs(v(xpath.guard) - v(xpath.guard_b))) / 2
+let bus_top = (v(xpath.bus) + v(xpath.bus_b) + abs(v(xpath.bus) - v(xpath.bus_b))) / 2
+let bout_spread = abs(v(xpath.bout) - v(xpath.bout_b))
+let guard_spread = abs(v(xpath.guard) - v(xpath.guard_b))
+let bus_spread = abs(v(xpath.bus) - v(xpath.bus_b))
 
 * a failed meas keeps these, which fail the rows
 let bout_start = -1
@@ -76,6 +89,9 @@ let guard_small_step = 1e3
 let bus_small_step = 1e3
 let guard_break = 1e3
 let bus_break = 1e3
+let bout_apart = 1e3
+let guard_apart = 1e3
+let bus_apart = 1e3
 
 * levels that show each case ran
 meas tran bout_start avg v(xpath.bout) from=59u to=60u
@@ -87,15 +103,20 @@ meas tran guard_settled avg v(xpath.guard) from=139u to=140u
 meas tran bus_after avg v(xpath.bus) from=149u to=150u
 
 * peaks: wake, step from 0.1 V, step from 0.1 V below VDD, break and make
-meas tran guard_wake max v(xpath.guard) from=20u to=40u
-meas tran bus_wake max v(xpath.bus) from=20u to=40u
-meas tran bout_peak max v(xpath.bout) from=60u to=90u
-meas tran guard_step max v(xpath.guard) from=60u to=90u
-meas tran bus_step max v(xpath.bus) from=60u to=90u
-meas tran guard_small_step max v(xpath.guard) from=110u to=140u
-meas tran bus_small_step max v(xpath.bus) from=110u to=140u
-meas tran guard_break max v(xpath.guard) from=140u to=150u
-meas tran bus_break max v(xpath.bus) from=140u to=150u
+meas tran guard_wake max guard_top from=20u to=40u
+meas tran bus_wake max bus_top from=20u to=40u
+meas tran bout_peak max bout_top from=60u to=90u
+meas tran guard_step max guard_top from=60u to=90u
+meas tran bus_step max bus_top from=60u to=90u
+meas tran guard_small_step max guard_top from=110u to=140u
+meas tran bus_small_step max bus_top from=110u to=140u
+meas tran guard_break max guard_top from=140u to=150u
+meas tran bus_break max bus_top from=140u to=150u
+
+* both paths settled to the same levels
+meas tran bout_apart avg bout_spread from=89u to=90u
+meas tran guard_apart avg guard_spread from=139u to=140u
+meas tran bus_apart avg bus_spread from=149u to=150u
 
 if abs(bout_start - 0.1) > 0.02 | abs(bout_final - ch0_final) > 0.02
   echo "error: the buffer output did not follow the step"
@@ -111,6 +132,10 @@ if abs(guard_settled - bout_final) > 0.1
 end
 if abs(bus_after - 0.3) > 0.02
   echo "error: bus did not reach channel 1 after the break"
+  quit 1
+end
+if bout_apart > 0.02 | guard_apart > 0.02 | bus_apart > 0.02
+  echo "error: path B did not follow the same cases as path A"
   quit 1
 end
 

@@ -1,4 +1,4 @@
-woodlark-tap attenuator ratio at 3.0 V into the mux
+woodlark-tap attenuator ratio at 3.0 V into the mux of path A, path B off
 
 * supplies from zero
 vvdd vdd 0 pwl(0 0 10u {vdd})
@@ -36,9 +36,14 @@ rsel5 sel5 vss 10k
 rsel7 sel7 vss 10k
 xmux in0 in1 in2 in3 in4 in5 tap in7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 bus guard vdd vss tap_mux
 
+* path B's mux with every gate idle; with path B off its guard stage holds guard_b at
+* VSS, the largest leak from the tap
+xmux_b in0 in1 in2 in3 in4 in5 tap in7 sel0 sel1 sel2 sel3 sel4 sel5 vss sel7 bus_b vss vdd vss tap_mux
+cbus_b bus_b vss 200f
+
 * the buffer and the guard of the idle gates, enabled with the channel
 xls sel6 en_h en_hb vdd vddh vss tap_ls
-xbias en_h en_hb ibias vddh vss tap_bias
+xbias en_h en_hb ibias vddh vddh vss tap_bias
 xbuf bus bout bout ibias en_h en_hb vddh vss tap_buf
 xpad bout aout en_h en_hb vddh vss tap_pad
 xguard bout guard guard sel6 sel7 sel6 en_hb ibias vdd vddh vss tap_guard

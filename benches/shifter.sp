@@ -25,9 +25,13 @@ rhv0_b vddh_b hv0_b 10k
 rhv1_b vddh_b hv1_b 10k
 
 xpath_a vdd_a vddh_a 0 ch0_a ch1_a ch2_a ch3_a ch4_a ch5_a hv0_a hv1_a
-+ sel0_a sel1_a sel2_a sel3_a sel4_a sel5_a sel6_a sel7_a en_a aout_a tap_path
++ sel0_a sel1_a sel2_a sel3_a sel4_a sel5_a sel6_a sel7_a en_a aout_a
++ sel0_a sel1_a sel2_a sel3_a sel4_a sel5_a sel6_a sel7_a en_a aoutb_a
++ sel6_a sel7_a en_a tap_path
 xpath_b vdd_b vddh_b 0 ch0_b ch1_b ch2_b ch3_b ch4_b ch5_b hv0_b hv1_b
-+ sel0_b sel1_b sel2_b sel3_b sel4_b sel5_b sel6_b sel7_b en_b aout_b tap_path
++ sel0_b sel1_b sel2_b sel3_b sel4_b sel5_b sel6_b sel7_b en_b aout_b
++ sel0_b sel1_b sel2_b sel3_b sel4_b sel5_b sel6_b sel7_b en_b aoutb_b
++ sel6_b sel7_b en_b tap_path
 
 * idle channels and selects
 rch0_a ch0_a 0 10k
@@ -60,6 +64,8 @@ rsel7_b sel7_b 0 10k
 * tester load
 caout_a aout_a 0 50p
 caout_b aout_b 0 50p
+caoutb_a aoutb_a 0 50p
+caoutb_b aoutb_b 0 50p
 
 * With VDD gone, the default truncation error limit stalled at slow_vdd_low (node
 * enable_b_a at 183 us), so the step control is held tighter.
@@ -72,6 +78,8 @@ save v(vdd_a) v(vddh_a) v(vddh_b) v(en_a) v(sel6_a)
 + v(xpath_a.xatt1.enable_h) v(xpath_a.xatt1.enable_hb)
 + v(xpath_b.en_h) v(xpath_b.en_hb) v(xpath_b.xatt0.enable_h) v(xpath_b.xatt0.enable_hb)
 + v(xpath_b.xatt1.enable_h) v(xpath_b.xatt1.enable_hb)
++ v(xpath_a.ena_h) v(xpath_a.ena_hb) v(xpath_a.enb_h) v(xpath_a.enb_hb)
++ v(xpath_b.ena_h) v(xpath_b.ena_hb) v(xpath_b.enb_h) v(xpath_b.enb_hb)
 + v(xpath_a.att0) v(xpath_a.att1) v(xpath_b.att0) v(xpath_b.att1)
 tran 10n 1.2m 0 1u uic
 
@@ -115,7 +123,15 @@ meas tran att0_out_b find v(xpath_b.xatt0.enable_h) at=1.2m
 meas tran att0_outb_b find v(xpath_b.xatt0.enable_hb) at=1.2m
 meas tran att1_out_b find v(xpath_b.xatt1.enable_h) at=1.2m
 meas tran att1_outb_b find v(xpath_b.xatt1.enable_hb) at=1.2m
-let wrong = 1e3 * unitvec(12)
+meas tran patha_out_a find v(xpath_a.ena_h) at=1.2m
+meas tran patha_outb_a find v(xpath_a.ena_hb) at=1.2m
+meas tran pathb_out_a find v(xpath_a.enb_h) at=1.2m
+meas tran pathb_outb_a find v(xpath_a.enb_hb) at=1.2m
+meas tran patha_out_b find v(xpath_b.ena_h) at=1.2m
+meas tran patha_outb_b find v(xpath_b.ena_hb) at=1.2m
+meas tran pathb_out_b find v(xpath_b.enb_h) at=1.2m
+meas tran pathb_outb_b find v(xpath_b.enb_hb) at=1.2m
+let wrong = 1e3 * unitvec(20)
 let wrong[0] = path_out_a
 let wrong[1] = vddh_end_a - path_outb_a
 let wrong[2] = att0_out_a
@@ -128,6 +144,14 @@ let wrong[8] = att0_out_b
 let wrong[9] = vddh_end_b - att0_outb_b
 let wrong[10] = att1_out_b
 let wrong[11] = vddh_end_b - att1_outb_b
+let wrong[12] = patha_out_a
+let wrong[13] = vddh_end_a - patha_outb_a
+let wrong[14] = pathb_out_a
+let wrong[15] = vddh_end_a - pathb_outb_a
+let wrong[16] = patha_out_b
+let wrong[17] = vddh_end_b - patha_outb_b
+let wrong[18] = pathb_out_b
+let wrong[19] = vddh_end_b - pathb_outb_b
 let wrong_state_v = vecmax(wrong)
 
 * time from VDD gone to the off state in case a

@@ -18,19 +18,21 @@ vch0 ch0_source 0 pwl(0 0 0.5u 0.2 6u 0.2 6.002u 0.95 26u 0.95 26.002u 0.2)
 vmid mid_source 0 pwl(0 0 0.5u 0.6)
 vhv hv_source 0 0
 
-* light and heavy tester loads, each on a path of its own
+* light and heavy tester loads, each on a path A of its own with path B off
 rch0_light ch0_source ch0_light 10k
 rmid_light mid_source mid_light 10k
 rhv_light hv_source hv_light 10k
 xlight vdd vddh 0 ch0_light mid_light mid_light mid_light mid_light mid_light hv_light hv_light
-+ sel0 sel_idle sel_idle sel_idle sel_idle sel_idle sel_idle sel_idle en aout_light tap_path
++ sel0 sel_idle sel_idle sel_idle sel_idle sel_idle sel_idle sel_idle en aout_light
++ 0 0 0 0 0 0 0 0 0 aoutb_light sel_idle sel_idle en tap_path
 caout_light aout_light 0 22p
 
 rch0_heavy ch0_source ch0_heavy 10k
 rmid_heavy mid_source mid_heavy 10k
 rhv_heavy hv_source hv_heavy 10k
 xheavy vdd vddh 0 ch0_heavy mid_heavy mid_heavy mid_heavy mid_heavy mid_heavy hv_heavy hv_heavy
-+ sel0 sel_idle sel_idle sel_idle sel_idle sel_idle sel_idle sel_idle en aout_heavy tap_path
++ sel0 sel_idle sel_idle sel_idle sel_idle sel_idle sel_idle sel_idle en aout_heavy
++ 0 0 0 0 0 0 0 0 0 aoutb_heavy sel_idle sel_idle en tap_path
 caout_heavy aout_heavy 0 220p
 
 .control

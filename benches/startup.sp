@@ -13,9 +13,9 @@ ren_edge en_edge_source en_edge 1k
 ven_high en_high_source 0 {vdd}
 ren_high en_high_source en_high 1k
 
-* enable case
+* enable case; each bias's second leg sinks from VDDH, since its load never reaches the core
 xls_edge en_edge en_h_edge en_hb_edge vdd vddh_edge 0 tap_ls
-xbias_edge en_h_edge en_hb_edge bias_edge vddh_edge 0 tap_bias
+xbias_edge en_h_edge en_hb_edge bias_edge vddh_edge vddh_edge 0 tap_bias
 vibias_edge ibias_edge bias_edge 0
 xbuf_edge inp_edge bout_edge bout_edge ibias_edge en_h_edge en_hb_edge vddh_edge 0 tap_buf
 vin_edge in_edge 0 0.7
@@ -27,7 +27,7 @@ cenhb_edge en_hb_edge 0 100f
 
 * ramp case
 xls_ramp en_high en_h_ramp en_hb_ramp vdd vddh_ramp 0 tap_ls
-xbias_ramp en_h_ramp en_hb_ramp bias_ramp vddh_ramp 0 tap_bias
+xbias_ramp en_h_ramp en_hb_ramp bias_ramp vddh_ramp vddh_ramp 0 tap_bias
 vibias_ramp ibias_ramp bias_ramp 0
 xbuf_ramp inp_ramp bout_ramp bout_ramp ibias_ramp en_h_ramp en_hb_ramp vddh_ramp 0 tap_buf
 vin_ramp in_ramp 0 0.7
@@ -42,7 +42,7 @@ ven_h_ref en_h_ref_source 0 {vddh}
 ren_h_ref en_h_ref_source en_h_ref 1k
 ven_hb_ref en_hb_ref_source 0 0
 ren_hb_ref en_hb_ref_source en_hb_ref 1k
-xbias_ref en_h_ref en_hb_ref bias_ref vddh_ref 0 tap_bias_nostart
+xbias_ref en_h_ref en_hb_ref bias_ref vddh_ref vddh_ref 0 tap_bias_nostart
 vibias_ref ibias_ref bias_ref 0
 xbuf_ref inp_ref bout_ref bout_ref ibias_ref en_h_ref en_hb_ref vddh_ref 0 tap_buf
 vin_ref in_ref 0 0.7

@@ -7,6 +7,7 @@ E {}
 C {ipin.sym} -400 -500 0 0 {name=p1 lab=en_h}
 C {ipin.sym} -400 -470 0 0 {name=p2 lab=en_hb}
 C {opin.sym} -400 -440 0 0 {name=p3 lab=ibias}
+C {opin.sym} -400 -425 0 0 {name=p6 lab=ibias_b}
 C {iopin.sym} -400 -410 0 0 {name=p4 lab=VDDH}
 C {iopin.sym} -400 -380 0 0 {name=p5 lab=VSS}
 T {beta multiplier core} -20 -420 0 0 0.3 0.3 {}
@@ -45,6 +46,12 @@ C {lab_pin.sym} 820 -30 0 0 {name=l19 lab=ibias}
 C {lab_pin.sym} 780 0 0 0 {name=l20 lab=nbias}
 C {lab_pin.sym} 820 30 0 0 {name=l21 lab=VSS}
 C {lab_pin.sym} 820 0 0 0 {name=l22 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 300 0 0 {name=Mout_b l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {second leg for path B, so each buffer has its own reference and can be powered down alone} 840 240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 270 0 0 {name=l51 lab=ibias_b}
+C {lab_pin.sym} 780 300 0 0 {name=l52 lab=nbias}
+C {lab_pin.sym} 820 330 0 0 {name=l53 lab=VSS}
+C {lab_pin.sym} 820 300 0 0 {name=l54 lab=VSS}
 T {power-down clamps} 1180 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -300 0 0 {name=Moff_p l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {small switch, only holds a gate node} 1240 -360 0 0 0.2 0.2 {}
