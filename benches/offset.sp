@@ -6,7 +6,7 @@ vvdd vdd 0 pwl(0 0 10u {vdd})
 vvddh vddh 0 pwl(0 0 10u {vddh})
 
 * channel 0 steps 0.7 V, 0.1 V, VDD after the wake-up wait
-vch0 ch0_source 0 pwl(0 0 10u 0.7 80u 0.7 80.1u 0.1 100u 0.1 100.1u {vdd})
+vch0 ch0_source 0 pwl(0 0 10u 0.7 30u 0.7 30.1u 0.1 50u 0.1 50.1u {vdd})
 rch0 ch0_source ch0 10k
 
 * idle channels
@@ -25,10 +25,10 @@ rhv0 hv0_source hv0 10k
 vhv1 hv1_source 0 pwl(0 0 10u {vddh / 3})
 rhv1 hv1_source hv1 10k
 
-* enable and select at 20 us
-ven en_source 0 pwl(0 0 20u 0 20.01u {vdd})
+* enable and select at 12 us, 18 us before the first reading
+ven en_source 0 pwl(0 0 12u 0 12.01u {vdd})
 ren en_source en 1k
-vsel0 sel0_source 0 pwl(0 0 20u 0 20.01u {vdd})
+vsel0 sel0_source 0 pwl(0 0 12u 0 12.01u {vdd})
 rsel0 sel0_source sel0 1k
 vsel_off sel_off 0 0
 rsel1 sel_off sel1 1k
@@ -50,9 +50,9 @@ caoutb aoutb 0 50p
 .control
 set num_threads=1
 save v(aout) v(aoutb) v(ch0) v(xpath.guard) v(xpath.guard_b) v(xpath.ibias) v(xpath.ibias_b) v(vddh)
-tran 20n 120u
+tran 20n 70u
 
-* levels are read over the last microsecond of each 20 us step
+* levels are read over the last microsecond of each step
 let aout_mid = -1
 let ch0_mid = -1
 let aout_low = -1
@@ -64,17 +64,17 @@ let aoutb_low = -1
 let aoutb_high = -1
 let guard_high = 1e3
 let guard_high_b = 1e3
-meas tran aout_mid avg v(aout) from=79u to=80u
-meas tran ch0_mid avg v(ch0) from=79u to=80u
-meas tran aout_low avg v(aout) from=99u to=100u
-meas tran ch0_low avg v(ch0) from=99u to=100u
-meas tran aout_high avg v(aout) from=119u to=120u
-meas tran ch0_high avg v(ch0) from=119u to=120u
-meas tran aoutb_mid avg v(aoutb) from=79u to=80u
-meas tran aoutb_low avg v(aoutb) from=99u to=100u
-meas tran aoutb_high avg v(aoutb) from=119u to=120u
-meas tran guard_high avg v(xpath.guard) from=119u to=120u
-meas tran guard_high_b avg v(xpath.guard_b) from=119u to=120u
+meas tran aout_mid avg v(aout) from=29u to=30u
+meas tran ch0_mid avg v(ch0) from=29u to=30u
+meas tran aout_low avg v(aout) from=49u to=50u
+meas tran ch0_low avg v(ch0) from=49u to=50u
+meas tran aout_high avg v(aout) from=69u to=70u
+meas tran ch0_high avg v(ch0) from=69u to=70u
+meas tran aoutb_mid avg v(aoutb) from=29u to=30u
+meas tran aoutb_low avg v(aoutb) from=49u to=50u
+meas tran aoutb_high avg v(aoutb) from=69u to=70u
+meas tran guard_high avg v(xpath.guard) from=69u to=70u
+meas tran guard_high_b avg v(xpath.guard_b) from=69u to=70u
 
 let levels = vector(9)
 let levels[0] = aout_mid
@@ -96,8 +96,8 @@ let headroom = v(vddh) - v(xpath.ibias)
 let headroom_b = v(vddh) - v(xpath.ibias_b)
 let bias_headroom = -1
 let bias_headroom_b = -1
-meas tran bias_headroom min headroom from=60u to=120u
-meas tran bias_headroom_b min headroom_b from=60u to=120u
+meas tran bias_headroom min headroom from=25u to=70u
+meas tran bias_headroom_b min headroom_b from=25u to=70u
 if bias_headroom < 0.5 | bias_headroom_b < 0.5
   echo "error: the bias is not running in test mode"
   quit 1
