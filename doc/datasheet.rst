@@ -1,31 +1,41 @@
 woodlark-tap analog test-access macro
 =====================================
 
-woodlark-tap connects one of eight internal nodes of an IHP SG13G2 image-sensor chip to
-the analog pad AOUT, where a production tester measures it. Channels 0 to 5 are nodes of
-the 1.2 V domain and enter an 8:1 transmission-gate mux directly. Channels 6 and 7 are
-nodes of the 3.3 V domain, and each is divided by three in its own rhigh attenuator
-first. The selected node passes a unity-gain two-stage Miller buffer on VDDH and reaches
-the pad through an hv switch and a series rppd resistor. A serial test port on its own
-supply VDDD holds the channel code and the enable. With the enable low every block is
-powered down, both attenuators are cut off and parked at VSS, and the macro draws only
-leakage. There is no trim, so every error in this document is untrimmed.
+woodlark-tap connects any two of eight internal nodes of an IHP SG13G2 image-sensor chip
+to the analog pads AOUT and AOUTB, where a production tester measures them singly or as
+a difference. Channels 0 to 5 are nodes of the 1.2 V domain and enter two 8:1
+transmission-gate muxes directly, one for each path. Channels 6 and 7 are nodes of the
+3.3 V domain, and each is divided by three in its own rhigh attenuator first, which
+serves both paths. On each path the selected node passes a unity-gain two-stage Miller
+buffer on VDDH and reaches its pad through an hv switch and a series rppd resistor. A
+serial test port on its own supply VDDD holds a channel code and an enable for each
+path. With both enables low every block is powered down, both attenuators are cut off
+and parked at VSS, and the macro draws only leakage. There is no trim, so every error in
+this document is untrimmed.
 
 Block diagram
 -------------
 
 ::
 
-    ch0..ch5 (VDD) ----------------------------------------+ in0..in5
-    hv0 (VDDH) -- tap_atten (on while ch6) -- att0 --------+ in6
-    hv1 (VDDH) -- tap_atten (on while ch7) -- att1 --------+ in7
-                                                      tap_mux -- bus --+ inp
-                                               guard -+                tap_buf -- bout --+-- tap_pad -- AOUT
-                                                      |                + inn ------------+
-                                                      +-- tap_guard (VDD) ---------------+
-    sclk sdi csn rst_n -- tap_ctrl (VDDD) -- sel[7:0] -----+
-                             |
-                             +-- en -- tap_ls -- en_h, en_hb -- tap_bias -- ibias -- tap_buf
+    ch0..ch5 (VDD) ---------------------------------------------+ in0..in5 of both muxes
+    hv0 (VDDH) -- tap_atten (on while A or B selects 6) -- att0 -+ in6 of both muxes
+    hv1 (VDDH) -- tap_atten (on while A or B selects 7) -- att1 -+ in7 of both muxes
+
+    path A   tap_mux -- bus --+ inp
+                              tap_buf -- bout --+-- tap_pad -- AOUT
+                              + inn ------------+
+             guard <---------- tap_guard (VDD) <-- bout
+
+    path B   tap_mux -- bus_b -- tap_buf -- bout_b -- tap_pad -- AOUTB, guarded as path A
+
+    sclk sdi csn rst_n -- tap_ctrl (VDDD) -- sel_a[7:0], sel_b[7:0], att_en[1:0]
+                             +-- en --- tap_ls -- tap_bias -- ibias (A), ibias_b (B)
+                             +-- en_a -- tap_ls -- path A buffer, guard and pad switch
+                             +-- en_b -- tap_ls -- path B buffer, guard and pad switch
+
+Path B repeats path A's tap_mux, tap_guard, tap_buf and tap_pad, and its guard stage is
+wired as path A's.
 
 .. list-table::
    :header-rows: 1
@@ -46,9 +56,11 @@ Block diagram
        channel 6 or 7 is selected, an lv switch ties guard to the buffer output, which
        follows the tap (at most VDDH/3)
    * - tap_ls
-     - lv input inverter and hv cross-coupled level shifter, off state set without VDD
+     - lv input inverter and hv cross-coupled level shifter, off state set without VDD;
+       one for the bias and one for each path
    * - tap_bias
-     - hv beta multiplier with rhigh degeneration, start-up and power-down
+     - hv beta multiplier with rhigh degeneration, start-up and power-down, and two equal
+       output legs, one for each path's buffer
    * - tap_buf
      - hv two-stage Miller amplifier with a PMOS input pair, a split-length load mirror
        that takes the Miller current, an output PMOS mirrored from a biased push diode and
@@ -116,7 +128,11 @@ Pins
    * - aout
      - pad
      - analog out
-     - test output into a tester load of 10 to 100 pF
+     - path A test output into a tester load of 10 to 100 pF
+   * - aoutb
+     - pad
+     - analog out
+     - path B test output into a tester load of 10 to 100 pF
 
 Operating conditions
 --------------------
@@ -137,7 +153,7 @@ Operating conditions
    * - temperature
      - 0 to 70 C
      -
-   * - tester load on AOUT
+   * - tester load on AOUT and AOUTB
      - 10 to 100 pF
      - 50 pF for settling
    * - channel source impedance
@@ -149,27 +165,47 @@ Modes
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 8 80
+   :widths: 14 8 8 70
 
    * - mode
-     - en
+     - en_a
+     - en_b
      - state
    * - sleep
      - 0
-     - bias, buffer and pad switch off, both attenuators cut off and parked at VSS, every
-       mux gate open
-   * - test
+     - 0
+     - bias, buffers and pad switches off, both attenuators cut off and parked at VSS,
+       every mux gate open
+   * - single
      - 1
-     - bias on, one channel selected, its attenuator on for codes 6 and 7
+     - 0
+     - bias and path A on, one channel at AOUT, its attenuator on for codes 6 and 7; path B
+       off and AOUTB open
+   * - differential
+     - 1
+     - 1
+     - both paths on, each on its own channel or both on the same one (the zero reading);
+       an attenuator is on while either path selects it
+   * - path B alone
+     - 0
+     - 1
+     - as single, on path B and AOUTB
 
-After reset the port holds en = 0, so the macro sleeps. Entering test mode, the bias
-starts within 10 us and the buffer follows. A tester waits 40 us before the first
-reading and 20 us after each channel change.
+After reset the port holds en_a = en_b = 0, so the macro sleeps. Each path has its own
+enable shifter, so a path that is off draws no current and leaves its pad switch open.
+Entering a test mode, the bias starts within 10 us and the buffers follow. A tester
+waits 40 us before the first reading and 20 us after each channel change.
+
+A tester takes a difference as AOUT minus AOUTB, both read at the same instant, and
+subtracts the zero reading, both paths on the same direct channel, which holds the
+pair's own offset.
 
 Serial test port
 ----------------
 
-A frame is eight bits, shifted MSB first on sclk rising while csn is low.
+A frame is eight bits, shifted MSB first on sclk rising while csn is low. The high
+nibble sets path A and the low nibble path B, so a frame whose low nibble is zero is a
+single-ended frame on path A.
 
 .. list-table::
    :header-rows: 1
@@ -179,29 +215,37 @@ A frame is eight bits, shifted MSB first on sclk rising while csn is low.
      - name
      - meaning
    * - 7
-     - en
-     - 1 enters test mode, 0 sleeps
+     - en_a
+     - 1 turns path A on, 0 off
    * - 6 .. 4
-     - code[2:0]
-     - channel, 0 to 7
-   * - 3 .. 0
-     - reserved
-     - must be 0
+     - code_a[2:0]
+     - path A channel, 0 to 7
+   * - 3
+     - en_b
+     - 1 turns path B on, 0 off
+   * - 2 .. 0
+     - code_b[2:0]
+     - path B channel, 0 to 7
 
-csn falling opens every mux gate (break). csn rising takes the frame if exactly eight
-sclk rising edges came and the reserved bits are zero, and then closes the selected
-gate (make). Any other frame is dropped and the held channel is made again, so a short,
-long or corrupted frame never selects a wrong node. The make follows csn rising through
-four kit delay cells, and each select is the AND of the
-make and its decoded bit, so only the new gate closes, once the code has settled. The
-break therefore lasts the whole frame, 0.85 us at 10 MHz, and needs no trailing clock.
-The port holds a 3-bit code and an enable, so no state can close two gates. The
-summed select levels through channel changes, measured on the synthesised port's
-transistors, are in the electrical characteristics (summed mux select levels).
+csn falling opens every mux gate of both paths and both attenuator enables (break).
+csn rising takes the frame if exactly eight sclk rising edges came, and then closes the
+selected gate of each path that is on (make). Any other frame is dropped and the held
+channels are made again, so a short or long frame never selects a wrong node. The make
+follows csn rising through four kit delay cells, and each select and attenuator enable
+is the AND of the make and its decoded bit, so only the new gates close, once the codes
+have settled. The break therefore lasts the whole frame, 0.85 us at 10 MHz, and needs no
+trailing clock. Each path holds a 3-bit code and an enable, so no state can close two
+gates of one mux. An attenuator enable is the OR of both paths' decoded bits for its
+channel, so an attenuator is on while either path selects it. The bias enable en is
+held in its own flip-flop as en_a OR en_b, so a frame that moves the enable from one
+path to the other leaves the bias running. The summed select levels through channel
+changes, measured on the synthesised port's transistors, are in the electrical
+characteristics (summed mux select levels).
 
-During a frame, sdo shifts out the frame held before it: en while csn is low ahead of
-the first sclk edge, then code[2], code[1] and code[0] after the first three sclk falling
-edges, and 0 after the fourth. A tester reads sdo on sclk rising.
+During a frame, sdo shifts out the frame held before it: en_a while csn is low ahead of
+the first sclk edge, then code_a[2], code_a[1], code_a[0], en_b, code_b[2], code_b[1] and
+code_b[0] after the first seven sclk falling edges, and 0 after the eighth. A tester
+reads sdo on sclk rising.
 
 The tester timing used in every bench (scripts/frames.tcl) is shown below for one frame
 at 10 MHz, in ns from csn falling.
@@ -212,9 +256,11 @@ at 10 MHz, in ns from csn falling.
     csn   ‾‾‾‾‾\__________________________ ... ___________/‾‾‾‾‾‾‾‾‾‾‾‾
     sclk  _____________/‾‾‾\____/‾‾‾\____ ... ___/‾‾‾\________________
     sdi   ---------X b7          X b6     ...     X b0     X------------
-    sdo   ---------X en             X c2  ...  0           X------------
+    sdo   ---------X en_a           X a2  ...  b0          X------------
     sel   =====\_______________________________ ... ________/‾‾ new channel
                  break                                        make
+
+The sel line stands for every select of both paths and both attenuator enables.
 
 .. list-table::
    :header-rows: 1
