@@ -934,6 +934,36 @@ Guard loop operating point at the slow corners
    headroom and a gap of guard below its input between 5 mV and 150 mV, so a dead bias or
    a railed guard fails the row.
 
+Second path
+-----------
+
+Unless an entry names another run, the figures below come from ``signoff sim
+signoff/woodlark_tap.toml BENCH --corner CORNER`` on the schematics of commit 1d5b6fb.
+
+Path B on the shared enable
+   With one level-shifted enable for the bias and both buffers, path B's buffer runs in
+   single mode with every gate of its mux open. Its bus then floats, AOUTB is driven to
+   wherever the bus drifts, and the macro draws path B's 11 uA for nothing. Each path now
+   has its own tap_ls, fed by en_a or en_b, that powers down its buffer, guard stage and
+   pad switch, and only the bias takes en, which the port holds as en_a OR en_b. tap_bias
+   has a second output leg, equal to the first, for path B's buffer. While path B is
+   off, its buffer's power-down switch pulls ibias_b to VDDH, so the leg still sinks its
+   1 uA there. A working deck of tap_path at tt (schematic, 50 pF on each pad, not kept)
+   draws 14.25 uA with path A alone on channel 6, against 13.04 uA for the single path
+   before, and 24.21 uA with A on channel 6 and B on channel 7.
+
+Tap leak into the other path's idle gate
+   A tap that one path selects is an idle input of the other path's mux. With that path
+   off, its guard stage holds guard at VSS, so the idle gate's middle node sits at 0 V
+   and the off devices between it and the tap see the whole tap voltage. On the
+   tap_high case (VDD 1.08 V, hv1 at VDDH, channel 7 on path A) at fast_hot, a working
+   deck of tap_path (schematic, not kept) read the tap -0.069 % off hv1/3 with path B
+   off, -0.064 % with path B on channel 0 at 0.1 V and -0.053 % with both paths on
+   channel 7, against -0.027 % for the single path in the CI run of 5da1990. The row
+   still holds, so the circuit is unchanged. The tap_high bench now selects channel 7 on
+   each path alone with the other off and reports the larger error (-0.069 % at
+   fast_hot), and the ratio bench carries path B's mux idle with its guard at VSS.
+
 Bench run time
 --------------
 
