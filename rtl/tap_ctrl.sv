@@ -4,7 +4,11 @@ module tap_ctrl (
   input  logic       csn,
   input  logic       rst_n,
   output logic       en,
-  output logic [7:0] sel,
+  output logic       en_a,
+  output logic       en_b,
+  output logic [7:0] sel_a,
+  output logic [7:0] sel_b,
+  output logic [1:0] att_en,
   output logic       sdo
 );
 
@@ -15,10 +19,13 @@ module tap_ctrl (
 
   logic [7:0] shift;
   logic [3:0] edge_count;
-  logic [2:0] readback_index;
-  logic [2:0] code;
-  logic [3:0] held_frame;
-  logic [7:0] decoded;
+  logic [3:0] readback_index;
+  logic [2:0] code_a;
+  logic [2:0] code_b;
+  logic [7:0] held_frame;
+  logic [7:0] decoded_a;
+  logic [7:0] decoded_b;
+  logic [1:0] decoded_att;
   logic [DelayStages:0] csn_chain;
   logic csn_delayed;
   logic frame_clear_n;
@@ -49,39 +56,60 @@ module tap_ctrl (
   // capture never depends on a counter that the end of the frame clears.
   always_ff @(posedge sclk or negedge rst_n)
     if (!rst_n) frame_ok <= 1'b0;
-    else        frame_ok <= (edge_count == 4'd7) && ({shift[2:0], sdi} == 4'b0000);
+    else        frame_ok <= (edge_count == 4'd7);
 
   // frame capture
+  // en is a flop of its own rather than the OR of en_a and en_b, so that a
+  // frame moving the enable from one path to the other cannot glitch the bias.
   always_ff @(posedge csn or negedge rst_n)
     if (!rst_n) begin
-      en   <= 1'b0;
-      code <= 3'd0;
+      en     <= 1'b0;
+      en_a   <= 1'b0;
+      code_a <= 3'd0;
+      en_b   <= 1'b0;
+      code_b <= 3'd0;
     end else if (frame_ok) begin
-      en   <= shift[7];
-      code <= shift[6:4];
+      en     <= shift[7] | shift[3];
+      en_a   <= shift[7];
+      code_a <= shift[6:4];
+      en_b   <= shift[3];
+      code_b <= shift[2:0];
     end
 
   // readback of the held frame
   always_ff @(negedge sclk or negedge frame_clear_n)
     if (!frame_clear_n)              readback_index <= '0;
-    else if (readback_index != 3'd4) readback_index <= readback_index + 3'd1;
+    else if (readback_index != 4'd8) readback_index <= readback_index + 4'd1;
 
-  assign held_frame = {en, code};
-  assign sdo = !readback_index[2] && held_frame[2'd3 - readback_index[1:0]];
+  assign held_frame = {en_a, code_a, en_b, code_b};
+  assign sdo = !readback_index[3] && held_frame[3'd7 - readback_index[2:0]];
 
   // channel decode
   always_comb begin
-    decoded = '0;
-    if (en) decoded[code] = 1'b1;
+    decoded_a = '0;
+    decoded_b = '0;
+    if (en_a) decoded_a[code_a] = 1'b1;
+    if (en_b) decoded_b[code_b] = 1'b1;
   end
 
+  assign decoded_att = decoded_a[7:6] | decoded_b[7:6];
+
   // Every gate opens one and3 after csn falls or rst_n is asserted, and closes
-  // only once the delayed csn is high. Each select is a kit AND of make and its
-  // own decoded bit, so it cannot pulse while the decode settles.
+  // only once the delayed csn is high. Each select and attenuator enable is a
+  // kit AND of make and its own decoded bit, so it cannot pulse while the
+  // decode settles.
   sg13g2_and3_1 make_gate (.X(make), .A(csn), .B(csn_delayed), .C(rst_n));
 
-  for (genvar i = 0; i < 8; i++) begin : select
-    sg13g2_and2_1 gate (.X(sel[i]), .A(make), .B(decoded[i]));
+  for (genvar i = 0; i < 8; i++) begin : select_a
+    sg13g2_and2_1 gate (.X(sel_a[i]), .A(make), .B(decoded_a[i]));
+  end
+
+  for (genvar i = 0; i < 8; i++) begin : select_b
+    sg13g2_and2_1 gate (.X(sel_b[i]), .A(make), .B(decoded_b[i]));
+  end
+
+  for (genvar i = 0; i < 2; i++) begin : attenuator
+    sg13g2_and2_1 gate (.X(att_en[i]), .A(make), .B(decoded_att[i]));
   end
 
 endmodule

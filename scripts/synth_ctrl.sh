@@ -30,8 +30,11 @@ tclsh scripts/synth_ctrl_spice.tcl "$out/tap_ctrl.v" "$cells_spice" "$out/tap_ct
 
 # The break-before-make timing rests on the instantiated cells, so a netlist
 # that lost any of them is refused.
-for instance in Xdelay_0_stage Xmake_gate Xselect_0_gate Xselect_1_gate Xselect_2_gate \
-    Xselect_3_gate Xselect_4_gate Xselect_5_gate Xselect_6_gate Xselect_7_gate; do
+kept="Xdelay_0_stage Xdelay_1_stage Xdelay_2_stage Xdelay_3_stage Xmake_gate Xattenuator_0_gate Xattenuator_1_gate"
+for channel in 0 1 2 3 4 5 6 7; do
+  kept="$kept Xselect_a_${channel}_gate Xselect_b_${channel}_gate"
+done
+for instance in $kept; do
   if ! grep -q "^$instance " "$out/tap_ctrl.spice.part"; then
     echo "synth_ctrl: $instance is missing from the netlist" >&2
     rm -f "$out/tap_ctrl.spice.part"

@@ -8,7 +8,7 @@ proc spice_net {name} {
   if {![regexp {^[A-Za-z_][A-Za-z0-9_]*(\[[0-9]+\])?$} $name]} {
     fail "cannot place net '$name'"
   }
-  if {[regexp {^(sel)\[([0-7])\]$} $name -> base bit]} {
+  if {[regexp {^(sel_a|sel_b|att_en)\[([0-7])\]$} $name -> base bit]} {
     return $base$bit
   }
   return [string map {[ _ ] {}} $name]
@@ -79,7 +79,11 @@ foreach statement [split $body ";"] {
 if {[llength $instances] == 0} { fail "no instances in $netlist_file" }
 
 # every port must reach a cell pin
-set ports {sclk sdi csn rst_n en sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sdo}
+set ports {sclk sdi csn rst_n en en_a en_b}
+foreach path {a b} {
+  for {set bit 0} {$bit < 8} {incr bit} { lappend ports sel_$path$bit }
+}
+lappend ports att_en0 att_en1 sdo
 foreach port $ports {
   set used 0
   foreach instance $instances {

@@ -45,7 +45,10 @@ cen en VSS 100f
 * whole macro with the serial test port on its own supply
 .subckt woodlark_tap VDD VDDH VDDD VSS ch0 ch1 ch2 ch3 ch4 ch5 hv0 hv1
 + sclk sdi csn rst_n sdo aout
-xctrl sclk sdi csn rst_n en sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sdo VDDD VSS tap_ctrl
+* path B's selects and the attenuator enables drive nothing yet, and the
+* attenuators still follow path A's sel6 and sel7
+xctrl sclk sdi csn rst_n en en_a en_b sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
++ sel_b0 sel_b1 sel_b2 sel_b3 sel_b4 sel_b5 sel_b6 sel_b7 att_en0 att_en1 sdo VDDD VSS tap_ctrl
 xpath VDD VDDH VSS ch0 ch1 ch2 ch3 ch4 ch5 hv0 hv1
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 en aout tap_path
 csclk sclk VSS 100f
