@@ -383,7 +383,7 @@ Kept cells and the resizer
    With dont_touch on make_gate, the resizer stopped with RSZ-3006 because rst_n, which
    also reaches make_gate, needs buffering for its fanout. flow/preserve.tcl first puts
    a buffer of its own between rst_n and make_gate, and then sets dont_touch on the
-   thirteen break-before-make instances and the five chain nets.
+   23 break-before-make instances and the five chain nets.
 
 Clock tree on the make chain
    The tree builder took the csn delay chain for a gated clock and tried to rewire

@@ -34,7 +34,7 @@ export PRE_FLOORPLAN_TCL = $(TAP_FLOW_DIR)/preserve.tcl
 # clock tree
 # Liberty limits every pin to a fanout of 8, clock nets included. Only sclk
 # gets a tree, because the tree builder takes the csn delay chain for a gated
-# clock and tries to rewire the preserved cells. csn drives four flops and the
+# clock and tries to rewire the preserved cells. csn drives nine flops and the
 # chain directly.
 CTS_CLUSTER_SIZE = 8
 CTS_BUF_DISTANCE = 100

@@ -45,7 +45,8 @@ set_false_path -hold -from [get_ports csn] \
   -through [get_pins {delay[3].stage/X}] -to [all_registers -async_pins]
 
 # make delay chain
-# en and sel drive the level shifter and the mux gates, not registers. The make
-# lags the decode through the delay cells on purpose, and the ctrl bench
-# measures that race on transistors, so these outputs only get a bound.
-set_max_delay 10.0 -to [get_ports {en sel[*]}]
+# The enables and selects drive the level shifter, the mux gates and the
+# attenuators, not registers. The make lags the decode through the delay cells
+# on purpose, and the ctrl bench measures that race on transistors, so these
+# outputs only get a bound.
+set_max_delay 10.0 -to [get_ports {en en_a en_b sel_a[*] sel_b[*] att_en[*]}]

@@ -6,14 +6,13 @@ set preserved {
   delay[2].stage sg13g2_dlygate4sd3_1
   delay[3].stage sg13g2_dlygate4sd3_1
   make_gate sg13g2_and3_1
-  select[0].gate sg13g2_and2_1
-  select[1].gate sg13g2_and2_1
-  select[2].gate sg13g2_and2_1
-  select[3].gate sg13g2_and2_1
-  select[4].gate sg13g2_and2_1
-  select[5].gate sg13g2_and2_1
-  select[6].gate sg13g2_and2_1
-  select[7].gate sg13g2_and2_1
+  attenuator[0].gate sg13g2_and2_1
+  attenuator[1].gate sg13g2_and2_1
+}
+foreach path {a b} {
+  for {set channel 0} {$channel < 8} {incr channel} {
+    lappend preserved "select_$path\[$channel\].gate" sg13g2_and2_1
+  }
 }
 
 # The resizer fails on a net that has a dont_touch load and needs buffering,

@@ -52,8 +52,14 @@ for stage in 0 1 2 3; do
 done
 grep -q "^ *sg13g2_and3_1 make_gate " "$results/6_final.v" || die "make_gate is missing from 6_final.v"
 for channel in 0 1 2 3 4 5 6 7; do
-  grep -q "^ *sg13g2_and2_1 \\\\select\\[$channel\\]\\.gate " "$results/6_final.v" \
-    || die "select[$channel].gate is missing from 6_final.v"
+  for path in a b; do
+    grep -q "^ *sg13g2_and2_1 \\\\select_$path\\[$channel\\]\\.gate " "$results/6_final.v" \
+      || die "select_$path[$channel].gate is missing from 6_final.v"
+  done
+done
+for attenuator in 0 1; do
+  grep -q "^ *sg13g2_and2_1 \\\\attenuator\\[$attenuator\\]\\.gate " "$results/6_final.v" \
+    || die "attenuator[$attenuator].gate is missing from 6_final.v"
 done
 
 python3 "$root/flow/figures.py" "$reports/6_corner_slack.rpt" "$logs/5_2_route.json" \
