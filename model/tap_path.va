@@ -1,9 +1,9 @@
 `include "disciplines.vams"
 
-module tap_path(ch0, ch1, ch2, ch3, ch4, ch5, ch6, ch7, sel, en, aout);
-  inout ch0, ch1, ch2, ch3, ch4, ch5, ch6, ch7, sel, en, aout;
-  electrical ch0, ch1, ch2, ch3, ch4, ch5, ch6, ch7, sel, en, aout;
-  electrical bus, stage, lead, bout, tap6, tap7;
+module tap_path(ch0, ch1, ch2, ch3, ch4, ch5, ch6, ch7, sel, en, att_en0, att_en1, tap6, tap7, aout);
+  inout ch0, ch1, ch2, ch3, ch4, ch5, ch6, ch7, sel, en, att_en0, att_en1, tap6, tap7, aout;
+  electrical ch0, ch1, ch2, ch3, ch4, ch5, ch6, ch7, sel, en, att_en0, att_en1, tap6, tap7, aout;
+  electrical bus, stage, lead, bout;
 
   (*type="instance"*) parameter real offset = 0.0;
   (*type="instance"*) parameter real ratio6 = 1.0 / 3.0;
@@ -30,9 +30,11 @@ module tap_path(ch0, ch1, ch2, ch3, ch4, ch5, ch6, ch7, sel, en, aout);
   (*type="instance"*) parameter real i_sink = 200e-6 from (0:inf);
   (*type="instance"*) parameter real i_floor = 20e-6 from (0:inf);
   (*type="instance"*) parameter real tau_tap = 1.3e-6 from (0:inf);
+  (*type="instance"*) parameter real tau_tap_bus = 0.0 from [0:inf);
   (*type="instance"*) parameter real rout = 1.0e3 from (0:inf);
   (*type="instance"*) parameter real roff = 1.0e9 from (0:inf);
   (*type="instance"*) parameter real rin_att = 4.4e6 from (0:inf);
+  (*type="instance"*) parameter real att_load = 1.0 from [0:1];
   (*type="instance"*) parameter real sel_step = 0.1 from (0:inf);
   (*type="instance"*) parameter real en_threshold = 0.6;
 
@@ -41,7 +43,7 @@ module tap_path(ch0, ch1, ch2, ch3, ch4, ch5, ch6, ch7, sel, en, aout);
   real gscale;
 
   real w[0:7];
-  real level, input_level, error, slew_rate, rate, enabled, width, pole;
+  real level, input_level, error, slew_rate, rate, enabled, width, pole, attenuator6, attenuator7;
   real demand, drive, source_limit, headroom, bus_rate;
   integer k;
 
@@ -55,13 +57,20 @@ module tap_path(ch0, ch1, ch2, ch3, ch4, ch5, ch6, ch7, sel, en, aout);
       w[k] = 0.5 * (tanh((V(sel) - (k + 0.5) * sel_step) / width)
                   - tanh((V(sel) - (k + 1.5) * sel_step) / width));
     enabled = 0.5 * (1.0 + tanh((V(en) - en_threshold) / 0.02));
+    attenuator6 = 0.5 * (1.0 + tanh((V(att_en0) - en_threshold) / 0.02));
+    attenuator7 = 0.5 * (1.0 + tanh((V(att_en1) - en_threshold) / 0.02));
 
-    // Attenuator taps, charged through the divider while selected and parked otherwise.
+    // Attenuator taps, charged through the divider while enabled and parked otherwise.
     // The hv switches' resistance moves the ratio along the input range as a parabola.
-    I(tap6) <+ gscale * (tau_tap * ddt(V(tap6)) + V(tap6)
-                         - w[6] * (ratio6 + ratio_slope * (V(ch6) - ratio_level) + ratio_curve * pow(V(ch6) - ratio_level, 2.0)) * V(ch6));
-    I(tap7) <+ gscale * (tau_tap * ddt(V(tap7)) + V(tap7)
-                         - w[7] * (ratio7 + ratio_slope * (V(ch7) - ratio_level) + ratio_curve * pow(V(ch7) - ratio_level, 2.0)) * V(ch7));
+    // Both paths' instances share the tap nodes. The divider and the current it draws
+    // from the channel belong to the instance with att_load = 1 alone, so they count once
+    // however many paths select the tap, and each path that selects it adds its own bus.
+    I(tap6) <+ gscale * (att_load * ((tau_tap - tau_tap_bus) * ddt(V(tap6)) + V(tap6)
+                         - attenuator6 * (ratio6 + ratio_slope * (V(ch6) - ratio_level) + ratio_curve * pow(V(ch6) - ratio_level, 2.0)) * V(ch6))
+                         + w[6] * tau_tap_bus * ddt(V(tap6)));
+    I(tap7) <+ gscale * (att_load * ((tau_tap - tau_tap_bus) * ddt(V(tap7)) + V(tap7)
+                         - attenuator7 * (ratio7 + ratio_slope * (V(ch7) - ratio_level) + ratio_curve * pow(V(ch7) - ratio_level, 2.0)) * V(ch7))
+                         + w[7] * tau_tap_bus * ddt(V(tap7)));
 
     // selected level
     input_level = w[0] * V(ch0) + w[1] * V(ch1) + w[2] * V(ch2) + w[3] * V(ch3)
@@ -107,9 +116,9 @@ module tap_path(ch0, ch1, ch2, ch3, ch4, ch5, ch6, ch7, sel, en, aout);
     // buffer output node
     I(bout) <+ c_bout * ddt(V(bout)) - enabled * drive + (1.0 - enabled) * V(bout) / rout;
 
-    // attenuator load while selected
-    I(ch6) <+ enabled * w[6] * V(ch6) / rin_att;
-    I(ch7) <+ enabled * w[7] * V(ch7) / rin_att;
+    // attenuator load while enabled
+    I(ch6) <+ att_load * attenuator6 * V(ch6) / rin_att;
+    I(ch7) <+ att_load * attenuator7 * V(ch7) / rin_att;
 
     // pad stage
     I(bout, aout) <+ (V(bout) - V(aout)) / (enabled * rout + (1.0 - enabled) * roff);
