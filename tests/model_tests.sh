@@ -75,7 +75,7 @@ expect_values params_loop_known 1e-3 tau=3e-7 tau_slope=-1.4e-7 tau_curve=4e-7 t
     gm_out=3e-4 c_bout=1e-12
 expect_values params_bus_known 2e-3 bus_rate_n=2e9 bus_edge_n=0.45 bus_rate_p=1e8 bus_edge_p=0.55 bus_knee=0.03
 expect_values params_blocks_known 1e-4 slew_rise=6e5 slew_fall=5e5 i_source=8e-5 i_sink=1.2e-4 offset=0.0015 \
-    rout=1200 tau_tap=1.1e-6 rin_att=4.5e6
+    rout=1200 tau_tap=1e-6 tau_tap_bus=2e-7 rin_att=4.5e6
 expect_values params_taps_known 1e-7 ratio6=0.33335 ratio7=0.33329333 ratio_level=2.7
 expect_values params_taps_shape_known 1e-4 ratio_slope=6.6666667e-5 ratio_curve=1e-4
 
@@ -98,6 +98,10 @@ sed 's/^\(ratio[67]_pin_1\) = .*/\1 = 2.2/' "$waves/taps.log" > "$scratch/taps_n
 expect_error params_taps_no_ratio_level $measure params "$waves/blocks.log" "$scratch/taps_no_ratio_level.log" "$waves/floor.log" "$waves" "$waves/slew.log"
 sed 's/^ratio7_ppm_4 = .*/ratio7_ppm_4 = -2000/' "$waves/taps.log" > "$scratch/taps_no_parabola.log"
 expect_error params_taps_no_parabola $measure params "$waves/blocks.log" "$scratch/taps_no_parabola.log" "$waves/floor.log" "$waves" "$waves/slew.log"
+sed -e 's/^tau_tap6 = .*/tau_tap6 = 1.2e-06/' -e 's/^tau_tap7 = .*/tau_tap7 = 1.0e-06/' "$waves/taps.log" > "$scratch/taps_bus_faster.log"
+expect_error params_taps_bus_faster $measure params "$waves/blocks.log" "$scratch/taps_bus_faster.log" "$waves/floor.log" "$waves" "$waves/slew.log"
+sed 's/^tau_tap7 = .*/tau_tap7 = 2.1e-06/' "$waves/taps.log" > "$scratch/taps_bus_beyond.log"
+expect_error params_taps_bus_beyond $measure params "$waves/blocks.log" "$scratch/taps_bus_beyond.log" "$waves/floor.log" "$waves" "$waves/slew.log"
 expect_error params_taps_missing_file $measure params "$waves/blocks.log" "$scratch/none.log" "$waves/floor.log" "$waves" "$waves/slew.log"
 
 # the outer levels swapped give another parabola

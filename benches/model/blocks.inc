@@ -42,13 +42,15 @@ vhv1 hv1_source 0 pwl(0 0 0.5u 2.7)
 rhv1 hv1_source hv1 {r_source}
 
 xs vdd vddh 0 ch0 ch1 ch2 ch3 ch4 ch5 hv0 hv1
-+ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 en aout tap_path
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 en aout
++ 0 0 0 0 0 0 0 0 0 aoutb sel6 sel7 en tap_path
 caout aout 0 22p
 
 * a second path on the same staircase under a DC load, for the pad resistance
 rload_ch0 ch0_source load_ch0 10k
 xl vdd vddh 0 load_ch0 ch1 ch2 ch3 ch4 ch5 hv0 hv1
-+ sel0 sel_off sel_off sel_off sel_off sel_off sel_off sel_off en load_aout tap_path
++ sel0 sel_off sel_off sel_off sel_off sel_off sel_off sel_off en load_aout
++ 0 0 0 0 0 0 0 0 0 load_aoutb sel_off sel_off en tap_path
 cload_aout load_aout 0 22p
 rload_aout load_aout 0 {r_load}
 

@@ -18,7 +18,8 @@ rch0 ramp_source ch0 10k
 rmid mid_source mid 10k
 rhv hv_source hv 10k
 xramp vdd vddh 0 ch0 mid mid mid mid mid hv hv
-+ sel0 sel_idle sel_idle sel_idle sel_idle sel_idle sel_idle sel_idle en aout tap_path
++ sel0 sel_idle sel_idle sel_idle sel_idle sel_idle sel_idle sel_idle en aout
++ 0 0 0 0 0 0 0 0 0 aoutb sel_idle sel_idle en tap_path
 caout aout 0 220p
 
 .control

@@ -9,7 +9,8 @@ ren en_source en 1k
 rin in_source inp 10k
 cinp inp 0 200f
 xls en en_h en_hb vdd vddh 0 tap_ls
-xbias en_h en_hb ibias vddh 0 tap_bias
+* path B's leg sits at VDDH, where its own buffer's off switch holds it while path B is off
+xbias en_h en_hb ibias vddh vddh 0 tap_bias
 xbuf inp inn bout ibias en_h en_hb vddh 0 tap_buf
 vbreak bout inn dc 0 ac 1
 xpad bout aout en_h en_hb vddh 0 tap_pad

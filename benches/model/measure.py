@@ -221,6 +221,9 @@ def parameters(arguments):
     for name, value in list(blocks.items()) + list(taps.items()) + list(floor.items()) + list(slew.items()):
         if name != "offset" and "_ppm_" not in name and value <= 0:
             raise MeasureError(f"{name} = {value:g} is not positive; a measurement failed")
+    if not 0 < taps["tau_tap7"] - taps["tau_tap6"] < taps["tau_tap6"]:
+        raise MeasureError(f"tau_tap7 with both buses on the tap is {taps['tau_tap7'] * 1e6:.4g} us and tau_tap6 with "
+                           f"one {taps['tau_tap6'] * 1e6:.4g} us, but a second bus lengthens it by less than the whole")
     if floor["floor_ua"] >= slew["source_ua"]:
         raise MeasureError(f"the floor engages at {floor['floor_ua']:g} uA, above the source current {slew['source_ua']:g} uA")
 
@@ -251,7 +254,7 @@ def parameters(arguments):
         "i_source": slew["source_ua"] * 1e-6, "i_sink": slew["sink_ua"] * 1e-6,
         "i_floor": floor["floor_ua"] * 1e-6,
         "bus_rate_n": bus[0], "bus_edge_n": bus[1], "bus_rate_p": bus[2], "bus_edge_p": bus[3], "bus_knee": bus[4],
-        "tau_tap": 0.5 * (taps["tau_tap6"] + taps["tau_tap7"]), "rout": blocks["rout"],
+        "tau_tap": taps["tau_tap6"], "tau_tap_bus": taps["tau_tap7"] - taps["tau_tap6"], "rout": blocks["rout"],
         "rin_att": 0.5 * (taps["rin_att6"] + taps["rin_att7"]),
     }
     for name in PARAMETERS:
@@ -261,7 +264,7 @@ def parameters(arguments):
 PARAMETERS = ("offset", "ratio6", "ratio7", "ratio_slope", "ratio_curve", "ratio_level",
               "slew_rise", "slew_fall", "tau", "tau_slope", "tau_curve", "tau_level",
               "tau_zero", "tau_lead", "gm_out", "c_bout", "i_source", "i_sink", "i_floor",
-              "bus_rate_n", "bus_edge_n", "bus_rate_p", "bus_edge_p", "bus_knee", "tau_tap", "rout", "rin_att")
+              "bus_rate_n", "bus_edge_n", "bus_rate_p", "bus_edge_p", "bus_knee", "tau_tap", "tau_tap_bus", "rout", "rin_att")
 SIGNED = ("offset", "ratio_slope", "ratio_curve", "tau_slope", "tau_curve", "bus_edge_n", "bus_edge_p")
 
 # printed figures: name, parameter, scale
@@ -270,7 +273,8 @@ FIGURES = (("offset_mv", "offset", 1e3), ("slew_rise_v_per_us", "slew_rise", 1e-
            ("tau_lead_ns", "tau_lead", 1e9), ("gm_out_us", "gm_out", 1e6), ("c_bout_pf", "c_bout", 1e12),
            ("i_source_ua", "i_source", 1e6), ("i_sink_ua", "i_sink", 1e6), ("i_floor_ua", "i_floor", 1e6),
            ("bus_edge_n_v", "bus_edge_n", 1), ("bus_edge_p_v", "bus_edge_p", 1), ("bus_knee_mv", "bus_knee", 1e3),
-           ("tau_tap_us", "tau_tap", 1e6), ("rout_ohm", "rout", 1), ("rin_att_mohm", "rin_att", 1e-6))
+           ("tau_tap_us", "tau_tap", 1e6), ("tau_tap_bus_us", "tau_tap_bus", 1e6), ("rout_ohm", "rout", 1),
+           ("rin_att_mohm", "rin_att", 1e-6))
 
 
 def read_parameters(path):

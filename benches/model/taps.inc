@@ -1,4 +1,6 @@
-* time plan: channel 6 from 1 us, then channel 7 from t_tap7, each at four hv levels held 16 us
+* Time plan: channel 6 on path A from 1 us, with path B on channel 0, then channel 7 on
+* both paths from t_tap7, each at four hv levels held 16 us. Channel 7's time constant
+* is read with both buses on its tap.
 .param t_tap7=66u level_park=2.7 level_high={vddh - 0.1} level_middle=1.8 level_low=0.6
 
 * supplies and enable, ramped from a stated zero state
@@ -7,11 +9,14 @@ vvddh vddh 0 pwl(0 0 0.5u {vddh})
 ven en_source 0 pwl(0 0 1u 0 1.002u {vdd})
 ren en_source en 1k
 
-* select drivers behind 1 kOhm, one attenuator at a time with a 0.5 us break
+* select drivers behind 1 kOhm, one attenuator at a time with a 0.5 us break, and path B
+* on channel 0 and then on channel 7 with path A
 vsel6 sel6_source 0 pwl(0 0 1u 0 1.002u {vdd} {t_tap7 - 0.5u} {vdd} {t_tap7 - 0.498u} 0)
 rsel6 sel6_source sel6 1k
 vsel7 sel7_source 0 pwl(0 0 {t_tap7} 0 {t_tap7 + 2n} {vdd})
 rsel7 sel7_source sel7 1k
+rselb0 sel6_source selb0 1k
+rselb7 sel7_source selb7 1k
 vsel_off sel_off 0 0
 rsel0 sel_off sel0 1k
 rsel1 sel_off sel1 1k
@@ -19,6 +24,7 @@ rsel2 sel_off sel2 1k
 rsel3 sel_off sel3 1k
 rsel4 sel_off sel4 1k
 rsel5 sel_off sel5 1k
+rselb_off sel_off selb_idle 1k
 
 * Each hv channel is selected from park at 2.7 V, then moves to just below VDDH, to
 * 1.8 V and to 0.6 V, so the last move is the one with the smallest tap. At the top
@@ -39,8 +45,11 @@ rch4 mid_source ch4 10k
 rch5 mid_source ch5 10k
 
 xs vdd vddh 0 ch0 ch1 ch2 ch3 ch4 ch5 hv0 hv1
-+ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 en aout tap_path
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 en aout
++ selb0 selb_idle selb_idle selb_idle selb_idle selb_idle selb_idle selb7 en aoutb
++ sel6 sel7 en tap_path
 caout aout 0 22p
+caoutb aoutb 0 22p
 
 .control
 set num_threads=1
