@@ -181,22 +181,36 @@ expect_error figures_missing_file $measure figures "$scratch/none.txt"
 cat "$scratch/params.txt" "$scratch/params.txt" > "$scratch/params_twice.txt"
 expect_error figures_given_twice $measure figures "$scratch/params_twice.txt"
 
-# frames to the model's select level, code bits in order, an unframed code ignored
+# frames to both paths' select levels, code bits in order, a nine-bit frame dropped
 run $select "$cases/model_select.inc" "$scratch/select.inc"
-if [ "$(cat "$scratch/out")" = "" ] && grep -q '^+ 5852.0n 0 5854.0n {3 \* sel_step}$' "$scratch/select.inc" &&
-    grep -q '^+ 20852.0n 0 20854.0n {5 \* sel_step}$' "$scratch/select.inc" &&
-    grep -q '^+ 35852.0n 0 35854.0n {5 \* sel_step}$' "$scratch/select.inc" &&
-    grep -q '^+ 50852.0n {vdd} 50854.0n 0$' "$scratch/select.inc" &&
-    [ "$(grep -c sel_step "$scratch/select.inc")" -eq 6 ]; then
+in_source() {
+    sed -n "/^vmodel_$1 /,/^+ )/p" "$scratch/select.inc" | grep -q "^+ $2\$"
+}
+if [ "$(cat "$scratch/out")" = "" ] &&
+    in_source sel_a '5852.0n 0 5854.0n {3 \* sel_step}' &&
+    in_source sel_a '20852.0n 0 20854.0n {5 \* sel_step}' &&
+    in_source sel_a '35952.0n 0 35954.0n {5 \* sel_step}' &&
+    in_source sel_b '5852.0n 0 5854.0n {6 \* sel_step}' &&
+    in_source sel_b '50852.0n 0 50854.0n {8 \* sel_step}' &&
+    in_source ena '50852.0n {vdd} 50854.0n 0' &&
+    in_source enb '20852.0n {vdd} 20854.0n 0' &&
+    in_source att_en1 '50852.0n 0 50854.0n {vdd}' &&
+    [ "$(sed -n '/^vmodel_att_en0 /,/^+ )/p' "$scratch/select.inc" | wc -l)" -eq 2 ] &&
+    [ "$(grep -c sel_step "$scratch/select.inc")" -eq 10 ]; then
     pass select_known_frames
 else
     fail select_known_frames "$(tr '\n' ' ' < "$scratch/select.inc")"
 fi
-# the same frames as one select per channel for the transistor path
+# the same frames as one select per channel and path for the transistor path
 run $select --gates "$cases/model_select.inc" "$scratch/gates.inc"
-if [ "$(cat "$scratch/out")" = "" ] && grep -q '^vgate_sel2 gate_sel2 0 pwl(0 0$' "$scratch/gates.inc" &&
-    [ "$(grep -c '{vdd}' "$scratch/gates.inc")" -gt 0 ] &&
-    [ "$(grep -c '^rgate_' "$scratch/gates.inc")" -eq 9 ]; then
+gate_rises() {
+    sed -n "/^vgate_$1 /,/^+ )/p" "$scratch/gates.inc" | grep -q "^+ $2 0 [0-9.]*n {vdd}\$"
+}
+if [ "$(cat "$scratch/out")" = "" ] && grep -q '^vgate_sel1 gate_sel1 0 pwl(0 0$' "$scratch/gates.inc" &&
+    gate_rises sel2 5852.0n && gate_rises selb5 5852.0n && gate_rises sel4 35952.0n &&
+    gate_rises selb7 50852.0n && gate_rises att_en1 50852.0n && gate_rises en 5852.0n &&
+    ! gate_rises sel1 35952.0n && ! gate_rises att_en0 '[0-9.]*n' &&
+    [ "$(grep -c '^rgate_' "$scratch/gates.inc")" -eq 21 ]; then
     pass select_gates_known_frames
 else
     fail select_gates_known_frames "$(tr '\n' ' ' < "$scratch/gates.inc")"

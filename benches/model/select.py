@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""The model's sel and en sources from the tester vectors that scripts/frames.tcl writes."""
+"""Both paths' selects and enables, for the model and for the transistor path, from the tester
+vectors that scripts/frames.tcl writes."""
 
 import re
 import sys
@@ -67,72 +68,95 @@ def level_at(pin, time):
 
 
 def select_events(pins):
-    """(time, sel code or None, en) after each edge of csn, as tap_ctrl decodes the frames."""
+    """(time, code_a, code_b, en_a, en_b) after each edge of csn, as tap_ctrl decodes the
+    frames, with a code of None while that path's gates are open."""
     release = [time for time, value in pins["rst_n"]["edges"] if value]
     if not release:
         raise VectorError("rst_n is never released")
     release = release[0]
     clocks = [time for time, value in pins["sclk"]["edges"] if value]
     events = []
-    enabled, code = 0, 0
+    en_a, code_a, en_b, code_b = 0, 0, 0, 0
     frame_start = None
     for time, value in pins["csn"]["edges"]:
         if not value:
             frame_start = time
-            events.append((time, None, enabled))
+            events.append((time, None, None, en_a, en_b))
             continue
         if frame_start is None:
             raise VectorError(f"csn rises at {time * 1e6:g} us without falling")
         bits = [level_at(pins["sdi"], clock) for clock in clocks if frame_start < clock < time]
-        if time > release and len(bits) == 8 and bits[4:] == [0, 0, 0, 0]:
-            enabled = bits[0]
-            code = 4 * bits[1] + 2 * bits[2] + bits[3]
-        events.append((time + MAKE_DELAY, code if enabled else None, enabled))
+        if time > release and len(bits) == 8:
+            en_a, en_b = bits[0], bits[4]
+            code_a = 4 * bits[1] + 2 * bits[2] + bits[3]
+            code_b = 4 * bits[5] + 2 * bits[6] + bits[7]
+        events.append((time + MAKE_DELAY, code_a if en_a else None, code_b if en_b else None, en_a, en_b))
         frame_start = None
     if not events:
         raise VectorError("no frame")
     return events
 
 
+def attenuator(channel):
+    return lambda code_a, code_b, en_a, en_b: "{vdd}" if channel in (code_a, code_b) else "0"
+
+
+def enable(path):
+    return lambda code_a, code_b, en_a, en_b: "{vdd}" if (en_a, en_b)[path] else "0"
+
+
+def select_level(path):
+    def level(code_a, code_b, en_a, en_b):
+        code = (code_a, code_b)[path]
+        return "0" if code is None else f"{{{code + 1} * sel_step}}"
+    return level
+
+
+def gate(path, channel):
+    return lambda code_a, code_b, en_a, en_b: "{vdd}" if (code_a, code_b)[path] == channel else "0"
+
+
+# the model's select levels and enables
+MODEL_SOURCES = [("sel_a", select_level(0)), ("ena", enable(0)), ("sel_b", select_level(1)), ("enb", enable(1)),
+                 ("att_en0", attenuator(6)), ("att_en1", attenuator(7))]
+
+# tap_path's selects and enables, the bias enable on while either path is
+GATE_SOURCES = ([(f"sel{k}", gate(0, k)) for k in range(8)] + [("ena", enable(0))]
+                + [(f"selb{k}", gate(1, k)) for k in range(8)] + [("enb", enable(1))]
+                + [("att_en0", attenuator(6)), ("att_en1", attenuator(7)),
+                   ("en", lambda code_a, code_b, en_a, en_b: "{vdd}" if en_a or en_b else "0")])
+
+
+def write_points(events, sources):
+    points = {name: ["0 0"] for name, _ in sources}
+    levels = {name: "0" for name, _ in sources}
+    for time, *state in events:
+        for name, level in sources:
+            new = level(*state)
+            if new != levels[name]:
+                points[name].append(f"{time * 1e9:.1f}n {levels[name]} {(time + EDGE) * 1e9:.1f}n {new}")
+                levels[name] = new
+    return points
+
+
 def write_sources(events, path):
-    sel = ["0 0"]
-    en = ["0 0"]
-    sel_level, en_level = "0", "0"
-    for time, code, enabled in events:
-        new_sel = "0" if code is None else f"{{{code + 1} * sel_step}}"
-        new_en = "{vdd}" if enabled else "0"
-        if new_sel != sel_level:
-            sel.append(f"{time * 1e9:.1f}n {sel_level} {(time + EDGE) * 1e9:.1f}n {new_sel}")
-            sel_level = new_sel
-        if new_en != en_level:
-            en.append(f"{time * 1e9:.1f}n {en_level} {(time + EDGE) * 1e9:.1f}n {new_en}")
-            en_level = new_en
+    points = write_points(events, MODEL_SOURCES)
     with open(path, "w") as handle:
-        handle.write("* model select and enable, written by benches/model/select.py\n")
-        for name, points in (("sel", sel), ("en", en)):
-            handle.write(f"vmodel_{name} {name} 0 pwl({points[0]}\n")
-            for point in points[1:]:
+        handle.write("* model selects and enables, written by benches/model/select.py\n")
+        for name, _ in MODEL_SOURCES:
+            handle.write(f"vmodel_{name} {name} 0 pwl({points[name][0]}\n")
+            for point in points[name][1:]:
                 handle.write(f"+ {point}\n")
             handle.write("+ )\n")
 
 
 def write_gates(events, path):
-    """One select per channel and the enable at VDD levels, for the transistor path."""
-    names = [f"sel{k}" for k in range(8)] + ["en"]
-    points = {name: ["0 0"] for name in names}
-    levels = {name: "0" for name in names}
-    for time, code, enabled in events:
-        for name in names:
-            if name == "en":
-                new = "{vdd}" if enabled else "0"
-            else:
-                new = "{vdd}" if code is not None and name == f"sel{code}" else "0"
-            if new != levels[name]:
-                points[name].append(f"{time * 1e9:.1f}n {levels[name]} {(time + EDGE) * 1e9:.1f}n {new}")
-                levels[name] = new
+    """One select per channel and path and the enables at VDD levels, each behind 1 kOhm,
+    for the transistor path."""
+    points = write_points(events, GATE_SOURCES)
     with open(path, "w") as handle:
-        handle.write("* path selects and enable, written by benches/model/select.py\n")
-        for name in names:
+        handle.write("* path selects and enables, written by benches/model/select.py\n")
+        for name, _ in GATE_SOURCES:
             handle.write(f"vgate_{name} gate_{name} 0 pwl({points[name][0]}\n")
             for point in points[name][1:]:
                 handle.write(f"+ {point}\n")
