@@ -139,26 +139,38 @@ cp "$waves"/loop_*.txt "$scratch/wrong/"
 awk '{ print $1, -$2, -$3, $4, $5 }' "$waves/loop_low_heavy.txt" > "$scratch/wrong/loop_low_heavy.txt"
 expect_error params_loop_no_fit $measure params "$waves/blocks.log" "$waves/taps.log" "$waves/floor.log" "$scratch/wrong" "$waves/slew.log"
 
-# judged steps: the worst step is found wherever it is, relative to the transistors
+# judged steps: the worst step is found wherever it is, on either pad, relative to the transistors
 run $measure compare "$waves/steps_a.log" "$waves/steps_b.log" --label wide_step --prefix wide
 expect_values compare_worst_heavy 1e-4 wide_error_pct=25 wide_model_us=6.0 wide_transistor_us=4.8 \
-    wide_worst_load_pf=100 wide_worst_step=3
+    wide_worst_load_pf=100 wide_worst_step=3 wide_aout_error_pct=25 wide_aoutb_error_pct=0
 run $measure compare "$waves/steps_a.log" "$waves/steps_c.log" --label wide_step --prefix wide
 expect_values compare_worst_light 1e-4 wide_error_pct=25 wide_worst_load_pf=10 wide_worst_step=4
 run $measure compare "$waves/steps_b.log" "$waves/steps_a.log" --label wide_step --prefix wide
 expect_values compare_model_faster 1e-4 wide_error_pct=20 wide_model_us=4.8 wide_transistor_us=6.0
 run $measure compare "$waves/steps_a.log" "$waves/steps_a.log" --label wide_step --prefix wide
 expect_values compare_same 1e-6 wide_error_pct=0
+run $measure compare "$waves/steps_a.log" "$waves/steps_d.log" --label wide_step --prefix wide
+expect_values compare_worst_path_b 1e-4 wide_error_pct=31.25 wide_model_us=4.2 wide_transistor_us=3.2 \
+    wide_worst_load_pf=50 wide_worst_step=2 wide_aout_error_pct=25 wide_aoutb_error_pct=31.25
+run $measure compare "$waves/steps_a.log" "$waves/steps_e.log" --label wide_step --prefix wide
+expect_values compare_worst_path_a 1e-4 wide_error_pct=25 wide_worst_load_pf=100 wide_worst_step=3 \
+    wide_aout_error_pct=25 wide_aoutb_error_pct=20
 
 # bad step inputs
 expect_error compare_missing_file $measure compare "$waves/steps_a.log" "$scratch/none.log" --label wide_step --prefix wide
-grep -v '^wide_step 50 2 ' "$waves/steps_b.log" > "$scratch/steps_short.log"
+grep -v '^wide_step aoutb 50 2 ' "$waves/steps_b.log" > "$scratch/steps_short.log"
 expect_error compare_step_missing $measure compare "$waves/steps_a.log" "$scratch/steps_short.log" --label wide_step --prefix wide
-sed 's/^wide_step 50 2 \(.*\) us .*/wide_step 50 2 \1 us 4.O/' "$waves/steps_b.log" > "$scratch/steps_garbled.log"
+grep -v '^wide_step aoutb ' "$waves/steps_a.log" > "$scratch/steps_a_only.log"
+grep -v '^wide_step aoutb ' "$waves/steps_b.log" > "$scratch/steps_b_only.log"
+expect_error compare_no_path_b $measure compare "$scratch/steps_a_only.log" "$scratch/steps_b_only.log" --label wide_step --prefix wide
+sed 's/^wide_step aoutb /wide_step /' "$waves/steps_a.log" > "$scratch/steps_a_no_pad.log"
+sed 's/^wide_step aoutb /wide_step /' "$waves/steps_b.log" > "$scratch/steps_b_no_pad.log"
+expect_error compare_no_pad $measure compare "$scratch/steps_a_no_pad.log" "$scratch/steps_b_no_pad.log" --label wide_step --prefix wide
+sed 's/^wide_step aout 50 2 \(.*\) us .*/wide_step aout 50 2 \1 us 4.O/' "$waves/steps_b.log" > "$scratch/steps_garbled.log"
 expect_error compare_garbled $measure compare "$waves/steps_a.log" "$scratch/steps_garbled.log" --label wide_step --prefix wide
-sed 's/^\(wide_step 10 1 .* us\) .*/\1 -1/' "$waves/steps_b.log" > "$scratch/steps_failed.log"
+sed 's/^\(wide_step aoutb 10 1 .* us\) .*/\1 -1/' "$waves/steps_b.log" > "$scratch/steps_failed.log"
 expect_error compare_failed_meas $measure compare "$waves/steps_a.log" "$scratch/steps_failed.log" --label wide_step --prefix wide
-sed 's/^\(wide_step 100 1 from_v 0.1 to_v\) 1.1/\1 0.5/' "$waves/steps_b.log" > "$scratch/steps_other_level.log"
+sed 's/^\(wide_step aout 100 1 from_v 0.1 to_v\) 1.1/\1 0.5/' "$waves/steps_b.log" > "$scratch/steps_other_level.log"
 expect_error compare_other_level $measure compare "$waves/steps_a.log" "$scratch/steps_other_level.log" --label wide_step --prefix wide
 expect_error compare_wrong_label $measure compare "$waves/steps_a.log" "$waves/steps_b.log" --label settle_step --prefix settle
 

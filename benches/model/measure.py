@@ -20,6 +20,9 @@ RATIO_SPREAD = 100e-6
 # the bus knee never falls below a thermal voltage, so that the model stays smooth
 KNEE_FLOOR = 0.02
 
+# every judged deck reads both paths
+PADS = ("aout", "aoutb")
+
 # fitted loop gain spans this band about the unity-gain frequency
 FIT_LOW = 20e3
 FIT_HIGH = 20e6
@@ -336,13 +339,18 @@ def read_steps(path, label):
 
 
 def compare(arguments):
+    """Settling time error of each step, the worst on each pad and the worst over both; each step
+    is named PAD [LOAD] NUMBER."""
     model = read_steps(arguments.model, arguments.label)
     transistor = read_steps(arguments.transistor, arguments.label)
     if [step[0] for step in model] != [step[0] for step in transistor]:
         raise MeasureError(f"the model printed {len(model)} steps and the transistors {len(transistor)}, not the same")
-    worst = None
+    worst = {}
     for ours, theirs in zip(model, transistor):
         name = ours[0]
+        words = name.split()
+        if len(words) not in (2, 3) or words[0] not in PADS:
+            raise MeasureError(f"step '{name}': expected PAD [LOAD] NUMBER, PAD one of {', '.join(PADS)}")
         if abs(theirs[2] - theirs[1]) < 0.1:
             raise MeasureError(f"step {name}: the transistors step {theirs[1]:.4f} to {theirs[2]:.4f} V only")
         if abs(ours[2] - theirs[2]) > 0.05 or abs(ours[1] - theirs[1]) > 0.05:
@@ -352,15 +360,21 @@ def compare(arguments):
         error = 100 * (ours[3] - theirs[3]) / theirs[3]
         print(f"{arguments.label} {name} from_v {theirs[1]:.4f} to_v {theirs[2]:.4f} "
               f"model_us {ours[3]:.4f} transistor_us {theirs[3]:.4f} error_pct {error:.3f}")
-        if worst is None or abs(error) > abs(worst[0]):
-            worst = (error, ours[3], theirs[3], name)
+        pad = words[0]
+        if pad not in worst or abs(error) > abs(worst[pad][0]):
+            worst[pad] = (error, ours[3], theirs[3], words)
+    missing = [pad for pad in PADS if pad not in worst]
+    if missing:
+        raise MeasureError(f"no step on {', '.join(missing)}")
     prefix = arguments.prefix
-    print(f"{prefix}_error_pct = {abs(worst[0]):.4f}")
-    print(f"{prefix}_model_us = {worst[1]:.4f}")
-    print(f"{prefix}_transistor_us = {worst[2]:.4f}")
-    words = worst[3].split()
-    if len(words) == 2:
-        print(f"{prefix}_worst_load_pf = {words[0]}")
+    for pad in PADS:
+        print(f"{prefix}_{pad}_error_pct = {abs(worst[pad][0]):.4f}")
+    error, model_us, transistor_us, words = max(worst.values(), key=lambda step: abs(step[0]))
+    print(f"{prefix}_error_pct = {abs(error):.4f}")
+    print(f"{prefix}_model_us = {model_us:.4f}")
+    print(f"{prefix}_transistor_us = {transistor_us:.4f}")
+    if len(words) == 3:
+        print(f"{prefix}_worst_load_pf = {words[1]}")
     print(f"{prefix}_worst_step = {words[-1]}")
 
 

@@ -1,15 +1,15 @@
 .param sel_step=0.1
 
 * the tester's frames, decoded as tap_ctrl decodes them
-.include $ROOT/build/vectors/settle.inc
+.include $ROOT/build/vectors/model_settle.inc
 .include $SELECT
 rcsn t_csn csn 1k
 ccsn csn 0 100f
 
-* channels as in the settle bench, behind 10 kOhm
+* channels as in the settle bench, with channel 2 at 0.5 V for path B, behind 10 kOhm
 vch0 s_ch0 0 0.1
 vch1 s_ch1 0 1.1
-vch2 s_ch2 0 0.6
+vch2 s_ch2 0 0.5
 vch3 s_ch3 0 0.6
 vch4 s_ch4 0 0.6
 vch5 s_ch5 0 0.6
@@ -24,8 +24,12 @@ rch5 s_ch5 ch5 10k
 rhv0 s_hv0 hv0 10k
 rhv1 s_hv1 hv1 10k
 
-npath ch0 ch1 ch2 ch3 ch4 ch5 hv0 hv1 sel en aout tap_path_model
+* one instance a pad on shared taps, path B's without the attenuators
+npath ch0 ch1 ch2 ch3 ch4 ch5 hv0 hv1 sel_a ena att_en0 att_en1 att0 att1 aout tap_path_model
 + sel_step={sel_step} en_threshold={vdd / 2} $PARAMETERS
+npath_b ch0 ch1 ch2 ch3 ch4 ch5 hv0 hv1 sel_b enb att_en0 att_en1 att0 att1 aoutb tap_path_model
++ sel_step={sel_step} en_threshold={vdd / 2} att_load=0 $PARAMETERS
 .model tap_path_model tap_path
 caout aout 0 50p
+caoutb aoutb 0 50p
 

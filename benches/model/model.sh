@@ -13,7 +13,7 @@ for name in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER; do
     eval "value=\${$name:-}"
     [ -n "$value" ] || die "$name is not set; run this in a command bench"
 done
-for file in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$root/build/vectors/settle.inc" "$root/build/model/tap_path.osdi"; do
+for file in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$root/build/vectors/model_settle.inc" "$root/build/model/tap_path.osdi"; do
     [ -f "$file" ] || die "missing $file"
 done
 cd "$SIGNOFF_DIR"
@@ -22,9 +22,9 @@ cd "$SIGNOFF_DIR"
 sh "$here/params.sh" params.txt || die "parameter runs failed"
 parameters=$(python3 "$here/measure.py" instance params.txt) || die "params.txt is not complete"
 
-# the settle bench's frames as selects, for the model and for the transistor path
-python3 "$here/select.py" "$root/build/vectors/settle.inc" select.inc || die "cannot decode the settle frames"
-python3 "$here/select.py" --gates "$root/build/vectors/settle.inc" gates.inc || die "cannot decode the settle frames"
+# both paths' frames as selects, for the model and for the transistor path
+python3 "$here/select.py" "$root/build/vectors/model_settle.inc" select.inc || die "cannot decode the settle frames"
+python3 "$here/select.py" --gates "$root/build/vectors/model_settle.inc" gates.inc || die "cannot decode the settle frames"
 
 # decks: DECK TITLE, then the parts after the header
 deck() {

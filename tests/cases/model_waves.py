@@ -76,15 +76,19 @@ def floor_log(path):
 
 
 def steps_log(path, times):
-    """Printed steps as the judged decks write them, 1 V and 0.2 V each way into three loads."""
+    """Printed steps as the judged decks write them, 1 V and 0.2 V each way into three loads on
+    both pads, path B stepping the other way."""
     levels = ((0.1, 1.1), (1.1, 0.1), (0.5, 0.7), (0.7, 0.5))
     with open(path, "w") as handle:
         handle.write("Note: a wide run\n")
         index = 0
-        for load in (10, 50, 100):
-            for number, (initial, final) in enumerate(levels, start=1):
-                handle.write(f"wide_step {load} {number} from_v {initial} to_v {final} us {times[index]}\n")
-                index += 1
+        for pad in ("aout", "aoutb"):
+            for load in (10, 50, 100):
+                for number, (initial, final) in enumerate(levels, start=1):
+                    if pad == "aoutb":
+                        initial, final = final, initial
+                    handle.write(f"wide_step {pad} {load} {number} from_v {initial} to_v {final} us {times[index]}\n")
+                    index += 1
         handle.write("wide steps finished\n")
 
 
@@ -97,7 +101,8 @@ def main():
     taps_log(f"{folder}/taps.log")
     floor_log(f"{folder}/floor.log")
     slew_log(f"{folder}/slew.log")
-    base = [4.0, 4.2, 3.6, 3.5, 4.4, 4.1, 4.5, 3.0, 3.8, 4.5, 6.0, 3.5]
+    base = [4.0, 4.2, 3.6, 3.5, 4.4, 4.1, 4.5, 3.0, 3.8, 4.5, 6.0, 3.5,
+            4.1, 4.0, 3.4, 3.7, 4.3, 4.2, 3.1, 4.4, 3.9, 4.6, 5.8, 3.6]
     steps_log(f"{folder}/steps_a.log", base)
     slower = list(base)
     slower[10] = 4.8
@@ -105,7 +110,13 @@ def main():
     faster = list(base)
     faster[3] = 2.8
     steps_log(f"{folder}/steps_c.log", faster)
-
+    # path B's 50 pF rising 1 V step off by 31.25 %, beyond path A's 25 %, and then by 20 %
+    beyond = list(slower)
+    beyond[17] = 3.2
+    steps_log(f"{folder}/steps_d.log", beyond)
+    within = list(slower)
+    within[17] = 3.5
+    steps_log(f"{folder}/steps_e.log", within)
 
 if __name__ == "__main__":
     main()
