@@ -81,15 +81,20 @@ scan: all
 	grep -v '^scan_table' build/scan.log; \
 	echo "scan took $$(( $$(date +%s) - start )) s"; exit $$status
 
-# the tester's production sequence on the path model at tt, outside CI
+# the tester's production sequence on both pads of the path model at tt, outside CI
 PRODUCTION_RUN := build/signoff/production.sim.production/spec/production/tt
 
 production: all
 	@start=$$(date +%s); \
 	signoff sim production/production.toml production --corner tt > build/production.log 2>&1; status=$$?; \
-	grep -h '^production_table' $(PRODUCTION_RUN)/command.log | cut -d' ' -f2- | column -t; \
+	for table in production_table zero_table differential_table; do \
+	  grep -h "^$$table" $(PRODUCTION_RUN)/command.log | cut -d' ' -f2- | column -t; echo; \
+	done; \
 	cat build/production.log; \
-	grep -q '^channels_ok = 8$$' $(PRODUCTION_RUN)/command.log || { echo "production: channels_ok is missing or below 8"; status=1; }; \
+	for check in channels_ok_aout=8 channels_ok_aoutb=8 zero_ok=1 pairs_ok=4; do \
+	  grep -q "^$${check%=*} = $${check#*=}$$" $(PRODUCTION_RUN)/command.log \
+	    || { echo "production: $${check%=*} is missing or below $${check#*=}"; status=1; }; \
+	done; \
 	echo "production took $$(( $$(date +%s) - start )) s"; exit $$status
 
 # pad error over each channel's input range on the path model at tt, outside CI

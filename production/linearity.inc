@@ -10,13 +10,16 @@ rch5 s_direct ch5 10k
 rhv0 s_high hv0 10k
 rhv1 s_high hv1 10k
 
-* channel index in volts, select level (index + 1) sel_step, enable held
+* channel index in volts, select level (index + 1) sel_step, enable held, and each
+* attenuator on while its channel is selected
 vindex index 0 0
 bsel sel 0 v = 0.1 * (v(index) + 1)
 ven en 0 {vdd}
+batt_en0 att_en0 0 v = {vdd} * (abs(v(index) - 6) < 0.5)
+batt_en1 att_en1 0 v = {vdd} * (abs(v(index) - 7) < 0.5)
 vvddh vddh 0 {vddh}
 
-npath ch0 ch1 ch2 ch3 ch4 ch5 hv0 hv1 sel en aout path
+npath ch0 ch1 ch2 ch3 ch4 ch5 hv0 hv1 sel en att_en0 att_en1 att0 att1 aout path
 caout aout 0 50p
 
 * A DC sweep loads every node with gmin, and an internal node of the path model

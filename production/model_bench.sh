@@ -28,7 +28,7 @@ cat "$dir/params.txt"
 # serial test port for Icarus, with the cell models' ifnone paths dropped as in the logic bench
 if [ "$bench" = production ]; then
   models=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
-  [ -f build/vectors/scan.inc ] || die "missing build/vectors/scan.inc (make vectors)"
+  [ -f build/vectors/production.inc ] || die "missing build/vectors/production.inc (make vectors)"
   sed '/^[[:space:]]*ifnone[[:space:]]*$/{N;d;}' "$models/sg13g2_stdcell.v" > "$dir/sg13g2_stdcell.v"
   ! grep -q ifnone "$dir/sg13g2_stdcell.v" || die "ifnone paths left in the cell models"
   iverilog -g2012 -s tap_ctrl_cosim -o "$dir/tap_ctrl.vvp" production/tap_ctrl_cosim.sv rtl/tap_ctrl.sv \
@@ -54,7 +54,7 @@ ngspice -b "$bench.sp" > "$bench.log" 2>&1 || { tail -n 20 "$bench.log" >&2; die
   || { grep 'unrecognized parameter' "$bench.log" >&2; die "build/model/tap_path.osdi lacks a parameter of $dir/params.txt"; }
 
 if [ "$bench" = production ]; then
-  python3 "$root/production/readings.py" production_wave.txt
+  python3 "$root/production/readings.py" "$root/benches/frames/production.frames" production_wave.txt
 else
   python3 "$root/production/linearity.py" "${SIGNOFF_VDDH:?}" .
 fi

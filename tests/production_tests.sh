@@ -16,31 +16,54 @@ refused() {
   fi
 }
 
-# production readings
+# production readings on the frames of tests/cases/production_kat.frames
+frames=tests/cases/production_kat.frames
 wave_figures() {
-  python3 production/readings.py "tests/cases/production_wave_$1.txt" > "$out/$1.out" 2> "$out/$1.err" \
-    && grep -qx "channels_ok = $2" "$out/$1.out" && grep -qx "worst_error_mv = $3" "$out/$1.out"
+  python3 production/readings.py "$frames" "tests/cases/production_wave_$1.txt" > "$out/$1.out" 2> "$out/$1.err" \
+    && grep -qx "channels_ok_aout = $2" "$out/$1.out" && grep -qx "channels_ok_aoutb = $3" "$out/$1.out" \
+    && grep -qx "worst_error_mv = $4" "$out/$1.out" && grep -qx "zero_ok = $5" "$out/$1.out" \
+    && grep -qx "pairs_ok = $6" "$out/$1.out" && grep -qx "worst_differential_error_mv = $7" "$out/$1.out"
 }
-if wave_figures kat 7 16.000 \
-    && grep -qx 'production_table 2 0.300 0.5000 0.5000 0.5160 16.00' "$out/kat.out" \
-    && grep -qx 'production_table 6 0.700 1.2000 0.4000 0.4030 3.00' "$out/kat.out" \
-    && grep -qx 'production_table 7 0.800 2.4000 0.8000 0.7880 -12.00' "$out/kat.out"; then
+if wave_figures kat 1 2 16.000 1 2 -4.000 \
+    && grep -qx 'production_table aout 2 0.300 0.5000 0.5000 0.5160 16.00' "$out/kat.out" \
+    && grep -qx 'production_table aout 6 0.700 1.2000 0.4000 0.4030 3.00' "$out/kat.out" \
+    && grep -qx 'production_table aoutb 7 0.800 2.4000 0.8000 0.7880 -12.00' "$out/kat.out" \
+    && grep -qx 'production_table aoutb 1 0.200 0.3000 0.3000 0.3050 5.00' "$out/kat.out" \
+    && grep -qx 'zero_table 3 0.7020 0.6990 3.00' "$out/kat.out" \
+    && grep -qx 'zero_mv = 3.000' "$out/kat.out" \
+    && grep -qx 'differential_table 0 6 -300.00 -294.00 3.00 3.00' "$out/kat.out" \
+    && grep -qx 'differential_table 7 5 -250.00 -251.00 3.00 -4.00' "$out/kat.out"; then
   echo "PASS readings_kat"
 else
   echo "FAIL readings_kat: $(cat "$out/kat.out" "$out/kat.err" | tr '\n' ' ')"
 fi
-if wave_figures late_worst 7 15.500; then
+# the worst single-ended reading later on path B, the worst difference earlier
+if wave_figures late_worst 1 1 -17.000 1 2 9.000; then
   echo "PASS readings_late_worst"
 else
   echo "FAIL readings_late_worst: $(cat "$out/late_worst.out" "$out/late_worst.err" | tr '\n' ' ')"
 fi
-if wave_figures wrong_channel 6 16.000; then
+if wave_figures wrong_channel 1 1 16.000 1 2 -4.000; then
   echo "PASS readings_wrong_channel"
 else
   echo "FAIL readings_wrong_channel: a reading on the wrong channel was counted"
 fi
-for case in short garbled no_hv1 absent; do
-  refused "readings_$case" python3 production/readings.py "tests/cases/production_wave_$case.txt"
+if wave_figures pair_wrong_channel 1 2 16.000 1 1 -4.000; then
+  echo "PASS readings_pair_wrong_channel"
+else
+  echo "FAIL readings_pair_wrong_channel: a pair with path A on the wrong channel was counted"
+fi
+# a zero of 22 mV fails, and every pair read against it
+if wave_figures zero_off 1 2 16.000 0 0 -23.000 && grep -qx 'zero_mv = 22.000' "$out/zero_off.out"; then
+  echo "PASS readings_zero_off"
+else
+  echo "FAIL readings_zero_off: $(cat "$out/zero_off.out" "$out/zero_off.err" | tr '\n' ' ')"
+fi
+for case in short garbled no_aoutb absent; do
+  refused "readings_$case" python3 production/readings.py "$frames" "tests/cases/production_wave_$case.txt"
+done
+for case in pair_first seven_bits absent; do
+  refused "readings_frames_$case" python3 production/readings.py "tests/cases/production_$case.frames" tests/cases/production_wave_kat.txt
 done
 
 # linearity: each case is split into the per-channel files that the sweep writes
