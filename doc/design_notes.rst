@@ -631,6 +631,21 @@ Solver stall at slow_vddh_low
    the limit, and the source limit's max(r, 0) is taken smoothly. tt moved from 11.02 %
    to 11.51 % on the unfitted steps.
 
+Path model on two pads
+----------------------
+
+Tap slowed by the second bus
+   The model bench's settle deck ends with both paths stepping onto channel 6 from park.
+   With a tap of its own in each instance, charged with tau_tap as read with one bus on
+   it, the model settled early on both pads at tt, in 7.10 us against 9.31 us on AOUT
+   and in 7.59 us against 9.96 us on AOUTB (-23.8 %). The second path's bus and mux gate
+   load the tap too, and the tap run reads 1.255 us on a tap with both buses against
+   0.955 us with one. The two instances now share the tap nodes. The divider belongs to
+   the instance with att_load = 1, so the channel is loaded once, and each path that
+   selects a tap adds tau_tap_bus to its time constant. The tap run reads channel 7 with
+   both paths on it for tau_tap_bus. The same steps then read -1.42 % on AOUT and
+   -1.44 % on AOUTB.
+
 Test port break-before-make
 ---------------------------
 
