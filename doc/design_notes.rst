@@ -383,7 +383,7 @@ Kept cells and the resizer
    With dont_touch on make_gate, the resizer stopped with RSZ-3006 because rst_n, which
    also reaches make_gate, needs buffering for its fanout. flow/preserve.tcl first puts
    a buffer of its own between rst_n and make_gate, and then sets dont_touch on the
-   thirteen break-before-make instances and the five chain nets.
+   23 break-before-make instances and the five chain nets.
 
 Clock tree on the make chain
    The tree builder took the csn delay chain for a gated clock and tried to rewire
@@ -630,6 +630,21 @@ Solver stall at slow_vddh_low
    slow_vddh_low (timestep too small at 75.9 us, node aout). The band is now a fifth of
    the limit, and the source limit's max(r, 0) is taken smoothly. tt moved from 11.02 %
    to 11.51 % on the unfitted steps.
+
+Path model on two pads
+----------------------
+
+Tap slowed by the second bus
+   The model bench's settle deck ends with both paths stepping onto channel 6 from park.
+   With a tap of its own in each instance, charged with tau_tap as read with one bus on
+   it, the model settled early on both pads at tt, in 7.10 us against 9.31 us on AOUT
+   and in 7.59 us against 9.96 us on AOUTB (-23.8 %). The second path's bus and mux gate
+   load the tap too, and the tap run reads 1.255 us on a tap with both buses against
+   0.955 us with one. The two instances now share the tap nodes. The divider belongs to
+   the instance with att_load = 1, so the channel is loaded once, and each path that
+   selects a tap adds tau_tap_bus to its time constant. The tap run reads channel 7 with
+   both paths on it for tau_tap_bus. The same steps then read -1.42 % on AOUT and
+   -1.44 % on AOUTB.
 
 Test port break-before-make
 ---------------------------

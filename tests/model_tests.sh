@@ -75,7 +75,7 @@ expect_values params_loop_known 1e-3 tau=3e-7 tau_slope=-1.4e-7 tau_curve=4e-7 t
     gm_out=3e-4 c_bout=1e-12
 expect_values params_bus_known 2e-3 bus_rate_n=2e9 bus_edge_n=0.45 bus_rate_p=1e8 bus_edge_p=0.55 bus_knee=0.03
 expect_values params_blocks_known 1e-4 slew_rise=6e5 slew_fall=5e5 i_source=8e-5 i_sink=1.2e-4 offset=0.0015 \
-    rout=1200 tau_tap=1.1e-6 rin_att=4.5e6
+    rout=1200 tau_tap=1e-6 tau_tap_bus=2e-7 rin_att=4.5e6
 expect_values params_taps_known 1e-7 ratio6=0.33335 ratio7=0.33329333 ratio_level=2.7
 expect_values params_taps_shape_known 1e-4 ratio_slope=6.6666667e-5 ratio_curve=1e-4
 
@@ -98,6 +98,10 @@ sed 's/^\(ratio[67]_pin_1\) = .*/\1 = 2.2/' "$waves/taps.log" > "$scratch/taps_n
 expect_error params_taps_no_ratio_level $measure params "$waves/blocks.log" "$scratch/taps_no_ratio_level.log" "$waves/floor.log" "$waves" "$waves/slew.log"
 sed 's/^ratio7_ppm_4 = .*/ratio7_ppm_4 = -2000/' "$waves/taps.log" > "$scratch/taps_no_parabola.log"
 expect_error params_taps_no_parabola $measure params "$waves/blocks.log" "$scratch/taps_no_parabola.log" "$waves/floor.log" "$waves" "$waves/slew.log"
+sed -e 's/^tau_tap6 = .*/tau_tap6 = 1.2e-06/' -e 's/^tau_tap7 = .*/tau_tap7 = 1.0e-06/' "$waves/taps.log" > "$scratch/taps_bus_faster.log"
+expect_error params_taps_bus_faster $measure params "$waves/blocks.log" "$scratch/taps_bus_faster.log" "$waves/floor.log" "$waves" "$waves/slew.log"
+sed 's/^tau_tap7 = .*/tau_tap7 = 2.1e-06/' "$waves/taps.log" > "$scratch/taps_bus_beyond.log"
+expect_error params_taps_bus_beyond $measure params "$waves/blocks.log" "$scratch/taps_bus_beyond.log" "$waves/floor.log" "$waves" "$waves/slew.log"
 expect_error params_taps_missing_file $measure params "$waves/blocks.log" "$scratch/none.log" "$waves/floor.log" "$waves" "$waves/slew.log"
 
 # the outer levels swapped give another parabola
@@ -135,26 +139,38 @@ cp "$waves"/loop_*.txt "$scratch/wrong/"
 awk '{ print $1, -$2, -$3, $4, $5 }' "$waves/loop_low_heavy.txt" > "$scratch/wrong/loop_low_heavy.txt"
 expect_error params_loop_no_fit $measure params "$waves/blocks.log" "$waves/taps.log" "$waves/floor.log" "$scratch/wrong" "$waves/slew.log"
 
-# judged steps: the worst step is found wherever it is, relative to the transistors
+# judged steps: the worst step is found wherever it is, on either pad, relative to the transistors
 run $measure compare "$waves/steps_a.log" "$waves/steps_b.log" --label wide_step --prefix wide
 expect_values compare_worst_heavy 1e-4 wide_error_pct=25 wide_model_us=6.0 wide_transistor_us=4.8 \
-    wide_worst_load_pf=100 wide_worst_step=3
+    wide_worst_load_pf=100 wide_worst_step=3 wide_aout_error_pct=25 wide_aoutb_error_pct=0
 run $measure compare "$waves/steps_a.log" "$waves/steps_c.log" --label wide_step --prefix wide
 expect_values compare_worst_light 1e-4 wide_error_pct=25 wide_worst_load_pf=10 wide_worst_step=4
 run $measure compare "$waves/steps_b.log" "$waves/steps_a.log" --label wide_step --prefix wide
 expect_values compare_model_faster 1e-4 wide_error_pct=20 wide_model_us=4.8 wide_transistor_us=6.0
 run $measure compare "$waves/steps_a.log" "$waves/steps_a.log" --label wide_step --prefix wide
 expect_values compare_same 1e-6 wide_error_pct=0
+run $measure compare "$waves/steps_a.log" "$waves/steps_d.log" --label wide_step --prefix wide
+expect_values compare_worst_path_b 1e-4 wide_error_pct=31.25 wide_model_us=4.2 wide_transistor_us=3.2 \
+    wide_worst_load_pf=50 wide_worst_step=2 wide_aout_error_pct=25 wide_aoutb_error_pct=31.25
+run $measure compare "$waves/steps_a.log" "$waves/steps_e.log" --label wide_step --prefix wide
+expect_values compare_worst_path_a 1e-4 wide_error_pct=25 wide_worst_load_pf=100 wide_worst_step=3 \
+    wide_aout_error_pct=25 wide_aoutb_error_pct=20
 
 # bad step inputs
 expect_error compare_missing_file $measure compare "$waves/steps_a.log" "$scratch/none.log" --label wide_step --prefix wide
-grep -v '^wide_step 50 2 ' "$waves/steps_b.log" > "$scratch/steps_short.log"
+grep -v '^wide_step aoutb 50 2 ' "$waves/steps_b.log" > "$scratch/steps_short.log"
 expect_error compare_step_missing $measure compare "$waves/steps_a.log" "$scratch/steps_short.log" --label wide_step --prefix wide
-sed 's/^wide_step 50 2 \(.*\) us .*/wide_step 50 2 \1 us 4.O/' "$waves/steps_b.log" > "$scratch/steps_garbled.log"
+grep -v '^wide_step aoutb ' "$waves/steps_a.log" > "$scratch/steps_a_only.log"
+grep -v '^wide_step aoutb ' "$waves/steps_b.log" > "$scratch/steps_b_only.log"
+expect_error compare_no_path_b $measure compare "$scratch/steps_a_only.log" "$scratch/steps_b_only.log" --label wide_step --prefix wide
+sed 's/^wide_step aoutb /wide_step /' "$waves/steps_a.log" > "$scratch/steps_a_no_pad.log"
+sed 's/^wide_step aoutb /wide_step /' "$waves/steps_b.log" > "$scratch/steps_b_no_pad.log"
+expect_error compare_no_pad $measure compare "$scratch/steps_a_no_pad.log" "$scratch/steps_b_no_pad.log" --label wide_step --prefix wide
+sed 's/^wide_step aout 50 2 \(.*\) us .*/wide_step aout 50 2 \1 us 4.O/' "$waves/steps_b.log" > "$scratch/steps_garbled.log"
 expect_error compare_garbled $measure compare "$waves/steps_a.log" "$scratch/steps_garbled.log" --label wide_step --prefix wide
-sed 's/^\(wide_step 10 1 .* us\) .*/\1 -1/' "$waves/steps_b.log" > "$scratch/steps_failed.log"
+sed 's/^\(wide_step aoutb 10 1 .* us\) .*/\1 -1/' "$waves/steps_b.log" > "$scratch/steps_failed.log"
 expect_error compare_failed_meas $measure compare "$waves/steps_a.log" "$scratch/steps_failed.log" --label wide_step --prefix wide
-sed 's/^\(wide_step 100 1 from_v 0.1 to_v\) 1.1/\1 0.5/' "$waves/steps_b.log" > "$scratch/steps_other_level.log"
+sed 's/^\(wide_step aout 100 1 from_v 0.1 to_v\) 1.1/\1 0.5/' "$waves/steps_b.log" > "$scratch/steps_other_level.log"
 expect_error compare_other_level $measure compare "$waves/steps_a.log" "$scratch/steps_other_level.log" --label wide_step --prefix wide
 expect_error compare_wrong_label $measure compare "$waves/steps_a.log" "$waves/steps_b.log" --label settle_step --prefix settle
 
@@ -177,22 +193,36 @@ expect_error figures_missing_file $measure figures "$scratch/none.txt"
 cat "$scratch/params.txt" "$scratch/params.txt" > "$scratch/params_twice.txt"
 expect_error figures_given_twice $measure figures "$scratch/params_twice.txt"
 
-# frames to the model's select level, code bits in order, an unframed code ignored
+# frames to both paths' select levels, code bits in order, a nine-bit frame dropped
 run $select "$cases/model_select.inc" "$scratch/select.inc"
-if [ "$(cat "$scratch/out")" = "" ] && grep -q '^+ 5852.0n 0 5854.0n {3 \* sel_step}$' "$scratch/select.inc" &&
-    grep -q '^+ 20852.0n 0 20854.0n {5 \* sel_step}$' "$scratch/select.inc" &&
-    grep -q '^+ 35852.0n 0 35854.0n {5 \* sel_step}$' "$scratch/select.inc" &&
-    grep -q '^+ 50852.0n {vdd} 50854.0n 0$' "$scratch/select.inc" &&
-    [ "$(grep -c sel_step "$scratch/select.inc")" -eq 6 ]; then
+in_source() {
+    sed -n "/^vmodel_$1 /,/^+ )/p" "$scratch/select.inc" | grep -q "^+ $2\$"
+}
+if [ "$(cat "$scratch/out")" = "" ] &&
+    in_source sel_a '5852.0n 0 5854.0n {3 \* sel_step}' &&
+    in_source sel_a '20852.0n 0 20854.0n {5 \* sel_step}' &&
+    in_source sel_a '35952.0n 0 35954.0n {5 \* sel_step}' &&
+    in_source sel_b '5852.0n 0 5854.0n {6 \* sel_step}' &&
+    in_source sel_b '50852.0n 0 50854.0n {8 \* sel_step}' &&
+    in_source ena '50852.0n {vdd} 50854.0n 0' &&
+    in_source enb '20852.0n {vdd} 20854.0n 0' &&
+    in_source att_en1 '50852.0n 0 50854.0n {vdd}' &&
+    [ "$(sed -n '/^vmodel_att_en0 /,/^+ )/p' "$scratch/select.inc" | wc -l)" -eq 2 ] &&
+    [ "$(grep -c sel_step "$scratch/select.inc")" -eq 10 ]; then
     pass select_known_frames
 else
     fail select_known_frames "$(tr '\n' ' ' < "$scratch/select.inc")"
 fi
-# the same frames as one select per channel for the transistor path
+# the same frames as one select per channel and path for the transistor path
 run $select --gates "$cases/model_select.inc" "$scratch/gates.inc"
-if [ "$(cat "$scratch/out")" = "" ] && grep -q '^vgate_sel2 gate_sel2 0 pwl(0 0$' "$scratch/gates.inc" &&
-    [ "$(grep -c '{vdd}' "$scratch/gates.inc")" -gt 0 ] &&
-    [ "$(grep -c '^rgate_' "$scratch/gates.inc")" -eq 9 ]; then
+gate_rises() {
+    sed -n "/^vgate_$1 /,/^+ )/p" "$scratch/gates.inc" | grep -q "^+ $2 0 [0-9.]*n {vdd}\$"
+}
+if [ "$(cat "$scratch/out")" = "" ] && grep -q '^vgate_sel1 gate_sel1 0 pwl(0 0$' "$scratch/gates.inc" &&
+    gate_rises sel2 5852.0n && gate_rises selb5 5852.0n && gate_rises sel4 35952.0n &&
+    gate_rises selb7 50852.0n && gate_rises att_en1 50852.0n && gate_rises en 5852.0n &&
+    ! gate_rises sel1 35952.0n && ! gate_rises att_en0 '[0-9.]*n' &&
+    [ "$(grep -c '^rgate_' "$scratch/gates.inc")" -eq 21 ]; then
     pass select_gates_known_frames
 else
     fail select_gates_known_frames "$(tr '\n' ' ' < "$scratch/gates.inc")"

@@ -20,6 +20,9 @@ RATIO_SPREAD = 100e-6
 # the bus knee never falls below a thermal voltage, so that the model stays smooth
 KNEE_FLOOR = 0.02
 
+# every judged deck reads both paths
+PADS = ("aout", "aoutb")
+
 # fitted loop gain spans this band about the unity-gain frequency
 FIT_LOW = 20e3
 FIT_HIGH = 20e6
@@ -221,6 +224,9 @@ def parameters(arguments):
     for name, value in list(blocks.items()) + list(taps.items()) + list(floor.items()) + list(slew.items()):
         if name != "offset" and "_ppm_" not in name and value <= 0:
             raise MeasureError(f"{name} = {value:g} is not positive; a measurement failed")
+    if not 0 < taps["tau_tap7"] - taps["tau_tap6"] < taps["tau_tap6"]:
+        raise MeasureError(f"tau_tap7 with both buses on the tap is {taps['tau_tap7'] * 1e6:.4g} us and tau_tap6 with "
+                           f"one {taps['tau_tap6'] * 1e6:.4g} us, but a second bus lengthens it by less than the whole")
     if floor["floor_ua"] >= slew["source_ua"]:
         raise MeasureError(f"the floor engages at {floor['floor_ua']:g} uA, above the source current {slew['source_ua']:g} uA")
 
@@ -251,7 +257,7 @@ def parameters(arguments):
         "i_source": slew["source_ua"] * 1e-6, "i_sink": slew["sink_ua"] * 1e-6,
         "i_floor": floor["floor_ua"] * 1e-6,
         "bus_rate_n": bus[0], "bus_edge_n": bus[1], "bus_rate_p": bus[2], "bus_edge_p": bus[3], "bus_knee": bus[4],
-        "tau_tap": 0.5 * (taps["tau_tap6"] + taps["tau_tap7"]), "rout": blocks["rout"],
+        "tau_tap": taps["tau_tap6"], "tau_tap_bus": taps["tau_tap7"] - taps["tau_tap6"], "rout": blocks["rout"],
         "rin_att": 0.5 * (taps["rin_att6"] + taps["rin_att7"]),
     }
     for name in PARAMETERS:
@@ -261,7 +267,7 @@ def parameters(arguments):
 PARAMETERS = ("offset", "ratio6", "ratio7", "ratio_slope", "ratio_curve", "ratio_level",
               "slew_rise", "slew_fall", "tau", "tau_slope", "tau_curve", "tau_level",
               "tau_zero", "tau_lead", "gm_out", "c_bout", "i_source", "i_sink", "i_floor",
-              "bus_rate_n", "bus_edge_n", "bus_rate_p", "bus_edge_p", "bus_knee", "tau_tap", "rout", "rin_att")
+              "bus_rate_n", "bus_edge_n", "bus_rate_p", "bus_edge_p", "bus_knee", "tau_tap", "tau_tap_bus", "rout", "rin_att")
 SIGNED = ("offset", "ratio_slope", "ratio_curve", "tau_slope", "tau_curve", "bus_edge_n", "bus_edge_p")
 
 # printed figures: name, parameter, scale
@@ -270,7 +276,8 @@ FIGURES = (("offset_mv", "offset", 1e3), ("slew_rise_v_per_us", "slew_rise", 1e-
            ("tau_lead_ns", "tau_lead", 1e9), ("gm_out_us", "gm_out", 1e6), ("c_bout_pf", "c_bout", 1e12),
            ("i_source_ua", "i_source", 1e6), ("i_sink_ua", "i_sink", 1e6), ("i_floor_ua", "i_floor", 1e6),
            ("bus_edge_n_v", "bus_edge_n", 1), ("bus_edge_p_v", "bus_edge_p", 1), ("bus_knee_mv", "bus_knee", 1e3),
-           ("tau_tap_us", "tau_tap", 1e6), ("rout_ohm", "rout", 1), ("rin_att_mohm", "rin_att", 1e-6))
+           ("tau_tap_us", "tau_tap", 1e6), ("tau_tap_bus_us", "tau_tap_bus", 1e6), ("rout_ohm", "rout", 1),
+           ("rin_att_mohm", "rin_att", 1e-6))
 
 
 def read_parameters(path):
@@ -332,13 +339,18 @@ def read_steps(path, label):
 
 
 def compare(arguments):
+    """Settling time error of each step, the worst on each pad and the worst over both; each step
+    is named PAD [LOAD] NUMBER."""
     model = read_steps(arguments.model, arguments.label)
     transistor = read_steps(arguments.transistor, arguments.label)
     if [step[0] for step in model] != [step[0] for step in transistor]:
         raise MeasureError(f"the model printed {len(model)} steps and the transistors {len(transistor)}, not the same")
-    worst = None
+    worst = {}
     for ours, theirs in zip(model, transistor):
         name = ours[0]
+        words = name.split()
+        if len(words) not in (2, 3) or words[0] not in PADS:
+            raise MeasureError(f"step '{name}': expected PAD [LOAD] NUMBER, PAD one of {', '.join(PADS)}")
         if abs(theirs[2] - theirs[1]) < 0.1:
             raise MeasureError(f"step {name}: the transistors step {theirs[1]:.4f} to {theirs[2]:.4f} V only")
         if abs(ours[2] - theirs[2]) > 0.05 or abs(ours[1] - theirs[1]) > 0.05:
@@ -348,15 +360,21 @@ def compare(arguments):
         error = 100 * (ours[3] - theirs[3]) / theirs[3]
         print(f"{arguments.label} {name} from_v {theirs[1]:.4f} to_v {theirs[2]:.4f} "
               f"model_us {ours[3]:.4f} transistor_us {theirs[3]:.4f} error_pct {error:.3f}")
-        if worst is None or abs(error) > abs(worst[0]):
-            worst = (error, ours[3], theirs[3], name)
+        pad = words[0]
+        if pad not in worst or abs(error) > abs(worst[pad][0]):
+            worst[pad] = (error, ours[3], theirs[3], words)
+    missing = [pad for pad in PADS if pad not in worst]
+    if missing:
+        raise MeasureError(f"no step on {', '.join(missing)}")
     prefix = arguments.prefix
-    print(f"{prefix}_error_pct = {abs(worst[0]):.4f}")
-    print(f"{prefix}_model_us = {worst[1]:.4f}")
-    print(f"{prefix}_transistor_us = {worst[2]:.4f}")
-    words = worst[3].split()
-    if len(words) == 2:
-        print(f"{prefix}_worst_load_pf = {words[0]}")
+    for pad in PADS:
+        print(f"{prefix}_{pad}_error_pct = {abs(worst[pad][0]):.4f}")
+    error, model_us, transistor_us, words = max(worst.values(), key=lambda step: abs(step[0]))
+    print(f"{prefix}_error_pct = {abs(error):.4f}")
+    print(f"{prefix}_model_us = {model_us:.4f}")
+    print(f"{prefix}_transistor_us = {transistor_us:.4f}")
+    if len(words) == 3:
+        print(f"{prefix}_worst_load_pf = {words[1]}")
     print(f"{prefix}_worst_step = {words[-1]}")
 
 
