@@ -1,29 +1,36 @@
 # woodlark-tap
 
 woodlark-tap is an analog test-access macro for an IHP SG13G2 image-sensor chip. In
-production test it routes any of eight internal nodes to the analog pad AOUT for a
-tester to measure, and in normal operation it sleeps and draws only leakage. Channels 0
-to 5 are 1.2 V nodes and enter the mux directly. Channels 6 and 7 are 3.3 V nodes, each
-divided by three in its own rhigh attenuator. The selected node passes an 8:1 lv
-transmission-gate mux and a unity-gain hv Miller buffer on VDDH, and reaches the pad
-through an hv switch and a series rppd resistor. The idle mux gates are guarded by
-tap_guard, a follower of the buffer output whose output stage sits on VDD, so that no lv
-device of the mux sees more than VDD while a direct channel is selected. While channel 6
-or 7 is selected, tap_guard switches guard to the buffer output, which follows the tap,
-so that a tap above VDD (at most VDDH/3) does not leak into the guard. A serial test port
-on its own supply sets the channel code and the enable.
+production test it routes any two of eight internal nodes to the analog pads AOUT and
+AOUTB, so a tester reads one node, or two at the same instant and takes their
+difference, and in normal operation it sleeps and draws only leakage. Channels 0 to 5
+are 1.2 V nodes and enter the muxes directly. Channels 6 and 7 are 3.3 V nodes, each
+divided by three in its own rhigh attenuator, which serves both paths. Each path (A to
+AOUT, B to AOUTB) has an 8:1 lv transmission-gate mux, a unity-gain hv Miller buffer on
+VDDH, and an hv switch and a series rppd resistor to its pad. The idle mux gates of each
+path are guarded by tap_guard, a follower of the buffer output whose output stage sits
+on VDD, so that no lv device of the mux sees more than VDD while a direct channel is
+selected. While channel 6 or 7 is selected, tap_guard switches guard to the buffer
+output, which follows the tap, so that a tap above VDD (at most VDDH/3) does not leak
+into the guard. A serial test port on its own supply holds a channel code and an enable
+for each path, and both paths share the attenuators and the bias.
 
 ```
- ch0..ch5 (VDD domain) ---------------------------------+ in0..in5
- hv0 (VDDH domain) -- tap_atten (on while ch6) -- att0 -+ in6
- hv1 (VDDH domain) -- tap_atten (on while ch7) -- att1 -+ in7
-                                                   tap_mux -- bus --+ inp
-                                            guard -+                tap_buf -- bout --+-- tap_pad -- AOUT
-                                                   |                + inn ------------+
-                                                   +-- tap_guard (VDD) ---------------+
- sclk sdi csn rst_n -- tap_ctrl (VDDD) -- sel[7:0] -----+
-                          |
-                          +-- en -- tap_ls -- en_h, en_hb -- tap_bias -- ibias -- tap_buf
+    ch0..ch5 (VDD) ---------------------------------------------+ in0..in5 of both muxes
+    hv0 (VDDH) -- tap_atten (on while A or B selects 6) -- att0 -+ in6 of both muxes
+    hv1 (VDDH) -- tap_atten (on while A or B selects 7) -- att1 -+ in7 of both muxes
+
+    path A   tap_mux -- bus --+ inp
+                              tap_buf -- bout --+-- tap_pad -- AOUT
+                              + inn ------------+
+             guard <---------- tap_guard (VDD) <-- bout
+
+    path B   tap_mux -- bus_b -- tap_buf -- bout_b -- tap_pad -- AOUTB, guarded as path A
+
+    sclk sdi csn rst_n -- tap_ctrl (VDDD) -- sel_a[7:0], sel_b[7:0], att_en[1:0]
+                             +-- en --- tap_ls -- tap_bias -- ibias (A), ibias_b (B)
+                             +-- en_a -- tap_ls -- path A buffer, guard and pad switch
+                             +-- en_b -- tap_ls -- path B buffer, guard and pad switch
 ```
 
 ## Results
