@@ -24,10 +24,21 @@ build/cells/tap_bias_nostart.spice: build/cells/tap_bias.spice
 	sed -e '/^XMstart/d' -e 's/^\.subckt tap_bias /.subckt tap_bias_nostart /' -e 's/^\.ends.*/.ends tap_bias_nostart/' $< > $@
 	@! grep -q '^XMstart' $@
 
-logic: build/logic/tap_ctrl.spice
+logic: build/logic/tap_ctrl.spice build/logic/tap_ctrl.vvp
 
 build/logic/tap_ctrl.spice: rtl/tap_ctrl.sv $(wildcard scripts/synth_ctrl*)
 	sh scripts/synth_ctrl.sh build/logic
+
+CELL_MODELS := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/verilog
+
+# the serial port in Icarus for the benches that run it through d_cosim
+# Icarus rejects the kit's ifnone edge paths, so a copy of the cell models drops them.
+build/logic/tap_ctrl.vvp: production/tap_ctrl_cosim.sv rtl/tap_ctrl.sv
+	@mkdir -p build/logic
+	sed '/^[[:space:]]*ifnone[[:space:]]*$$/{N;d;}' $(CELL_MODELS)/sg13g2_stdcell.v > build/logic/sg13g2_stdcell.v
+	@! grep -q ifnone build/logic/sg13g2_stdcell.v || { echo "ifnone paths left in build/logic/sg13g2_stdcell.v"; exit 1; }
+	iverilog -g2012 -s tap_ctrl_cosim -o $@ production/tap_ctrl_cosim.sv rtl/tap_ctrl.sv \
+	  build/logic/sg13g2_stdcell.v $(CELL_MODELS)/sg13g2_udp.v
 
 logic-bench:
 	@sh scripts/logic_bench.sh
