@@ -1,57 +1,85 @@
-isolation: 100 kHz on an idle direct and an idle hv channel, a direct and an attenuated channel selected
+isolation: 100 kHz on idle channels and on the other path's channel, both pads, a direct and an attenuated channel selected
 .include $ROOT/spice/woodlark_tap.spice
-.include $ROOT/build/logic/tap_ctrl.spice
-.include $ROOT/benches/tester.inc
+.include $ROOT/benches/tester_rtl.inc
+
+* The serial port runs as RTL in Icarus here, because the synthesised port's
+* transistors took most of the run time. The scan and ctrl benches keep them.
 
 .include $ROOT/build/vectors/isolation.inc
 
-* each aggressor runs for two whole periods in its own window
+* After each frame's wait, three windows of two whole periods each: idle direct
+* channel 1, idle hv channel 7, then channel 0, which one path has selected.
 .param fa=100k
+bch0 s_ch0 0 v = 0.5 + 0.2 * sin(2 * pi * fa * time) * (u(time - 85u) * u(105u - time) + u(time - 165u) * u(185u - time))
 bch1 s_ch1 0 v = 0.6 + 0.2 * sin(2 * pi * fa * time) * (u(time - 45u) * u(65u - time) + u(time - 125u) * u(145u - time))
 bhv1 s_hv1 0 v = min(1.8, 1.8 * time / 0.5u) + 0.6 * sin(2 * pi * fa * time) * (u(time - 65u) * u(85u - time) + u(time - 145u) * u(165u - time))
-vch0 s_ch0 0 0.5
 vch2 s_ch2 0 0.6
 vch3 s_ch3 0 0.6
 vch4 s_ch4 0 0.6
 vch5 s_ch5 0 0.6
 vhv0 s_hv0 0 pwl(0 0 0.5u 1.5)
 
-caout aout 0 50p
-
 .control
 set num_threads=1
-save v(aout) v(s_ch1) v(s_hv1)
-tran 20n 165u 0 200n
+save v(aout) v(aoutb) v(s_ch0) v(s_ch1) v(s_hv1)
+tran 20n 185u 0 200n
 
-* the 100 kHz parts of aout and of the aggressor by quadrature over each window
+* the 100 kHz parts of each pad and of the aggressor by quadrature over each window
 let isolation_db = 1e3
-let window = 0
+let path_isolation_db = 1e3
 let sine = sin(2 * pi * 1e5 * time)
 let cosine = cos(2 * pi * 1e5 * time)
-while window lt 4
-  let from = 45e-6 + 20e-6 * window + 40e-6 * (window gt 1)
+let window = 0
+while window lt 6
+  let from = 45e-6 + 20e-6 * window + 20e-6 * (window gt 2)
   let to = from + 20e-6
-  let odd = (window eq 1) + (window eq 3)
-  let aggressor = v(s_ch1) * (1 - odd) + v(s_hv1) * odd
-  let out_i = v(aout) * sine
-  let out_q = v(aout) * cosine
+  let kind = window - 3 * (window gt 2)
+  let aggressor = v(s_ch1) * (kind eq 0) + v(s_hv1) * (kind eq 1) + v(s_ch0) * (kind eq 2)
   let in_i = aggressor * sine
   let in_q = aggressor * cosine
-  let oi = 1e9
-  let oq = 1e9
   let ai = 0
   let aq = 0
-  meas tran oi integ out_i from=$&from to=$&to
-  meas tran oq integ out_q from=$&from to=$&to
   meas tran ai integ in_i from=$&from to=$&to
   meas tran aq integ in_q from=$&from to=$&to
-  let window_db = 10 * log10((ai^2 + aq^2) / (oi^2 + oq^2))
-  echo "isolation_window $&window dB $&window_db"
-  if window_db lt isolation_db
-    let isolation_db = window_db
+
+  let path = 0
+  while path le 1
+    if path eq 0
+      let out = v(aout)
+      set pad = aout
+    else
+      let out = v(aoutb)
+      set pad = aoutb
+    end
+    let out_i = out * sine
+    let out_q = out * cosine
+    let oi = 1e9
+    let oq = 1e9
+    meas tran oi integ out_i from=$&from to=$&to
+    meas tran oq integ out_q from=$&from to=$&to
+    let window_db = 10 * log10((ai^2 + aq^2) / (oi^2 + oq^2))
+
+    * channel 0 is on path A in the first frame and on path B in the second
+    let own = (kind eq 2) * ((window lt 3) eq (path eq 0))
+    if kind lt 2
+      echo "isolation_window $&window pad $pad idle channel dB $&window_db"
+      if window_db lt isolation_db
+        let isolation_db = window_db
+      end
+    else
+      if own
+        echo "isolation_window $&window pad $pad own channel dB $&window_db"
+      else
+        echo "isolation_window $&window pad $pad other path dB $&window_db"
+        if window_db lt path_isolation_db
+          let path_isolation_db = window_db
+        end
+      end
+    end
+    let path = path + 1
   end
   let window = window + 1
 end
-print isolation_db
+print isolation_db path_isolation_db
 .endc
 .end
