@@ -177,13 +177,14 @@ expect_error figures_missing_file $measure figures "$scratch/none.txt"
 cat "$scratch/params.txt" "$scratch/params.txt" > "$scratch/params_twice.txt"
 expect_error figures_given_twice $measure figures "$scratch/params_twice.txt"
 
-# frames to the model's select level, code bits in order, an unframed code ignored
+# frames to the model's select level, code bits in order, a short frame ignored, path B's nibble ignored
 run $select "$cases/model_select.inc" "$scratch/select.inc"
 if [ "$(cat "$scratch/out")" = "" ] && grep -q '^+ 5852.0n 0 5854.0n {3 \* sel_step}$' "$scratch/select.inc" &&
     grep -q '^+ 20852.0n 0 20854.0n {5 \* sel_step}$' "$scratch/select.inc" &&
-    grep -q '^+ 35852.0n 0 35854.0n {5 \* sel_step}$' "$scratch/select.inc" &&
-    grep -q '^+ 50852.0n {vdd} 50854.0n 0$' "$scratch/select.inc" &&
-    [ "$(grep -c sel_step "$scratch/select.inc")" -eq 6 ]; then
+    grep -q '^+ 35752.0n 0 35754.0n {5 \* sel_step}$' "$scratch/select.inc" &&
+    grep -q '^+ 50852.0n 0 50854.0n {2 \* sel_step}$' "$scratch/select.inc" &&
+    grep -q '^+ 65852.0n {vdd} 65854.0n 0$' "$scratch/select.inc" &&
+    [ "$(grep -c sel_step "$scratch/select.inc")" -eq 8 ]; then
     pass select_known_frames
 else
     fail select_known_frames "$(tr '\n' ' ' < "$scratch/select.inc")"

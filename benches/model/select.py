@@ -67,7 +67,7 @@ def level_at(pin, time):
 
 
 def select_events(pins):
-    """(time, sel code or None, en) after each edge of csn, as tap_ctrl decodes the frames."""
+    """(time, sel code or None, en) of path A after each edge of csn, as tap_ctrl decodes the frames."""
     release = [time for time, value in pins["rst_n"]["edges"] if value]
     if not release:
         raise VectorError("rst_n is never released")
@@ -84,7 +84,8 @@ def select_events(pins):
         if frame_start is None:
             raise VectorError(f"csn rises at {time * 1e6:g} us without falling")
         bits = [level_at(pins["sdi"], clock) for clock in clocks if frame_start < clock < time]
-        if time > release and len(bits) == 8 and bits[4:] == [0, 0, 0, 0]:
+        # path B's enable and code in the low nibble leave the model's path alone
+        if time > release and len(bits) == 8:
             enabled = bits[0]
             code = 4 * bits[1] + 2 * bits[2] + bits[3]
         events.append((time + MAKE_DELAY, code if enabled else None, enabled))

@@ -46,8 +46,6 @@ vtester_sclk t_sclk 0 pwl(0 0
 + 35610.0n {vdd} 35612.0n 0
 + 35660.0n 0 35662.0n {vdd}
 + 35710.0n {vdd} 35712.0n 0
-+ 35760.0n 0 35762.0n {vdd}
-+ 35810.0n {vdd} 35812.0n 0
 + 50060.0n 0 50062.0n {vdd}
 + 50110.0n {vdd} 50112.0n 0
 + 50160.0n 0 50162.0n {vdd}
@@ -64,6 +62,22 @@ vtester_sclk t_sclk 0 pwl(0 0
 + 50710.0n {vdd} 50712.0n 0
 + 50760.0n 0 50762.0n {vdd}
 + 50810.0n {vdd} 50812.0n 0
++ 65060.0n 0 65062.0n {vdd}
++ 65110.0n {vdd} 65112.0n 0
++ 65160.0n 0 65162.0n {vdd}
++ 65210.0n {vdd} 65212.0n 0
++ 65260.0n 0 65262.0n {vdd}
++ 65310.0n {vdd} 65312.0n 0
++ 65360.0n 0 65362.0n {vdd}
++ 65410.0n {vdd} 65412.0n 0
++ 65460.0n 0 65462.0n {vdd}
++ 65510.0n {vdd} 65512.0n 0
++ 65560.0n 0 65562.0n {vdd}
++ 65610.0n {vdd} 65612.0n 0
++ 65660.0n 0 65662.0n {vdd}
++ 65710.0n {vdd} 65712.0n 0
++ 65760.0n 0 65762.0n {vdd}
++ 65810.0n {vdd} 65812.0n 0
 + )
 vtester_sdi t_sdi 0 pwl(0 0
 + 5010.0n 0 5012.0n {vdd}
@@ -76,8 +90,12 @@ vtester_sdi t_sdi 0 pwl(0 0
 + 35110.0n {vdd} 35112.0n 0
 + 35310.0n 0 35312.0n {vdd}
 + 35410.0n {vdd} 35412.0n 0
-+ 35710.0n 0 35712.0n {vdd}
-+ 35900.0n {vdd} 35902.0n 0
++ 50010.0n 0 50012.0n {vdd}
++ 50110.0n {vdd} 50112.0n 0
++ 50310.0n 0 50312.0n {vdd}
++ 50610.0n {vdd} 50612.0n 0
++ 50710.0n 0 50712.0n {vdd}
++ 50900.0n {vdd} 50902.0n 0
 + )
 vtester_csn t_csn 0 pwl(0 {vdd}
 + 5000.0n {vdd} 5002.0n 0
@@ -85,9 +103,11 @@ vtester_csn t_csn 0 pwl(0 {vdd}
 + 20000.0n {vdd} 20002.0n 0
 + 20850.0n 0 20852.0n {vdd}
 + 35000.0n {vdd} 35002.0n 0
-+ 35850.0n 0 35852.0n {vdd}
++ 35750.0n 0 35752.0n {vdd}
 + 50000.0n {vdd} 50002.0n 0
 + 50850.0n 0 50852.0n {vdd}
++ 65000.0n {vdd} 65002.0n 0
++ 65850.0n 0 65852.0n {vdd}
 + )
 vtester_rst_n t_rst_n 0 pwl(0 0
 + 1000.0n 0 1002.0n {vdd}
