@@ -1,4 +1,4 @@
-idle: sleep current from VDD and VDDH, test port apart
+idle: sleep current from VDD and VDDH with both paths asleep, test port apart
 .include $ROOT/spice/woodlark_tap.spice
 .include $ROOT/build/logic/tap_ctrl.spice
 .include $ROOT/benches/tester.inc
@@ -15,8 +15,9 @@ vch5 s_ch5 0 pwl(0 0 0.5u {vdd})
 vhv0 s_hv0 0 pwl(0 0 0.5u {vddh})
 vhv1 s_hv1 0 pwl(0 0 0.5u {vddh})
 
-* tester holds the pad at 0 V
+* tester holds both pads at 0 V
 vpad aout 0 0
+vpadb aoutb 0 0
 
 .control
 set num_threads=1

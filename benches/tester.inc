@@ -24,4 +24,8 @@ rch5 s_ch5 ch5 10k
 rhv0 s_hv0 hv0 10k
 rhv1 s_hv1 hv1 10k
 
-xdut vdd vddh vddd 0 ch0 ch1 ch2 ch3 ch4 ch5 hv0 hv1 sclk sdi csn rst_n sdo aout woodlark_tap
+xdut vdd vddh vddd 0 ch0 ch1 ch2 ch3 ch4 ch5 hv0 hv1 sclk sdi csn rst_n sdo aout aoutb woodlark_tap
+
+* tester load on both pads
+caout aout 0 50p
+caoutb aoutb 0 50p
