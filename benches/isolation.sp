@@ -51,8 +51,12 @@ while window lt 6
       let out = v(aoutb)
       set pad = aoutb
     end
-    let out_i = out * sine
-    let out_q = out * cosine
+    * The pad's own level is taken off first, because the integration error of its
+    * 0.5 V over a window's time points alone read as 66 to 80 dB of isolation.
+    let level = 1e9
+    meas tran level avg out from=$&from to=$&to
+    let out_i = (out - level) * sine
+    let out_q = (out - level) * cosine
     let oi = 1e9
     let oq = 1e9
     meas tran oi integ out_i from=$&from to=$&to
