@@ -7,12 +7,18 @@ isolation: 100 kHz on idle channels and on the other path's channel, both pads, 
 
 .include $ROOT/build/vectors/isolation.inc
 
-* After each frame's wait, three windows of two whole periods each: idle direct
-* channel 1, idle hv channel 7, then channel 0, which one path has selected.
+* After each frame's wait, three windows of two whole periods each, every sine
+* starting from zero: idle direct channel 1, idle hv channel 7, then channel 0,
+* which one path has selected. Channel 0's window starts 1 us after the one before
+* ends, so that no time step holds both the end of a window and the pad that
+* follows channel 0.
 .param fa=100k
-bch0 s_ch0 0 v = 0.5 + 0.2 * sin(2 * pi * fa * time) * (u(time - 85u) * u(105u - time) + u(time - 165u) * u(185u - time))
-bch1 s_ch1 0 v = 0.6 + 0.2 * sin(2 * pi * fa * time) * (u(time - 45u) * u(65u - time) + u(time - 125u) * u(145u - time))
-bhv1 s_hv1 0 v = min(1.8, 1.8 * time / 0.5u) + 0.6 * sin(2 * pi * fa * time) * (u(time - 65u) * u(85u - time) + u(time - 145u) * u(165u - time))
+bch1 s_ch1 0 v = 0.6 + 0.2 * (sin(2 * pi * fa * (time - 45u)) * u(time - 45u) * u(65u - time)
++ + sin(2 * pi * fa * (time - 127u)) * u(time - 127u) * u(147u - time))
+bhv1 s_hv1 0 v = min(1.8, 1.8 * time / 0.5u) + 0.6 * (sin(2 * pi * fa * (time - 65u)) * u(time - 65u) * u(85u - time)
++ + sin(2 * pi * fa * (time - 147u)) * u(time - 147u) * u(167u - time))
+bch0 s_ch0 0 v = 0.5 + 0.2 * (sin(2 * pi * fa * (time - 86u)) * u(time - 86u) * u(106u - time)
++ + sin(2 * pi * fa * (time - 168u)) * u(time - 168u) * u(188u - time))
 vch2 s_ch2 0 0.6
 vch3 s_ch3 0 0.6
 vch4 s_ch4 0 0.6
@@ -22,7 +28,7 @@ vhv0 s_hv0 0 pwl(0 0 0.5u 1.5)
 .control
 set num_threads=1
 save v(aout) v(aoutb) v(s_ch0) v(s_ch1) v(s_hv1)
-tran 20n 185u 0 200n
+tran 20n 188u 0 200n
 
 * the 100 kHz parts of each pad and of the aggressor by quadrature over each window
 let isolation_db = 1e3
@@ -31,9 +37,9 @@ let sine = sin(2 * pi * 1e5 * time)
 let cosine = cos(2 * pi * 1e5 * time)
 let window = 0
 while window lt 6
-  let from = 45e-6 + 20e-6 * window + 20e-6 * (window gt 2)
-  let to = from + 20e-6
   let kind = window - 3 * (window gt 2)
+  let from = 45e-6 + 20e-6 * kind + 1e-6 * (kind eq 2) + 82e-6 * (window gt 2)
+  let to = from + 20e-6
   let aggressor = v(s_ch1) * (kind eq 0) + v(s_hv1) * (kind eq 1) + v(s_ch0) * (kind eq 2)
   let in_i = aggressor * sine
   let in_q = aggressor * cosine
