@@ -294,6 +294,22 @@ Timestep too small on sclk
    ``.option trtol=1`` in benches/tester.inc; the ctrl bench, which steps at 5 ns, sets
    ``trtol=3``.
 
+Isolation read at the integration floor
+   The isolation bench took the 100 kHz part of the pad by quadrature over each 20 us
+   window with the pad's level of about 0.5 V left in. The integration error of that
+   level over the window's time points alone read as isolation: 65.9 dB at tt in the
+   single-path deck, and 66.7 dB at both pads alike in the first two-path deck, where a
+   run with channel 1's sine switched off gave the same pad components to three digits.
+   The deck now takes each window's mean off the pad before the quadrature, which read
+   108.2 dB at tt. That lowest window was AOUTB in the hv1 window just before channel 0's
+   window, with path B on channel 0, because one time step held both the end of the
+   window and the start of the pad's swing. Channel 0's window now starts 1 us after the
+   window before it, and every sine starts from zero in its own window. At tt the
+   isolation then reads 131.8 dB and the path isolation 148.4 dB. The lowest window is
+   AOUT just after path A went onto channel 6 from park, where the pad still drifts by
+   0.35 uV. Every idle window's pad moved by less than 0.4 uV peak to peak, so both
+   figures are a floor set by the simulation and not a coupling found.
+
 Level shifter
 -------------
 
@@ -1012,3 +1028,34 @@ Settle bench stalled at trtol=3
    the tester's trtol=1. The scan bench shares the tester's supply ramp and runs
    through it at trtol=3 at every corner, but with less margin against this stall than
    at trtol=1, so a change to the blocks on the path can bring it back there.
+
+Two paths on the synthesised port over the CI time
+   With path B in the top level, the six whole-path benches on the synthesised port
+   could not all run at every corner within the CI time, since the port's transistors
+   take about 80 % of each time step and the frames nearly all of the time points.
+   Settle, wake and isolation now run tap_ctrl's RTL in Icarus through d_cosim
+   (benches/tester_rtl.inc, with build/logic/tap_ctrl.vvp from ``make logic``). Scan,
+   idle, active and ctrl keep the synthesised port. Its RTL selects and enables follow
+   csn rising without the make delay of 1.3 to 2.2 ns, which none of these benches
+   resolves. On the two-path decks at tt, the synthesised port and the RTL read 7.258 us
+   and 7.259 us of settling and 1.1022 V and 1.1024 V of lv peak (working copies of the
+   decks with the synthesised port, not kept).
+
+   Run times at tt are wall times from the run folders, one ngspice thread each beside
+   other work on the machine. Before is the single-path decks on the synthesised port
+   with the second pad loaded and asleep, after is the two-path decks:
+
+   ==========  ==========  ========  =====================
+   bench       before s    after s   serial port after
+   ==========  ==========  ========  =====================
+   scan        1125        1161      synthesised
+   settle      792         47        RTL
+   wake        607         30        RTL
+   isolation   442         39        RTL
+   idle        177         165       synthesised
+   active      226         215       synthesised
+   ==========  ==========  ========  =====================
+
+   Under a heavier load the RTL runs took up to 71 s (settle), 50 s (wake) and 45 s
+   (isolation). The same settle and wake decks on the synthesised port took 793 s and
+   583 s. At slow_vddh_low the RTL runs took 46 s, 32 s and 53 s.
