@@ -1035,9 +1035,11 @@ Two paths on the synthesised port over the CI time
    take about 80 % of each time step and the frames nearly all of the time points.
    Settle, wake and isolation now run tap_ctrl's RTL in Icarus through d_cosim
    (benches/tester_rtl.inc, with build/logic/tap_ctrl.vvp from ``make logic``). Scan,
-   idle, active and ctrl keep the synthesised port. Its RTL selects and enables follow
-   csn rising without the make delay of 1.3 to 2.2 ns, which none of these benches
-   resolves. On the two-path decks at tt, the synthesised port and the RTL read 7.258 us
+   idle, active and ctrl keep the synthesised port. The RTL's selects and enables follow
+   csn rising without the synthesised port's make delay of 1.3 to 2.2 ns, which none of
+   these benches resolves. ngspice lowers the truncation error limit to 1 in any deck
+   with XSPICE devices, so these decks run at the tester's trtol=1 without setting it.
+   On the two-path decks at tt, the synthesised port and the RTL read 7.258 us
    and 7.259 us of settling and 1.1022 V and 1.1024 V of lv peak (working copies of the
    decks with the synthesised port, not kept).
 
