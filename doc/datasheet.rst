@@ -642,33 +642,79 @@ commit 144cceb, lean buffer), which reads a phase margin of 113.4 degrees at 10 
 Path model
 ----------
 
-model/tap_path.va is a Verilog-A model of the whole path from the channel inputs to
-AOUT, compiled by OpenVAF (`make model`) and simulated in ngspice. Its ports are ch0 to
-ch7, sel, en and aout. The channel select is one voltage: channel k is selected while
-sel sits near (k + 1) times sel_step (0.1 V), and near 0 V no channel is selected, as
-during a break, so the output holds. Every parameter is an instance parameter, which the
-model bench measures on transistors at each corner, from block runs that share no step,
-level or load with the steps the model is judged on.
+model/tap_path.va is a Verilog-A model of one path from the channel inputs to its pad,
+compiled by OpenVAF (`make model`) and simulated in ngspice. The macro is modelled as two
+instances, one for each pad. Path A's instance drives AOUT from path A's select level and
+en_a, and path B's instance drives AOUTB from path B's select level and en_b. Both take
+the same channel nodes and the port's two attenuator enables, and both connect to the
+same two tap nodes, so a tap that both paths select is one node in the model as it is on
+the chip. The divider and the load that it puts on its channel belong to the instance
+with att_load = 1, which is path A's, and path B's instance has att_load = 0. Every
+parameter is an instance parameter, and the model bench measures the path's parameters on
+transistors at each corner, from block runs that share no load and no pad level with the
+steps on which the model is judged. Both instances carry the same parameters, read on
+path A.
 
-With s = sel_step, the channel windows and the enable are
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - port
+     - function
+   * - ch0 .. ch5
+     - direct channels
+   * - ch6, ch7
+     - hv channels, loaded by rin_att while their attenuator is enabled
+   * - sel
+     - the path's channel select as one voltage (sel_a or sel_b in the benches)
+   * - en
+     - the path's enable (en_a or en_b)
+   * - att_en0, att_en1
+     - attenuator enables of channels 6 and 7, asserted while either path selects the
+       channel
+   * - tap6, tap7
+     - attenuator taps, shared by both instances (att0 and att1 in the benches)
+   * - aout
+     - the path's pad (AOUT or AOUTB)
+
+Channel k is selected while sel sits near (k + 1) times sel_step (0.1 V), and near 0 V no
+channel is selected, as during a break, so the output holds. With s = sel_step, the
+channel windows, the path enable and the attenuator enables are
 
 ::
 
     w_k = 1/2 [tanh((V(sel) - (k + 1/2) s) / (s/50)) - tanh((V(sel) - (k + 3/2) s) / (s/50))]
     e   = 1/2 [1 + tanh((V(en) - en_threshold) / 20 mV)]
+    a_6 = 1/2 [1 + tanh((V(att_en0) - en_threshold) / 20 mV)]      (a_7 from att_en1)
 
-Each attenuator tap follows its divided input with the tap time constant while selected
-and falls to 0 V otherwise. The divider's ratio moves along the input range, most where
-the hv input switch is weakest, so each tap's ratio is given at ratio_level (2.7 V) and a
-parabola shared by both taps carries it over the range. The selected level u charges
-the bus b through the selected transmission gate, whose NMOS conducts below bus_edge_n
-and whose PMOS conducts above bus_edge_p, each in proportion to its overdrive and
-exponentially within bus_knee of its edge:
+Each attenuator tap follows its divided input while its attenuator is enabled and falls to
+0 V otherwise. The divider's ratio moves along the input range, most where the hv input
+switch is weakest, so each tap's ratio is given at ratio_level (2.7 V) and a parabola
+shared by both taps carries it over the range. The tap settles with tau_tap while one
+path selects it, and each further path adds the load of its own bus and mux gate,
+tau_tap_bus. Each instance puts a current i_6 into tap6:
 
 ::
 
     k_6 = ratio6 + ratio_slope (V(ch6) - ratio_level) + ratio_curve (V(ch6) - ratio_level)^2
-    tau_tap dV(tap6)/dt = w_6 k_6 V(ch6) - V(tap6)        (channel 7 alike)
+    i_6 = att_load [(tau_tap - tau_tap_bus) dV(tap6)/dt + V(tap6) - a_6 k_6 V(ch6)]
+          + w_6 tau_tap_bus dV(tap6)/dt                                      (channel 7 alike)
+
+The currents of both instances sum to zero on the shared node. With w_6A and w_6B the
+windows of path A's instance (att_load = 1) and path B's (att_load = 0), the tap follows
+
+::
+
+    (tau_tap + (w_6A + w_6B - 1) tau_tap_bus) dV(tap6)/dt = a_6 k_6 V(ch6) - V(tap6)
+
+A tap that one path selects therefore settles with tau_tap, and a tap that both paths
+select with tau_tap + tau_tap_bus. The selected level u charges the bus b through the
+selected transmission gate, whose NMOS conducts below bus_edge_n and whose PMOS conducts
+above bus_edge_p, each in proportion to its overdrive and exponentially within bus_knee
+of its edge:
+
+::
+
     u = w_0 V(ch0) + ... + w_5 V(ch5) + w_6 V(tap6) + w_7 V(tap7),   W = w_0 + ... + w_7
     g(b) = bus_rate_n bus_knee ln(1 + exp((bus_edge_n - b) / bus_knee))
          + bus_rate_p bus_knee ln(1 + exp((b - bus_edge_p) / bus_knee))
@@ -697,17 +743,26 @@ it, so the source limit grows with the first stage's slope up to i_source at ful
     c_bout dy/dt = e i - (y - V(aout)) / rout
 
 H is 1 and falls to 0 over a fifth of the limit where the output stage demands more than
-it, as stage1 rails. AOUT is y behind rout while enabled and behind roff otherwise, and
-channels 6 and 7 draw V / rin_att while selected. max(r, 0) is taken smoothly over
-1 mV/us. The model holds no state of the push diode, because the diode carries a standing
-current from the bias and follows the first stage within the loop's own response.
+it, as stage1 rails. The pad is y behind rout while the path is enabled and behind roff
+otherwise. Channel 6 draws att_load a_6 V(ch6) / rin_att, and channel 7 alike, so a
+channel is loaded once while its attenuator is on, whichever path selects it. max(r, 0)
+is taken smoothly over 1 mV/us. The model holds no state of the push diode, because the
+diode carries a standing current from the bias and follows the first stage within the
+loop's own response.
+
+Block runs
+~~~~~~~~~~
 
 The model bench (`model`, benches/model/model.sh) takes the parameters from five block
 runs of the transistor path at each corner (tap_path with both attenuators extracted,
-channel sources behind 10 kOhm, selects driven directly). None of them holds a direct
-level of 0.1 V, 0.5 V, 0.7 V, 1.0 V or 1.1 V, an hv level of 1.5 V, 3.0 V or 3.3 V, a step
-of 0.2 V or 1 V, or a load of 10, 50 or 100 pF (1.0 V and 3.0 V are the top of the step
-onto channel 6 at VDDH 3.0 V):
+channel sources behind 10 kOhm, selects driven directly). Path B is off in every block
+run except the tap run, where it selects channel 0 while path A reads channel 6 and then
+joins path A on channel 7. None of the runs holds a load of 10, 50 or 100 pF, a level of
+0.1 V, 0.5 V, 0.7 V, 1.0 V or 1.1 V at the pad, an hv level of 1.5 V, 3.0 V or 3.3 V, or a
+step of 0.2 V or 1 V, all of which the judged steps use (1.0 V and 3.0 V are the top of
+the step onto channel 6 at VDDH 3.0 V). The tap run's last hv move, from 1.8 V to 0.6 V,
+takes the pad 0.4 V down through the tap into 22 pF, which is the size of path B's
+rising step onto channel 2 in the judged settle steps.
 
 .. list-table::
    :header-rows: 1
@@ -717,26 +772,30 @@ onto channel 6 at VDDH 3.0 V):
      - block run
      - levels, steps, loads
    * - bus_rate_n, bus_edge_n, bus_rate_p, bus_edge_p, bus_knee
-     - benches/model/blocks.inc: the bus time constant to 63.2 % of a 20 mV step at each
-       level, fitted by g(b)
+     - benches/model/blocks.inc: channel 0 on path A, the bus time constant to 63.2 % of a
+       20 mV step at each level, fitted by g(b)
      - 0.2, 0.3, 0.4, 0.45, 0.55, 0.6, 0.65, 0.75, 0.8, 0.9 and 1.2 V, 22 pF
-   * - offset; rout
-     - the same run at DC; a second path under a 60 kOhm DC load
-     - 0.3 V and 0.9 V; 0.9 V
+   * - offset, rout
+     - the same run at DC, the buffer output against the channel at two levels, and a
+       second path under a DC load for rout
+     - 0.3 V and 0.9 V, and 0.9 V into 60 kOhm
    * - ratio6, ratio7, ratio_slope, ratio_curve
      - benches/model/taps.inc: each tap against a third of its pin at four hv levels,
-       fitted by k_6 and k_7 with one shared parabola
-     - hv at 2.7 V, VDDH - 0.1 V, 1.8 V and 0.6 V, 22 pF
-   * - tau_tap, rin_att
-     - the same run, each attenuator from park to 2.7 V, its time constant from its 10 %
-       and 0.1 % crossings, and the drop across its 10 kOhm source
-     - hv at 2.7 V, 22 pF
+       channel 6 on path A with path B on channel 0, then channel 7 on both paths, fitted
+       by k_6 and k_7 with one shared parabola
+     - hv at 2.7 V, VDDH - 0.1 V, 1.8 V and 0.6 V, 16 us each, 22 pF on each pad
+   * - tau_tap, tau_tap_bus, rin_att
+     - the same run, each tap from park with its pin at 2.7 V, its time constant from its
+       10 % and 0.1 % crossings. tau_tap is channel 6's, with one bus on the tap, and
+       tau_tap_bus is channel 7's, with both buses on the tap, less tau_tap. rin_att is
+       the mean of both attenuators, from the drop across each 10 kOhm source
+     - hv at 2.7 V, 22 pF on each pad
    * - tau, tau_slope, tau_curve, tau_zero, tau_lead, gm_out, c_bout
-     - benches/model/loop.inc: the buffer and pad stage broken at inn, loop gain from
-       20 kHz to 20 MHz fitted by the model's loop gain at each level
+     - benches/model/loop.inc: the bias, buffer and pad stage broken at inn, loop gain
+       from 20 kHz to 20 MHz fitted by the model's loop gain at each level
      - 0.15, 0.3 and 0.9 V, 22 pF and 220 pF
    * - slew_rise, slew_fall
-     - benches/slew.sp: the slope between 30 % and 60 % of each step
+     - benches/slew.sp: the slope of the buffer output between 30 % and 60 % of each step
      - 0.75 V steps between 0.2 V and 0.95 V, 22 pF
    * - i_source, i_sink
      - benches/slew.sp: the load current over the same part of each step
@@ -746,190 +805,215 @@ onto channel 6 at VDDH 3.0 V):
        engages
      - 0.3 V to 0.9 V in 6 us, 220 pF
 
-At VDDH - 0.1 V the tap of a slow_vdd_low run sits at 1.164 V, above VDD, so the ratio
-fit covers a tap above VDD at the corner where the ranges allow one.
+The bench stops if tau_tap_bus is not positive or not shorter than tau_tap. At
+VDDH - 0.1 V the taps of a slow_vdd_low run sit about 84 mV above VDD, so the ratio fit
+covers a tap above VDD at the corner where the ranges allow one.
 
-The bench then runs the model and the transistor path on two sets of steps and compares
-their settling times to 0.1 % of each step. The first set is the settle bench's frames
-and steps (a 1 V step from channel 0 to channel 1 and back, and onto channel 6 from
-park, into 50 pF, from csn rising), with the transistor path's selects and enable
-decoded from the frames as tap_ctrl decodes them (benches/model/select.py) and the same
-csn timing. Its worst error is the locked row model_settling. The second set is 1 V up
-and down between 0.1 V and 1.1 V and 0.2 V up and down between 0.5 V and 0.7 V on channel
-0, into 10, 50 and 100 pF, each step timed from its edge to the last exit from 0.1 % of
-the step about the level 19.5 us later. Its worst error is the row model_settling_wide.
+Judged steps
+~~~~~~~~~~~~
 
-The parameters at each corner, from the model bench runs D:
+The bench then runs both instances and the transistor path, both paths on, through two
+sets of steps and compares their settling times to 0.1 % of each step on each pad. The
+first set is the frames of benches/frames/model_settle.frames into 50 pF on each pad,
+each step timed from csn rising to the last exit from 0.1 % of the step about the level
+29 us later. Path A takes the settle bench's frames, and path B steps the other way on
+another channel before both paths move onto channel 6 from park. The model's select
+levels and enables and the transistor path's selects are decoded from the frames as
+tap_ctrl decodes them, with the tester's csn timing (benches/model/select.py), and each
+attenuator is enabled while either path selects its channel. The worst error over both
+pads is the locked row model_settling.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 18 18 18 18
+   :widths: 16 16 34 34
+
+   * - frame at (us)
+     - bits 7 to 0
+     - path A, AOUT
+     - path B, AOUTB
+   * - 5
+     - 1000 1001
+     - wakes on channel 0 (0.1 V)
+     - wakes on channel 1 (1.1 V)
+   * - 45 (step 1)
+     - 1001 1000
+     - channel 1, 0.1 V to 1.1 V
+     - channel 0, 1.1 V to 0.1 V
+   * - 75 (step 2)
+     - 1000 1010
+     - channel 0, 1.1 V to 0.1 V
+     - channel 2, 0.1 V to 0.5 V
+   * - 105 (step 3)
+     - 1110 1110
+     - channel 6 from park, 0.1 V to hv0/3
+     - channel 6 from park, 0.5 V to hv0/3
+
+hv0 is held at 3.3 V, or at VDDH where that is lower, hv1 at 1.5 V and channels 3 to 5 at
+0.6 V. The second set steps channel 0, read on path A, by 1 V up and down between 0.1 V
+and 1.1 V and by 0.2 V up and down between 0.5 V and 0.7 V, while channel 1, read on path
+B, steps the other way at the same edges. Both pads carry 10, 50 or 100 pF, each load on
+a model and a transistor path of its own, and each step is timed from its edge to the
+last exit from 0.1 % of the step about the level 19.5 us later. The worst error over both
+pads is the row model_settling_wide.
+
+The worst errors on each pad, from `signoff sim signoff/woodlark_tap.toml model --corner
+tt` and `signoff sim signoff/woodlark_tap.toml model --corner slow_vdd_low` on commit
+bf0edad (schematic blocks, both attenuators extracted), are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - settling error (%)
+     - tt, AOUT
+     - tt, AOUTB
+     - slow_vdd_low, AOUT
+     - slow_vdd_low, AOUTB
+   * - settle steps
+     - -1.42 (step 3)
+     - +1.72 (step 2)
+     - -4.27 (step 3)
+     - +5.21 (step 2)
+   * - unfitted steps
+     - +11.50 (1 V up, 10 pF)
+     - +11.50 (1 V up, 10 pF)
+     - +12.31 (0.2 V down, 10 pF)
+     - +12.25 (0.2 V down, 10 pF)
+
+model_settling reads 1.72 % at tt and 5.21 % at slow_vdd_low, and model_settling_wide
+11.50 % and 12.31 %, so both rows are met at both corners. slow_vddh_low and fast_hot
+were not run on the two-path model. A negative error means that the model settles sooner
+than the transistors.
+
+The step onto channel 6, with both paths on the tap, reads -1.42 % on AOUT and -1.44 % on
+AOUTB at tt, with the tap slowed by tau_tap_bus (doc/design_notes.rst, path model on two
+pads). The worst unfitted step at tt is the 1 V rising step into 10 pF on both pads,
+which the model lands 0.27 us late (2.58 us against 2.31 us). The buffer's rising slew
+grows as the load lightens, because the push lends the output the part of the first
+stage's current that the Miller capacitor does not take, while the model's first stage
+slews at the rate read into 22 pF (doc/design_notes.rst, path model on the lean buffer).
+At slow_vdd_low the 0.2 V steps into 10 pF settle 10.8 % to 12.3 % late on both pads, in
+the range where the bus time constant peaks (0.37 us near 0.6 V in the block run).
+
+Parameters
+~~~~~~~~~~
+
+The parameters from the same two runs:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 27 27
 
    * - parameter
      - tt
-     - slow_vddh_low
      - slow_vdd_low
-     - fast_hot
    * - offset (mV)
-     - -0.206
-     - -0.184
-     - -0.182
-     - -0.336
+     - -0.2055
+     - -0.1815
    * - ratio6, ratio7 error against 1/3 at 2.7 V (%)
-     - -0.017, -0.017
-     - -0.017, -0.017
-     - -0.016, -0.016
-     - -0.025, -0.025
+     - -0.0188, -0.0196
+     - -0.0177, -0.0181
    * - ratio error slope (ppm/V), curvature (ppm/V²)
-     - 74, 79
-     - 271, 168
-     - -7, 37
-     - 11, 128
+     - 56, 83
+     - -33, 36
    * - slew_rise, slew_fall (V/us)
      - 0.786, 1.128
-     - 0.483, 0.671
      - 0.513, 0.712
-     - 1.460, 2.172
    * - tau (us) at tau_level 0.3 V
-     - 0.198
-     - 0.269
-     - 0.262
-     - 0.136
+     - 0.1975
+     - 0.2623
    * - tau_slope (us/V)
      - -0.0067
-     - -0.0071
      - -0.0075
-     - -0.0074
    * - tau_curve (us/V²)
      - 0.0052
-     - 0.0047
      - 0.0043
-     - 0.0079
    * - tau_zero (us)
      - 0.102
-     - 0.156
      - 0.148
-     - 0.060
    * - tau_lead (ns)
      - 42.5
-     - 56.9
      - 53.5
-     - 30.0
    * - gm_out (uS)
      - 2026
-     - 1602
-     - 1705
-     - 2675
+     - 1704
    * - c_bout (pF)
      - 15.8
-     - 17.7
      - 18.1
-     - 12.1
    * - i_source, i_sink (uA)
      - 49.1, 187.8
-     - 31.5, 133.2
      - 33.6, 139.0
-     - 84.7, 251.6
    * - i_floor (uA)
      - 4.86
-     - 3.31
      - 3.59
-     - 7.82
    * - bus_edge_n, bus_edge_p (V)
      - 0.679, 0.180
-     - 0.731, 0.248
      - 0.501, 0.444
-     - 0.875, -1.720
    * - bus_rate_n, bus_rate_p (1/(us V))
-     - 438.0, 10.9
-     - 431.5, 11.8
-     - 514.4, 17.2
-     - 353.2, 3.5
+     - 437.6, 10.9
+     - 513.8, 17.2
    * - bus_knee (mV)
-     - 27.8
-     - 20.0
+     - 27.7
      - 23.6
-     - 20.0
    * - tau_tap (us)
      - 0.955
-     - 1.214
-     - 1.247
-     - 0.639
+     - 1.246
+   * - tau_tap_bus (us)
+     - 0.300
+     - 0.366
    * - rout (Ohm)
      - 1156
-     - 1266
      - 1220
-     - 1066
    * - rin_att (MOhm)
      - 4.378
      - 5.819
-     - 5.819
-     - 2.973
-   * - settling error on the settle steps, worst step (%)
-     - -2.91 (step 3)
-     - -4.74 (step 3)
-     - -4.13 (step 3)
-     - -5.42 (step 3)
-   * - settling error on the unfitted steps, worst step (%)
-     - 11.51 (1 V up, 10 pF)
-     - 12.20 (1 V up, 10 pF)
-     - 12.31 (0.2 V down, 10 pF)
-     - 13.04 (1 V up, 10 pF)
 
-A negative error means that the model settles sooner than the transistors. The model
-meets the locked row model_settling and the row model_settling_wide at every corner. The
-worst unfitted step at tt, slow_vddh_low and fast_hot is the 1 V rising step into 10 pF,
-which the model lands 0.27 us, 0.42 us and 0.18 us late. The buffer's rising slew grows as
-the load lightens, because the push lends the output the part of the first stage's
-current that the Miller capacitor does not take, while the model's first stage slews at
-the rate read into 22 pF (doc/design_notes.rst, path model). At slow_vdd_low the 0.2 V
-steps into 10 pF settle 11 % to 12 % late, in the range where the bus time constant peaks
-(0.37 us near 0.6 V in the block run).
-
-Each attenuator's ratio error over the hv range, from the tap run of the same bench
-(taps.inc, channel 6; channel 7 within 13 ppm of it):
+Each attenuator's ratio error over the hv range, from the tap run of the same two runs,
+with path A alone on channel 6 and both paths on channel 7:
 
 .. list-table::
    :header-rows: 1
    :widths: 24 19 19 19 19
 
    * - hv level
-     - tt
-     - slow_vddh_low
-     - slow_vdd_low
-     - fast_hot
+     - tt, channel 6
+     - tt, channel 7
+     - slow_vdd_low, channel 6
+     - slow_vdd_low, channel 7
    * - 0.6 V (ppm)
      - +22
-     - +8
+     - +98
      - +4
-     - +294
+     - +72
    * - 1.8 V (ppm)
      - -175
-     - -280
+     - -181
      - -103
-     - -157
+     - -48
    * - 2.7 V (ppm)
-     - -167
-     - -142
+     - -168
+     - -205
      - -194
-     - -242
+     - -274
    * - VDDH - 0.1 V (ppm)
-     - -114
-     - -123
-     - -133
-     - -156
-   * - fit residual, rms over both taps (ppm)
-     - 2
-     - 15
-     - 21
-     - 4
+     - -115
+     - -179
+     - -132
+     - -191
 
-At slow_vdd_low the top level puts the tap at 1.164 V, 84 mV above VDD, and it reads
--133 ppm, in line with the levels below it, with no sign of leakage into guard in this
-nominal run.
+Channel 7, read with both paths on its tap, departs from channel 6 by up to 80 ppm, where
+the single-path runs on commit 3cde769 read the two channels within 13 ppm of each other.
+The shared parabola leaves 27 ppm rms over the eight readings at tt and 50 ppm at
+slow_vdd_low, within the bench's limit of 100 ppm. At slow_vdd_low the top level puts
+each tap about 84 mV above VDD. It reads -132 ppm on channel 6 and -191 ppm on channel
+7, above the 2.7 V reading of each, so a leak into guard, which would pull the tap low,
+does not show in this nominal run.
 
-The plot shows the first settle step at slow_vddh_low, from `signoff sim
-signoff/woodlark_tap.toml model --corner slow_vddh_low` (run D).
+The plot is from the model bench at slow_vddh_low on commit 3cde769 (`signoff sim
+signoff/woodlark_tap.toml model --corner slow_vddh_low`), before the bench drove path B,
+and shows AOUT through the 1 V step from channel 0 to channel 1. plots/settling.gp draws
+both pads through that step from a run of the two-path bench, and no such run has been
+made at slow_vddh_low.
 
 .. image:: plots/settling.png
    :alt: settling of transistors against the model
