@@ -1025,14 +1025,20 @@ mux switches is not modelled.
 Production sequence
 -------------------
 
-A tester measures every channel in one sequence from sleep. It releases rst_n, sends a
-frame with en set and code 0, and waits 40 us for the bias and the buffer. It then reads
-AOUT, and for each further channel it sends one frame and reads AOUT 20 us after csn
-rises. The frames are those of benches/frames/scan.frames.
+A tester measures every channel on each pad and four channel pairs in one sequence from
+sleep (benches/frames/production.frames). It releases rst_n, sends a frame with path A on
+channel 0, and waits 40 us for the bias and the buffer. It then reads channels 0 to 7 on
+path A alone at AOUT and on path B alone at AOUTB, one frame a channel. The frame that
+turns path B on (0000 1000) also turns path A off, and the bias runs on through it, since
+its enable is en_a OR en_b. With both paths on channel 3 the tester takes the zero
+reading, AOUT minus AOUTB. It then reads the pairs (0, 1), (2, 3), (4, 5) and (6, 7),
+path A on the lower channel and path B on the higher, each as AOUT minus AOUTB less the
+zero. After the first, frames follow each other every 20 us, and each reading is taken
+0.1 us before the next frame starts, or 19.9 us after the last one.
 
 .. list-table::
    :header-rows: 1
-   :widths: 15 20 65
+   :widths: 22 26 52
 
    * - time (us)
      - frame (bits 7 to 0)
@@ -1042,89 +1048,152 @@ rises. The frames are those of benches/frames/scan.frames.
      - rst_n released
    * - 5
      - 1000 0000
-     - test mode, channel 0
-   * - 44.9
-     -
-     - read channel 0
+     - path A on, channel 0
    * - 45, 65, ... 165
      - 1001 0000 to 1111 0000
-     - channels 1 to 7, one frame each
-   * - 64.9, 84.9, ... 184.9
+     - path A, channels 1 to 7
+   * - 44.9, 64.9, ... 184.9
      -
-     - read channels 1 to 7
+     - read AOUT, channels 0 to 7
+   * - 185
+     - 0000 1000
+     - path A off, path B on, channel 0
+   * - 205, 225, ... 325
+     - 0000 1001 to 0000 1111
+     - path B, channels 1 to 7
+   * - 204.9, 224.9, ... 344.9
+     -
+     - read AOUTB, channels 0 to 7
+   * - 345
+     - 1011 1011
+     - both paths on channel 3
+   * - 364.9
+     -
+     - zero reading
+   * - 365, 385, 405, 425
+     - 1000 1001, 1010 1011, 1100 1101, 1110 1111
+     - pairs (0, 1), (2, 3), (4, 5) and (6, 7)
+   * - 384.9, 404.9, 424.9, 444.9
+     -
+     - read each pair
 
-`make production` runs this sequence on the path model at tt. The tester's PWL pins
-drive tap_ctrl's RTL in Icarus through ngspice's d_cosim (production/production.inc,
-with the wrapper production/tap_ctrl_cosim.sv), its select outputs form the model's sel
-level and its en drives the model's en, so the model sees exactly the frames that a
-tester sends. The model's parameters come from the model bench's block runs at tt in the
-same run. The channel levels are those of the scan bench, behind 10 kOhm, into 50 pF.
+`make production` runs this sequence on the path model at tt. The tester's PWL pins drive
+tap_ctrl's RTL in Icarus through ngspice's d_cosim (production/production.inc, with the
+wrapper production/tap_ctrl_cosim.sv). Path A's selects form the select level of the
+AOUT instance and en_a drives its enable, path B's selects and en_b drive the AOUTB
+instance, and att_en[1:0] drive the attenuator enables of both, so the model sees exactly
+the frames that a tester sends. The two instances share the taps, and the AOUTB
+instance has att_load = 0. Both carry the parameters from the model bench's block runs
+at tt in the same run. The channel levels are those of the table below, behind 10 kOhm,
+with 50 pF on each pad.
+
+production/readings.py takes the readings at the times that follow from the frame list.
+A single-ended reading passes within 15 mV of its channel level, or of one third of it
+for channels 6 and 7, the zero reading passes within 15 mV of zero, and a pair passes
+within 15 mV of the difference of its channels' levels once the zero is subtracted. A
+reading counts only while both paths' select levels sit where its frame puts them, and a
+pair counts only against a zero reading that passed. `make production` prints the three
+tables and fails unless channels_ok_aout and channels_ok_aoutb are 8, zero_ok is 1 and
+pairs_ok is 4.
+
+The figures below are from `make production` at tt on commit bf0edad (path model, its
+parameters from schematic blocks with both attenuators extracted), which met all four
+checks in 181 s. Each channel reads the same on both pads:
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 16 16 16 20 20
+   :widths: 12 16 16 16 16 24
 
    * - channel
      - node (V)
      - expected (V)
-     - model (V)
-     - model error (mV)
-     - transistors error (mV)
+     - AOUT (V)
+     - AOUTB (V)
+     - error on each pad (mV)
    * - 0
      - 0.10
      - 0.1000
      - 0.0998
+     - 0.0998
      - -0.21
-     - -0.177
    * - 1
      - 0.30
      - 0.3000
      - 0.2998
+     - 0.2998
      - -0.21
-     - -0.197
    * - 2
      - 0.50
      - 0.5000
      - 0.4998
+     - 0.4998
      - -0.21
-     - -0.201
    * - 3
      - 0.70
      - 0.7000
      - 0.6998
+     - 0.6998
      - -0.21
-     - -0.205
    * - 4
      - 0.90
      - 0.9000
      - 0.8998
+     - 0.8998
      - -0.21
-     - -0.214
    * - 5
      - 1.05
      - 1.0500
      - 1.0498
+     - 1.0498
      - -0.21
-     - -0.222
    * - 6
      - 1.20
      - 0.4000
      - 0.3988
-     - -1.16
-     - -1.163
+     - 0.3988
+     - -1.15
    * - 7
      - 2.40
      - 0.8000
      - 0.7978
-     - -2.18
-     - -2.223
+     - 0.7978
+     - -2.19
 
-The model column is from `make production` at tt (run C), which read all eight channels
-within 15 mV (channels_ok = 8) in 123 s, most of it the block runs for the parameters.
-The transistor column is from `make scan` at tt on the same commit (lean buffer,
-extracted attenuator), which took 691 s. Both read the buffer's offset of about -0.2 mV
-on every channel. Channels 6 and 7 read lower mostly because the attenuator's current of
-about 0.55 uA at 2.4 V drops across the 10 kOhm source ahead of the node.
+Both pads read the buffer offset of about -0.2 mV on channels 0 to 5. Channels 6 and 7
+read lower mostly because the attenuator's current, 0.27 uA at 1.2 V and 0.55 uA at
+2.4 V, drops across the 10 kOhm source ahead of the node. The zero reading on channel 3
+gives 0.6998 V on both pads, a zero of 0.00 mV, and the pairs read:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - channels (A, B)
+     - expected (mV)
+     - AOUT - AOUTB (mV)
+     - error after the zero (mV)
+   * - 0, 1
+     - -200.00
+     - -200.00
+     - 0.00
+   * - 2, 3
+     - -200.00
+     - -200.00
+     - 0.00
+   * - 4, 5
+     - -150.00
+     - -150.00
+     - 0.00
+   * - 6, 7
+     - -400.00
+     - -398.96
+     - +1.04
+
+The offset cancels in every pair, and the pair (6, 7) keeps the difference of the two
+attenuator channels' errors. The zero is exactly zero because both instances carry the
+same parameters, fitted on path A's block runs, so the model shows no offset between
+the paths. The offset between the transistor paths is given by the diff_offset rows of
+the electrical characteristics.
 
 Linearity
 ---------
