@@ -1198,10 +1198,14 @@ the electrical characteristics.
 Linearity
 ---------
 
-`make linearity` sweeps each channel at DC on the path model at tt, with its parameters
-from the model bench's block runs, the direct channels from 0.1 V to 1.32 V and the hv
-channels from 0 V to VDDH, each behind 10 kOhm. The error is the pad level against the
-channel level, or one third of it for channels 6 and 7.
+`make linearity` sweeps each channel at DC on one instance of the path model at tt, path
+A's with att_load = 1, its parameters from the model bench's block runs in the same run.
+The direct channels are swept from 0.1 V to 1.32 V and the hv channels from 0 V to VDDH,
+each behind 10 kOhm, into 50 pF (production/linearity.inc). The select level and the
+enable are held, and each attenuator enable is asserted while its channel is selected.
+The error is the pad level against the channel level, or one third of it for channels 6
+and 7. `make linearity` fails unless every channel stays within 15 mV over its range. No
+instance for path B is swept, because it would carry the same parameters.
 
 .. list-table::
    :header-rows: 1
@@ -1214,16 +1218,21 @@ channel level, or one third of it for channels 6 and 7.
      - -0.206 mV
      - every level (the offset)
    * - 6
-     - -2.821 mV
+     - -2.851 mV
      - 3.3 V in
    * - 7
-     - -2.822 mV
+     - -2.859 mV
      - 3.3 V in
 
-The figures are from `make linearity` (run C). The error of channels 6 and 7 grows
-nearly in proportion to the input, from the load of rin_att on the 10 kOhm source
-(2.5 mV at 3.3 V) and the ratio error, which the model carries as a parabola over the
-input range (-97 ppm at 3.3 V, 0.11 mV at the pad), above the offset.
+The figures are from `make linearity` at tt on commit bf0edad (path model, its parameters
+from schematic blocks with both attenuators extracted), which took 190 s. The error of
+channels 6 and 7 grows nearly in proportion to the input, from the load of rin_att on the
+10 kOhm source (2.51 mV at the pad at 3.3 V) and the ratio error, which the model carries
+as a parabola over the input range (-125 ppm on channel 6 and -132 ppm on channel 7 at
+3.3 V, 0.14 mV and 0.15 mV at the pad), above the offset.
+
+The plot is from an earlier `make linearity` run on the single-path model, listed in
+doc/plots/README.rst, and has not been redrawn from this one.
 
 .. image:: plots/linearity.png
    :alt: pad error over each channel's input range on the model
