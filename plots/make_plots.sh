@@ -35,12 +35,15 @@ draw() {
   fi
 }
 
-# settling, transistors against the model
+# settling on both pads, transistors against the model
 run=build/runs/model_slow_vddh_low/spec/model/slow_vddh_low
-if [ -s "$run/settle_transistor.txt" ] && [ -s "$run/settle_model.txt" ]; then
+both_pads() {
+  [ -s "$1" ] && head -n 1 "$1" | grep -q 'v(aoutb)'
+}
+if both_pads "$run/settle_transistor.txt" && both_pads "$run/settle_model.txt"; then
   draw settling -e "transistor='$run/settle_transistor.txt'; model='$run/settle_model.txt'; output='$target/settling.png'" plots/settling.gp
 else
-  lacks "$run/settle_transistor.txt and settle_model.txt" \
+  lacks "$run/settle_transistor.txt and settle_model.txt with v(aoutb)" \
     "signoff sim signoff/woodlark_tap.toml model --corner slow_vddh_low --out build/runs/model_slow_vddh_low"
 fi
 
