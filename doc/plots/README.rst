@@ -3,8 +3,8 @@ Plots
 
 The pictures in this folder are generated files. ``make plots`` (plots/make_plots.sh)
 draws them with gnuplot from the gnuplot files in plots/, reading the run folders named
-below, and never starts a simulation itself. A run folder that is missing makes the
-target fail with the command that makes it. The histograms take their samples from the
+below, and never starts a simulation itself. A run folder that is missing, or a settle
+run without v(aoutb), makes the target fail with the command that makes it. The histograms take their samples from the
 run logs through plots/samples.py, which also prints the mean, sigma, minimum and
 maximum.
 
@@ -16,7 +16,7 @@ maximum.
      - generator
      - run that made its data
    * - settling.png
-     - v(aout) through the 1 V settle step from channel 0 to channel 1 on the transistor path, its selects decoded from the settle frames, and on the path model, slow_vddh_low
+     - v(aout) and v(aoutb) through the first settle step of the model bench, path A from channel 0 to channel 1 and path B from channel 1 to channel 0, on the transistor path with its selects decoded from the frames and on the path model, one instance a pad, slow_vddh_low
      - plots/settling.gp
      - ``signoff sim signoff/woodlark_tap.toml model --corner slow_vddh_low --out build/runs/model_slow_vddh_low``
    * - loop_gain.png
@@ -37,11 +37,14 @@ maximum.
      - ``make linearity``
 
 The loop gain comes from the 0.1 V input of benches/loop.sp, where the phase margin is
-lowest at tt. The linearity sweep holds the channel select and enable at DC and sweeps the
-direct channels from 0.1 to 1.32 V and the hv channels from 0 V to VDDH, each behind
-10 kOhm. Its ideal level is the channel level, or one third of it for channels 6 and 7.
+lowest at tt. The linearity sweep holds the channel select, the enable and the selected
+channel's attenuator enable at DC and sweeps the direct channels from 0.1 to 1.32 V and the
+hv channels from 0 V to VDDH, each behind 10 kOhm. Its ideal level is the channel level, or one third of it for channels 6 and 7.
 
-settling.png and linearity.png were drawn from runs on commit 42e9ecc. loop_gain.png,
+settling.png was drawn from the slow_vddh_low model bench run on commit 3cde769, before
+the bench drove path B, and shows v(aout) alone. No run of the two-path bench has been
+made at slow_vddh_low. linearity.png was renewed in commit fe93727, whose datasheet took
+its linearity figures from `make linearity` on commit 144cceb. loop_gain.png,
 ratio_spread.png and offset_spread.png were drawn from runs before the mux guard was
 added (commit 36579fb). The loop bench holds no mux, and the 30-sample ratio and offset
 rows moved by at most 0.003 % and 0.7 mV with the guard.
