@@ -687,18 +687,18 @@ channel windows, the path enable and the attenuator enables are
     e   = 1/2 [1 + tanh((V(en) - en_threshold) / 20 mV)]
     a_6 = 1/2 [1 + tanh((V(att_en0) - en_threshold) / 20 mV)]      (a_7 from att_en1)
 
-Each attenuator tap follows its divided input while its attenuator is enabled and falls to
-0 V otherwise. The divider's ratio moves along the input range, most where the hv input
-switch is weakest, so each tap's ratio is given at ratio_level (2.7 V) and a parabola
-shared by both taps carries it over the range. The tap settles with tau_tap while one
-path selects it, and each further path adds the load of its own bus and mux gate,
-tau_tap_bus. Each instance puts a current i_6 into tap6:
+Each attenuator tap follows its divided input while its attenuator is enabled and falls
+to 0 V otherwise. The divider's ratio moves along the input range, most where the hv
+input switch is weakest, so each tap's ratio is given at ratio_level (2.7 V) and a
+parabola shared by both taps carries it over the range. The tap settles with tau_tap
+while one path selects it, and a second path that selects it adds tau_tap_bus for its
+own bus and mux gate. Each instance draws a current i_6 from tap6:
 
 ::
 
     k_6 = ratio6 + ratio_slope (V(ch6) - ratio_level) + ratio_curve (V(ch6) - ratio_level)^2
     i_6 = att_load [(tau_tap - tau_tap_bus) dV(tap6)/dt + V(tap6) - a_6 k_6 V(ch6)]
-          + w_6 tau_tap_bus dV(tap6)/dt                                      (channel 7 alike)
+          + w_6 tau_tap_bus dV(tap6)/dt                              (channel 7 alike)
 
 The currents of both instances sum to zero on the shared node. With w_6A and w_6B the
 windows of path A's instance (att_load = 1) and path B's (att_load = 0), the tap follows
@@ -758,11 +758,11 @@ runs of the transistor path at each corner (tap_path with both attenuators extra
 channel sources behind 10 kOhm, selects driven directly). Path B is off in every block
 run except the tap run, where it selects channel 0 while path A reads channel 6 and then
 joins path A on channel 7. None of the runs holds a load of 10, 50 or 100 pF, a level of
-0.1 V, 0.5 V, 0.7 V, 1.0 V or 1.1 V at the pad, an hv level of 1.5 V, 3.0 V or 3.3 V, or a
-step of 0.2 V or 1 V, all of which the judged steps use (1.0 V and 3.0 V are the top of
-the step onto channel 6 at VDDH 3.0 V). The tap run's last hv move, from 1.8 V to 0.6 V,
-takes the pad 0.4 V down through the tap into 22 pF, which is the size of path B's
-rising step onto channel 2 in the judged settle steps.
+0.1 V, 0.5 V, 0.7 V, 1.0 V or 1.1 V at the pad, an hv level of 1.5 V, 3.0 V or 3.3 V,
+or a step of 0.2 V or 1 V, all of which the judged steps use (1.0 V and 3.0 V are the
+top of the step onto channel 6 at VDDH 3.0 V). The tap run's last hv move, from 1.8 V to
+0.6 V, takes the pad 0.4 V down through the tap into 22 pF, which is the size of path
+B's rising step onto channel 2 in the judged settle steps.
 
 .. list-table::
    :header-rows: 1
@@ -772,8 +772,8 @@ rising step onto channel 2 in the judged settle steps.
      - block run
      - levels, steps, loads
    * - bus_rate_n, bus_edge_n, bus_rate_p, bus_edge_p, bus_knee
-     - benches/model/blocks.inc: channel 0 on path A, the bus time constant to 63.2 % of a
-       20 mV step at each level, fitted by g(b)
+     - benches/model/blocks.inc: channel 0 on path A, the bus time constant to 63.2 %
+       of a 20 mV step at each level, fitted by g(b)
      - 0.2, 0.3, 0.4, 0.45, 0.55, 0.6, 0.65, 0.75, 0.8, 0.9 and 1.2 V, 22 pF
    * - offset, rout
      - the same run at DC, the buffer output against the channel at two levels, and a
@@ -848,13 +848,13 @@ pads is the locked row model_settling.
      - channel 6 from park, 0.1 V to hv0/3
      - channel 6 from park, 0.5 V to hv0/3
 
-hv0 is held at 3.3 V, or at VDDH where that is lower, hv1 at 1.5 V and channels 3 to 5 at
-0.6 V. The second set steps channel 0, read on path A, by 1 V up and down between 0.1 V
-and 1.1 V and by 0.2 V up and down between 0.5 V and 0.7 V, while channel 1, read on path
-B, steps the other way at the same edges. Both pads carry 10, 50 or 100 pF, each load on
-a model and a transistor path of its own, and each step is timed from its edge to the
-last exit from 0.1 % of the step about the level 19.5 us later. The worst error over both
-pads is the row model_settling_wide.
+hv0 is held at 3.3 V, or at VDDH where that is lower, hv1 at 1.5 V and channels 3 to 5
+at 0.6 V. The second set steps channel 0, read on path A, by 1 V up and down between
+0.1 V and 1.1 V and by 0.2 V up and down between 0.5 V and 0.7 V, while channel 1, read
+on path B, steps the other way at the same edges. Both pads carry 10, 50 or 100 pF, each
+load on a pair of model instances and a transistor path of its own, and each step is
+timed from its edge to the last exit from 0.1 % of the step about the level 19.5 us
+later. The worst error over both pads is the row model_settling_wide.
 
 The worst errors on each pad, from `signoff sim signoff/woodlark_tap.toml model --corner
 tt` and `signoff sim signoff/woodlark_tap.toml model --corner slow_vdd_low` on commit
@@ -1004,10 +1004,11 @@ with path A alone on channel 6 and both paths on channel 7:
 Channel 7, read with both paths on its tap, departs from channel 6 by up to 80 ppm, where
 the single-path runs on commit 3cde769 read the two channels within 13 ppm of each other.
 The shared parabola leaves 27 ppm rms over the eight readings at tt and 50 ppm at
-slow_vdd_low, within the bench's limit of 100 ppm. At slow_vdd_low the top level puts
-each tap about 84 mV above VDD. It reads -132 ppm on channel 6 and -191 ppm on channel
-7, above the 2.7 V reading of each, so a leak into guard, which would pull the tap low,
-does not show in this nominal run.
+slow_vdd_low (computed from the readings and the fitted parameters of the same runs),
+within the bench's limit of 100 ppm. At slow_vdd_low the top level puts each tap about
+84 mV above VDD. It reads -132 ppm on channel 6 and -191 ppm on channel 7, above the
+2.7 V reading of each, so a leak into guard, which would pull the tap low, does not show
+in this nominal run.
 
 The plot is from the model bench at slow_vddh_low on commit 3cde769 (`signoff sim
 signoff/woodlark_tap.toml model --corner slow_vddh_low`), before the bench drove path B,
@@ -1198,14 +1199,14 @@ the electrical characteristics.
 Linearity
 ---------
 
-`make linearity` sweeps each channel at DC on one instance of the path model at tt, path
-A's with att_load = 1, its parameters from the model bench's block runs in the same run.
-The direct channels are swept from 0.1 V to 1.32 V and the hv channels from 0 V to VDDH,
-each behind 10 kOhm, into 50 pF (production/linearity.inc). The select level and the
-enable are held, and each attenuator enable is asserted while its channel is selected.
-The error is the pad level against the channel level, or one third of it for channels 6
-and 7. `make linearity` fails unless every channel stays within 15 mV over its range. No
-instance for path B is swept, because it would carry the same parameters.
+`make linearity` sweeps each channel at DC on one instance of the path model, path A's
+(att_load = 1), at tt. Its parameters come from the model bench's block runs in the same
+run. The direct channels are swept from 0.1 V to 1.32 V and the hv channels from 0 V to
+VDDH, each behind 10 kOhm, into 50 pF (production/linearity.inc). The select level and
+the enable are held, and each attenuator enable is asserted while its channel is
+selected. The error is the pad level against the channel level, or one third of it for
+channels 6 and 7. `make linearity` fails unless every channel stays within 15 mV over
+its range. No instance for path B is swept, because it would carry the same parameters.
 
 .. list-table::
    :header-rows: 1
