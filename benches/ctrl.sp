@@ -98,8 +98,9 @@ rch6 ch6 in6 10k
 rch7 ch7 in7 10k
 
 * The kit's lv devices can stall the step control halfway up an sclk edge at
-* fast_hot (timestep too small). A tighter truncation error limit avoids it.
-.option trtol=3
+* fast_hot (timestep too small). A tighter truncation error limit avoids it,
+* and itl4 lets a time point iterate longer before its step is cut.
+.option trtol=3 itl4=30
 
 .control
 set num_threads=1
