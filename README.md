@@ -184,9 +184,12 @@ make test        # build from source, project tests, signoff run, pending list
 ```
 
 `make scan` netlists the cells, synthesises the serial port and prints one line per
-channel (node level, expected pad level, pad level, error). `make production` sends the
-same frames to tap_ctrl's RTL in Icarus, which ngspice runs through d_cosim to drive the
-path model, and prints the same table. `make layout` runs layout/tap_atten.py in KLayout
+channel and pad (node level, expected pad level, pad level, error), path A on channel k
+and path B on channel k + 4 (mod 8) in each frame. `make production` sends its own frames
+(benches/frames/production.frames) to tap_ctrl's RTL in Icarus, which ngspice runs
+through d_cosim to drive two instances of the path model, one per pad, and prints the
+single-ended readings of both pads, the zero reading and the differences of four channel
+pairs with the zero subtracted. `make layout` runs layout/tap_atten.py in KLayout
 with the kit's PCells, and `make layout-png` writes doc/tap_atten.png from the same
 script. `make crossings` writes its records to build/crossings/, and doc/crossings.rst
 keeps them. `make test` ends with a line `N passed, N failed`; `.ci/run` checks the
@@ -238,16 +241,17 @@ prints the worst setup and hold slack over the slow and fast corners, with a 5 %
 and the detailed-routing violations. sclk is a 100 ns clock. The frame capture
 registers are clocked by csn rising, so csn is a second clock of the same period that
 rises 15 ns after the last sclk rise of a frame. The four delay cells, make_gate and the
-eight select gates carry dont_touch, and the script checks that each is in the final
-netlist with its cell type.
+sixteen select gates and the two attenuator-enable gates carry dont_touch, and the
+script checks that each is in the final netlist with its cell type.
 
 Three paths are asynchronous by design. rst_n and frame_clear_n (csn through the four
 delay cells, combined with rst_n) clear the flip-flops asynchronously. The SDC replaces
 their recovery checks with a 10 ns `set_max_delay -ignore_clock_latency`, from rst_n and
 from csn through `delay[3].stage/X`, and removes their removal checks with
 `set_false_path -hold`. The make path from csn through the delay cells, make_gate and
-the select gates ends at en and sel, which drive the level shifter and the mux rather
-than a register, so those outputs get only a 10 ns `set_max_delay`. The race between
+the select gates ends at the enables, selects and attenuator enables, which drive the
+level shifters, the muxes and the attenuators rather than a register, so those outputs
+get only a 10 ns `set_max_delay`. The race between
 make and decode is measured on transistors by the ctrl bench (row break_before_make).
 
 ## Contents
@@ -261,7 +265,7 @@ make and decode is measured on transistors by the ctrl bench (row break_before_m
 | model/tap_path.va | Verilog-A model of the path |
 | benches/ | ngspice benches, the model bench, tester frame lists and the Icarus bench |
 | flow/ | ORFS design configuration, SDC and flow script of tap_ctrl |
-| production/ | production sequence and linearity sweep on the model |
+| production/ | production sequence on both pads and linearity sweep on the model |
 | plots/ | gnuplot scripts of the datasheet plots |
 | scripts/ | rhigh fit, attenuator array, frame, synthesis and crossing scripts |
 | crossings/ | configuration of the crossing corners |
