@@ -294,6 +294,18 @@ Timestep too small on sclk
    ``.option trtol=1`` in benches/tester.inc; the ctrl bench, which steps at 5 ns, sets
    ``trtol=3``.
 
+Ctrl bench lengthened by path B
+   With path B the synthesised port grew from 71 to 118 cells, 1586 transistors with
+   both muxes. The two-path ctrl bench holds each mux's guard with a source instead of
+   the buffer, bias, guard stage and pad, and its first version still took 900 s at tt
+   against 621 s for the single-path bench run beside it. The kit's PSP transistors are
+   evaluated at every time point, and about 80 points fall on each sclk edge. The bench
+   now sends a frame every 1 us from 0.6 us, has no sclk edges between frames and sets
+   ``itl4=30``. It takes 836 s at tt, still longer than the single-path bench, and its
+   figures moved by less than 0.001. Looser step control was faster but stopped with
+   "timestep too small" at an sclk edge: ``trtol=7``, ``chgtol=1e-13`` and
+   ``reltol=1e-3`` at tt, and ``trtol=5`` at fast_hot.
+
 Level shifter
 -------------
 
