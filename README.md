@@ -172,7 +172,7 @@ must be shortened before a second path is added.
 ## Use
 
 ```
-make scan        # the eight channels at tt, read at the pad
+make scan        # the eight channels at tt, read at both pads
 make production  # the tester's production sequence on the path model at tt
 make linearity   # pad error over each channel's input range on the path model at tt
 make plots       # the datasheet's plots, into doc/plots
