@@ -42,9 +42,10 @@ that covers it. Bench names are those of signoff/woodlark_tap.toml.
      - A make that needs trailing sclk edges leaves the mux one frame behind for a tester
        that stops sclk at csn rising, and a csn glitch could latch a partial frame.
      - serious
-     - Break on csn falling, make on csn rising. Only a frame of exactly eight edges with
-       zero reserved bits is taken, and any other frame makes the held channel again.
-     - logic bench (stopped clock, short, long and reserved-bit frames); scan bench with
+     - Break on csn falling, make on csn rising. Only a frame of exactly eight edges is
+       taken (its low nibble, once reserved, now sets path B), and any other frame makes
+       the held channels again.
+     - logic bench (stopped clock, short and long frames, both paths); scan bench with
        sclk stopped at csn rising
    * - R5
      - With VDD absent and VDDH present a shifter latch keeps or picks a state by chance,
