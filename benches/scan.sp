@@ -1,13 +1,10 @@
 scan: power-up from sleep, then channels 0 to 7 read at both pads
 .include $ROOT/spice/woodlark_tap.spice
-.include $ROOT/build/logic/tap_ctrl.spice
-.include $ROOT/benches/tester.inc
+.include $ROOT/benches/tester_rtl.inc
 
-* The frames take nearly all of this run. A truncation error limit of 3, as on
-* the ctrl bench, takes about a quarter fewer solver iterations on them than
-* the tester's trtol=1, and still runs through at every corner. The default
-* limit stalls on an sclk edge (timestep too small).
-.option trtol=3
+* The serial port runs as RTL in Icarus here, because the synthesised port's
+* transistors took most of the run time at every corner. The active, idle and ctrl
+* benches keep them.
 
 .include $ROOT/build/vectors/scan.inc
 

@@ -1,6 +1,7 @@
-* Time plan: channel 6 on path A from 1 us, with path B on channel 0, then channel 7 on
-* both paths from t_tap7, each at four hv levels held 16 us. Channel 7's time constant
-* is read with both buses on its tap.
+* Time plan: channel 6 on path A from 1 us, with path B on channel 0, at four hv levels
+* held 16 us, then channel 7 on path A from t_tap7. Path B joins channel 7 from park for
+* 16 us, so channel 7's time constant is read with both buses on its tap, and then goes
+* back to channel 0 for the four levels, so both taps' ratios are read alike.
 .param t_tap7=66u level_park=2.7 level_high={vddh - 0.1} level_middle=1.8 level_low=0.6
 
 * supplies and enable, ramped from a stated zero state
@@ -10,13 +11,16 @@ ven en_source 0 pwl(0 0 1u 0 1.002u {vdd})
 ren en_source en 1k
 
 * select drivers behind 1 kOhm, one attenuator at a time with a 0.5 us break, and path B
-* on channel 0 and then on channel 7 with path A
+* on channel 0, on channel 7 with path A from park, and on channel 0 again
 vsel6 sel6_source 0 pwl(0 0 1u 0 1.002u {vdd} {t_tap7 - 0.5u} {vdd} {t_tap7 - 0.498u} 0)
 rsel6 sel6_source sel6 1k
 vsel7 sel7_source 0 pwl(0 0 {t_tap7} 0 {t_tap7 + 2n} {vdd})
 rsel7 sel7_source sel7 1k
-rselb0 sel6_source selb0 1k
-rselb7 sel7_source selb7 1k
+vselb0 selb0_source 0 pwl(0 0 1u 0 1.002u {vdd} {t_tap7 - 0.5u} {vdd} {t_tap7 - 0.498u} 0
++ {t_tap7 + 16.45u} 0 {t_tap7 + 16.452u} {vdd})
+rselb0 selb0_source selb0 1k
+vselb7 selb7_source 0 pwl(0 0 {t_tap7} 0 {t_tap7 + 2n} {vdd} {t_tap7 + 15.95u} {vdd} {t_tap7 + 15.952u} 0)
+rselb7 selb7_source selb7 1k
 vsel_off sel_off 0 0
 rsel0 sel_off sel0 1k
 rsel1 sel_off sel1 1k
@@ -32,9 +36,9 @@ rselb_off sel_off selb_idle 1k
 vhv0 hv0_source 0 pwl(0 0 0.5u {level_park} 17u {level_park} 17.1u {level_high}
 + 33u {level_high} 33.1u {level_middle} 49u {level_middle} 49.1u {level_low})
 rhv0 hv0_source hv0 10k
-vhv1 hv1_source 0 pwl(0 0 0.5u {level_park} {t_tap7 + 16u} {level_park} {t_tap7 + 16.1u} {level_high}
-+ {t_tap7 + 32u} {level_high} {t_tap7 + 32.1u} {level_middle} {t_tap7 + 48u} {level_middle}
-+ {t_tap7 + 48.1u} {level_low})
+vhv1 hv1_source 0 pwl(0 0 0.5u {level_park} {t_tap7 + 32u} {level_park} {t_tap7 + 32.1u} {level_high}
++ {t_tap7 + 48u} {level_high} {t_tap7 + 48.1u} {level_middle} {t_tap7 + 64u} {level_middle}
++ {t_tap7 + 64.1u} {level_low})
 rhv1 hv1_source hv1 10k
 vmid mid_source 0 pwl(0 0 0.5u 0.6)
 rch0 mid_source ch0 10k
@@ -54,13 +58,15 @@ caoutb aoutb 0 22p
 .control
 set num_threads=1
 save v(hv0) v(hv0_source) v(hv1) v(hv1_source) v(xs.att0) v(xs.att1)
-tran 10n 130u 0 20n
+tran 10n 146u 0 20n
 
 foreach channel 6 7
   if $channel = 6
     let start = 1u
+    let ratio_start = 1u
   else
     let start = 66u
+    let ratio_start = 82u
   end
 
   * tap from park, its time constant from its 10 % and 0.1 % crossings, and the
@@ -97,7 +103,7 @@ foreach channel 6 7
   * ratio error in ppm against a third of the pin, at the end of each level
   let level = 1
   while level le 4
-    let read_time = start + level * 16u - 0.1u
+    let read_time = ratio_start + level * 16u - 0.1u
     let tap = -1e9
     let pin = 1e9
     if $channel = 6
