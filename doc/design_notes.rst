@@ -674,6 +674,18 @@ Tap slowed by the second bus
    both paths on it for tau_tap_bus. The same steps then read -1.42 % on AOUT and
    -1.44 % on AOUTB.
 
+Ratio fit with both buses on channel 7
+   The tap run first read all four hv levels of channel 7 with both paths on it. At
+   fast_hot its ratio errors came out -311, -319, -164 and +734 ppm at 2.7 V, VDDH - 0.1 V,
+   1.8 V and 0.6 V, against -244, -157, -157 and +335 ppm on channel 6 with path B on
+   channel 0, and the shared parabola left 109 ppm rms, so the model bench stopped
+   there (``.ci/run`` on a clean clone of 700b142). Path B now joins channel 7 only for
+   the 16 us from park that give tau_tap_bus and then returns to channel 0 for the four
+   levels, so both taps are read under the same load. Channel 7 then reads -249, -170,
+   -159 and +337 ppm, and the bench meets both rows at fast_hot (4.18 % and 13.06 %).
+   Both paths on one attenuated channel do move that tap's ratio by up to 0.04 % at
+   fast_hot, which the model leaves out.
+
 Test port break-before-make
 ---------------------------
 
@@ -1092,7 +1104,7 @@ Two paths on the synthesised port over the CI time
    take about 80 % of each time step and the frames nearly all of the time points.
    Settle, wake and isolation now run tap_ctrl's RTL in Icarus through d_cosim
    (benches/tester_rtl.inc, with build/logic/tap_ctrl.vvp from ``make logic``). Scan,
-   idle, active and ctrl keep the synthesised port. The RTL's selects and enables follow
+   idle, active and ctrl kept the synthesised port at first. The RTL's selects and enables follow
    csn rising without the synthesised port's make delay of 1.3 to 2.2 ns, which none of
    these benches resolves. ngspice lowers the truncation error limit to 1 in any deck
    with XSPICE devices, so these decks run at the tester's trtol=1 without setting it.
@@ -1118,3 +1130,13 @@ Two paths on the synthesised port over the CI time
    Under a heavier load the RTL runs took up to 71 s (settle), 50 s (wake) and 45 s
    (isolation). The same settle and wake decks on the synthesised port took 793 s and
    583 s. At slow_vddh_low the RTL runs took 46 s, 32 s and 53 s.
+
+   The whole CI run on a clean clone of 700b142 still took 2217 s, of which the scan
+   took 1240 to 1307 s a corner and the ctrl bench 860 to 932 s, nearly two thirds of
+   the 15280 s of one core that the rows took. The scan now runs the RTL as well. On
+   the two-path deck at tt it read every channel at both pads exactly as the
+   synthesised port had in that CI run, to the printed 0.1 uV, in 134 s. The active
+   bench keeps the synthesised port in the whole macro at tt and now also checks that
+   each pad reads its own path's channel (A on channel 6 with hv0 at VDDH, B on channel
+   7 with hv1 at 1.5 V), idle keeps it at every corner, and ctrl keeps it with both
+   paths' selects on transistor muxes.
