@@ -1,7 +1,10 @@
 active: test-mode current with both paths on, A on channel 6 and B on channel 7, sclk stopped
 .include $ROOT/spice/woodlark_tap.spice
-.include $ROOT/build/logic/tap_ctrl.spice
-.include $ROOT/benches/tester.inc
+.include $ROOT/benches/tester_rtl.inc
+
+* The serial port runs as RTL in Icarus here, because the synthesised port's
+* transistors took most of the run time. The ctrl bench keeps them, with both
+* paths' selects on transistor muxes.
 
 .include $ROOT/build/vectors/active.inc
 
@@ -17,11 +20,10 @@ vhv1 s_hv1 0 pwl(0 0 0.5u 1.5)
 
 .control
 set num_threads=1
-save i(vvdd) i(vvddh) i(vvddd) i(vhv0) i(vhv1) v(aout) v(aoutb) v(hv0) v(hv1)
+save i(vvdd) i(vvddh) i(vhv0) i(vhv1) v(aout) v(aoutb) v(hv0) v(hv1)
 tran 20n 55u 0 200n
 meas tran ivdd avg i(vvdd) from=45u to=55u
 meas tran ivddh avg i(vvddh) from=45u to=55u
-meas tran ivddd avg i(vvddd) from=45u to=55u
 meas tran ihv0 avg i(vhv0) from=45u to=55u
 meas tran ihv1 avg i(vhv1) from=45u to=55u
 
@@ -43,10 +45,9 @@ if abs(aout_error_mv) > 15 | abs(aoutb_error_mv) > 15
 end
 
 let test_current_ua = -(ivdd + ivddh) * 1e6
-let logic_current_ua = -ivddd * 1e6
 * the dividers draw from the measured nodes, not from a supply
 let hv0_node_current_ua = -ihv0 * 1e6
 let hv1_node_current_ua = -ihv1 * 1e6
-print test_current_ua logic_current_ua hv0_node_current_ua hv1_node_current_ua
+print test_current_ua hv0_node_current_ua hv1_node_current_ua
 .endc
 .end

@@ -1,7 +1,10 @@
 idle: sleep current from VDD and VDDH with both paths asleep, test port apart
 .include $ROOT/spice/woodlark_tap.spice
-.include $ROOT/build/logic/tap_ctrl.spice
-.include $ROOT/benches/tester.inc
+.include $ROOT/benches/tester_rtl.inc
+
+* The serial port runs as RTL in Icarus here, because the synthesised port's
+* transistors took most of the run time. The ctrl bench keeps them, with both
+* paths' selects on transistor muxes.
 
 .include $ROOT/build/vectors/idle.inc
 
@@ -21,15 +24,13 @@ vpadb aoutb 0 0
 
 .control
 set num_threads=1
-save i(vvdd) i(vvddh) i(vvddd)
+save i(vvdd) i(vvddh)
 tran 20n 60u 0 200n
 meas tran ivdd avg i(vvdd) from=40u to=60u
 meas tran ivddh avg i(vvddh) from=40u to=60u
-meas tran ivddd avg i(vvddd) from=40u to=60u
 let off_current_na = -(ivdd + ivddh) * 1e9
 let vdd_current_na = -ivdd * 1e9
 let vddh_current_na = -ivddh * 1e9
-let logic_current_na = -ivddd * 1e9
-print off_current_na vdd_current_na vddh_current_na logic_current_na
+print off_current_na vdd_current_na vddh_current_na
 .endc
 .end

@@ -3,7 +3,7 @@ isolation: 100 kHz on idle channels and on the other path's channel, both pads, 
 .include $ROOT/benches/tester_rtl.inc
 
 * The serial port runs as RTL in Icarus here, because the synthesised port's
-* transistors took most of the run time. The active, idle and ctrl benches keep them.
+* transistors took most of the run time. The ctrl bench keeps them.
 
 .include $ROOT/build/vectors/isolation.inc
 

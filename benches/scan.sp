@@ -3,8 +3,8 @@ scan: power-up from sleep, then channels 0 to 7 read at both pads
 .include $ROOT/benches/tester_rtl.inc
 
 * The serial port runs as RTL in Icarus here, because the synthesised port's
-* transistors took most of the run time at every corner. The active, idle and ctrl
-* benches keep them.
+* transistors took most of the run time at every corner. The ctrl bench keeps them,
+* with both paths' selects on transistor muxes.
 
 .include $ROOT/build/vectors/scan.inc
 

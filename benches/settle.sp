@@ -3,7 +3,7 @@ settle: 1 V steps on direct channels and onto channels 6 and 7 from park, both p
 .include $ROOT/benches/tester_rtl.inc
 
 * The serial port runs as RTL in Icarus here, because the synthesised port's
-* transistors took most of the run time. The active, idle and ctrl benches keep them.
+* transistors took most of the run time. The ctrl bench keeps them.
 
 .include $ROOT/build/vectors/settle.inc
 

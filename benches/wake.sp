@@ -3,7 +3,7 @@ wake: lv peaks waking from sleep onto channels 6 and 7 on both paths with hv0 an
 .include $ROOT/benches/tester_rtl.inc
 
 * The serial port runs as RTL in Icarus here, because the synthesised port's
-* transistors took most of the run time. The active, idle and ctrl benches keep them.
+* transistors took most of the run time. The ctrl bench keeps them.
 
 .include $ROOT/build/vectors/wake.inc
 
