@@ -1138,5 +1138,14 @@ Two paths on the synthesised port over the CI time
    synthesised port had in that CI run, to the printed 0.1 uV, in 134 s. The active
    bench keeps the synthesised port in the whole macro at tt and now also checks that
    each pad reads its own path's channel (A on channel 6 with hv0 at VDDH, B on channel
-   7 with hv1 at 1.5 V), idle keeps it at every corner, and ctrl keeps it with both
-   paths' selects on transistor muxes.
+   7 with hv1 at 1.5 V).
+
+   The next CI run, on a clean clone of a929846, took 1906 s. The ctrl bench (935 to
+   1027 s a corner) started only once every run of the locked rows had been started,
+   and the fault buf_source_count reran the active bench on the synthesised port for
+   259 s. Idle and active now run the RTL too, and read the same figures (9.108 nA at
+   fast_hot and 24.167 uA at tt) in 12 s and 30 s. The ctrl bench is the one whole-path
+   bench left on the synthesised port's transistors, with both paths' selects on
+   transistor muxes, and the logic bench runs the synthesised netlist in Icarus. The
+   tester include of the synthesised port (benches/tester.inc), which set trtol=1 for
+   the whole-path benches, is gone with it.
