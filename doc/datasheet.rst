@@ -756,8 +756,9 @@ Block runs
 The model bench (`model`, benches/model/model.sh) takes the parameters from five block
 runs of the transistor path at each corner (tap_path with both attenuators extracted,
 channel sources behind 10 kOhm, selects driven directly). Path B is off in every block
-run except the tap run, where it selects channel 0 while path A reads channel 6 and then
-joins path A on channel 7. None of the runs holds a load of 10, 50 or 100 pF, a level of
+run except the tap run, where it selects channel 0 while path A reads channel 6, joins
+path A on channel 7 for the 16 us from park, and returns to channel 0 for channel 7's
+four levels. None of the runs holds a load of 10, 50 or 100 pF, a level of
 0.1 V, 0.5 V, 0.7 V, 1.0 V or 1.1 V at the pad, an hv level of 1.5 V, 3.0 V or 3.3 V,
 or a step of 0.2 V or 1 V, all of which the judged steps use (1.0 V and 3.0 V are the
 top of the step onto channel 6 at VDDH 3.0 V). The tap run's last hv move, from 1.8 V to
@@ -781,8 +782,8 @@ B's rising step onto channel 2 in the judged settle steps.
      - 0.3 V and 0.9 V, and 0.9 V into 60 kOhm
    * - ratio6, ratio7, ratio_slope, ratio_curve
      - benches/model/taps.inc: each tap against a third of its pin at four hv levels,
-       channel 6 on path A with path B on channel 0, then channel 7 on both paths, fitted
-       by k_6 and k_7 with one shared parabola
+       on path A with path B on channel 0, fitted by k_6 and k_7 with one shared
+       parabola
      - hv at 2.7 V, VDDH - 0.1 V, 1.8 V and 0.6 V, 16 us each, 22 pF on each pad
    * - tau_tap, tau_tap_bus, rin_att
      - the same run, each tap from park with its pin at 2.7 V, its time constant from its

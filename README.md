@@ -183,9 +183,9 @@ make crossings   # each block's shortest bench at the crossings, outside CI
 make test        # build from source, project tests, signoff run, pending list
 ```
 
-`make scan` netlists the cells, synthesises the serial port and prints one line per
-channel and pad (node level, expected pad level, pad level, error), path A on channel k
-and path B on channel k + 4 (mod 8) in each frame. `make production` sends its own frames
+`make scan` builds the cells and the serial port's RTL for d_cosim and prints one line
+per channel and pad (node level, expected pad level, pad level, error), path A on
+channel k and path B on channel k + 4 (mod 8) in each frame. `make production` sends its own frames
 (benches/frames/production.frames) to tap_ctrl's RTL in Icarus, which ngspice runs
 through d_cosim to drive two instances of the path model, one per pad, and prints the
 single-ended readings of both pads, the zero reading and the differences of four channel
