@@ -38,7 +38,9 @@ for each path, and both paths share the attenuators and the bias.
 Worst figure of each row over the four locked corners (tt; slow_vddh_low: ss, 0 C,
 VDD 1.32 V, VDDH 3.0 V; slow_vdd_low: ss, 0 C, 1.08 V, 3.6 V; fast_hot: ff, 70 C,
 1.32 V, 3.6 V), from `signoff run signoff/woodlark_tap.toml` in a run of `.ci/run` on a
-clean clone of commit 8a59ce3, with the kit's corner models. The source column names the
+clean clone of commit 56320f9, with the kit's corner models. Every figure covers both
+paths: a bench either drives both paths and reports the worse, or, for the offset rows,
+reports each path and the difference as rows of their own. The source column names the
 netlist of each bench: "extracted" means both attenuators from their extracted layout
 (capacitance only) with every other block as its schematic, "schematic" means a bench
 that holds no attenuator. The rows with samples use 30 fixed-seed mismatch samples at
@@ -47,78 +49,100 @@ in signoff/pending and end the run SIGNOFF OPEN.
 
 | row | limit | worst figure | at | bench | source |
 |---|---|---|---|---|---|
-| off_current | at most 100 nA | 4.79 nA (test port apart) | fast_hot | idle | extracted |
-| test_current | at most 40 uA, tt | 13.04 uA | tt | active | extracted |
-| offset (0.7 V) | within ±12 mV | -7.99 mV to +6.89 mV; fast_hot -8.27 to +6.94 mV, slow_vddh_low -7.89 to +6.95 mV (1) | tt | offset | extracted |
-| offset_low (0.1 V) | within ±12 mV | -8.00 mV to +6.95 mV (1) | tt | offset | extracted |
-| offset_high (VDD) | within ±12 mV | -7.97 mV to +6.85 mV (1) | tt | offset | extracted |
-| ratio | within ±0.5 % | -0.309 % to +0.265 % (2) | tt | ratio | extracted |
-| settling | at most 20 us | 9.56 us (onto channel 6 from park) | slow_vdd_low | settle | extracted |
-| phase_margin | at least 55 deg | 98.1 deg at 100 pF | fast_hot | loop | schematic |
-| isolation (stretch) | at least 60 dB | 66.0 dB | fast_hot | isolation | extracted |
-| scan_typical | 8 channels at tt | 8 | tt | scan | extracted |
-| scan | 8 channels | 8 at every corner | all | scan | extracted |
-| bias_startup | at most 10 us | 0.63 us | slow_vddh_low | startup | schematic |
+| off_current | at most 100 nA | 9.11 nA, both paths asleep (test port apart) | fast_hot | idle | extracted |
+| test_current | at most 40 uA, tt | 24.17 uA, A on channel 6 and B on channel 7, both attenuators on | tt | active | extracted |
+| offset (path A, 0.7 V) | within ±12 mV | -4.86 mV to +4.28 mV (1) | tt | offset | extracted |
+| offset_low (path A, 0.1 V) | within ±12 mV | -4.87 mV to +4.33 mV | tt | offset | extracted |
+| offset_high (path A, VDD) | within ±12 mV | -4.86 mV to +4.25 mV | tt | offset | extracted |
+| offset_b (path B, 0.7 V) | within ±12 mV | -5.90 mV to +5.01 mV | tt | offset | extracted |
+| offset_low_b (path B, 0.1 V) | within ±12 mV | -5.91 mV to +5.07 mV | tt | offset | extracted |
+| offset_high_b (path B, VDD) | within ±12 mV | -5.88 mV to +4.97 mV | tt | offset | extracted |
+| diff_offset (AOUT - AOUTB, 0.7 V) | within ±12 mV | -6.83 mV to +7.14 mV | tt | offset | extracted |
+| diff_offset_low (0.1 V) | within ±12 mV | -6.88 mV to +7.18 mV | tt | offset | extracted |
+| diff_offset_high (VDD) | within ±12 mV | -6.80 mV to +7.11 mV | tt | offset | extracted |
+| ratio | within ±0.5 % | -0.310 % to +0.265 % (2) | tt | ratio | extracted |
+| settling | at most 20 us | 9.57 us (path A onto channel 6 from park) | slow_vdd_low | settle | extracted |
+| phase_margin | at least 55 deg | 98.0 deg at 100 pF | fast_hot | loop | schematic |
+| isolation (stretch) | at least 60 dB | 130.2 dB (3) | slow_vddh_low | isolation | extracted |
+| path_isolation | at least 60 dB | 145.5 dB (3) | slow_vddh_low | isolation | extracted |
+| scan_typical | 8 channels at tt | 8 at both pads | tt | scan | extracted |
+| scan | 8 channels | 8 at both pads at every corner | all | scan | extracted |
+| bias_startup | at most 10 us | 0.60 us | slow_vddh_low | startup | schematic |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknowns after reset | Icarus | logic | RTL and netlist |
 | lv_peak | at most 1.32 V | 1.203 V | slow_vdd_low | wake | extracted |
-| bout_peak | at most 1.32 V | 1.31984 V, the settled level of a step to VDD 1.32 V (3) | slow_vddh_low | overshoot | extracted |
+| bout_peak | at most 1.32 V | 1.31984 V, the settled level of a step to VDD 1.32 V (4) | slow_vddh_low | overshoot | extracted |
 | guard_break_peak | at most 1.32 V | 1.283 V | slow_vddh_low | overshoot | extracted |
 | guard_step_peak | at most 1.32 V | 1.277 V | slow_vddh_low | overshoot | extracted |
 | guard_small_step_peak | at most 1.32 V | 1.273 V | slow_vddh_low | overshoot | extracted |
 | guard_wake_peak | at most 1.32 V | 1.301 V | slow_vddh_low | overshoot | extracted |
-| guard_high | at most 1.32 V | 1.155 V at tt; 1.282 V at slow_vddh_low (1) | tt | offset | extracted |
-| bus_break_peak | at most 1.32 V | 1.319997 V, the channel's own level (3) | slow_vddh_low | overshoot | extracted |
-| bus_step_peak (open) | at most 1.32 V | 1.3244 V, missed also at slow_vddh_low (1.3211 V) (4) | fast_hot | overshoot | extracted |
-| bus_small_step_peak (open) | at most 1.32 V | 1.3202 V, missed also at slow_vddh_low (1.3202 V) (4) | fast_hot | overshoot | extracted |
-| bus_wake_peak (open) | at most 1.32 V | 1.3246 V, missed also at slow_vddh_low (1.3211 V) (4) | fast_hot | overshoot | extracted |
-| tap_high | within ±0.1 % | -0.027 %, VDD at 1.08 V, the tap 116 mV above VDD | fast_hot | tap_high | extracted |
+| guard_high | at most 1.32 V | 1.153 V, the higher guard | tt | offset | extracted |
+| bus_break_peak | at most 1.32 V | 1.319997 V, the channel's own level (4) | slow_vddh_low | overshoot | extracted |
+| bus_step_peak (open) | at most 1.32 V | 1.3244 V, missed also at slow_vddh_low (1.3212 V) (5) | fast_hot | overshoot | extracted |
+| bus_small_step_peak (open) | at most 1.32 V | 1.3202 V, missed also at slow_vddh_low (1.3202 V) (5) | fast_hot | overshoot | extracted |
+| bus_wake_peak (open) | at most 1.32 V | 1.3247 V, missed also at slow_vddh_low (1.3211 V) (5) | fast_hot | overshoot | extracted |
+| tap_high | within ±0.1 % | -0.069 %, VDD at 1.08 V, one path on channel 7 and the other off (6) | fast_hot | tap_high | extracted |
 | guard_phase_margin | at least 55 deg | 85.5 deg, 0.1 V in a break | slow_vddh_low | guard_loop | schematic |
-| break_before_make | at most 1.1 | 1.006 | slow_vdd_low | ctrl | schematic |
-| second_select_peak | at most 0.25 | 0.029 | slow_vdd_low | ctrl | schematic |
+| break_before_make | at most 1.1 | 1.005 | slow_vdd_low | ctrl | schematic |
+| second_select_peak | at most 0.25 | 0.030 | slow_vdd_low | ctrl | schematic |
 | break_to_make | at least 0 ns | 850.9 ns | fast_hot | ctrl | schematic |
-| shifter_off | at most 0.3 V | 1 uV (5) | fast_hot | shifter | extracted |
+| shifter_off | at most 0.3 V | 1 uV | fast_hot | shifter | extracted |
 | slew_rate | at least 0.26 V/us | 0.483 V/us | slow_vddh_low | slew | extracted |
-| model_settling | at most 15 % | 5.42 % | fast_hot | model | model against extracted |
-| model_settling_wide | at most 15 % | 13.04 % | fast_hot | model | model against extracted |
-| flow_setup_slack | at least 0 ns | 6.488 ns (frame-clear bound) | slow, routed | flow | routed layout |
-| flow_hold_slack | at least 0 ns | 0.115 ns (sclk) | fast, routed | flow | routed layout |
+| model_settling | at most 15 % | 5.21 % (path B) | slow_vdd_low | model | model against extracted |
+| model_settling_wide | at most 15 % | 13.06 % | fast_hot | model | model against extracted |
+| flow_setup_slack | at least 0 ns | 6.350 ns | slow, routed | flow | routed layout |
+| flow_hold_slack | at least 0 ns | 0.122 ns | fast, routed | flow | routed layout |
 | flow_violations | 0 | 0 | routed | flow | routed layout |
 
-(1) `signoff sim signoff/woodlark_tap.toml offset --corner CORNER` at fast_hot and
-slow_vddh_low, 30 samples, extracted, on commit ebb0d6b, whose tap_buf is that of
-8a59ce3 (its tap_guard is the one before the switch to bout, which stays open on a
-direct channel). slow_vdd_low was not run with samples.
+(1) The 30 samples use the same fixed seeds as before, but the draws that each device
+gets depend on its place in the netlist, so the second path gave path A other draws.
+The CI run of 8a59ce3, with one path, read -7.99 mV to +6.89 mV for path A, a wider
+band. A run of 300 samples of the lean buffer with one path reads a sigma of 1.97 mV
+(doc/datasheet.rst, run B), between the 30-sample sigmas of 2.48 mV then and 1.53 mV
+(path A) and 1.82 mV (path B) here. Two independent paths of that sigma give a
+difference of about 2.8 mV sigma, 8.4 mV at 3 sigma, and their systematic offset cancels.
 (2) The ratio was run at tt only in CI. The crossings are in doc/crossings.rst.
-(3) The channel ends at VDD, so at VDD 1.32 V the settled buffer output and bus are
+(3) In every idle window each pad moved by less than 0.4 uV, so both figures are the
+floor of the simulation and no coupling was found. The 66 dB of earlier runs was the
+integration error of the pad's own level (doc/design_notes.rst, isolation read at the
+integration floor).
+(4) The channel ends at VDD, so at VDD 1.32 V the settled buffer output and bus are
 themselves at the limit. These rows hold because neither rises past the channel level.
-(4) As bout lands, the input device Min_pos of tap_buf turns back on and returns its
+(5) As bout lands, the input device Min_pos of tap_buf turns back on and returns its
 gate charge to bus, and at a channel at VDD only the PMOS halves of the selected gate
 (about 310 kOhm) and the 10 kOhm source hold bus, so it rises a few millivolts above the
 channel level. Three changes to the input stage are recorded in doc/design_notes.rst
-(lean buffer). On the overshoot bench the guard itself stays at least 18 mV below VDD.
-(5) In the CI run of 8a59ce3 the shifter bench stopped at slow_vdd_low with "timestep
-too small" after VDD was removed, so the row was not measured there and the run ended
-SIGNOFF FAIL. The bench now holds the step control at trtol=1, and
-`signoff sim signoff/woodlark_tap.toml shifter --corner CORNER` reads at most 1 uV at
-all four corners (fast_hot the worst). The flow rows are timed by OpenSTA at the kit's
-slow (1.08 V, 125 C) and fast (1.32 V, -40 C) standard-cell corners, with a 5 % derate.
+(lean buffer). The overshoot bench now puts both paths on channel 0 and reads the
+higher of the two buses, which gives the single path's figures within 0.1 mV. On that
+bench the guards stay at least 18 mV below VDD.
+(6) A tap that one path selects is an idle input of the other path's mux, whose guard
+sits at VSS while that path is off. The single path read -0.027 % here (CI run of
+8a59ce3).
+
+The flow rows are timed by OpenSTA at the kit's slow (1.08 V, 125 C) and fast (1.32 V,
+-40 C) standard-cell corners, with a 5 % derate.
 
 signoff labels the rows of this configuration "on the schematic" because the mux,
 buffer and other blocks are schematics, although its runs take the attenuator from the
-extracted netlist (build/signoff/woodlark_tap/netlists/tap_atten.spice).
+extracted netlist (build/signoff/woodlark_tap/netlists/tap_atten.spice). The serial port
+runs as its RTL in Icarus through ngspice's d_cosim in every whole-path bench. Only the
+ctrl bench simulates the synthesised port's transistors, with both paths' selects on
+transistor muxes, because they took about 80 % of each time step
+(doc/design_notes.rst, two paths on the synthesised port over the CI time).
 
-The scan at tt (the scan bench in the CI run above, extracted) reads at the pad:
+The scan at tt (the scan bench in the CI run above, extracted) reads the same at both
+pads to the printed 0.1 uV, except 0.3 uV on channels 6 and 7. Each frame puts path A
+on channel k and path B on channel k + 4 (mod 8).
 
-| channel | node (V) | expected (V) | pad (V) | error (mV) |
-|---|---|---|---|---|
-| 0 | 0.10 | 0.1000 | 0.099823 | -0.177 |
-| 1 | 0.30 | 0.3000 | 0.299803 | -0.197 |
-| 2 | 0.50 | 0.5000 | 0.499799 | -0.201 |
-| 3 | 0.70 | 0.7000 | 0.699795 | -0.205 |
-| 4 | 0.90 | 0.9000 | 0.899786 | -0.214 |
-| 5 | 1.05 | 1.0500 | 1.049780 | -0.222 |
-| 6 | 1.20 | 0.4000 | 0.398838 | -1.163 |
-| 7 | 2.40 | 0.8000 | 0.797777 | -2.223 |
+| channel | node (V) | expected (V) | AOUT (V) | AOUTB (V) | error (mV) |
+|---|---|---|---|---|---|
+| 0 | 0.10 | 0.1000 | 0.099823 | 0.099823 | -0.177 |
+| 1 | 0.30 | 0.3000 | 0.299803 | 0.299803 | -0.197 |
+| 2 | 0.50 | 0.5000 | 0.499799 | 0.499799 | -0.201 |
+| 3 | 0.70 | 0.7000 | 0.699795 | 0.699795 | -0.205 |
+| 4 | 0.90 | 0.9000 | 0.899786 | 0.899786 | -0.214 |
+| 5 | 1.05 | 1.0500 | 1.049780 | 1.049780 | -0.222 |
+| 6 | 1.20 | 0.4000 | 0.398837 | 0.398837 | -1.163 |
+| 7 | 2.40 | 0.8000 | 0.797776 | 0.797776 | -2.224 |
 
 The direct channels read about 0.2 mV low, the systematic offset of the lean buffer,
 whose first-stage output sits 62 to 90 mV below its mirror node. Channels 6 and 7 read
@@ -127,47 +151,38 @@ resistance ahead of the node: 2.4 V over the 4.37 MOhm of its three strings at t
 the rhigh fit, r = 3238 Ohm/um) is about 0.55 uA, 5.5 mV at the node and 1.8 mV at the
 tap.
 
-CI time: `.ci/run` on a clean clone of commit 8a59ce3 with an empty HOME and ../shared
-beside it took 1903 s (32 min) on this 8-core machine, and ended with 182 passed,
-1 failed (the shifter stall of note 5). Each bench runs one ngspice thread, and signoff
-spreads the benches and corners over the cores. The times below are from that run, the
-per-run ones from the run folders' file times.
+CI time: `.ci/run` on a clean clone of commit 56320f9 with an empty HOME and ../shared
+beside it took 1539 s (26 min) on this 8-core machine, and ended with 194 passed,
+0 failed. Each bench runs one ngspice thread, and signoff spreads the benches and
+corners over the cores. The times below are from that run, the per-run ones from the
+run folders' file times.
 
 | part | time |
 |---|---|
-| build and project tests | about 30 s |
-| `signoff run signoff/tap_atten.toml` | 10 s, of which the fault tap_via_missing 4 s |
-| `signoff run signoff/woodlark_tap.toml` | 1863 s |
-| its rows | 1732 s, 13402 s of one core in all |
-| its faults, run side by side | 130 s: buf_source_count 129 s, no_startup_device 110 s, buf_tail_width 57 s, reserved_bits_misread 1 s |
-| scan | 670 to 708 s a corner |
-| ctrl | 574 to 612 s a corner |
-| settle | 467 to 509 s a corner |
-| wake | 378 to 407 s a corner |
-| isolation | 252 to 278 s a corner |
-| model | 244 to 267 s a corner |
-| idle | 111 to 122 s a corner |
-| offset, 30 samples at tt | 20 to 36 s a sample |
-| flow | 171 s |
-| every other run | under 60 s (tap_high 20 to 24 s, guard_loop 8 to 16 s) |
+| build and project tests | about 40 s |
+| `signoff run signoff/tap_atten.toml` | 12 s, of which the fault tap_via_missing 4 s |
+| `signoff run signoff/woodlark_tap.toml` | 1486 s |
+| its rows | 1362 s, 10333 s of one core in all |
+| its faults, run side by side | 123 s: no_startup_device 121 s, buf_tail_width 98 s, buf_source_count 25 s, code_b_shifted 1 s |
+| ctrl | 891 to 944 s a corner |
+| model | 441 to 467 s a corner |
+| scan | 133 to 143 s a corner |
+| shifter | 87 to 139 s a corner |
+| settle | 72 to 82 s a corner |
+| tap_high | 67 to 82 s a corner |
+| overshoot | 60 to 78 s a corner and load |
+| offset, 30 samples at tt | 33 to 43 s a sample |
+| flow | 62 s |
+| every other run | under 70 s (idle 11 to 13 s, active 28 s) |
 
-The rows took 13402 s of one core, against 11460 s in the CI run of commit 92d9585. The
-two new rows add about 130 s. Most of the rest is this machine: the scan bench of
-commit 42ddd43, whose circuits are those of 92d9585, took 686 s at tt here with one
-other run beside it (`signoff sim signoff/woodlark_tap.toml scan --corner tt`), against
-621 to 654 s a corner in that CI run, and the same bench on 8a59ce3 took 709 s beside
-it. On a machine with two cores the rows would take about 6700 s, close to the
-120 minutes that a CI run may take.
-
-A second run of `.ci/run` on a clean clone of commit 5da1990, whose only change to a
-bench is the shifter's trtol=1, ended with 183 passed, 0 failed, and SIGNOFF OPEN with
-only the three bus rows open. It took 2361 s, of which `signoff run
-signoff/woodlark_tap.toml` took 2300 s (rows 2154 s, faults 146 s). Its rows took
-17048 s of one core, with scan 3390 s, ctrl 2812 s, settle 2415 s and wake 1893 s over
-the four corners, each bench about a quarter slower than in the run of 8a59ce3 on the
-same circuits, so the speed of this machine moved between the two runs. At that speed
-the rows would not finish within 120 minutes on two cores, and the whole-path benches
-must be shortened before a second path is added.
+The ctrl bench, the only one that simulates the synthesised port's transistors, sets
+the length of the run: it starts once every run of the locked rows has been started,
+about 7 minutes in, and ends about 23 minutes in. Two earlier runs of the two-path
+sign-off, with the scan, idle and active benches still on the synthesised port, took
+2217 s (on 700b142, where the model bench stopped at fast_hot) and 1906 s (on a929846,
+194 passed, 0 failed); doc/design_notes.rst (two paths on the synthesised port over the
+CI time) has their figures. On a machine with two cores the rows would take about
+5200 s, within the 120 minutes that a CI run may take.
 
 ## Use
 
