@@ -350,58 +350,106 @@ mean of 30 samples at tt. Runs are listed under the table.
      - source
      - run
    * - sleep current, VDD and VDDH
-     - en = 0, pad at 0 V, test port apart
-     - 0.021 nA
-     - 0.115 nA
-     - 4.79 nA
+     - en_a = en_b = 0, both pads at 0 V, test port apart
+     - 0.0371 nA
+     - 0.217 nA
+     - 9.11 nA
      - at most 100 nA
      - extracted
      - A, idle
    * - test-mode current, VDD and VDDH
-     - channel 6 selected, sclk stopped
+     - A on channel 6 and B on channel 7, both attenuators on, sclk stopped
      -
-     - 13.0 uA
+     - 24.17 uA
      -
      - at most 40 uA at tt
      - extracted
      - A, active
-   * - offset, referred to the buffer input
+   * - offset of path A, referred to the buffer input
      - direct channel at 0.7 V
-     - -7.99 mV
-     - -0.55 mV
-     - +6.89 mV
+     - -4.86 mV
+     - -0.29 mV
+     - +4.28 mV
      - within ±12 mV
      - extracted
      - A, offset
-   * - offset at the low end
+   * - path A offset at the low end
      - direct channel at 0.1 V
-     - -8.00 mV
-     - -0.52 mV
-     - +6.95 mV
+     - -4.87 mV
+     - -0.27 mV
+     - +4.33 mV
      - within ±12 mV
      - extracted
      - A, offset
-   * - offset at the high end
+   * - path A offset at the high end
      - direct channel at VDD
-     - -7.97 mV
-     - -0.56 mV
-     - +6.85 mV
+     - -4.86 mV
+     - -0.30 mV
+     - +4.25 mV
+     - within ±12 mV
+     - extracted
+     - A, offset
+   * - offset of path B, referred to the buffer input
+     - direct channel at 0.7 V
+     - -5.90 mV
+     - -0.45 mV
+     - +5.01 mV
+     - within ±12 mV
+     - extracted
+     - A, offset
+   * - path B offset at the low end
+     - direct channel at 0.1 V
+     - -5.91 mV
+     - -0.42 mV
+     - +5.07 mV
+     - within ±12 mV
+     - extracted
+     - A, offset
+   * - path B offset at the high end
+     - direct channel at VDD
+     - -5.88 mV
+     - -0.46 mV
+     - +4.97 mV
+     - within ±12 mV
+     - extracted
+     - A, offset
+   * - AOUT minus AOUTB (zero reading)
+     - both paths on one direct channel at 0.7 V
+     - -6.83 mV
+     - +0.16 mV
+     - +7.14 mV
+     - within ±12 mV
+     - extracted
+     - A, offset
+   * - AOUT minus AOUTB at the low end
+     - both paths on one direct channel at 0.1 V
+     - -6.88 mV
+     - +0.15 mV
+     - +7.18 mV
+     - within ±12 mV
+     - extracted
+     - A, offset
+   * - AOUT minus AOUTB at the high end
+     - both paths on one direct channel at VDD
+     - -6.80 mV
+     - +0.16 mV
+     - +7.11 mV
      - within ±12 mV
      - extracted
      - A, offset
    * - attenuator ratio error against 1/3
-     - hv channel at 3.0 V, into the mux
-     - -0.309 %
+     - hv channel at 3.0 V, into the mux of path A, path B off
+     - -0.310 %
      - -0.022 %
      - +0.265 %
      - within ±0.5 %
      - extracted
      - A, ratio
    * - settling to 0.1 % of a 1 V step
-     - 50 pF, from csn rising, worst of a direct step and a step onto channel 6 from park
-     - 4.99 us
-     - 7.23 us
-     - 9.56 us
+     - 50 pF on each pad, from csn rising, worst over both pads of direct steps and steps onto channels 6 and 7 from park
+     - 5.00 us
+     - 7.26 us
+     - 9.57 us
      - at most 20 us
      - extracted
      - A, settle
@@ -414,31 +462,39 @@ mean of 30 samples at tt. Runs are listed under the table.
      - extracted
      - A, slew
    * - buffer phase margin
-     - 10 to 100 pF, inputs 0.1 V, 0.7 V and VDD
-     - 98.1 deg
-     - 101.8 deg (100 pF)
+     - both paths, 10 to 100 pF, inputs 0.1 V, 0.7 V and VDD
+     - 98.0 deg
+     - 101.7 deg (100 pF)
      -
      - at least 55 deg
      - schematic
      - A, loop
    * - off-channel isolation
-     - 100 kHz, idle direct and hv channels
-     - 66.0 dB
-     - 69.5 dB
-     - 73.3 dB
+     - 100 kHz, idle direct and hv channels, both pads
+     - 130.2 dB
+     - 131.8 dB
+     - 140.2 dB
      - at least 60 dB (stretch)
+     - extracted
+     - A, isolation
+   * - isolation between the paths
+     - 100 kHz on one path's selected channel, seen at the other pad
+     - 145.5 dB
+     - 148.4 dB
+     - 151.0 dB
+     - at least 60 dB
      - extracted
      - A, isolation
    * - bias start-up
      - from en and from a 1 ms VDDH ramp, to 2 % of final
-     - 0.36 us
+     - 0.47 us
+     - 0.58 us
      - 0.60 us
-     - 0.63 us
      - at most 10 us
      - schematic
      - A, startup
    * - highest tap, bus or guard voltage
-     - waking onto channels 6 and 7 with hv0 and hv1 at VDDH
+     - waking onto channels 6 and 7 (A on 6 and B on 7, then A on 7 and B on 6) with hv0 and hv1 at VDDH
      - 1.002 V
      - 1.102 V
      - 1.203 V
@@ -446,55 +502,55 @@ mean of 30 samples at tt. Runs are listed under the table.
      - extracted
      - A, wake
    * - buffer output peak
-     - direct channel from 0.1 V to VDD, 10 and 100 pF
-     - 1.080 V
-     - 1.200 V
+     - both paths, direct channel from 0.1 V to VDD, 10 and 100 pF
+     - 1.07984 V
+     - 1.19978 V
      - 1.31984 V
      - at most 1.32 V
      - extracted
      - A, overshoot
    * - guard peak
-     - break away from a channel at VDD, steps to VDD from 0.1 V and from 0.1 V below it, waking onto a channel at VDD, 10 and 100 pF
-     - 1.060 V
+     - both paths, break away from a channel at VDD, steps to VDD from 0.1 V and from 0.1 V below it, waking onto a channel at VDD, 10 and 100 pF
+     - 1.033 V
      - 1.174 V
      - 1.301 V
      - at most 1.32 V
      - extracted
      - A, overshoot
    * - guard settled with a channel at VDD
-     - mean plus 3 sigma, 30 samples
+     - higher guard of both paths, mean plus 3 sigma, 30 samples
      -
-     - 1.147 V (mean)
-     - 1.155 V
+     - 1.147 V
+     - 1.153 V
      - at most 1.32 V
      - extracted
      - A, offset
    * - bus peak through a break
-     - away from a channel at VDD, 10 and 100 pF
-     - 1.080 V
-     - 1.200 V
+     - both paths, away from a channel at VDD, 10 and 100 pF
+     - 1.079998 V
+     - 1.199992 V
      - 1.319997 V
      - at most 1.32 V
      - extracted
      - A, overshoot
    * - bus peak on steps to VDD and on waking
      - as for the guard peak
-     - 1.081 V
+     - 1.080 V
      - 1.202 V
-     - 1.3246 V
+     - 1.3247 V
      - at most 1.32 V, missed
      - extracted
      - A, overshoot
    * - tap error against hv1/3 above VDD
-     - channel 7, hv1 at VDDH, VDD at 1.08 V, nominal
-     - -0.027 %
-     - -0.011 %
-     - -0.011 %
+     - channel 7 on one path with the other off, hv1 at VDDH, VDD at 1.08 V, nominal
+     - -0.069 %
+     - -0.012 %
+     - -0.012 %
      - within ±0.1 %
      - extracted
      - A, tap_high
    * - guard loop phase margin
-     - tap_guard broken at inn, mux in a break and with a gate selected, 0.1 V, 0.7 V and VDD
+     - tap_guard of each path broken at inn, mux in a break and with a gate selected, 0.1 V, 0.7 V and VDD
      - 85.5 deg
      - 91.4 deg
      - 108.3 deg
@@ -502,26 +558,26 @@ mean of 30 samples at tt. Runs are listed under the table.
      - schematic
      - A, guard_loop
    * - summed mux select levels over VDD
-     - channel changes on the synthesised port
-     - 1.0034
-     - 1.0049
-     - 1.0058
+     - channel changes of both paths on the synthesised port, worst mux
+     - 1.0033
+     - 1.0045
+     - 1.0054
      - at most 1.1
      - schematic
      - A, ctrl
    * - second-highest select over VDD
-     - whole run on the synthesised port
-     - 0.017
-     - 0.023
-     - 0.029
+     - whole run on the synthesised port, worst mux
+     - 0.020
+     - 0.025
+     - 0.030
      - at most 0.25
      - schematic
      - A, ctrl
    * - old select below VDD/10 to new select above it
-     - seven channel changes on the synthesised port
+     - every channel change of both paths on the synthesised port
      - 850.9 ns
      - 851.1 ns
-     - 851.3 ns
+     - 851.4 ns
      - at least 0 ns
      - schematic
      - A, ctrl
@@ -532,9 +588,9 @@ mean of 30 samples at tt. Runs are listed under the table.
      - 1 uV
      - at most 0.3 V
      - extracted
-     - E, shifter
-   * - channels read within 15 mV at the pad
-     - power-up from sleep, then eight frames
+     - A, shifter
+   * - channels read within 15 mV at both pads
+     - power-up from sleep, then eight frames, A on channel k and B on channel k + 4 (mod 8)
      - 8
      - 8
      - 8
@@ -542,24 +598,24 @@ mean of 30 samples at tt. Runs are listed under the table.
      - extracted
      - A, scan
    * - model against transistors, settling time
-     - settle steps and frames, 50 pF, worst step
-     - 2.91 %
-     - 2.91 %
-     - 5.42 %
+     - settle steps and frames on both pads, 50 pF, worst step
+     - 1.72 %
+     - 1.72 %
+     - 5.21 %
      - at most 15 %
      - model, extracted
-     - D, model
+     - A, model
    * - model against transistors, unfitted steps
-     - 1 V and 0.2 V up and down, 10, 50 and 100 pF, worst step
-     - 11.51 %
-     - 11.51 %
-     - 13.04 %
+     - 1 V and 0.2 V up and down on both pads, 10, 50 and 100 pF, worst step
+     - 11.50 %
+     - 11.50 %
+     - 13.06 %
      - at most 15 %
      - model, extracted
-     - D, model
+     - A, model
    * - serial port setup slack
      - 10 MHz, slow and fast corners, 5 % derate, routed
-     - 6.49 ns
+     - 6.35 ns
      -
      -
      - at least 0 ns
@@ -567,7 +623,7 @@ mean of 30 samples at tt. Runs are listed under the table.
      - A, flow
    * - serial port hold slack
      - as above
-     - 0.115 ns
+     - 0.122 ns
      -
      -
      - at least 0 ns
@@ -590,45 +646,45 @@ mean of 30 samples at tt. Runs are listed under the table.
      - RTL, netlist
      - A, logic
 
-The buffer output peak and the bus peak through a break sit at the limit by
-construction, because the channel ends at VDD and at VDD 1.32 V the settled buffer
-output and bus are themselves 1.31999 V. Those rows hold because neither rises past the
-channel level. The bus peak on steps to VDD and on waking reads up to 4.6 mV above it at
-slow_vddh_low and fast_hot, because the buffer's input device Min_pos returns its gate
-charge to bus as it turns back on while the output lands, and the rows bus_step_peak,
-bus_small_step_peak and bus_wake_peak are open and stand in signoff/pending. The model rows are from the model bench on the lean
-buffer (run D), which meets model_settling_wide at every corner.
+Every row covers both paths. A bench either drives both paths and gives the worse, or,
+for the offset rows, gives each path and the difference as rows of their own. The
+buffer output peak and the bus peak through a break sit at the limit by construction,
+because the channel ends at VDD and at VDD 1.32 V the settled buffer output and bus are
+themselves 1.31999 V. Those rows hold because neither rises past the channel level. The
+bus peak on steps to VDD and on waking reads up to 4.7 mV above it at slow_vddh_low and
+fast_hot, because the buffer's input device Min_pos returns its gate charge to bus as it
+turns back on while the output lands, and the rows bus_step_peak, bus_small_step_peak
+and bus_wake_peak are open and stand in signoff/pending. In every idle window of the
+isolation bench each pad moved by less than 0.4 uV, so both isolation figures are the
+floor of the simulation, and no coupling was found.
+
+The offset bands come from 30 samples, which leave the 3-sigma band uncertain by about
+a quarter. The 300-sample offset run (run B) reads a sigma of 1.97 mV for one path, so
+the difference of two independent paths has a sigma of about 2.8 mV, about 8.4 mV at 3
+sigma, and the pair's systematic offset cancels in it.
 
 Runs:
 
-A. `.ci/run` on a clean clone of commit 8a59ce3: `signoff run
+A. `.ci/run` on a clean clone of commit 56320f9: `signoff run
    signoff/woodlark_tap.toml` and `signoff run signoff/tap_atten.toml`, with the kit's
-   corner models. The rows with samples ran at tt only (30 samples). The offset rows and
-   the settled guard at other corners, from `signoff sim signoff/woodlark_tap.toml
-   offset --corner CORNER`, are in the README. The shifter bench stalled at slow_vdd_low
-   in this run (run E). The flow bench runs the stock OpenROAD
-   flow on tap_ctrl (flow/run.sh) and times it with OpenSTA at the kit's slow (1.08 V,
-   125 C) and fast (1.32 V, -40 C) standard-cell corners.
+   corner models. The rows with samples ran at tt only (30 samples). The serial port
+   runs as its RTL in Icarus through d_cosim in every whole-path bench, and the ctrl
+   bench simulates the synthesised port's transistors. The flow bench runs the stock
+   OpenROAD flow on tap_ctrl (flow/run.sh) and times it with OpenSTA at the kit's slow
+   (1.08 V, 125 C) and fast (1.32 V, -40 C) standard-cell corners.
 B. `signoff sim signoff/woodlark_tap.toml ratio --corner tt --samples 300 --out
    build/runs/ratio_300 -j 2` on the extracted attenuator, on commit 55d48b1, with the
    mux guard and before the lean buffer was merged, and `signoff sim
    signoff/woodlark_tap.toml offset --corner tt --samples 300 --out build/runs/offset_300
-   -j 2` on commit 749b49a, with the lean buffer, for the histograms below.
-C. `make production` and `make linearity` at tt on commit 3cde769, and `make scan` at
-   tt on commit 144cceb (the same circuits), all with the lean buffer. The model's
-   parameters come from the model bench's block runs at tt in the same run.
-D. `signoff sim signoff/woodlark_tap.toml model --corner CORNER --out build/m_CORNER` at
-   each corner on commit 3cde769, with the lean buffer (tap_buf of 32eae0f). The model
-   bench took 249 to 266 CPU seconds per corner.
-E. `signoff sim signoff/woodlark_tap.toml shifter --corner tt,slow_vddh_low,slow_vdd_low,fast_hot`
-   on the shifter bench at trtol=1, with the circuits of 8a59ce3, extracted.
+   -j 2` on commit 749b49a, with the lean buffer and one path, for the histograms below.
 
 The 300-sample runs (B) read a ratio error of mean -0.013 % and sigma 0.094 % (-0.295 %
 to +0.272 % over the samples) and an offset of mean -0.107 mV and sigma 1.971 mV
 (-5.56 mV to +4.71 mV). The buffer loop gain at 0.1 V in is from the loop bench at tt
 (`signoff sim signoff/woodlark_tap.toml loop --corner tt --out build/runs/loop_tt` on
-commit 144cceb, lean buffer), which reads a phase margin of 113.4 degrees at 10 pF and
-101.8 degrees at 100 pF.
+commit 144cceb, lean buffer, one path), which reads a phase margin of 113.4 degrees at
+10 pF and 101.8 degrees at 100 pF. Path B's buffer is the same cell on the bias's second
+leg, and the loop bench of run A reads both paths alike.
 
 .. image:: plots/ratio_spread.png
    :alt: ratio error over 300 samples
@@ -857,9 +913,9 @@ load on a pair of model instances and a transistor path of its own, and each ste
 timed from its edge to the last exit from 0.1 % of the step about the level 19.5 us
 later. The worst error over both pads is the row model_settling_wide.
 
-The worst errors on each pad, from `signoff sim signoff/woodlark_tap.toml model --corner
-tt` and `signoff sim signoff/woodlark_tap.toml model --corner slow_vdd_low` on commit
-bf0edad (schematic blocks, both attenuators extracted), are:
+The worst errors on each pad, from the model bench in run A of the electrical
+characteristics (the CI run of 56320f9, schematic blocks, both attenuators extracted),
+are:
 
 .. list-table::
    :header-rows: 1
@@ -882,9 +938,10 @@ bf0edad (schematic blocks, both attenuators extracted), are:
      - +12.25 (0.2 V down, 10 pF)
 
 model_settling reads 1.72 % at tt and 5.21 % at slow_vdd_low, and model_settling_wide
-11.50 % and 12.31 %, so both rows are met at both corners. slow_vddh_low and fast_hot
-were not run on the two-path model. A negative error means that the model settles sooner
-than the transistors.
+11.50 % and 12.31 %. At slow_vddh_low the settle steps read 4.58 % on AOUT and 4.66 % on
+AOUTB and the unfitted steps 12.17 % and 12.18 %, and at fast_hot 4.13 % and 4.18 %, and
+13.06 % on both pads, so both rows are met at every corner. A negative error means that
+the model settles sooner than the transistors.
 
 The step onto channel 6, with both paths on the tap, reads -1.42 % on AOUT and -1.44 % on
 AOUTB at tt, with the tap slowed by tau_tap_bus (doc/design_notes.rst, path model on two
@@ -899,7 +956,7 @@ the range where the bus time constant peaks (0.37 us near 0.6 V in the block run
 Parameters
 ~~~~~~~~~~
 
-The parameters from the same two runs:
+The parameters from the same run at two corners:
 
 .. list-table::
    :header-rows: 1
@@ -912,11 +969,11 @@ The parameters from the same two runs:
      - -0.2055
      - -0.1815
    * - ratio6, ratio7 error against 1/3 at 2.7 V (%)
-     - -0.0188, -0.0196
-     - -0.0177, -0.0181
+     - -0.0171, -0.0172
+     - -0.0163, -0.0162
    * - ratio error slope (ppm/V), curvature (ppm/V²)
-     - 56, 83
-     - -33, 36
+     - 73, 79
+     - -6, 36
    * - slew_rise, slew_fall (V/us)
      - 0.786, 1.128
      - 0.513, 0.712
@@ -969,8 +1026,8 @@ The parameters from the same two runs:
      - 4.378
      - 5.819
 
-Each attenuator's ratio error over the hv range, from the tap run of the same two runs,
-with path A alone on channel 6 and both paths on channel 7:
+Each attenuator's ratio error over the hv range, from the tap run of the same run, with
+path A on the channel and path B on channel 0:
 
 .. list-table::
    :header-rows: 1
@@ -983,33 +1040,34 @@ with path A alone on channel 6 and both paths on channel 7:
      - slow_vdd_low, channel 7
    * - 0.6 V (ppm)
      - +22
-     - +98
+     - +25
      - +4
-     - +72
+     - +7
    * - 1.8 V (ppm)
      - -175
-     - -181
+     - -175
      - -103
-     - -48
+     - -103
    * - 2.7 V (ppm)
      - -168
-     - -205
+     - -170
      - -194
-     - -274
+     - -190
    * - VDDH - 0.1 V (ppm)
      - -115
-     - -179
+     - -120
      - -132
-     - -191
+     - -135
 
-Channel 7, read with both paths on its tap, departs from channel 6 by up to 80 ppm, where
-the single-path runs on commit 3cde769 read the two channels within 13 ppm of each other.
-The shared parabola leaves 27 ppm rms over the eight readings at tt and 50 ppm at
-slow_vdd_low (computed from the readings and the fitted parameters of the same runs),
-within the bench's limit of 100 ppm. At slow_vdd_low the top level puts each tap about
-84 mV above VDD. It reads -132 ppm on channel 6 and -191 ppm on channel 7, above the
-2.7 V reading of each, so a leak into guard, which would pull the tap low, does not show
-in this nominal run.
+The two channels agree within 5 ppm here and within 13 ppm at fast_hot, where the
+readings span -249 ppm to +337 ppm. A first version of the tap run read channel 7's four
+levels with both paths on it, and at fast_hot that tap read up to 399 ppm away from
+channel 6 (+734 ppm against +335 ppm at 0.6 V), more than the shared parabola could fit
+(doc/design_notes.rst, ratio fit with both buses on channel 7). Both paths on one
+attenuated channel therefore move its ratio by up to 0.04 % at fast_hot, which the model
+leaves out. At slow_vdd_low the top level puts each tap about 84 mV above VDD. It reads
+-132 ppm on channel 6 and -135 ppm on channel 7, above the 2.7 V reading of each, so a
+leak into guard, which would pull the tap low, does not show in this nominal run.
 
 The plot is from the model bench at slow_vddh_low on commit 3cde769 (`signoff sim
 signoff/woodlark_tap.toml model --corner slow_vddh_low`), before the bench drove path B,
@@ -1098,9 +1156,9 @@ pair counts only against a zero reading that passed. `make production` prints th
 tables and fails unless channels_ok_aout and channels_ok_aoutb are 8, zero_ok is 1 and
 pairs_ok is 4.
 
-The figures below are from `make production` at tt on commit bf0edad (path model, its
-parameters from schematic blocks with both attenuators extracted), which met all four
-checks in 181 s. Each channel reads the same on both pads:
+The figures below are from `make production` at tt on commit 27c9c58, whose circuits and
+benches are those of 56320f9 (path model, its parameters from schematic blocks with both
+attenuators extracted), which met all four checks in 235 s beside other runs. Each channel reads the same on both pads:
 
 .. list-table::
    :header-rows: 1
@@ -1153,13 +1211,13 @@ checks in 181 s. Each channel reads the same on both pads:
      - 0.4000
      - 0.3988
      - 0.3988
-     - -1.15
+     - -1.16
    * - 7
      - 2.40
      - 0.8000
      - 0.7978
      - 0.7978
-     - -2.19
+     - -2.18
 
 Both pads read the buffer offset of about -0.2 mV on channels 0 to 5. Channels 6 and 7
 read lower mostly because the attenuator's current, 0.27 uA at 1.2 V and 0.55 uA at
@@ -1188,8 +1246,8 @@ gives 0.6998 V on both pads, a zero of 0.00 mV, and the pairs read:
      - 0.00
    * - 6, 7
      - -400.00
-     - -398.96
-     - +1.04
+     - -398.98
+     - +1.02
 
 The offset cancels in every pair, and the pair (6, 7) keeps the difference of the two
 attenuator channels' errors. The zero is exactly zero because both instances carry the
@@ -1220,21 +1278,21 @@ its range. No instance for path B is swept, because it would carry the same para
      - -0.206 mV
      - every level (the offset)
    * - 6
-     - -2.851 mV
+     - -2.822 mV
      - 3.3 V in
    * - 7
-     - -2.859 mV
+     - -2.823 mV
      - 3.3 V in
 
-The figures are from `make linearity` at tt on commit bf0edad (path model, its parameters
-from schematic blocks with both attenuators extracted), which took 190 s. The error of
+The figures are from `make linearity` at tt on commit 27c9c58 (path model, its parameters
+from schematic blocks with both attenuators extracted), which took 236 s beside other
+runs. The error of
 channels 6 and 7 grows nearly in proportion to the input, from the load of rin_att on the
 10 kOhm source (2.51 mV at the pad at 3.3 V) and the ratio error, which the model carries
-as a parabola over the input range (-125 ppm on channel 6 and -132 ppm on channel 7 at
-3.3 V, 0.14 mV and 0.15 mV at the pad), above the offset.
+as a parabola over the input range (-98 ppm on channel 6 and -99 ppm on channel 7 at
+3.3 V, 0.11 mV at the pad), above the offset.
 
-The plot is from an earlier `make linearity` run on the single-path model, listed in
-doc/plots/README.rst, and has not been redrawn from this one.
+The plot is drawn from this run by `make plots`.
 
 .. image:: plots/linearity.png
    :alt: pad error over each channel's input range on the model
