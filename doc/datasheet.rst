@@ -1069,11 +1069,11 @@ leaves out. At slow_vdd_low the top level puts each tap about 84 mV above VDD. I
 -132 ppm on channel 6 and -135 ppm on channel 7, above the 2.7 V reading of each, so a
 leak into guard, which would pull the tap low, does not show in this nominal run.
 
-The plot is from the model bench at slow_vddh_low on commit 3cde769 (`signoff sim
-signoff/woodlark_tap.toml model --corner slow_vddh_low`), before the bench drove path B,
-and shows AOUT through the 1 V step from channel 0 to channel 1. plots/settling.gp draws
-both pads through that step from a run of the two-path bench, and no such run has been
-made at slow_vddh_low.
+The plot is from the model bench at slow_vddh_low on commit 27c9c58, whose circuits and
+benches are those of 56320f9 (`signoff sim signoff/woodlark_tap.toml model --corner
+slow_vddh_low --out build/runs/model_slow_vddh_low`), and shows both pads through the
+first settle step, path A from channel 0 to channel 1 and path B the other way. The
+pads sag from 45 us, where csn falls and the frame's break opens both muxes.
 
 .. image:: plots/settling.png
    :alt: settling of transistors against the model

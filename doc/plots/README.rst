@@ -41,10 +41,11 @@ lowest at tt. The linearity sweep holds the channel select, the enable and the s
 channel's attenuator enable at DC and sweeps the direct channels from 0.1 to 1.32 V and the
 hv channels from 0 V to VDDH, each behind 10 kOhm. Its ideal level is the channel level, or one third of it for channels 6 and 7.
 
-settling.png was drawn from the slow_vddh_low model bench run on commit 3cde769, before
-the bench drove path B, and shows v(aout) alone. No run of the two-path bench has been
-made at slow_vddh_low. linearity.png was renewed in commit fe93727, whose datasheet took
-its linearity figures from `make linearity` on commit 144cceb. loop_gain.png,
-ratio_spread.png and offset_spread.png were drawn from runs before the mux guard was
-added (commit 36579fb). The loop bench holds no mux, and the 30-sample ratio and offset
-rows moved by at most 0.003 % and 0.7 mV with the guard.
+settling.png, loop_gain.png and linearity.png were drawn from runs on commit 27c9c58,
+whose circuits and benches are those of 56320f9, with both paths. The loop bench breaks
+both paths' loops, and the plot shows path A's, which path B's equals. ratio_spread.png
+was drawn in commit 36579fb from a 300-sample run before the mux guard was added, and
+offset_spread.png in commit 2f49327 from a 300-sample run on the lean buffer (run B of
+the datasheet's electrical characteristics), both with one path. Neither was redrawn,
+since no 300-sample run of the present circuits was made, and `make plots` reports both
+as missing.
