@@ -1072,8 +1072,9 @@ leak into guard, which would pull the tap low, does not show in this nominal run
 The plot is from the model bench at slow_vddh_low on commit 27c9c58, whose circuits and
 benches are those of 56320f9 (`signoff sim signoff/woodlark_tap.toml model --corner
 slow_vddh_low --out build/runs/model_slow_vddh_low`), and shows both pads through the
-first settle step, path A from channel 0 to channel 1 and path B the other way. The
-pads sag from 45 us, where csn falls and the frame's break opens both muxes.
+first settle step, path A from channel 0 to channel 1 and path B the other way. AOUTB
+starts to fall at 45 us, in the frame's 0.85 us break, where the hold chain draws its
+floating bus toward the guard below it.
 
 .. image:: plots/settling.png
    :alt: settling of transistors against the model
