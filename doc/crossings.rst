@@ -556,3 +556,12 @@ ff_hot_rwcs, where the tap sits 115 to 119 mV above VDD, the samples read -0.181
 +0.123 % (sigma 0.093 %) and the pad from 7.17 mV below to 4.49 mV above hv1/3, which
 is the path offset. At the other crossings every sample lies between -0.153 % and
 +0.173 %.
+
+With two paths
+--------------
+
+The crossings above were recorded with one path and were not run again after path B was
+added. The tap_high row runs at every locked corner with VDD at 1.08 V, so its fast_hot
+run is the ff, 70 C crossing with VDD 1.08 V and VDDH 3.6 V, and there it reads -0.069 %
+with one path on channel 7 and the other off (CI run of 56320f9), against -0.042 % at
+ff_hot_rwcs with one path.
