@@ -184,6 +184,12 @@ sign-off, with the scan, idle and active benches still on the synthesised port, 
 CI time) has their figures. On a machine with two cores the rows would take about
 5200 s, within the 120 minutes that a CI run may take.
 
+A last run of `.ci/run` on a clean clone of commit ba98106, whose changes after 56320f9
+are documents and the text of signoff/pending, read every figure the same and ended
+with 194 passed, 0 failed in 1748 s. Its rows took 1537 s and 11604 s of one core, with
+the ctrl bench at 986 to 1061 s a corner, so the margin to 30 minutes depends on the
+machine's speed of the day.
+
 ## Use
 
 ```
