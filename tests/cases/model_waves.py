@@ -92,6 +92,12 @@ def steps_log(path, times):
         handle.write("wide steps finished\n")
 
 
+def changed(times, index, value):
+    result = list(times)
+    result[index] = value
+    return result
+
+
 def main():
     folder = sys.argv[1]
     for level, parameters in LOOP.items():
@@ -104,19 +110,12 @@ def main():
     base = [4.0, 4.2, 3.6, 3.5, 4.4, 4.1, 4.5, 3.0, 3.8, 4.5, 6.0, 3.5,
             4.1, 4.0, 3.4, 3.7, 4.3, 4.2, 3.1, 4.4, 3.9, 4.6, 5.8, 3.6]
     steps_log(f"{folder}/steps_a.log", base)
-    slower = list(base)
-    slower[10] = 4.8
+    slower = changed(base, 10, 4.8)
     steps_log(f"{folder}/steps_b.log", slower)
-    faster = list(base)
-    faster[3] = 2.8
-    steps_log(f"{folder}/steps_c.log", faster)
+    steps_log(f"{folder}/steps_c.log", changed(base, 3, 2.8))
     # path B's 50 pF rising 1 V step off by 31.25 %, beyond path A's 25 %, and then by 20 %
-    beyond = list(slower)
-    beyond[17] = 3.2
-    steps_log(f"{folder}/steps_d.log", beyond)
-    within = list(slower)
-    within[17] = 3.5
-    steps_log(f"{folder}/steps_e.log", within)
+    steps_log(f"{folder}/steps_d.log", changed(slower, 17, 3.2))
+    steps_log(f"{folder}/steps_e.log", changed(slower, 17, 3.5))
 
 if __name__ == "__main__":
     main()
