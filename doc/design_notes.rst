@@ -682,7 +682,9 @@ Ratio fit with both buses on channel 7
    there (``.ci/run`` on a clean clone of 700b142). Path B now joins channel 7 only for
    the 16 us from park that give tau_tap_bus and then returns to channel 0 for the four
    levels, so both taps are read under the same load. Channel 7 then reads -249, -170,
-   -159 and +337 ppm, and the bench meets both rows at fast_hot (4.18 % and 13.06 %).
+   -159 and +337 ppm, and the bench meets both rows at fast_hot (4.18 % and 13.06 %),
+   from ``signoff sim signoff/woodlark_tap.toml model --corner fast_hot`` on the working
+   tree of a929846 (schematic blocks, both attenuators extracted).
    Both paths on one attenuated channel do move that tap's ratio by up to 0.04 % at
    fast_hot, which the model leaves out.
 
@@ -1134,7 +1136,8 @@ Two paths on the synthesised port over the CI time
    The whole CI run on a clean clone of 700b142 still took 2217 s, of which the scan
    took 1240 to 1307 s a corner and the ctrl bench 860 to 932 s, nearly two thirds of
    the 15280 s of one core that the rows took. The scan now runs the RTL as well. On
-   the two-path deck at tt it read every channel at both pads exactly as the
+   the two-path deck at tt (``signoff sim signoff/woodlark_tap.toml scan --corner tt``
+   on the working tree of a929846, extracted attenuators) it read every channel at both pads exactly as the
    synthesised port had in that CI run, to the printed 0.1 uV, in 134 s. The active
    bench keeps the synthesised port in the whole macro at tt and now also checks that
    each pad reads its own path's channel (A on channel 6 with hv0 at VDDH, B on channel
@@ -1144,7 +1147,9 @@ Two paths on the synthesised port over the CI time
    1027 s a corner) started only once every run of the locked rows had been started,
    and the fault buf_source_count reran the active bench on the synthesised port for
    259 s. Idle and active now run the RTL too, and read the same figures (9.108 nA at
-   fast_hot and 24.167 uA at tt) in 12 s and 30 s. The ctrl bench is the one whole-path
+   fast_hot and 24.167 uA at tt) in 12 s and 30 s (``signoff sim
+   signoff/woodlark_tap.toml idle --corner fast_hot`` and ``active --corner tt`` on the
+   working tree of 56320f9, extracted attenuators). The ctrl bench is the one whole-path
    bench left on the synthesised port's transistors, with both paths' selects on
    transistor muxes, and the logic bench runs the synthesised netlist in Icarus. The
    tester include of the synthesised port (benches/tester.inc), which set trtol=1 for
