@@ -25,15 +25,13 @@ parameters=$(python3 benches/model/measure.py instance "$dir/params.txt") || die
 echo ".model path tap_path $parameters" > "$dir/path_model.inc"
 cat "$dir/params.txt"
 
-# serial test port for Icarus, with the cell models' ifnone paths dropped as in the logic bench
+# serial test port for Icarus, as make logic compiles it for the whole-path benches
 if [ "$bench" = production ]; then
-  models=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
   [ -f build/vectors/production.inc ] || die "missing build/vectors/production.inc (make vectors)"
-  sed '/^[[:space:]]*ifnone[[:space:]]*$/{N;d;}' "$models/sg13g2_stdcell.v" > "$dir/sg13g2_stdcell.v"
-  ! grep -q ifnone "$dir/sg13g2_stdcell.v" || die "ifnone paths left in the cell models"
-  iverilog -g2012 -s tap_ctrl_cosim -o "$dir/tap_ctrl.vvp" production/tap_ctrl_cosim.sv rtl/tap_ctrl.sv \
-    "$dir/sg13g2_stdcell.v" "$models/sg13g2_udp.v" > "$dir/iverilog.log" 2>&1 \
-    || { cat "$dir/iverilog.log" >&2; die "the serial test port does not compile"; }
+  [ -f build/logic/tap_ctrl.vvp ] || die "missing build/logic/tap_ctrl.vvp (make logic)"
+  [ build/logic/tap_ctrl.vvp -nt rtl/tap_ctrl.sv ] && [ build/logic/tap_ctrl.vvp -nt production/tap_ctrl_cosim.sv ] \
+    || die "build/logic/tap_ctrl.vvp is older than the RTL (make logic)"
+  cp build/logic/tap_ctrl.vvp "$dir/tap_ctrl.vvp"
 fi
 
 # deck at this corner
