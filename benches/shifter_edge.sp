@@ -24,13 +24,15 @@ cen en vss 100f
 xatt hv tap en vdd vddh vss tap_atten
 
 * ordinary kit logic for scale: an inv_1 straight on an and2_1, from the same make
-xreference_make reference_make make_b vdd vss sg13g2_inv_1
+rreference make_drive reference_make_b 2k
+xreference_make reference_make reference_make_b vdd vss sg13g2_inv_1
 xreference_gate reference_en reference_make vdd vdd vss sg13g2_and2_1
 xreference reference_out reference_en vdd vss sg13g2_inv_1
 
 .control
 set num_threads=1
 save v(vdd) v(vddh) v(en) v(xatt.xls1.inb) v(reference_en) v(reference_out) v(xatt.enable_h)
+* a 10 ps step limit read the inverter peaks within 0.2 mV of this 50 ps one
 tran 2p 4u 0 50p
 
 * every terminal pair of Minv_n and Minv_p: en, inb, VDD and VSS

@@ -589,6 +589,15 @@ mean of 30 samples at tt. Runs are listed under the table.
      - at most 0.3 V
      - extracted
      - A, shifter
+   * - largest voltage across the attenuator shifter's lv inverter
+     - two en edges each way from an and2_1 with 100 fF on en
+     - 1.101 V
+     - 1.214 V
+     - 1.337 V
+     - at most 1.32 V, or the level of a kit inv_1 on an and2_1 where higher (1.419 V at
+       slow_vddh_low, 1.368 V at fast_hot, where the inverter reads 1.332 V)
+     - extracted
+     - A, shifter_edge
    * - channels read within 15 mV at both pads
      - power-up from sleep, then eight frames, A on channel k and B on channel k + 4 (mod 8)
      - 8
@@ -1307,7 +1316,9 @@ router. The 135 strips and four edge dummies, all 0.5 um by 90 um, form one row 
 strings has its centroid at the centre of the row. The series links run in Metal2 tracks
 above and below the strips, and the three strings of an arm meet only on the top, tap and
 bottom trunks. A ptap ring surrounds the array, and the switches and the level shifter
-sit in one row beneath it.
+sit in one row beneath it. The shifter's pull-downs sit beside its lv inverter, so en and
+inb are short, and each has a free or quiet track on both sides, away from the other and
+from the latch nets enable_h and enable_hb.
 
 .. image:: tap_atten.png
    :alt: tap_atten layout
@@ -1321,7 +1332,7 @@ sit in one row beneath it.
    * - tap_atten area
      - 22197 um² (188.7 um by 117.6 um), two instances
    * - wiring capacitance
-     - 1824 fF over all nets
+     - 1790 fF over all nets
    * - DRC (kit KLayout deck), LVS (Magic and Netgen)
      - clean, match
    * - LU.b and wide-line spacing (`make rule-check`)

@@ -303,7 +303,7 @@ Review of the repairs
 The landing of the guard stage, the two select rows, the slew row and the model fitted
 from block runs was read across the whole design, and the tap-above-VDD bench and the
 settle bench were run again outside CI at conditions no row used. Cases N1 to N4 came
-from that reading.
+from that reading, N5 from a run of the drawn attenuator with its real en driver.
 
 .. list-table::
    :header-rows: 1
@@ -371,3 +371,9 @@ from that reading.
        to 15.74 us, so it was not kept. The rows stay open with their best figures.
      - project rows bus_step_peak, bus_small_step_peak and bus_wake_peak, listed in
        signoff/pending
+   * - N5
+     - Drawn en beside inb over 100 um (17.4 fF) put 1.59 V across the shifter's lv
+       inverter.
+     - serious
+     - Pull-downs beside the inverter, en and inb kept apart.
+     - row shifter_lv_stress (tap_atten.toml)

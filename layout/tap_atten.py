@@ -83,19 +83,24 @@ def label(net, metal, x, y):
     top.shapes(layer[metal + ".text"]).insert(pya.DText(net, pya.DTrans(pya.DVector(x, y))))
 
 
-# each link takes the lowest track that is free over its span
-def left_edge(intervals):
+# each link takes the lowest track that is free over its span and not beside a net
+# that it must keep apart from
+def left_edge(intervals, apart=()):
     ends = []
     tracks = {}
+    spans = {}
     for x0, x1, key in sorted(intervals):
-        for index, end in enumerate(ends):
-            if end < x0:
-                ends[index] = x1
-                tracks[key] = index
-                break
-        else:
-            ends.append(x1)
-            tracks[key] = len(ends) - 1
+        def beside(index):
+            return any(abs(index - tracks[other]) < 2 and spans[other][1] >= x0
+                       for other in tracks if frozenset((key, other)) in apart)
+
+        index = 0
+        while (index < len(ends) and ends[index] >= x0) or beside(index):
+            index += 1
+        ends.extend([float("-inf")] * (index + 1 - len(ends)))
+        ends[index] = x1
+        tracks[key] = index
+        spans[key] = (x0, x1)
     return tracks, len(ends)
 
 
@@ -180,8 +185,6 @@ DEVICES = [
     ("gap", None, None, None, ()),
     ("Mground", "nmosHV", "3u", "0.45u", ("bottom", "enable_h", "VSS")),
     ("Mpark", "nmosHV", "0.3u", "0.45u", ("out", "enable_hb", "VSS")),
-    ("Mdown_b", "nmosHV", "2u", "0.45u", ("enable_h", "inb", "VSS")),
-    ("Mdown_a", "nmosHV", "2u", "0.45u", ("enable_hb", "en", "VSS")),
     ("Mweak_down", "nmosHV", "0.3u", "10u", ("enable_h", "enable_hb", "VSS")),
     ("Mchain_1", "nmosHV", "0.3u", "10u", ("bias", "bias", "chain_1")),
     ("Mchain_2", "nmosHV", "0.3u", "10u", ("chain_1", "chain_1", "chain_2")),
@@ -194,6 +197,9 @@ DEVICES = [
     ("Mbias", "pmosHV", "0.3u", "10u", ("bias", "bias", "enable_h")),
     ("well_latch", "ntap1", None, None, ("VDDH",)),
     ("Mweak_up", "pmosHV", "1u", "10u", ("VDDH", "bias", "enable_hb")),
+    ("gap", None, None, None, ()),
+    ("Mdown_a", "nmosHV", "2u", "0.45u", ("enable_hb", "en", "VSS")),
+    ("Mdown_b", "nmosHV", "2u", "0.45u", ("enable_h", "inb", "VSS")),
     ("gap", None, None, None, ()),
     ("Minv_n", "nmos", "0.15u", "0.13u", ("VSS", "en", "inb")),
     ("Minv_p", "pmos", "0.3u", "0.13u", ("VDD", "en", "inb")),
@@ -252,15 +258,17 @@ for name, cell_name, width, length, nets in DEVICES:
     low_ends = (metal[0].bottom, metal[-1].bottom)
     high_ends = (metal[0].top, metal[-1].top)
 
-    # gate contact above the channel, pulled aside on thin-oxide devices
+    # gate contact above the channel. On the thin-oxide inverter it sits out past the
+    # source, because a gate stub beside the drain stub coupled each en edge into inb.
     if hv:
         gate_x = x + gate.center().x
         contact_y = height + 0.2
     else:
-        gate_x = right_x - 0.40
+        gate_x = left_x - 0.45
         contact_y = height + 0.25
     box("GatPoly", x + gate.left, height, x + gate.right, contact_y + 0.23)
-    box("GatPoly", gate_x - 0.15, contact_y - 0.07, gate_x + 0.15, contact_y + 0.23)
+    box("GatPoly", min(gate_x - 0.15, x + gate.left), contact_y - 0.07,
+        max(gate_x + 0.15, x + gate.right), contact_y + 0.23)
     box("Cont", gate_x - 0.08, contact_y, gate_x + 0.08, contact_y + 0.16)
     box("Metal1", gate_x - 0.105, contact_y - 0.05, gate_x + 0.105, contact_y + 0.21)
 
@@ -332,7 +340,12 @@ for net, drop in drops.items():
 
 # device channel, nets that do not overlap sharing a track
 spans = [(min(points), max(points) + 0.8, net) for net, points in net_points.items()]
-device_index, device_track_count = left_edge(spans)
+# A fast en edge pushed into inb through a neighbouring track lifted inb 0.26 V past
+# VDD, and the hv edges of the latch can do the same, so the inverter's two nets keep
+# a free track or a quiet one on both sides.
+quiet = [("en", "inb"), ("en", "enable_h"), ("en", "enable_hb"),
+         ("inb", "enable_h"), ("inb", "enable_hb")]
+device_index, device_track_count = left_edge(spans, apart={frozenset(pair) for pair in quiet})
 device_track = {net: device_track_y + TRACK_PITCH * index for net, index in device_index.items()}
 
 # vertical plan

@@ -225,7 +225,9 @@ links run in Metal2 tracks above and below the strips, and the three strings of 
 meet only on the top, tap and bottom trunks. A ptap ring surrounds the array. The
 switches and the level shifter sit in one row beneath it, each within 20 um of a
 substrate tie, with the lv inverter in its own NWell on VDD and Msense in an NWell of its
-own on chain_2.
+own on chain_2. The shifter's pull-downs sit beside its lv inverter, so en and inb are
+short, and each has a free or quiet track on both sides, away from the other and from the
+latch nets enable_h and enable_hb.
 
 ![tap_atten layout](doc/tap_atten.png)
 
@@ -236,8 +238,9 @@ doc/tap_atten.png is written by `make layout-png`. The figures below are from
 |---|---|
 | DRC (kit KLayout deck), LVS (Magic and Netgen) | clean, match |
 | area | 22197 um² (188.7 um by 117.6 um); about 19000 um² was budgeted for each attenuator |
-| wiring capacitance | 1824 fF over all nets |
+| wiring capacitance | 1790 fF over all nets |
 | nominal ratio error, alone into one mux input, 3.0 V in | -0.0120 % (slow_vddh_low) to -0.0705 % (fast_hot), limit of the row ±0.1 % |
+| largest voltage across the shifter's lv inverter, en edges from an and2_1 with 100 fF (shifter_lv_stress) | 1.337 V at slow_vddh_low and 1.332 V at fast_hot, against 1.419 V and 1.368 V for a kit inv_1 on an and2_1; 1.214 V at tt and 1.101 V at slow_vdd_low, against 1.32 V |
 | own rule script (`make rule-check`) | 0 violations |
 
 ## Sign-off
@@ -246,7 +249,8 @@ The project needs `signoff`, the sign-off tool installed on the machine, and the
 SG13G2 kit under `$PDK_ROOT`. The specification's limits are locked in
 signoff/woodlark_tap.limits.toml, which signoff/woodlark_tap.toml includes together with
 the project's own rows. signoff/tap_atten.toml signs off the drawn attenuator alone
-(DRC, LVS, extraction, area and its nominal ratio), and in signoff/woodlark_tap.toml the
+(DRC, LVS, extraction, area, its nominal ratio and the stress on its shifter's lv
+inverter), and in signoff/woodlark_tap.toml the
 attenuator's layout key makes every whole-path bench simulate its extracted netlist.
 crossings/crossings.toml adds the crossing corners and is run only by `make crossings`.
 production/production.toml adds the production and linearity benches on the path model
