@@ -446,7 +446,7 @@ mean of 30 samples at tt. Runs are listed under the table.
      - extracted
      - A, ratio
    * - settling to 0.1 % of a 1 V step
-     - 50 pF on each pad, from csn rising, worst over both pads of direct steps and steps onto channels 6 and 7 from park
+     - 50 pF on each pad, from csn rising, worst over both pads of direct steps and steps onto channels 6 and 7 from park, one path on each tap. Both paths switched onto one tap in the same frame settle later.
      - 5.00 us
      - 7.26 us
      - 9.57 us

@@ -61,7 +61,7 @@ in signoff/pending and end the run SIGNOFF OPEN.
 | diff_offset_low (0.1 V) | within ±12 mV | -6.88 mV to +7.18 mV | tt | offset | extracted |
 | diff_offset_high (VDD) | within ±12 mV | -6.80 mV to +7.11 mV | tt | offset | extracted |
 | ratio | within ±0.5 % | -0.310 % to +0.265 % (2) | tt | ratio | extracted |
-| settling | at most 20 us | 9.57 us (path A onto channel 6 from park) | slow_vdd_low | settle | extracted |
+| settling | at most 20 us | 9.57 us (path A onto channel 6 and path B onto channel 7 from park, one path a tap) | slow_vdd_low | settle | extracted |
 | phase_margin | at least 55 deg | 98.0 deg at 100 pF | fast_hot | loop | schematic |
 | isolation (stretch) | at least 60 dB | 130.2 dB (3) | slow_vddh_low | isolation | extracted |
 | path_isolation | at least 60 dB | 145.5 dB (3) | slow_vddh_low | isolation | extracted |
