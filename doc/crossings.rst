@@ -563,5 +563,58 @@ With two paths
 The crossings above were recorded with one path and were not run again after path B was
 added. The tap_high row runs at every locked corner with VDD at 1.08 V, so its fast_hot
 run is the ff, 70 C crossing with VDD 1.08 V and VDDH 3.6 V, and there it reads -0.069 %
-with one path on channel 7 and the other off (CI run of 56320f9), against -0.042 % at
-ff_hot_rwcs with one path.
+with one path on channel 7 and the other off (CI runs of 56320f9 and 1d2be72), against
+-0.042 % at ff_hot_rwcs with one path. None of them was run again after the shifter's
+devices were placed beside its inverter in the attenuator layout.
+
+Shifter edge
+------------
+
+The shifter_edge bench of signoff/tap_atten.toml was run on commit 1d2be72 at every
+crossing (``signoff sim build/atten_crossings.toml shifter_edge --corner C``, a
+configuration that includes signoff/tap_atten.toml and the corners of
+crossings/crossings.toml, extracted attenuator). The bar is 1.32 V, or the level of a kit
+inv_1 on an and2_1 where that is higher.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - lv inverter
+     - kit inv_1
+     - over the bar
+   * - ss_hot
+     - 1.097 V
+     - 1.169 V
+     - 0.831
+   * - ff_cold
+     - 1.333 V
+     - 1.389 V
+     - 0.959
+   * - ff_hot_rwcs
+     - 1.090 V
+     - 1.138 V
+     - 0.826
+   * - ss_cold_rbcs
+     - 1.337 V
+     - 1.419 V
+     - 0.942
+   * - sf_cold
+     - 1.096 V
+     - 1.172 V
+     - 0.830
+   * - sf_hot
+     - 1.093 V
+     - 1.146 V
+     - 0.828
+   * - fs_cold
+     - 1.094 V
+     - 1.174 V
+     - 0.828
+   * - fs_hot
+     - 1.091 V
+     - 1.156 V
+     - 0.827
+
+The row holds at every crossing. ff_cold, with the fastest edges at VDD 1.32 V, comes
+closest.

@@ -351,9 +351,9 @@ mean of 30 samples at tt. Runs are listed under the table.
      - run
    * - sleep current, VDD and VDDH
      - en_a = en_b = 0, both pads at 0 V, test port apart
-     - 0.0371 nA
+     - 0.0377 nA
      - 0.217 nA
-     - 9.11 nA
+     - 9.10 nA
      - at most 100 nA
      - extracted
      - A, idle
@@ -439,9 +439,9 @@ mean of 30 samples at tt. Runs are listed under the table.
      - A, offset
    * - attenuator ratio error against 1/3
      - hv channel at 3.0 V, into the mux of path A, path B off
-     - -0.310 %
-     - -0.022 %
-     - +0.265 %
+     - -0.234 %
+     - +0.002 %
+     - +0.239 %
      - within ±0.5 %
      - extracted
      - A, ratio
@@ -471,17 +471,17 @@ mean of 30 samples at tt. Runs are listed under the table.
      - A, loop
    * - off-channel isolation
      - 100 kHz, idle direct and hv channels, both pads
-     - 130.2 dB
-     - 131.8 dB
-     - 140.2 dB
+     - 129.9 dB
+     - 129.9 dB
+     - 132.4 dB
      - at least 60 dB (stretch)
      - extracted
      - A, isolation
    * - isolation between the paths
      - 100 kHz on one path's selected channel, seen at the other pad
-     - 145.5 dB
-     - 148.4 dB
-     - 151.0 dB
+     - 144.7 dB
+     - 145.4 dB
+     - 148.0 dB
      - at least 60 dB
      - extracted
      - A, isolation
@@ -495,9 +495,9 @@ mean of 30 samples at tt. Runs are listed under the table.
      - A, startup
    * - highest tap, bus or guard voltage
      - waking onto channels 6 and 7 (A on 6 and B on 7, then A on 7 and B on 6) with hv0 and hv1 at VDDH
-     - 1.002 V
-     - 1.102 V
-     - 1.203 V
+     - 1.005 V
+     - 1.104 V
+     - 1.205 V
      - at most 1.32 V
      - extracted
      - A, wake
@@ -610,7 +610,7 @@ mean of 30 samples at tt. Runs are listed under the table.
      - settle steps and frames on both pads, 50 pF, worst step
      - 1.72 %
      - 1.72 %
-     - 5.21 %
+     - 5.20 %
      - at most 15 %
      - model, extracted
      - A, model
@@ -618,7 +618,7 @@ mean of 30 samples at tt. Runs are listed under the table.
      - 1 V and 0.2 V up and down on both pads, 10, 50 and 100 pF, worst step
      - 11.50 %
      - 11.50 %
-     - 13.06 %
+     - 13.07 %
      - at most 15 %
      - model, extracted
      - A, model
@@ -671,10 +671,15 @@ The offset bands come from 30 samples, which leave the 3-sigma band uncertain by
 a quarter. The 300-sample offset run (run B) reads a sigma of 1.97 mV for one path, so
 the difference of two independent paths has a sigma of about 2.8 mV, about 8.4 mV at 3
 sigma, and the pair's systematic offset cancels in it.
+The ratio band is as uncertain. The strips take their draws by their place in the
+extracted netlist, which moved when the shifter's devices were placed beside its
+inverter, and with the same seeds the CI run of 56320f9 read -0.310 % to +0.265 %
+(sigma 0.096 %) against -0.234 % to +0.239 % (sigma 0.079 %) in run A. The 300-sample
+run B reads a sigma of 0.094 %.
 
 Runs:
 
-A. `.ci/run` on a clean clone of commit 56320f9: `signoff run
+A. `.ci/run` on a clean clone of commit 1d2be72: `signoff run
    signoff/woodlark_tap.toml` and `signoff run signoff/tap_atten.toml`, with the kit's
    corner models. The rows with samples ran at tt only (30 samples). The serial port
    runs as its RTL in Icarus through d_cosim in every whole-path bench, and the ctrl
@@ -923,7 +928,7 @@ timed from its edge to the last exit from 0.1 % of the step about the level 19.5
 later. The worst error over both pads is the row model_settling_wide.
 
 The worst errors on each pad, from the model bench in run A of the electrical
-characteristics (the CI run of 56320f9, schematic blocks, both attenuators extracted),
+characteristics (the CI run of 1d2be72, schematic blocks, both attenuators extracted),
 are:
 
 .. list-table::
@@ -936,23 +941,23 @@ are:
      - slow_vdd_low, AOUT
      - slow_vdd_low, AOUTB
    * - settle steps
-     - -1.42 (step 3)
+     - -1.41 (step 3)
      - +1.72 (step 2)
-     - -4.27 (step 3)
-     - +5.21 (step 2)
+     - -4.26 (step 3)
+     - +5.20 (step 2)
    * - unfitted steps
      - +11.50 (1 V up, 10 pF)
      - +11.50 (1 V up, 10 pF)
      - +12.31 (0.2 V down, 10 pF)
      - +12.25 (0.2 V down, 10 pF)
 
-model_settling reads 1.72 % at tt and 5.21 % at slow_vdd_low, and model_settling_wide
-11.50 % and 12.31 %. At slow_vddh_low the settle steps read 4.58 % on AOUT and 4.66 % on
-AOUTB and the unfitted steps 12.17 % and 12.18 %, and at fast_hot 4.13 % and 4.18 %, and
-13.06 % on both pads, so both rows are met at every corner. A negative error means that
+model_settling reads 1.72 % at tt and 5.20 % at slow_vdd_low, and model_settling_wide
+11.50 % and 12.31 %. At slow_vddh_low the settle steps read 4.56 % on AOUT and 4.65 % on
+AOUTB and the unfitted steps 12.17 % on both pads, and at fast_hot 4.11 % and 4.17 %, and
+13.06 % and 13.07 %, so both rows are met at every corner. A negative error means that
 the model settles sooner than the transistors.
 
-The step onto channel 6, with both paths on the tap, reads -1.42 % on AOUT and -1.44 % on
+The step onto channel 6, with both paths on the tap, reads -1.41 % on AOUT and -1.45 % on
 AOUTB at tt, with the tap slowed by tau_tap_bus (doc/design_notes.rst, path model on two
 pads). The worst unfitted step at tt is the 1 V rising step into 10 pF on both pads,
 which the model lands 0.27 us late (2.58 us against 2.31 us). The buffer's rising slew
@@ -978,8 +983,8 @@ The parameters from the same run at two corners:
      - -0.2055
      - -0.1815
    * - ratio6, ratio7 error against 1/3 at 2.7 V (%)
-     - -0.0171, -0.0172
-     - -0.0163, -0.0162
+     - -0.0172, -0.0172
+     - -0.0164, -0.0162
    * - ratio error slope (ppm/V), curvature (ppm/V²)
      - 73, 79
      - -6, 36
@@ -1023,8 +1028,8 @@ The parameters from the same run at two corners:
      - 27.7
      - 23.6
    * - tau_tap (us)
-     - 0.955
-     - 1.246
+     - 0.956
+     - 1.247
    * - tau_tap_bus (us)
      - 0.300
      - 0.366
@@ -1048,28 +1053,28 @@ path A on the channel and path B on channel 0:
      - slow_vdd_low, channel 6
      - slow_vdd_low, channel 7
    * - 0.6 V (ppm)
-     - +22
-     - +25
-     - +4
-     - +7
+     - +21
+     - +24
+     - +2
+     - +6
    * - 1.8 V (ppm)
-     - -175
-     - -175
+     - -176
+     - -176
      - -103
      - -103
    * - 2.7 V (ppm)
-     - -168
+     - -169
      - -170
-     - -194
-     - -190
+     - -195
+     - -191
    * - VDDH - 0.1 V (ppm)
-     - -115
+     - -116
      - -120
      - -132
      - -135
 
-The two channels agree within 5 ppm here and within 13 ppm at fast_hot, where the
-readings span -249 ppm to +337 ppm. A first version of the tap run read channel 7's four
+The two channels agree within 5 ppm here and within 12 ppm at fast_hot, where the
+readings span -250 ppm to +336 ppm. A first version of the tap run read channel 7's four
 levels with both paths on it, and at fast_hot that tap read up to 399 ppm away from
 channel 6 (+734 ppm against +335 ppm at 0.6 V), more than the shared parabola could fit
 (doc/design_notes.rst, ratio fit with both buses on channel 7). Both paths on one

@@ -38,7 +38,7 @@ for each path, and both paths share the attenuators and the bias.
 Worst figure of each row over the four locked corners (tt; slow_vddh_low: ss, 0 C,
 VDD 1.32 V, VDDH 3.0 V; slow_vdd_low: ss, 0 C, 1.08 V, 3.6 V; fast_hot: ff, 70 C,
 1.32 V, 3.6 V), from `signoff run signoff/woodlark_tap.toml` in a run of `.ci/run` on a
-clean clone of commit 56320f9, with the kit's corner models. Every figure covers both
+clean clone of commit 1d2be72, with the kit's corner models. Every figure covers both
 paths: a bench either drives both paths and reports the worse, or, for the offset rows,
 reports each path and the difference as rows of their own. The source column names the
 netlist of each bench: "extracted" means both attenuators from their extracted layout
@@ -49,7 +49,7 @@ in signoff/pending and end the run SIGNOFF OPEN.
 
 | row | limit | worst figure | at | bench | source |
 |---|---|---|---|---|---|
-| off_current | at most 100 nA | 9.11 nA, both paths asleep (test port apart) | fast_hot | idle | extracted |
+| off_current | at most 100 nA | 9.10 nA, both paths asleep (test port apart) | fast_hot | idle | extracted |
 | test_current | at most 40 uA, tt | 24.17 uA, A on channel 6 and B on channel 7, both attenuators on | tt | active | extracted |
 | offset (path A, 0.7 V) | within ±12 mV | -4.86 mV to +4.28 mV (1) | tt | offset | extracted |
 | offset_low (path A, 0.1 V) | within ±12 mV | -4.87 mV to +4.33 mV | tt | offset | extracted |
@@ -60,16 +60,16 @@ in signoff/pending and end the run SIGNOFF OPEN.
 | diff_offset (AOUT - AOUTB, 0.7 V) | within ±12 mV | -6.83 mV to +7.14 mV | tt | offset | extracted |
 | diff_offset_low (0.1 V) | within ±12 mV | -6.88 mV to +7.18 mV | tt | offset | extracted |
 | diff_offset_high (VDD) | within ±12 mV | -6.80 mV to +7.11 mV | tt | offset | extracted |
-| ratio | within ±0.5 % | -0.310 % to +0.265 % (2) | tt | ratio | extracted |
+| ratio | within ±0.5 % | -0.234 % to +0.239 % (2) | tt | ratio | extracted |
 | settling | at most 20 us | 9.57 us (path A onto channel 6 and path B onto channel 7 from park, one path a tap) | slow_vdd_low | settle | extracted |
 | phase_margin | at least 55 deg | 98.0 deg at 100 pF | fast_hot | loop | schematic |
-| isolation (stretch) | at least 60 dB | 130.2 dB (3) | slow_vddh_low | isolation | extracted |
-| path_isolation | at least 60 dB | 145.5 dB (3) | slow_vddh_low | isolation | extracted |
+| isolation (stretch) | at least 60 dB | 129.9 dB (3) | tt | isolation | extracted |
+| path_isolation | at least 60 dB | 144.7 dB (3) | slow_vddh_low | isolation | extracted |
 | scan_typical | 8 channels at tt | 8 at both pads | tt | scan | extracted |
 | scan | 8 channels | 8 at both pads at every corner | all | scan | extracted |
 | bias_startup | at most 10 us | 0.60 us | slow_vddh_low | startup | schematic |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknowns after reset | Icarus | logic | RTL and netlist |
-| lv_peak | at most 1.32 V | 1.203 V | slow_vdd_low | wake | extracted |
+| lv_peak | at most 1.32 V | 1.205 V | slow_vdd_low | wake | extracted |
 | bout_peak | at most 1.32 V | 1.31984 V, the settled level of a step to VDD 1.32 V (4) | slow_vddh_low | overshoot | extracted |
 | guard_break_peak | at most 1.32 V | 1.283 V | slow_vddh_low | overshoot | extracted |
 | guard_step_peak | at most 1.32 V | 1.277 V | slow_vddh_low | overshoot | extracted |
@@ -87,8 +87,8 @@ in signoff/pending and end the run SIGNOFF OPEN.
 | break_to_make | at least 0 ns | 850.9 ns | fast_hot | ctrl | schematic |
 | shifter_off | at most 0.3 V | 1 uV | fast_hot | shifter | extracted |
 | slew_rate | at least 0.26 V/us | 0.483 V/us | slow_vddh_low | slew | extracted |
-| model_settling | at most 15 % | 5.21 % (path B) | slow_vdd_low | model | model against extracted |
-| model_settling_wide | at most 15 % | 13.06 % | fast_hot | model | model against extracted |
+| model_settling | at most 15 % | 5.20 % (path B) | slow_vdd_low | model | model against extracted |
+| model_settling_wide | at most 15 % | 13.07 % | fast_hot | model | model against extracted |
 | flow_setup_slack | at least 0 ns | 6.350 ns | slow, routed | flow | routed layout |
 | flow_hold_slack | at least 0 ns | 0.122 ns | fast, routed | flow | routed layout |
 | flow_violations | 0 | 0 | routed | flow | routed layout |
@@ -100,7 +100,11 @@ band. A run of 300 samples of the lean buffer with one path reads a sigma of 1.9
 (doc/datasheet.rst, run B), between the 30-sample sigmas of 2.48 mV then and 1.53 mV
 (path A) and 1.82 mV (path B) here. Two independent paths of that sigma give a
 difference of about 2.8 mV sigma, 8.4 mV at 3 sigma, and their systematic offset cancels.
-(2) The ratio was run at tt only in CI. The crossings are in doc/crossings.rst.
+(2) The ratio was run at tt only in CI. The crossings are in doc/crossings.rst. The
+strips take their draws by their place in the extracted netlist, which moved when the
+shifter's devices were placed beside its inverter, so the same seeds gave other draws.
+The CI run of 56320f9 read -0.310 % to +0.265 % (sigma 0.096 %), this one a sigma of
+0.079 %. The nominal ratio of the attenuator alone did not move (Layout below).
 (3) In every idle window each pad moved by less than 0.4 uV, so both figures are the
 floor of the simulation and no coupling was found. The 66 dB of earlier runs was the
 integration error of the pad's own level (doc/design_notes.rst, isolation read at the
@@ -130,8 +134,8 @@ transistor muxes, because they took about 80 % of each time step
 (doc/design_notes.rst, two paths on the synthesised port over the CI time).
 
 The scan at tt (the scan bench in the CI run above, extracted) reads the same at both
-pads to the printed 0.1 uV, except 0.3 uV on channels 6 and 7. Each frame puts path A
-on channel k and path B on channel k + 4 (mod 8).
+pads to the printed 0.1 uV. Each frame puts path A on channel k and path B on channel
+k + 4 (mod 8).
 
 | channel | node (V) | expected (V) | AOUT (V) | AOUTB (V) | error (mV) |
 |---|---|---|---|---|---|
@@ -141,8 +145,8 @@ on channel k and path B on channel k + 4 (mod 8).
 | 3 | 0.70 | 0.7000 | 0.699795 | 0.699795 | -0.205 |
 | 4 | 0.90 | 0.9000 | 0.899786 | 0.899786 | -0.214 |
 | 5 | 1.05 | 1.0500 | 1.049780 | 1.049780 | -0.222 |
-| 6 | 1.20 | 0.4000 | 0.398837 | 0.398837 | -1.163 |
-| 7 | 2.40 | 0.8000 | 0.797776 | 0.797776 | -2.224 |
+| 6 | 1.20 | 0.4000 | 0.398836 | 0.398836 | -1.164 |
+| 7 | 2.40 | 0.8000 | 0.797775 | 0.797775 | -2.225 |
 
 The direct channels read about 0.2 mV low, the systematic offset of the lean buffer,
 whose first-stage output sits 62 to 90 mV below its mirror node. Channels 6 and 7 read
@@ -151,44 +155,42 @@ resistance ahead of the node: 2.4 V over the 4.37 MOhm of its three strings at t
 the rhigh fit, r = 3238 Ohm/um) is about 0.55 uA, 5.5 mV at the node and 1.8 mV at the
 tap.
 
-CI time: `.ci/run` on a clean clone of commit 56320f9 with an empty HOME and ../shared
-beside it took 1539 s (26 min) on this 8-core machine, and ended with 194 passed,
+CI time: `.ci/run` on a clean clone of commit 1d2be72 with an empty HOME and ../shared
+beside it took 2068 s (34.5 min) on this 8-core machine, and ended with 194 passed,
 0 failed. Each bench runs one ngspice thread, and signoff spreads the benches and
 corners over the cores. The times below are from that run, the per-run ones from the
 run folders' file times.
 
 | part | time |
 |---|---|
-| build and project tests | about 40 s |
-| `signoff run signoff/tap_atten.toml` | 12 s, of which the fault tap_via_missing 4 s |
-| `signoff run signoff/woodlark_tap.toml` | 1486 s |
-| its rows | 1362 s, 10333 s of one core in all |
-| its faults, run side by side | 123 s: no_startup_device 121 s, buf_tail_width 98 s, buf_source_count 25 s, code_b_shifted 1 s |
-| ctrl | 891 to 944 s a corner |
-| model | 441 to 467 s a corner |
-| scan | 133 to 143 s a corner |
-| shifter | 87 to 139 s a corner |
-| settle | 72 to 82 s a corner |
-| tap_high | 67 to 82 s a corner |
-| overshoot | 60 to 78 s a corner and load |
-| offset, 30 samples at tt | 33 to 43 s a sample |
-| flow | 62 s |
-| every other run | under 70 s (idle 11 to 13 s, active 28 s) |
+| build and project tests | about 50 s |
+| `signoff run signoff/tap_atten.toml` | 102 s, of which its rows 97 s and the fault tap_via_missing 5 s |
+| `signoff run signoff/woodlark_tap.toml` | 1917 s |
+| its rows | 1745 s, 13080 s of one core in all |
+| its faults, run side by side | 170 s: no_startup_device 169 s, buf_tail_width 131 s, buf_source_count 31 s, code_b_shifted 2 s |
+| ctrl | 1169 to 1272 s a corner |
+| model | 528 to 608 s a corner |
+| scan | 155 to 190 s a corner |
+| shifter | 115 to 195 s a corner |
+| tap_high | 93 to 105 s a corner |
+| settle | 81 to 91 s a corner |
+| overshoot | 86 to 111 s a corner and load |
+| offset, 30 samples at tt | 35 to 50 s a sample |
+| flow | 82 s |
+| every other run | under 85 s (idle 13 to 17 s, active 33 s) |
 
 The ctrl bench, the only one that simulates the synthesised port's transistors, sets
 the length of the run: it starts once every run of the locked rows has been started,
-about 7 minutes in, and ends about 23 minutes in. Two earlier runs of the two-path
-sign-off, with the scan, idle and active benches still on the synthesised port, took
-2217 s (on 700b142, where the model bench stopped at fast_hot) and 1906 s (on a929846,
-194 passed, 0 failed); doc/design_notes.rst (two paths on the synthesised port over the
-CI time) has their figures. On a machine with two cores the rows would take about
-5200 s, within the 120 minutes that a CI run may take.
-
-A last run of `.ci/run` on a clean clone of commit ba98106, whose changes after 56320f9
-are documents and the text of signoff/pending, read every figure the same and ended
-with 194 passed, 0 failed in 1748 s. Its rows took 1537 s and 11604 s of one core, with
-the ctrl bench at 986 to 1061 s a corner, so the margin to 30 minutes depends on the
-machine's speed of the day.
+about 8 minutes into `signoff run signoff/woodlark_tap.toml`, and ends about 29 minutes
+into it. The rows took 1362 s in the CI run of 56320f9 and 1537 s in that of ba98106,
+with the ctrl bench at 891 to 944 s and 986 to 1061 s a corner, against 1745 s and
+1169 to 1272 s here, so the margin to 30 minutes depends on the machine's speed
+of the day, and this run missed it. Two earlier runs of the two-path sign-off, with the
+scan, idle and active benches still on the synthesised port, took 2217 s (on 700b142,
+where the model bench stopped at fast_hot) and 1906 s (on a929846, 194 passed,
+0 failed); doc/design_notes.rst (two paths on the synthesised port over the CI time)
+has their figures. On a machine with two cores the rows would take about 6500 s,
+within the 120 minutes that a CI run may take.
 
 ## Use
 
@@ -232,7 +234,8 @@ latch nets enable_h and enable_hb.
 ![tap_atten layout](doc/tap_atten.png)
 
 doc/tap_atten.png is written by `make layout-png`. The figures below are from
-`signoff run signoff/tap_atten.toml`, on the extracted layout (capacitance only).
+`signoff run signoff/tap_atten.toml` in the CI run of 1d2be72, on the extracted layout
+(capacitance only).
 
 | figure | value |
 |---|---|
