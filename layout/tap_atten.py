@@ -88,10 +88,10 @@ def label(net, metal, x, y):
 def left_edge(intervals, apart=()):
     ends = []
     tracks = {}
-    spans = {}
+    track_ends = {}
     for x0, x1, key in sorted(intervals):
         def beside(index):
-            return any(abs(index - tracks[other]) < 2 and spans[other][1] >= x0
+            return any(abs(index - tracks[other]) < 2 and track_ends[other] >= x0
                        for other in tracks if frozenset((key, other)) in apart)
 
         index = 0
@@ -100,7 +100,7 @@ def left_edge(intervals, apart=()):
         ends.extend([float("-inf")] * (index + 1 - len(ends)))
         ends[index] = x1
         tracks[key] = index
-        spans[key] = (x0, x1)
+        track_ends[key] = x1
     return tracks, len(ends)
 
 
@@ -259,7 +259,7 @@ for name, cell_name, width, length, nets in DEVICES:
     high_ends = (metal[0].top, metal[-1].top)
 
     # gate contact above the channel. On the thin-oxide inverter it sits out past the
-    # source, because a gate stub beside the drain stub coupled each en edge into inb.
+    # source, since a gate stub beside the drain stub couples each en edge into inb.
     if hv:
         gate_x = x + gate.center().x
         contact_y = height + 0.2
@@ -340,9 +340,9 @@ for net, drop in drops.items():
 
 # device channel, nets that do not overlap sharing a track
 spans = [(min(points), max(points) + 0.8, net) for net, points in net_points.items()]
-# A fast en edge pushed into inb through a neighbouring track lifted inb 0.26 V past
-# VDD, and the hv edges of the latch can do the same, so the inverter's two nets keep
-# a free track or a quiet one on both sides.
+# A fast en edge couples into inb through a neighbouring track and lifts it past VDD,
+# and the latch's hv edges can do the same, so the inverter's two nets keep a free
+# track or a quiet one on both sides.
 quiet = [("en", "inb"), ("en", "enable_h"), ("en", "enable_hb"),
          ("inb", "enable_h"), ("inb", "enable_hb")]
 device_index, device_track_count = left_edge(spans, apart={frozenset(pair) for pair in quiet})
