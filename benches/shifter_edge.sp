@@ -35,62 +35,45 @@ save v(vdd) v(vddh) v(en) v(xatt.xls1.inb) v(reference_en) v(reference_out) v(xa
 * a 10 ps step limit read the inverter peaks within 0.2 mV of this 50 ps one
 tran 2p 4u 0 50p
 
-* every terminal pair of Minv_n and Minv_p: en, inb, VDD and VSS
+* every terminal pair of Minv_n and Minv_p (en, inb, VDD, VSS), and of the kit inverter
 let inb = v(xatt.xls1.inb)
-let en_vdd = v(vdd) - v(en)
-let inb_vdd = v(vdd) - inb
-let en_inb = v(en) - inb
-meas tran en_high max v(en) from=1.5u to=4u
-meas tran en_low min v(en) from=1.5u to=4u
-meas tran inb_high max inb from=1.5u to=4u
-meas tran inb_low min inb from=1.5u to=4u
-meas tran en_vdd_high max en_vdd from=1.5u to=4u
-meas tran en_vdd_low min en_vdd from=1.5u to=4u
-meas tran inb_vdd_high max inb_vdd from=1.5u to=4u
-meas tran inb_vdd_low min inb_vdd from=1.5u to=4u
-meas tran en_inb_high max en_inb from=1.5u to=4u
-meas tran en_inb_low min en_inb from=1.5u to=4u
-meas tran vdd_high max v(vdd) from=1.5u to=4u
-let pairs = unitvec(11)
-let pairs[0] = en_high
-let pairs[1] = -en_low
-let pairs[2] = inb_high
-let pairs[3] = -inb_low
-let pairs[4] = en_vdd_high
-let pairs[5] = -en_vdd_low
-let pairs[6] = inb_vdd_high
-let pairs[7] = -inb_vdd_low
-let pairs[8] = en_inb_high
-let pairs[9] = -en_inb_low
-let pairs[10] = vdd_high
-let lv_stress_v = vecmax(pairs)
+let en_vss = abs(v(en))
+let inb_vss = abs(inb)
+let en_vdd = abs(v(vdd) - v(en))
+let inb_vdd = abs(v(vdd) - inb)
+let en_inb = abs(v(en) - inb)
+let reference_in_vss = abs(v(reference_en))
+let reference_out_vss = abs(v(reference_out))
+let reference_in_vdd = abs(v(vdd) - v(reference_en))
+let reference_out_vdd = abs(v(vdd) - v(reference_out))
+let reference_in_out = abs(v(reference_en) - v(reference_out))
+meas tran vdd_peak max v(vdd) from=1.5u to=4u
+meas tran en_vss_peak max en_vss from=1.5u to=4u
+meas tran inb_vss_peak max inb_vss from=1.5u to=4u
+meas tran en_vdd_peak max en_vdd from=1.5u to=4u
+meas tran inb_vdd_peak max inb_vdd from=1.5u to=4u
+meas tran en_inb_peak max en_inb from=1.5u to=4u
+meas tran reference_in_vss_peak max reference_in_vss from=1.5u to=4u
+meas tran reference_out_vss_peak max reference_out_vss from=1.5u to=4u
+meas tran reference_in_vdd_peak max reference_in_vdd from=1.5u to=4u
+meas tran reference_out_vdd_peak max reference_out_vdd from=1.5u to=4u
+meas tran reference_in_out_peak max reference_in_out from=1.5u to=4u
 
-* the kit inverter's terminal pairs
-let reference_in_vdd = v(vdd) - v(reference_en)
-let reference_out_vdd = v(vdd) - v(reference_out)
-let reference_in_out = v(reference_en) - v(reference_out)
-meas tran reference_in_high max v(reference_en) from=1.5u to=4u
-meas tran reference_in_low min v(reference_en) from=1.5u to=4u
-meas tran reference_out_high max v(reference_out) from=1.5u to=4u
-meas tran reference_out_low min v(reference_out) from=1.5u to=4u
-meas tran reference_in_vdd_high max reference_in_vdd from=1.5u to=4u
-meas tran reference_in_vdd_low min reference_in_vdd from=1.5u to=4u
-meas tran reference_out_vdd_high max reference_out_vdd from=1.5u to=4u
-meas tran reference_out_vdd_low min reference_out_vdd from=1.5u to=4u
-meas tran reference_in_out_high max reference_in_out from=1.5u to=4u
-meas tran reference_in_out_low min reference_in_out from=1.5u to=4u
-let reference_pairs = unitvec(11)
-let reference_pairs[0] = reference_in_high
-let reference_pairs[1] = -reference_in_low
-let reference_pairs[2] = reference_out_high
-let reference_pairs[3] = -reference_out_low
-let reference_pairs[4] = reference_in_vdd_high
-let reference_pairs[5] = -reference_in_vdd_low
-let reference_pairs[6] = reference_out_vdd_high
-let reference_pairs[7] = -reference_out_vdd_low
-let reference_pairs[8] = reference_in_out_high
-let reference_pairs[9] = -reference_in_out_low
-let reference_pairs[10] = vdd_high
+let pairs = unitvec(6)
+let pairs[0] = vdd_peak
+let pairs[1] = en_vss_peak
+let pairs[2] = inb_vss_peak
+let pairs[3] = en_vdd_peak
+let pairs[4] = inb_vdd_peak
+let pairs[5] = en_inb_peak
+let lv_stress_v = vecmax(pairs)
+let reference_pairs = unitvec(6)
+let reference_pairs[0] = vdd_peak
+let reference_pairs[1] = reference_in_vss_peak
+let reference_pairs[2] = reference_out_vss_peak
+let reference_pairs[3] = reference_in_vdd_peak
+let reference_pairs[4] = reference_out_vdd_peak
+let reference_pairs[5] = reference_in_out_peak
 let reference_stress_v = vecmax(reference_pairs)
 
 * the bar is 1.32 V, or the kit inverter's own level where that is higher

@@ -373,7 +373,7 @@ from that reading, N5 from a run of the drawn attenuator with its real en driver
        signoff/pending
    * - N5
      - Drawn en beside inb over 100 um (17.4 fF) put 1.59 V across the shifter's lv
-       inverter.
+       inverter (shifter_edge, slow_vddh_low, extracted, 8fb1648).
      - serious
      - Pull-downs beside the inverter, en and inb kept apart.
      - row shifter_lv_stress (tap_atten.toml)
