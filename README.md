@@ -192,6 +192,11 @@ where the model bench stopped at fast_hot) and 1906 s (on a929846, 194 passed,
 has their figures. On a machine with two cores the rows would take about 6500 s,
 within the 120 minutes that a CI run may take.
 
+A last run of `.ci/run` on a clean clone of commit 300885c, with no ../shared beside it,
+whose changes after 1d2be72 are documents, comments and the shifter_edge deck's
+arithmetic, read every figure of both configurations the same and ended with 194 passed,
+0 failed in 1973 s (rows 1655 s).
+
 ## Use
 
 ```
